@@ -1,0 +1,94 @@
+charge_pump block bench: up and down currents over the output range at 1.71 V
+
+* The pump and its bias run from 1.71 V, or less at a corner that sets less.
+.param vsup={min(vdd, 1.71)} vo=0.9
+
+vvdd vdd 0 {vsup}
+
+* PHASES AND CODES THROUGH KIT BUFFERS
+vup_src up_src 0 0
+vupb_src upb_src 0 {vsup}
+vdn_src dn_src 0 0
+vdnb_src dnb_src 0 {vsup}
+vicp0_src icp0_src 0 {vsup}
+vicp1_src icp1_src 0 0
+vhold_src hold_src 0 0
+vpd_src pd_src 0 0
+xbuf_up up_src 0 0 vdd vdd up sky130_fd_sc_hd__buf_4
+xbuf_upb upb_src 0 0 vdd vdd up_b sky130_fd_sc_hd__buf_4
+xbuf_dn dn_src 0 0 vdd vdd dn sky130_fd_sc_hd__buf_4
+xbuf_dnb dnb_src 0 0 vdd vdd dn_b sky130_fd_sc_hd__buf_4
+xbuf_icp0 icp0_src 0 0 vdd vdd icp0 sky130_fd_sc_hd__buf_4
+xbuf_icp1 icp1_src 0 0 vdd vdd icp1 sky130_fd_sc_hd__buf_4
+xbuf_hold hold_src 0 0 vdd vdd hold sky130_fd_sc_hd__buf_4
+xbuf_pd pd_src 0 0 vdd vdd pd sky130_fd_sc_hd__buf_4
+
+* PUMP AND BIAS, OUTPUT HELD BY A SOURCE
+xbias vdd 0 pd ib bias
+xcp vdd 0 ib up up_b dn dn_b icp1 icp0 hold out charge_pump
+vout out 0 {vo}
+
+.control
+set num_threads=1
+let vs = 0
+op
+let vs = v(vdd)
+
+* UP CURRENT OVER THE OUTPUT RANGE
+alter vup_src dc = $&vs
+alter vupb_src dc = 0
+dc vout 0.45 1.35 0.05
+let iup = i(vout)
+let iup_min = vecmin(iup)*1e6
+let iup_max = vecmax(iup)*1e6
+echo "iup_min_ua = $&iup_min"
+echo "iup_max_ua = $&iup_max"
+
+* DOWN CURRENT OVER THE OUTPUT RANGE
+alter vup_src dc = 0
+alter vupb_src dc = $&vs
+alter vdn_src dc = $&vs
+alter vdnb_src dc = 0
+dc vout 0.45 1.35 0.05
+let idn = -i(vout)
+let idn_min = vecmin(idn)*1e6
+let idn_max = vecmax(idn)*1e6
+let mism = vecmax(abs(dc1.iup - idn)/(0.5*(dc1.iup + idn)))*100
+echo "idn_min_ua = $&idn_min"
+echo "idn_max_ua = $&idn_max"
+echo "up_down_mismatch_pct = $&mism"
+
+* IDLE AND HOLD AT BOTH ENDS OF THE RANGE
+alter vdn_src dc = 0
+alter vdnb_src dc = $&vs
+dc vout 0.45 1.35 0.9
+let idle = vecmax(abs(i(vout)))*1e9
+echo "idle_leak_na = $&idle"
+alter vup_src dc = $&vs
+alter vupb_src dc = 0
+alter vhold_src dc = $&vs
+dc vout 0.45 1.35 0.9
+let held = vecmax(abs(i(vout)))*1e9
+echo "hold_leak_na = $&held"
+
+* CODES 0 TO 3, UP CURRENT AT 0.9 V
+alter vhold_src dc = 0
+alter vicp0_src dc = 0
+op
+let i0 = i(vout)*1e6
+echo "icp_code0_ua = $&i0"
+alter vicp0_src dc = $&vs
+op
+let i1 = i(vout)*1e6
+echo "icp_code1_ua = $&i1"
+alter vicp0_src dc = 0
+alter vicp1_src dc = $&vs
+op
+let i2 = i(vout)*1e6
+echo "icp_code2_ua = $&i2"
+alter vicp0_src dc = $&vs
+op
+let i3 = i(vout)*1e6
+echo "icp_code3_ua = $&i3"
+.endc
+.end

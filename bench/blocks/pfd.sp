@@ -1,0 +1,106 @@
+pfd block bench: reset pulse and up/dn widths for leading and lagging feedback
+
+.param skew=0 tedge=100p
+.option method=trap reltol=1e-4
+
+vvdd vdd 0 {vdd}
+
+* REFERENCE AND FEEDBACK THROUGH KIT BUFFERS
+vref_src ref_src 0 pulse(0 {vdd} 1n {tedge} {tedge} 4.9n 10n)
+vfb_src fb_src 0 pulse(0 {vdd} {1n+skew} {tedge} {tedge} 4.9n 10n)
+xbuf_ref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4
+xbuf_fb fb_src 0 0 vdd vdd fb sky130_fd_sc_hd__buf_4
+
+* PFD LOADED BY THE PUMP, ITS BIAS AND THE FILTER
+vicp0_src icp0_src 0 {vdd}
+vlow_src low_src 0 0
+xbuf_icp0 icp0_src 0 0 vdd vdd icp0 sky130_fd_sc_hd__buf_4
+xbuf_low low_src 0 0 vdd vdd low sky130_fd_sc_hd__buf_4
+xpfd vdd 0 ref fb up up_b dn dn_b pfd
+xcp vdd 0 ib up up_b dn dn_b low icp0 low vctrl charge_pump
+xbias vdd 0 low ib bias
+xlf vdd 0 vctrl low loop_filter
+
+* WIRE LOADS BETWEEN BLOCKS
+cw_ref ref 0 5f
+cw_fb fb 0 5f
+cw_up up 0 5f
+cw_up_b up_b 0 5f
+cw_dn dn 0 5f
+cw_dn_b dn_b 0 5f
+cw_ib ib 0 5f
+cw_vctrl vctrl 0 20f
+
+.ic v(vctrl)=0.9 v(xlf.zero)=0.9
+
+.control
+set num_threads=1
+let widths = vector(6)*0
+let slew = 0
+let failed = 0
+let k = 0
+
+* ZERO, LAGGING AND LEADING FEEDBACK
+foreach s 0 1n -1n
+  alterparam skew = $s
+  reset
+  tran 5p 29n 0 50p
+  let half = v(vdd)[0]/2
+  let ur = -1
+  let uf = -1
+  let dr = -1
+  let df = -1
+  meas tran ur when v(up)=$&half rise=3
+  meas tran uf when v(up)=$&half fall=3
+  meas tran dr when v(dn)=$&half rise=3
+  meas tran df when v(dn)=$&half fall=3
+  if ur < 0 | uf < 0 | dr < 0 | df < 0
+    let failed = 1
+  end
+  let widths[k] = (uf - ur)*1e12
+  let widths[k+1] = (df - dr)*1e12
+  if k = 0
+    let nlo = 1
+    let nhi = 1
+    let t10 = -1
+    let t90 = -1
+    meas tran nlo find v(xcp.nu) at=20.9n
+    meas tran nhi max v(xcp.nu) from=21n to=22n
+    let v10 = nlo + 0.1*(nhi - nlo)
+    let v90 = nlo + 0.9*(nhi - nlo)
+    meas tran t10 when v(xcp.nu)=$&v10 rise=1 td=21n
+    meas tran t90 when v(xcp.nu)=$&v90 rise=1 td=21n
+    if t10 < 0 | t90 < 0
+      let failed = 1
+    end
+    let slew = (t90 - t10)*1e12
+  end
+  let k = k + 2
+end
+
+* FIGURES
+if failed = 0
+  let reset_width = vecmin(widths[0:1])
+  let width_skew = widths[0] - widths[1]
+  let ratio = reset_width/slew
+  let up_zero = widths[0]
+  let dn_zero = widths[1]
+  let up_lag = widths[2]
+  let dn_lag = widths[3]
+  let up_lead = widths[4]
+  let dn_lead = widths[5]
+  echo "reset_pulse_ps = $&reset_width"
+  echo "up_dn_width_skew_ps = $&width_skew"
+  echo "steering_slew_ps = $&slew"
+  echo "reset_over_slew = $&ratio"
+  echo "up_width_zero_ps = $&up_zero"
+  echo "dn_width_zero_ps = $&dn_zero"
+  echo "up_width_fb_lag_ps = $&up_lag"
+  echo "dn_width_fb_lag_ps = $&dn_lag"
+  echo "up_width_fb_lead_ps = $&up_lead"
+  echo "dn_width_fb_lead_ps = $&dn_lead"
+else
+  echo "pfd bench: a measure failed, so no figure is printed"
+end
+.endc
+.end

@@ -1,0 +1,17 @@
+# vco bench run time
+
+## What failed
+
+The first vco bench ran every point for 11 guessed periods at 50 steps a period. It took 3.6 min of CPU at tt (41,600 time points), against a budget of 2 min. Two later changes then made it worse before it got better:
+
+- A run with too few cycles was judged by `meas ... rise=8`. Under signoff a `meas` that finds nothing voids the whole run, so one short run failed the bench.
+- Edges were then counted with vector operations first, as `mean(rising gt 0.5)*(points-1)`. That product came out as 6.99999 for seven edges, so every point failed its count and ran three times (209 runs, 6.7 min).
+
+Each run's operating point also needs gmin stepping (300 to 400 Newton iterations), and in the fast bands at low vctrl the period creeps up by 7 % over the first eight cycles while the ring's amplitude settles.
+
+## Fix
+
+- Edges are counted before any `meas` and the count is compared with 6.5, not 7. A `meas` runs only when the count shows that it will find its edge.
+- The period guess for each vctrl step comes from the growth the previous band showed on the same step, corrected by the current band's last step. Only the first run of a corner is retried.
+- Each run lasts 7.5 guessed periods at 34 steps a period. Against 100 steps a period, 34 steps read 0.33 % low (band 0, vctrl 0.8 V). model/vco.py skips three rising edges and averages the rest, which leaves at most about 1 % of settling error in band 0 at vctrl 0.5 V and much less elsewhere.
+- The deck skips the direct Newton attempt (`.option noopiter`) and gives vbn and the amplifier output a `.nodeset`.
