@@ -1,7 +1,7 @@
 duty trim testbench at 800 MHz
 
 .include cells/ring.spice
-.option method=trap
+.option method=trap klu
 
 * SUPPLIES
 vring vdd_ring 0 {vdd}
@@ -140,13 +140,13 @@ while $chosen < 0
   if $last_band >= 0
     let last_above = $last_frequency gt 800e6
     if above ne last_above
-      let here_error = abs(ln($frequency_now/800e6))
-      if $frequency_now = 0
-        let here_error = 1e3
+      let here_error = 1e3
+      if $frequency_now > 0
+        let here_error = abs(ln($frequency_now/800e6))
       end
-      let last_error = abs(ln($last_frequency/800e6))
-      if $last_frequency = 0
-        let last_error = 1e3
+      let last_error = 1e3
+      if $last_frequency > 0
+        let last_error = abs(ln($last_frequency/800e6))
       end
       if here_error < last_error
         set chosen = $band

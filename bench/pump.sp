@@ -9,16 +9,27 @@ vdd_pfd vdd_pfd 0 {vdd}
 vdd_cp vdd_cp 0 {vdd}
 vdd_bias vdd_bias 0 {vdd}
 vdd_lf vdd_lf 0 {vdd}
+vdd_div vdd_div 0 {vdd}
 
-* REFERENCE AND FEEDBACK THROUGH KIT BUFFERS
-* The feedback edges of cycles 0 and 1 are skewed by sb, those of cycles 2 and 3 by sc.
+* REFERENCE THROUGH A KIT BUFFER
 vref_src ref_src 0 pulse(0 {vdd} 1n {tedge} {tedge} 4.9n 10n)
-vfb_src fb_src 0 pwl(0 0 {1n+sb} 0 {1n+sb+tedge} {vdd} {6n+sb} {vdd} {6n+sb+tedge} 0
-+ {11n+sb} 0 {11n+sb+tedge} {vdd} {16n+sb} {vdd} {16n+sb+tedge} 0
-+ {21n+sc} 0 {21n+sc+tedge} {vdd} {26n+sc} {vdd} {26n+sc+tedge} 0
-+ {31n+sc} 0 {31n+sc+tedge} {vdd} {36n+sc} {vdd} {36n+sc+tedge} 0)
 xbuf_ref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4
-xbuf_fb fb_src 0 0 vdd vdd fb sky130_fd_sc_hd__buf_4
+
+* FEEDBACK FROM THE DIVIDER'S LAST STAGE
+* As in the loop, fb is the q of the /8 toggle, loaded by the retimer and the PFD. Its clock
+* (the /4 output) rises every 5 ns; the rising edges that start feedback cycles 0 and 1 are
+* skewed by sb, those of cycles 2 and 3 by sc.
+vquarter_src quarter_src 0 pwl(0 0 {1n+sb} 0 {1n+sb+tedge} {vdd} {3.5n+sb} {vdd} {3.5n+sb+tedge} 0
++ {6n+sb} 0 {6n+sb+tedge} {vdd} {8.5n+sb} {vdd} {8.5n+sb+tedge} 0
++ {11n+sb} 0 {11n+sb+tedge} {vdd} {13.5n+sb} {vdd} {13.5n+sb+tedge} 0
++ {16n+sb} 0 {16n+sb+tedge} {vdd} {18.5n+sb} {vdd} {18.5n+sb+tedge} 0
++ {21n+sc} 0 {21n+sc+tedge} {vdd} {23.5n+sc} {vdd} {23.5n+sc+tedge} 0
++ {26n+sc} 0 {26n+sc+tedge} {vdd} {28.5n+sc} {vdd} {28.5n+sc+tedge} 0
++ {31n+sc} 0 {31n+sc+tedge} {vdd} {33.5n+sc} {vdd} {33.5n+sc+tedge} 0
++ {36n+sc} 0 {36n+sc+tedge} {vdd} {38.5n+sc} {vdd} {38.5n+sc+tedge} 0)
+xbuf_quarter quarter_src 0 0 vdd_div vdd_div quarter sky130_fd_sc_hd__buf_2
+xeighth vdd_div 0 quarter fb fb_b tspc_div2
+xretime vdd_div 0 quarter fb fb_quad retimer
 
 * STATIC CONTROLS THROUGH KIT BUFFERS
 vicp0_src icp0_src 0 {vdd}
@@ -31,7 +42,8 @@ xbuf_hold hold_src 0 0 vdd vdd hold sky130_fd_sc_hd__buf_4
 xbuf_pd pd_src 0 0 vdd vdd pd sky130_fd_sc_hd__buf_4
 
 * DEVICE UNDER TEST
-xpfd vdd_pfd 0 ref fb up up_b dn dn_b pfd
+* The PFD is wired as in pll_core: the ring slows as vctrl rises, so fb takes the PFD's ref side.
+xpfd vdd_pfd 0 fb ref up up_b dn dn_b pfd
 xcp vdd_cp 0 ib up up_b dn dn_b icp1 icp0 hold cp_out charge_pump
 xbias vdd_bias 0 pd ib bias
 vsense cp_out vctrl 0
@@ -40,6 +52,8 @@ xlf vdd_lf 0 vctrl hold loop_filter
 * WIRE LOADS BETWEEN BLOCKS
 cw_ref ref 0 5f
 cw_fb fb 0 5f
+cw_quarter quarter 0 5f
+cw_fb_quad fb_quad 0 5f
 cw_up up 0 5f
 cw_up_b up_b 0 5f
 cw_dn dn 0 5f
@@ -54,6 +68,9 @@ cw_vctrl vctrl 0 20f
 
 * Both filter nodes start at the control voltage under test, so the filter still loads the pump.
 .ic v(vctrl)={vc} v(xlf.zero)={vc}
+
+* The /8 toggle starts with fb low, so the first skewed clock edge raises it.
+.ic v(fb)=0 v(xeighth.state)={vdd}
 
 .control
 set num_threads=1
@@ -129,7 +146,7 @@ while k < 5
     let failed = 1
   end
   let nulls[k] = ((tf2 - tr2) - q2/slope)*1e12
-  let gains[k] = slope*1e6
+  let gains[k] = abs(slope)*1e6
   let guess = pcheck - q2/slope
   if k = 2
     let ipfd = 1

@@ -93,7 +93,7 @@ foreach band 0 1 2 3 4 5 6 7
 
     * RUN WITH RETRIES
     * A try with fewer than seven rising edges, or with fewer than 24 steps a
-    * cycle, is run again from the period it showed.
+    * cycle, is run again from the period it showed or longer.
     set attempt = 0
     set done = 0
     while $done = 0
@@ -145,6 +145,11 @@ foreach band 0 1 2 3 4 5 6 7
         set done = 1
         set period_found = $&period
       else
+        * A ring that starts slowly shows short early periods, so a retry is
+        * at least 1.4 times longer than the try before.
+        if period < 1.4*period_guess
+          let period = 1.4*period_guess
+        end
         set guess = $&period
         if $attempt >= 3
           set done = 2

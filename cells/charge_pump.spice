@@ -1,15 +1,15 @@
 .subckt charge_pump vdd vss ib up up_b dn dn_b icp1 icp0 hold out
 
 * CODE AND HOLD INVERTERS
-xpicp0 icp0_b icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnicp0 icp0_b icp0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpicp1 icp1_b icp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnicp1 icp1_b icp1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xphold hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnhold hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpicp0 icp0_b icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, static code
+xnicp0 icp0_b icp0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter, static code
+xpicp1 icp1_b icp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, static code
+xnicp1 icp1_b icp1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter, static code
+xphold hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, hold is slow
+xnhold hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter, hold is slow
 
 * NMOS REFERENCE, WIDE-SWING
-xnrefc ib vnc nref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ M7 at a quarter width, same current density
+xnrefc ib vnc nref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one M7 finger, half its current density
 xnref nref ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one 10 uA unit
 
 * NMOS CASCODE BIAS
@@ -28,23 +28,23 @@ xpref pref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 p
 xnvpcc vpc vnc nvpc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascoded copy
 xnvpc nvpc ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit
 xpvpc vpc vpc vpcr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ M6 replica
-xrvpc vdd vpcr vss sky130_fd_pr__res_high_po w=1.41 l=63.8717
+xrvpc vdd vpcr vss sky130_fd_pr__res_high_po w=1.41 l=63.8717 $ same drop as the vnc side
 
 * BIAS DECOUPLING
 xcib ib vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds the mirror gates against drain kicks
-xcvbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcvbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ same as ib
 xcvnc vnc vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds the cascode gates against the steering-node swing
-xcvpc vpc vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcvpc vpc vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ same as vnc
 
 * UNIT GATE SWITCHES
-xnpass_ng1 ng1 icp0 ib vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnoff_ng1 ng1 icp0_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnpass_ng1 ng1 icp0 ib vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ passes a gate voltage, no current
+xnoff_ng1 ng1 icp0_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds an unused unit off
 xnpass_pg1 pg1 icp0 vbp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ an nfet passes vbp better than a pfet
-xpoff_pg1 pg1 icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnpass_ng2 ng2 icp1 ib vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnoff_ng2 ng2 icp1_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpoff_pg1 pg1 icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds an unused unit off
+xnpass_ng2 ng2 icp1 ib vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ passes a gate voltage, no current
+xnoff_ng2 ng2 icp1_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds an unused unit off
 xnpass_pg2 pg2 icp1 vbp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ an nfet passes vbp better than a pfet
-xpoff_pg2 pg2 icp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpoff_pg2 pg2 icp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds an unused unit off
 
 * DOWN CURRENT, 3 + icp0 + 2 icp1 UNITS
 xm8_0 nd ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, long for matching
@@ -55,12 +55,12 @@ xm8_4 nd ng2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.5
 xm8_5 nd ng2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, long for matching
 
 * UP CURRENT
-xm5_0 nu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 10 uA unit at about 0.2 V drain-source
-xm5_1 nu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 10 uA unit at about 0.2 V drain-source
-xm5_2 nu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 10 uA unit at about 0.2 V drain-source
-xm5_3 nu pg1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 10 uA unit at about 0.2 V drain-source
-xm5_4 nu pg2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 10 uA unit at about 0.2 V drain-source
-xm5_5 nu pg2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 10 uA unit at about 0.2 V drain-source
+xm5_0 nu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 10 uA unit at about 0.15 V drain-source
+xm5_1 nu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 10 uA unit at about 0.15 V drain-source
+xm5_2 nu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 10 uA unit at about 0.15 V drain-source
+xm5_3 nu pg1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 10 uA unit at about 0.15 V drain-source
+xm5_4 nu pg2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 10 uA unit at about 0.15 V drain-source
+xm5_5 nu pg2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 10 uA unit at about 0.15 V drain-source
 
 * OUTPUT DEVICES AND DUMP SWITCHES
 xm6 out vpc nu vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ fixed-gate up output, L above minimum for its subthreshold slope
@@ -76,51 +76,51 @@ xnwide nwide nwide vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48
 xnvgl vgl nwide vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 4 units, low rail impedance against the gate charge of M2
 xpvgh vgh vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ 4 units
 xnvgh vgh vgh vghr vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ copy of M3
-xrvgh vghr vss vss sky130_fd_pr__res_high_po w=1.41 l=43.264
+xrvgh vghr vss vss sky130_fd_pr__res_high_po w=1.41 l=43.264 $ drain drop plus the steering-node swing
 xcvgl vgl vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ takes the gate charge of M2
-xcvgh vgh vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcvgh vgh vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ takes the gate charge of M3
 
 * UP LEVEL SHIFTER
-xlsu_h lsuh hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ open while hold, so gu stays low
-xlsu_1 lsup up_b lsuh vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlsu_c lsup vdd gu vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source follower stops gu one threshold below vdd
-xlsu_2 gu up_b vgl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlsu_k gu hold vgl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlsu_h lsuh hold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ open while hold, so gu stays low
+xlsu_1 lsup up_b lsuh vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ charges the M2 gate through the clamp
+xlsu_c lsup vdd gu vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ source follower stops gu one threshold below vdd
+xlsu_2 gu up_b vgl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls the M2 gate to vgl
+xlsu_k gu hold vgl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, only for hold
 
 * DOWN LEVEL SHIFTER
-xlsd_1 gd dn vgh vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlsd_k gd hold_b vgh vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlsd_1 gd dn vgh vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pulls the M3 gate to vgh, sized to match the up edges
+xlsd_k gd hold_b vgh vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, only for hold
 xlsd_c lsdn vss gd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source follower stops gd one low threshold above ground
-xlsd_2 lsdn dn lsdh vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlsd_2 lsdn dn lsdh vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ discharges the M3 gate through the clamp
 xlsd_h lsdh hold_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ open while hold, so gd stays high
 
 * DUMMY LOADS ON THE UNUSED PHASES
-xdum_pu vdd up vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same gate load as a level shifter input
-xdum_nu vss up vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdum_pd vdd dn_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdum_nd vss dn_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdum_pu vdd up vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same gate load as a level shifter input
+xdum_nu vss up vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same gate load as a level shifter input
+xdum_pd vdd dn_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same gate load as a level shifter input
+xdum_nd vss dn_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same gate load as a level shifter input
 
 * DUMP FOLLOWER, NMOS INPUT HALF
 xfnt fnt ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA tail
 xfna fpa out fnt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold keeps this half alive down to about 0.6 V
-xfnb fpb dump fnt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfpa fpa fpa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfpb fpb fpb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfpao dump fpa vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ sources 4 times the input branch current
-xfpbm fnm fpb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfnm fnm fnm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfnmo dump fnm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ sinks 4 times the input branch current
+xfnb fpb dump fnt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the other input
+xfpa fpa fpa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input branch load
+xfpb fpb fpb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input branch load
+xfpao dump fpa vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ sources 8 times the input branch current
+xfpbm fnm fpb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the b branch
+xfnm fnm fnm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the sink copy
+xfnmo dump fnm vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ sinks 8 times the input branch current
 
 * DUMP FOLLOWER, PMOS INPUT HALF
 xfpt fpt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 10 uA tail
 xfpia fna out fpt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ covers the bottom of the range
-xfpib fnb dump fpt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xfnla fna fna vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfnlb fnb fnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfnao dump fna vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-xfnbm fpm fnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfpm fpm fpm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfpmo dump fpm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xfpib fnb dump fpt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches the other input
+xfnla fna fna vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input branch load
+xfnlb fnb fnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input branch load
+xfnao dump fna vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ sinks eight times the a branch
+xfnbm fpm fnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies the b branch
+xfpm fpm fpm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the source copy
+xfpmo dump fpm vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ sources eight times the b branch
 xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ holds the dump node through each pulse
 
 * WIRE LOADS

@@ -27,6 +27,17 @@ xms1n cap1n band1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 xc2n outn cap2n sky130_fd_pr__cap_mim_m3_1 w=7.15 l=7.15 $ as xc2p
 xms2n cap2n band2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xms2p
 
+* OFF-STATE BOTTOM PLATES
+* A weak pfet holds each switched-off bottom plate at vdd. Left floating, the plate is pumped
+* below ground through the switch's drain junction and then drifts back over microseconds,
+* which moves the band's frequency by 0.2 % long after the ring has started.
+xmh0p cap0p band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow, so the plate still floats at the ring frequency
+xmh1p cap1p band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmh0p
+xmh2p cap2p band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmh0p
+xmh0n cap0n band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmh0p
+xmh1n cap1n band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmh0p
+xmh2n cap2n band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmh0p
+
 * WIRE LOADS
 cw_tail tail vss 1f
 cw_cap0p cap0p vss 1f

@@ -3,10 +3,11 @@
 + clk_out clk90_out fb_clk fb_quad duty_high vctrl
 
 * PHASE DETECTOR AND PUMP
-* The ring slows as vctrl rises, so the PFD's up pulse drives the pump's sink.
+* The ring slows as vctrl rises, so fb_clk enters the PFD's ref side and its up pulse, which raises
+* vctrl, answers a ring that runs ahead. The pump bench sees the same pairing of PFD and pump sides.
 xbias vdd vss pd ib_cp bias
-xpfd vdd vss ref fb_clk up up_b dn dn_b pfd
-xpump vdd vss ib_cp dn dn_b up up_b icp1 icp0 hold vctrl charge_pump
+xpfd vdd vss fb_clk ref up up_b dn dn_b pfd
+xpump vdd vss ib_cp up up_b dn dn_b icp1 icp0 hold vctrl charge_pump
 xfilter vdd vss vctrl hold loop_filter
 
 * OSCILLATOR
@@ -42,9 +43,6 @@ cw_ref_half ref_half vss 5f
 cw_duty_high duty_high vss 5f
 cw_ref ref vss 5f
 cw_hold hold vss 5f
-cw_band2 band2 vss 5f
-cw_band1 band1 vss 5f
-cw_band0 band0 vss 5f
 cw_icp1 icp1 vss 5f
 cw_icp0 icp0 vss 5f
 cw_code5 code5 vss 5f

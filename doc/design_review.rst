@@ -5,7 +5,10 @@ The plan was handed to reviewers who had no part in it, with only the statement 
 They worked concrete cases through it by hand (headroom, range, stability and start-up at the worst
 corner, the logic's sequences, CPU time) and reported only faults that they could show. Nothing was
 simulated in the review itself. The plan was fixed before design work started, and a second reading
-of the plan and the statement of work added cases 9 to 11 later.
+of the plan and the statement of work added cases 9 to 11 later. A review of the first landed design,
+with its CI run and two longer runs of its benches, gave findings 12 to 27. Those that the closed loop
+at typical depends on (12, 13, 19, 25 and 26) are entered below. The others (14 to 18 and 20 to 24,
+and 27) are not entered yet.
 
 The table keeps each finding with the run that covers it now. "Not built yet" means the covering
 part does not exist, and the finding stands in ``signoff/pending`` until it does.
@@ -107,3 +110,43 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
        keeper on each dynamic node holds it for the 50 ns that the /8 stage floats.
      - Rows divider_range (every corner) and divider_fast_hot (fast devices, 125 C, 1.71 V), from
        1.6 GHz down to 40 MHz.
+   * - 12
+     - The loop run was too short and started off frequency. The free-running frequency came from
+       the first ring cycles, and after 0.6 us the error was still 215 ps and falling.
+     - lock rows
+     - vctrl is searched in the whole core opened after the pump, counted after the ring has
+       settled. The run lasts 100 reference cycles and prints the error's drift over its last
+       ten. At tt the error ends at -23 ps with a drift of +2.2 ps; the rest of the tail is the
+       slow pole near the filter's zero (R times C1 is 1.6 us).
+     - Loop bench at every corner (final_error_ps, drift_ps).
+   * - 13
+     - The loop bench aborted at ss_hot: each band's ring run lasted a fixed 40 ns, too short for
+       the slowest bands.
+     - lock_corners
+     - Each ring run is sized by a count of the slowest period it can give, and the band scan
+       stops at the first band below 800 MHz.
+     - Loop bench at ss_hot (band 0 chosen, lock reached).
+   * - 19
+     - The pending list kept rows that passed.
+     - pending list
+     - range_bottom, range_top, band_overlap, power and lock_typical left the list once met at
+       every corner that judges them.
+     - Every CI run; ``signoff/pending``.
+   * - 25
+     - The pump bench fed the reference to the PFD input that pll_core gives to fb_clk, and drove
+       its feedback from a kit buffer, so its null had the wrong sign against the loop.
+     - static_phase_error
+     - The bench wires PFD, pump, bias and filter as pll_core does, and fb comes from a
+       tspc_div2 clocked like the /8 stage and loaded by the retimer. Its null near 0.82 V at tt
+       read -39 ps before the fixes of finding 26, against the loop's -60 ps at 0.6 us, about
+       20 ps of which was still the settling tail.
+     - Pump bench at every corner (null at each control voltage); loop bench at tt.
+   * - 26
+     - lock_typical missed by the pump's static offset, not by settling: the loop sat at -60 ps
+       with feedback early.
+     - lock_typical
+     - The up level shifter turned its switch off 45 ps later than the down shifter, and the PFD
+       read the divider's 70 ps edge 14 ps later than the buffered reference. The shifter's
+       pull-up path was doubled and the divider's output inverter doubled, which moved the null
+       by +29 ps. lock_typical is met at 25.3 ps.
+     - Loop bench at tt (lock_typical); pump bench at tt.

@@ -112,6 +112,14 @@ def peak_error(errors, last):
     return float(np.max(np.abs(np.asarray(errors)[-last:])))
 
 
+def drift(errors, last):
+    """Change of the error across the last few errors, last less first."""
+    if len(errors) < last + 1:
+        raise MeasureError(f"{len(errors)} errors, need {last + 1}")
+    errors = np.asarray(errors)
+    return float(errors[-1] - errors[-last - 1])
+
+
 # FIGURES
 
 def figure(name, value):

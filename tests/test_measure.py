@@ -104,6 +104,15 @@ def test_peak_error_picks_largest_magnitude_in_either_order():
         measure.peak_error([1.0], 3)
 
 
+def test_drift_is_last_less_first_of_the_window():
+    errors = [500.0, 80.0, -40.0, -30.0, -25.0]
+    assert measure.drift(errors, 2) == 15.0
+    assert measure.drift(errors[::-1], 2) == 540.0
+    assert measure.drift([-40.0, -30.0, -25.0], 2) == -measure.drift([-25.0, -30.0, -40.0], 2)
+    with pytest.raises(measure.MeasureError):
+        measure.drift([1.0, 2.0], 2)
+
+
 def test_figure_refuses_nan(capsys):
     measure.figure("power_mw", 12.5)
     assert capsys.readouterr().out == "power_mw = 12.5\n"

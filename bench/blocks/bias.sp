@@ -24,11 +24,23 @@ let irel = -1
 meas tran ion avg ib from=0.9u to=1u
 meas tran ipd avg ib from=1.9u to=2u
 meas tran irel avg ib from=2.9u to=3u
-let t_ramp = -1
 let t_rel = -1
 let level = 0.9*ion
-meas tran t_ramp when ib=$&level rise=1
-meas tran t_rel when ib=$&level rise=2
+meas tran t_rel when ib=$&level rise=1 td=2u
+
+* START-UP ENDS WHEN IB LAST ENTERS A 5 % BAND BEFORE POWER-DOWN
+let t = time
+let t_ramp = -1
+let n = length(t)
+let j = 0
+while j < n
+  if t[j] < 1u
+    if abs(ib[j] - ion) > 0.05*ion
+      let t_ramp = t[j]
+    end
+  end
+  let j = j + 1
+end
 if ion < 0 | ipd < -1e-9 | irel < 0 | t_ramp < 0 | t_rel < 2u
   echo "bias bench: a measure failed, so no figure is printed"
 else

@@ -29,6 +29,9 @@ xload out 0 0 vdd vdd load_out sky130_fd_sc_hd__buf_2
 cw_out out 0 5f
 
 .option method=trap
+
+* The latch regenerates in well under a nanosecond, so the step is held to 50 ps. With 1 ns steps
+* the mismatched latches decided at random several millivolts from their threshold.
 .control
 set num_threads=1
 op
@@ -44,7 +47,7 @@ let pass = 0
 while pass < 2
   let level = supply*pass
   alter vswap dc = $&level
-  tran 1n 8.1u
+  tran 50p 8.1u 0 50p
   let difference = v(inp) - v(inn)
   if const.pass eq 0
     meas tran flip when v(out)=$&const.supply/2 rise=1 td=100n

@@ -48,7 +48,7 @@ xchigh vdd 0 avg_high half_high 0 cmp_clk decision_high comparator
 * divider error against the area alone.
 .control
 set num_threads=1
-tran 50p 400n
+tran 50p 400n 0 50p
 let supply = v(vdd)[0]
 let level = supply/2
 meas tran low_rise when v(clk_low)=$&level rise=1 td=350n

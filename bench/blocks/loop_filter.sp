@@ -53,9 +53,10 @@ while k < 2
   let k = k + 1
 end
 
-* LEAKAGE WITH HOLD LOW AND VCTRL AT 1.3 V
-op
-let leak = abs(i(vleak))*1e9
+* LEAKAGE WITH HOLD LOW AND VCTRL AT 1.3 V, FROM THE LAST RUN
+let ileak = 1
+meas tran ileak avg i(vleak) from=7.8u to=8u
+let leak = abs(ileak)*1e9
 
 * FIGURES
 if failed = 0

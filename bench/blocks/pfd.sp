@@ -80,7 +80,10 @@ end
 
 * FIGURES
 if failed = 0
-  let reset_width = vecmin(widths[0:1])
+  let reset_width = widths[0]
+  if widths[1] < widths[0]
+    let reset_width = widths[1]
+  end
   let width_skew = widths[0] - widths[1]
   let ratio = reset_width/slew
   let up_zero = widths[0]

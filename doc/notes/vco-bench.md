@@ -15,3 +15,12 @@ Each run's operating point also needs gmin stepping (300 to 400 Newton iteration
 - The period guess for each vctrl step comes from the growth the previous band showed on the same step, corrected by the current band's last step. Only the first run of a corner is retried.
 - Each run lasts 7.5 guessed periods at 34 steps a period. Against 100 steps a period, 34 steps read 0.33 % low (band 0, vctrl 0.8 V). model/vco.py skips three rising edges and averages the rest, which leaves at most about 1 % of settling error in band 0 at vctrl 0.5 V and much less elsewhere.
 - The deck skips the direct Newton attempt (`.option noopiter`) and gives vbn and the amplifier output a `.nodeset`.
+
+## Slow start at ss_hot
+
+After the band capacitors' bottom plates got their pull-ups, band 0 at vctrl 1.3 V at ss_hot
+failed all three tries. The ring's amplitude grows for several cycles after the kick, so its early
+periods are short (3.3 ns, settling to 4.0 ns), and each retry took its length from those early
+periods, which again gave six edges instead of seven. A retry now lasts at least 1.4 times the try
+before. The bench then passes at all three corners (range_bottom 25.1 MHz, range_top 1453 MHz,
+band_overlap 84.8 % at ss_hot, `signoff sim signoff/pll.toml vco --corner ss_hot`, schematic).

@@ -1,0 +1,45 @@
+# Starting the closed loop from preset codes
+
+## What failed
+
+Three things kept the first transistor loop runs from showing a clean phase step:
+
+- fb_clk rose 44 ps after the start, because the divider came out of its operating point in an
+  arbitrary state. The PFD was then set by a feedback edge before the first reference edge, and
+  the first comparison was lost.
+- The PFD's evaluated nodes float at DC, so the operating point could leave dn asserted. The pump
+  then charged vctrl by 20 mV before the first reference edge.
+- vctrl was preset from a run of the ring with light loads and then corrected from the first
+  cycles of a full free run, where the ring's period still creeps while its amplitude settles.
+  The loop started up to 0.17 % off frequency, and with the planned filter that alone leaves a
+  phase error of 200 ps or more for over a microsecond.
+
+## Fix
+
+- Every divider stage is preset high by .ic, so fb_clk first rises on the eighth ring cycle, and
+  the free run times that edge. The reference then starts so that its first edge leads it by
+  the 500 ps step.
+- The PFD's evaluated nodes are preset to the idle state by .ic.
+- The ring's frequency is searched with the loop's own loads on its converters (both DCCs, the
+  divider and the output buffers), measured 30 to 60 ns after start, once the ring has settled
+  (see the note on band capacitor drift).
+
+## Run length and band runs
+
+The first runs lasted 60 reference cycles (0.6 us). At tt the error had then reached -60 ps and
+still moved by about 1 ps every ten cycles, because the closed loop keeps a slow pole near the
+filter's zero (R times C1 is 1.6 us) that carries about 20 ps of the step's response at 0.6 us. A
+continuous model of the loop with the ring's 2.0 per volt gives the same tail, 20 ps at 0.6 us and
+15 ps at 1 us. At ss_hot the ring runs for each band at vhold lasted a fixed 40 ns, too short for
+the slowest bands there.
+
+- The loop now runs for 100 reference cycles and prints the error of the last cycle and its drift
+  over the last ten (final_error_ps, drift_ps), so the figure shows how far the tail has gone.
+- Each ring run lasts 25 periods of the slowest frequency that the run can give, guessed from the
+  band before it and the largest band step, and the frequency is counted over its last 8 periods.
+- Bands are run from the fastest down and the scan stops at the first band below 800 MHz, so only
+  the two bands that bracket the target are compared.
+
+At tt the loop then ends 23 ps early with a drift of +2.2 ps over the last ten cycles, and the
+whole bench takes 10.8 CPU minutes, 9.0 of them in the closed loop
+(`signoff sim signoff/pll.toml loop --corner tt`, schematic).
