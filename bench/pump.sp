@@ -97,7 +97,7 @@ let ua_lf = 0
 * NULL SEARCH AT EACH CONTROL VOLTAGE
 * The first run measures cycle 1 at the guess less the bracket and cycle 3 at the
 * guess plus the bracket, each after a cycle at the same skew. The second run settles
-* for three cycles at the secant estimate and measures the fourth.
+* for two cycles at the secant estimate and measures the third.
 while k < 5
   let vcnow = points[k]
   alterparam vc = $&vcnow
@@ -132,16 +132,16 @@ while k < 5
   alterparam sb = $&pcheck
   alterparam sc = $&pcheck
   reset
-  tran 5p 39n 0 50p
+  tran 5p 29n 0 50p
   let vsup = 0
   meas tran vsup avg v(vdd) from=0.5n to=1n
   let half = vsup/2
   let tr2 = -1
   let tf2 = -1
   let q2 = 1
-  meas tran tr2 when v(ref)=$&half rise=4
-  meas tran tf2 when v(fb)=$&half rise=4
-  meas tran q2 integ i(vsense) from=29n to=39n
+  meas tran tr2 when v(ref)=$&half rise=3
+  meas tran tf2 when v(fb)=$&half rise=3
+  meas tran q2 integ i(vsense) from=19n to=29n
   if tr2 < 0 | tf2 < 0 | abs(q2) > 1e-9
     let failed = 1
   end
@@ -153,10 +153,10 @@ while k < 5
     let icp = 1
     let ibias = 1
     let ilf = 1
-    meas tran ipfd avg i(vdd_pfd) from=29n to=39n
-    meas tran icp avg i(vdd_cp) from=29n to=39n
-    meas tran ibias avg i(vdd_bias) from=29n to=39n
-    meas tran ilf avg i(vdd_lf) from=29n to=39n
+    meas tran ipfd avg i(vdd_pfd) from=19n to=29n
+    meas tran icp avg i(vdd_cp) from=19n to=29n
+    meas tran ibias avg i(vdd_bias) from=19n to=29n
+    meas tran ilf avg i(vdd_lf) from=19n to=29n
     let ua_pfd = -ipfd*1e6
     let ua_cp = -icp*1e6
     let ua_bias = -ibias*1e6

@@ -34,7 +34,7 @@ SEARCH_TOLERANCE = 1e-4
 KF_GUESS = 2.0               # relative gain per volt, for the first step
 FREE_RUN_NS = 15
 FIRST_EDGE_NS = 2            # earliest first feedback edge that the reference can lead
-LOCK_REF_CYCLES = 100
+LOCK_REF_CYCLES = 80
 JUDGED_CYCLES = 10
 MAX_STEP_PS = 20
 

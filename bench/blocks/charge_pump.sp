@@ -58,6 +58,14 @@ echo "idn_min_ua = $&idn_min"
 echo "idn_max_ua = $&idn_max"
 echo "up_down_mismatch_pct = $&mism"
 
+* MATCH NEAR THE LOCK VOLTAGE, OUTPUT AT 0.9 V
+let iup_mid = dc1.iup[9]*1e6
+let idn_mid = idn[9]*1e6
+let mism_mid = abs(iup_mid - idn_mid)/(0.5*(iup_mid + idn_mid))*100
+echo "iup_0v9_ua = $&iup_mid"
+echo "idn_0v9_ua = $&idn_mid"
+echo "up_down_mismatch_0v9_pct = $&mism_mid"
+
 * IDLE AND HOLD AT BOTH ENDS OF THE RANGE
 alter vdn_src dc = 0
 alter vdnb_src dc = $&vs

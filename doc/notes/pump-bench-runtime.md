@@ -6,7 +6,7 @@ The first pump bench searched each null with separate runs of four cycles each. 
 
 ## Fix
 
-- Each control voltage now takes two runs. The first measures cycle 1 at the guess less 40 ps and cycle 3 at the guess plus 40 ps, each after a cycle at the same skew. The second settles three cycles at the secant estimate and measures the fourth.
+- Each control voltage now takes two runs. The first measures cycle 1 at the guess less 40 ps and cycle 3 at the guess plus 40 ps, each after a cycle at the same skew. The second settles two cycles at the secant estimate and measures the third. With three cycles of settling instead of two the nulls at tt differed by at most 0.25 ps, and the bench took 15 % more CPU.
 - The guess for each point is the null of the point before.
 - `reltol=1e-4` with a 50 ps step limit is within 0.03 fC of the 2 ps result, and KLU is about 25 % faster than the default solver here.
 
