@@ -115,8 +115,8 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
        the first ring cycles, and after 0.6 us the error was still 215 ps and falling.
      - lock rows
      - vctrl is searched in the whole core opened after the pump, counted after the ring has
-       settled. The run lasts 100 reference cycles and prints the error's drift over its last
-       ten. At tt the error ends at -23 ps with a drift of +2.2 ps; the rest of the tail is the
+       settled. The run lasts 80 reference cycles and prints the error's drift over its last
+       ten. At tt the error ends at -26 ps with a drift of +2.3 ps; the rest of the tail is the
        slow pole near the filter's zero (R times C1 is 1.6 us).
      - Loop bench at every corner (final_error_ps, drift_ps).
    * - 13
@@ -129,8 +129,8 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
    * - 19
      - The pending list kept rows that passed.
      - pending list
-     - range_bottom, range_top, band_overlap, power and lock_typical left the list once met at
-       every corner that judges them.
+     - range_bottom, range_top, band_overlap, duty_cycle, power and lock_typical left the list
+       once met at every corner that judges them.
      - Every CI run; ``signoff/pending``.
    * - 25
      - The pump bench fed the reference to the PFD input that pll_core gives to fb_clk, and drove
@@ -148,5 +148,5 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
      - The up level shifter turned its switch off 45 ps later than the down shifter, and the PFD
        read the divider's 70 ps edge 14 ps later than the buffered reference. The shifter's
        pull-up path was doubled and the divider's output inverter doubled, which moved the null
-       by +29 ps. lock_typical is met at 25.3 ps.
+       by +29 ps. lock_typical is met at 28.4 ps.
      - Loop bench at tt (lock_typical); pump bench at tt.

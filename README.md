@@ -18,30 +18,30 @@ clk_out -> two-section RC averager -> clocked comparator against vdd/2 -> duty_h
 
 ## Results
 
-| Row (limit) | tt | ss_hot | ff_cold | Run | Source |
-|---|---|---|---|---|---|
-| range_bottom, lowest band at 1.3 V (at most 400 MHz) | 34.4 MHz | 25.1 MHz | 69.6 MHz | vco | schematic |
-| range_top, highest band at 0.5 V (at least 800 MHz) | 2026 MHz | 1453 MHz | 2904 MHz | vco | schematic |
-| band_overlap (at least 10 %) | 85.5 % | 84.8 % | 84.6 % | vco | schematic |
-| static_phase_error without mismatch (at most 40 ps) | 53.4 ps | 244.9 ps | 38.7 ps | pump, `--samples 0` | schematic |
-| static_phase_error under mismatch (at most 40 ps) | MISMATCH_TT | MISMATCH_SS | MISMATCH_FF | pump, 8 samples a corner | schematic |
-| duty_cycle after trim, without mismatch (50 +/- 1.5 %) | 49.79 % | | | duty, `--samples 0` | schematic |
-| duty_cycle under mismatch | DUTY_TT | DUTY_SS | DUTY_FF | duty, 6 samples a corner | schematic |
-| tap_error under mismatch (at most 20 ps) | TAP_TT | TAP_SS | TAP_FF | duty, 6 samples a corner | schematic |
-| power at 800 MHz in lock (at most 20 mW at tt) | 5.94 mW | 4.07 mW | 8.06 mW | loop | schematic |
-| lock_typical and lock_corners, peak error over the last ten reference cycles (at most 50 ps) | 25.3 ps | 57.1 ps | 41.3 ps | loop | schematic |
-| final error and its drift over the last ten cycles | -23.3 ps, +2.2 ps | -55.4 ps, +2.0 ps | -40.9 ps, -0.4 ps | loop | schematic |
-| loop bench CPU time | 10.8 min | 11.5 min | 12.5 min | loop | |
+| Row (limit) | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|
+| range_bottom, lowest band at 1.3 V (at most 400 MHz) | 34.4 MHz | 25.1 MHz | 69.6 MHz | schematic |
+| range_top, highest band at 0.5 V (at least 800 MHz) | 2026 MHz | 1453 MHz | 2904 MHz | schematic |
+| band_overlap (at least 10 %) | 85.5 % | 84.8 % | 84.6 % | schematic |
+| static_phase_error, 8 samples a corner (at most 40 ps) | 44.8 to 157.2 ps | 103.3 to 353.7 ps | 24.3 to 113.5 ps | schematic, not met |
+| static_phase_error without mismatch | 53.5 ps | 245.1 ps | 38.8 ps | schematic, not met |
+| duty_cycle after trim, 6 samples a corner (50 +/- 1.5 %) | 49.60 to 50.06 % | 49.42 to 49.74 % | 49.71 to 50.04 % | schematic |
+| tap_error, 6 samples a corner (at most 20 ps) | 14.5 to 49.9 ps | 25.6 to 92.1 ps | 12.8 to 35.1 ps | schematic, not met |
+| power at 800 MHz in lock (at most 20 mW at tt) | 5.94 mW | 4.07 mW | 8.06 mW | schematic |
+| lock_typical and lock_corners, peak error over the last ten reference cycles (at most 50 ps) | 28.4 ps | 61.5 ps | 43.2 ps | schematic, not met at ss_hot |
+| final error and its drift over the last ten cycles | -26.3 ps, +2.3 ps | -59.5 ps, +2.2 ps | -41.8 ps, +1.1 ps | schematic |
+| pump_current_match, up against down at 0.9 V (at most 3 %) | 0.65 % | 1.33 % | 2.37 % | schematic |
+| divider_range and divider_fast_hot, failing input frequencies (none) | 0 | 0 | 0, and 0 at 125 C and 1.71 V | schematic |
 
-The vco, pump (without mismatch) and loop figures come from `signoff sim signoff/pll.toml BENCH
---corner CORNER` runs of the committed design. The figures under mismatch come from the CI run of
-`signoff run signoff/pll.toml` on a clean clone. The rows of the loop model, the logic and its flow
-are not built yet. static_phase_error, duty_cycle, tap_error and lock_corners at ss_hot are not
-met, and stand in `signoff/pending` with their reasons.
+Every figure above comes from one CI run of `signoff run signoff/pll.toml` on a clean clone,
+except the pump's nulls without mismatch, which come from `signoff sim signoff/pll.toml pump
+--corner CORNER --samples 0`. The whole transistor loop at tt took 13.9 CPU minutes in that run.
+The rows of the loop model, the logic and its flow are not built yet.
 
 Every figure is from schematics with junction areas and estimated wire loads. No layout has been
 drawn yet. Figures that are not met, and every part of the statement of work not built yet, are
-listed in `signoff/pending`.
+listed in `signoff/pending`. The lock transient at tt is in `doc/img/lock_transient.png` and the
+tuning curves at tt in `doc/img/vco_tuning.png`.
 
 ## Tools
 

@@ -42,7 +42,7 @@ edge by as much.
   another +9 ps. The divider bench still divides from 40 MHz to 1.6 GHz at tt, ss_hot, ff_cold
   and fast devices at 125 C and 1.71 V.
 
-After the fix the bench reads -10 ps near 0.82 V at tt, and the loop run of 100 reference cycles
-ends at -23 ps with a drift of +2.2 ps over its last ten cycles, towards the bench's figure
-(`signoff sim signoff/pll.toml loop --corner tt`, schematic). Over the whole control range the
+After the fix the bench reads -10 ps near 0.82 V at tt, and the loop run of 80 reference cycles
+ends at -26 ps with a drift of +2.3 ps over its last ten cycles, towards the bench's figure
+(CI run of `signoff run signoff/pll.toml`, schematic). Over the whole control range the
 nulls are still far apart, which the note on the pump's static phase error records.

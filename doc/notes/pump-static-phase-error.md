@@ -18,13 +18,15 @@ feedback edge leads.
 
 | Corner | 0.5 V | 0.7 V | 0.9 V | 1.1 V | 1.3 V | Gain at the null (uA) |
 |---|---|---|---|---|---|---|
-| tt | -28.8 | -4.2 | -14.3 | -19.1 | +53.4 | 37 to 40 |
-| ss_hot | -49.3 | -9.1 | -23.3 | +7.3 | +244.9 | 30 to 32 |
-| ff_cold | -38.7 | -21.2 | -28.9 | -36.5 | -15.8 | 47 to 49 |
+| tt | -28.9 | -4.4 | -14.5 | -19.2 | +53.5 | 37 to 40 |
+| ss_hot | -50.4 | -9.3 | -23.8 | +8.4 | +245.1 | 30 to 32 |
+| ff_cold | -38.8 | -21.6 | -29.2 | -36.1 | -15.7 | 47 to 49 |
 
 The row of the specification (40 ps at every corner, under mismatch) is missed at tt and ss_hot
 without mismatch, at both ends of the control range. Near the lock voltage at tt (0.82 V) the null
-is about -10 ps. The figures under mismatch are those of the CI run.
+is about -10 ps. Under mismatch, the CI run of `signoff run signoff/pll.toml` (8 samples a corner,
+schematic) gave a worst null of 44.8 to 157.2 ps at tt, 103.3 to 353.7 ps at ss_hot and 24.3 to
+113.5 ps at ff_cold, 22 of the 24 samples over 40 ps.
 
 ## Attempts
 
