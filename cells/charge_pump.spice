@@ -81,9 +81,9 @@ xcvgl vgl vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ takes the gate charge of M2
 xcvgh vgh vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ takes the gate charge of M3
 
 * UP LEVEL SHIFTER
-xlsu_h lsuh hold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ open while hold, so gu stays low
-xlsu_1 lsup up_b lsuh vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ charges the M2 gate through the clamp
-xlsu_c lsup vdd gu vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ source follower stops gu one threshold below vdd
+xlsu_h lsuh hold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ open while hold, so gu stays low; 8 um like xlsu_1
+xlsu_1 lsup up_b lsuh vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ charges the M2 gate through the clamp; at 4 um the up switch turned off 45 ps after the down one
+xlsu_c lsup vdd gu vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ source follower stops gu one threshold below vdd; 8 um like xlsu_1
 xlsu_2 gu up_b vgl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls the M2 gate to vgl
 xlsu_k gu hold vgl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, only for hold
 
@@ -95,7 +95,7 @@ xlsd_2 lsdn dn lsdh vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 
 xlsd_h lsdh hold_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ open while hold, so gd stays high
 
 * DUMMY LOADS ON THE UNUSED PHASES
-xdum_pu vdd up vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same gate load as a level shifter input
+xdum_pu vdd up vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same gate load as xlsu_1 on up_b
 xdum_nu vss up vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same gate load as a level shifter input
 xdum_pd vdd dn_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same gate load as a level shifter input
 xdum_nd vss dn_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same gate load as a level shifter input

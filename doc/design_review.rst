@@ -7,7 +7,7 @@ corner, the logic's sequences, CPU time) and reported only faults that they coul
 simulated in the review itself. The plan was fixed before design work started, and a second reading
 of the plan and the statement of work added cases 9 to 11 later. A review of the first landed design,
 with its CI run and two longer runs of its benches, gave findings 12 to 27. Those that the closed loop
-at typical depends on (12, 13, 19, 25 and 26) are entered below. The others (14 to 18 and 20 to 24,
+at typical depends on (12, 13, 19, 20, 25 and 26) are entered below. The others (14 to 18, 21 to 24
 and 27) are not entered yet.
 
 The table keeps each finding with the run that covers it now. "Not built yet" means the covering
@@ -132,6 +132,17 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
      - range_bottom, range_top, band_overlap, duty_cycle, power and lock_typical left the list
        once met at every corner that judges them.
      - Every CI run; ``signoff/pending``.
+   * - 20
+     - CI over its aim: the benches and the fault reruns came to more CPU than a 2-core machine
+       can finish in its time.
+     - CI time
+     - Partly done. The mirror-leg fault is aimed at a 7 s block-bench row instead of the 24 runs
+       of the pump row, the loop simulates only the two bands around 800 MHz and runs a fixed
+       80 reference cycles, the pump bench settles two cycles at its null, and the duty bench
+       uses KLU. The loop does not yet stop on its printed drift, and the duty search still waits
+       four comparator clocks a bit. CI took 224 and then 312 CPU minutes (the second on a
+       slower spell of the machine), over the 200 allowed; the row stands in the pending list.
+     - CI wall and CPU time in each closing note; design note on the CI budget.
    * - 25
      - The pump bench fed the reference to the PFD input that pll_core gives to fb_clk, and drove
        its feedback from a kit buffer, so its null had the wrong sign against the loop.
