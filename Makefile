@@ -32,7 +32,7 @@ vco pump duty divider: deps
 	$(SIM) $@ --corner $(CORNER) --samples 0
 
 plots: vco
-	$(PYTHON) -m model.plot_vco build/signoff/pll.sim.vco/spec/vco/$(CORNER)/tuning.csv --output doc/img/vco_tuning.png
+	$(PYTHON) -m bench.plot_vco build/signoff/pll.sim.vco/spec/vco/$(CORNER)/tuning.csv --output doc/img/vco_tuning.png
 
 clean:
 	rm -rf build
