@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure
+from bench import measure
 
 FREQUENCIES_MHZ = (1600, 800, 400, 300, 100, 40)
 RATIO = 8

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure
+from bench import measure
 
 WAVE_FILE = "duty_wave.txt"
 CODE_BITS = ("v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure
+from bench import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure
+from bench import measure
 
 BANDS = tuple(range(8))
 TUNING_MV = tuple(range(500, 1301, 100))

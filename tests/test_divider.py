@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import divider, measure
+from bench import divider, measure
 
 EDGE = 40e-12
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import duty, measure
+from bench import duty, measure
 
 SUPPLY = 1.8
 PERIOD = 1.25e-9

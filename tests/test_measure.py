@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import measure
+from bench import measure
 
 
 def square(period, duty, cycles, delay=0.0, points=400):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import measure, vco
+from bench import measure, vco
 
 
 def ring_vectors(frequency, cycles, supply=1.8, decay=0.0, follow=True, points=80):
