@@ -1,0 +1,628 @@
+import functools
+import json
+import math
+import os
+import tempfile
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Timer
+
+from model.loop import Loop, Parameters, pick_band
+from tests.logic.bench import (AUTO_DUTY, BAND, CAL_FAIL, COUNT, CTRL, CTRL_RESET, DUTY, DUTY_DONE,
+                               DUTY_FAIL, ENABLE, ICP, LOST_LOCK, RELOCK, STATUS, Bench)
+from tests.logic.plant import DutyPlant, FixedPlant, LoopPlant, allowed_bands
+
+ROOT = Path(__file__).resolve().parents[2]
+FIXTURES = ROOT / "tests" / "fixtures"
+DUTY_FIXTURE = FIXTURES / "duty_tt.json"
+
+HOLD_CYCLES = 300          # the sequencer's hold before the first count
+TIMEOUT_CYCLES = 1024      # the sequencer's lock time-out
+WINDOW_CYCLES = 72         # a lock window with its handshake, a little over
+SEARCH_CYCLES = 4 * 80
+RELEASE_CYCLES = 3         # the reset synchroniser's delay, before the first register write
+LOCK_LIMIT = HOLD_CYCLES + SEARCH_CYCLES + 2 * (TIMEOUT_CYCLES + HOLD_CYCLES) + 200
+
+CASES = []
+
+
+# RESULTS
+
+def write_result(result):
+    line = json.dumps(result)
+    path = os.environ.get("LOGIC_RESULTS")
+    if path:
+        with open(path, "a") as results:
+            results.write(line + "\n")
+    cocotb.log.info(line)
+
+
+def record(name, passed, reason=""):
+    write_result({"case": name, "pass": bool(passed), "reason": reason})
+
+
+def case(function):
+    """A named bench case. An exception is recorded as a miss of that case."""
+    CASES.append(function.__name__)
+
+    @functools.wraps(function)
+    async def wrapper(dut):
+        try:
+            await function(dut)
+        except Exception as error:
+            record(function.__name__, False, f"{type(error).__name__}: {error}")
+
+    wrapper.__qualname__ = function.__name__
+    return cocotb.test()(wrapper)
+
+
+def fixture(corner):
+    """Measured loop parameters of a corner."""
+    return Parameters.load(FIXTURES / f"loop_{corner}.json")
+
+
+def duty_transfer():
+    return json.loads(DUTY_FIXTURE.read_text())["duty_pct"]
+
+
+def megahertz(f_ref):
+    return f"{f_ref / 1e6:.2f}MHz"
+
+
+# RESET
+# This test runs first, while every flop still holds its power-up X.
+
+OUTPUTS = ("pd", "hold", "band", "icp", "code", "cmp_clk", "cmp_swap", "lock")
+FB_DOMAIN = ("fb_count", "fb_busy")
+
+
+def unknown(dut, names, found):
+    for name in names:
+        handle = getattr(dut, name) if name in OUTPUTS else getattr(dut.dut, name)
+        if not handle.value.is_resolvable:
+            found.add(name)
+
+
+@cocotb.test()
+async def reset_outputs(dut):
+    """Outputs after an asynchronous reset with no clock, then with the reference but no fb_clk."""
+    found = set()
+    dut.rst_n.value = 0
+    await Timer(1, "ns")
+    unknown(dut, OUTPUTS + FB_DOMAIN, found)
+    for address in range(8):
+        dut.reg_addr.value = address
+        await Timer(1, "ns")
+        if not dut.reg_rdata.value.is_resolvable:
+            found.add(f"reg_rdata at {address}")
+
+    dut.rst_n.value = 1
+    for _ in range(8):
+        dut.ref_clk.value = 1
+        await Timer(5, "ns")
+        dut.ref_clk.value = 0
+        await Timer(5, "ns")
+    unknown(dut, OUTPUTS + FB_DOMAIN, found)
+    for address in range(8):
+        dut.reg_addr.value = address
+        await Timer(1, "ns")
+        if not dut.reg_rdata.value.is_resolvable:
+            found.add(f"reg_rdata at {address} after release")
+    write_result({"unknown_outputs": len(found), "names": sorted(found)})
+
+
+# LOCK RUNS
+
+async def lock_run(dut, parameters, f_ref, vctrl=None, limit=LOCK_LIMIT):
+    bench = Bench(dut, f_ref, LoopPlant(parameters, f_ref, vctrl=vctrl))
+    await bench.reset()
+    await bench.run(limit, until=lambda out: out.lock or out.status & CAL_FAIL)
+    return bench
+
+
+def judge_lock(bench, parameters, f_ref):
+    """Reasons against a run that should have locked, and a line on the run."""
+    out = bench.out
+    problems = []
+    if out.status & CAL_FAIL:
+        problems.append("cal_fail set")
+    if not out.lock:
+        problems.append(f"no lock after {bench.cycle} cycles")
+    allowed = allowed_bands(parameters, f_ref)
+    if out.band not in allowed:
+        problems.append(f"band {out.band} kept where the rule allows {sorted(allowed)}")
+    if not bench.count_holds or bench.count_holds[0] * bench.period < 3e-6:
+        first = bench.count_holds[0] if bench.count_holds else 0
+        problems.append(f"first count after {first} cycles of hold, under 3 us")
+    detail = f"band {out.band}"
+    if out.lock:
+        detail += f", lock at {bench.lock_time(bench.cycle) * 1e6:.2f} us"
+    return problems, detail
+
+
+async def lock_case(dut, name, parameters, f_ref, vctrl=None, keep_cycles=0):
+    bench = await lock_run(dut, parameters, f_ref, vctrl=vctrl)
+    problems, detail = judge_lock(bench, parameters, f_ref)
+    if not problems and keep_cycles:
+        dropped = await bench.run(keep_cycles, until=lambda out: not out.lock)
+        if dropped is not None:
+            problems.append(f"lock dropped at cycle {dropped}")
+    record(name, not problems, "; ".join(problems) or detail)
+    return bench
+
+
+def band_edges(parameters, low=50e6, high=100e6):
+    """References where the kept band changes, found on a fine grid and bisected."""
+    hold_frequency = [Loop(parameters, low, band, parameters.vhold).frequency() for band in range(8)]
+
+    def kept(f_ref):
+        return pick_band({band: math.floor(64 * f / (parameters.divide * f_ref))
+                          for band, f in enumerate(hold_frequency)})
+
+    steps = 2000
+    grid = [low * (high / low) ** (i / steps) for i in range(steps + 1)]
+    edges = []
+    for a, b in zip(grid, grid[1:]):
+        if kept(a) != kept(b):
+            for _ in range(30):
+                middle = (a + b) / 2
+                a, b = (middle, b) if kept(middle) == kept(a) else (a, middle)
+            edges.append((a + b) / 2)
+    return edges
+
+
+def sweep_references(parameters):
+    points = [50e6, 100e6]
+    for edge in band_edges(parameters):
+        points += [edge * 0.997, edge, edge * 1.003]
+    return sorted(f for f in points if 50e6 <= f <= 100e6)
+
+
+# COLD START AND BAND SWEEP
+
+def cold_start_case(corner, f_ref):
+    async def run(dut):
+        parameters = fixture(corner)
+        await lock_case(dut, f"cold_start_{corner}_{f_ref / 1e6:.0f}MHz", parameters, f_ref, keep_cycles=150)
+    run.__name__ = f"cold_start_{corner}_{f_ref / 1e6:.0f}MHz"
+    return run
+
+
+def sweep_case(corner):
+    async def run(dut):
+        parameters = fixture(corner)
+        for f_ref in sweep_references(parameters):
+            await lock_case(dut, f"band_sweep_{corner}_{megahertz(f_ref)}", parameters, f_ref)
+    run.__name__ = f"band_sweep_{corner}"
+    return run
+
+
+def corner_names():
+    """Corners with fixtures, known before the simulator starts so every case is named."""
+    names = {path.stem[len("loop_"):] for path in FIXTURES.glob("loop_*.json")}
+    return sorted(names | {"tt", "ss_hot", "ff_cold"})
+
+
+for _corner in corner_names():
+    for _f_ref in (50e6, 100e6):
+        globals()[f"cold_start_{_corner}_{_f_ref / 1e6:.0f}MHz"] = case(cold_start_case(_corner, _f_ref))
+    globals()[f"band_sweep_{_corner}"] = case(sweep_case(_corner))
+
+
+# REFERENCES OUT OF REACH
+
+async def unreachable(dut, name, f_ref):
+    parameters = fixture("tt")
+    bench = Bench(dut, f_ref, LoopPlant(parameters, f_ref))
+    await bench.reset()
+    failed = await bench.run(LOCK_LIMIT, until=lambda out: out.status & CAL_FAIL)
+    locked = await bench.run(4 * WINDOW_CYCLES, until=lambda out: out.lock)
+    problems = []
+    if failed is None:
+        problems.append(f"cal_fail not set after {LOCK_LIMIT} cycles")
+    if locked is not None or bench.out.lock:
+        problems.append("lock asserted")
+    detail = f"cal_fail at {failed} cycles, band {bench.out.band}" if failed else ""
+    record(name, not problems, "; ".join(problems) or detail)
+
+
+@case
+async def unreachable_reference_15MHz(dut):
+    await unreachable(dut, "unreachable_reference_15MHz", 15e6)
+
+
+@case
+async def unreachable_reference_250MHz(dut):
+    await unreachable(dut, "unreachable_reference_250MHz", 250e6)
+
+
+# LOCK TIME-OUT
+
+def reach_limited(corner, slower, faster=None):
+    """Loop parameters in which band slower cannot speed up from hold and, where given, band faster
+    cannot slow down from it, as where a band's reach falls short of its measured curve."""
+    data = json.loads((FIXTURES / f"loop_{corner}.json").read_text())
+    parameters = Parameters.load(FIXTURES / f"loop_{corner}.json")
+    vhold = parameters.vhold
+    for band, stops_below in ((slower, True), (faster, False)):
+        if band is None:
+            continue
+        curve = data["bands"][band]
+        at_hold = Loop(parameters, 50e6, band, vhold).frequency()
+        flat = [v < vhold if stops_below else v > vhold for v in curve["vctrl"]]
+        curve["freq_hz"] = [at_hold * (1 - 0.01 * (v - vhold)) if level else f
+                            for v, f, level in zip(curve["vctrl"], curve["freq_hz"], flat)]
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "parameters.json"
+        path.write_text(json.dumps(data))
+        return Parameters.load(path)
+
+
+def slower_band_reference(parameters):
+    """A reference from 50 to 100 MHz at which the rule keeps the slower band of its bracket."""
+    for band in range(1, 8):
+        f_ref = Loop(parameters, 50e6, band, parameters.vhold).frequency() / parameters.divide * 64 / 59.5
+        counts = {b: math.floor(64 * Loop(parameters, f_ref, b, parameters.vhold).frequency()
+                                / (parameters.divide * f_ref)) for b in range(8)}
+        if 50e6 <= f_ref <= 100e6 and pick_band(counts) == band and counts[band - 1] >= 64:
+            return f_ref, band
+    raise ValueError("no reference from 50 to 100 MHz keeps the slower band of its bracket")
+
+
+@case
+async def lock_timeout_retry(dut):
+    f_ref, band = slower_band_reference(fixture("tt"))
+    parameters = reach_limited("tt", band)
+    bench = Bench(dut, f_ref, LoopPlant(parameters, f_ref))
+    await bench.reset()
+    await bench.run(LOCK_LIMIT, until=lambda out: out.lock or out.status & CAL_FAIL)
+    problems = []
+    if not bench.out.lock:
+        problems.append(f"no lock after {bench.cycle} cycles")
+    if bench.out.status & CAL_FAIL:
+        problems.append("cal_fail set")
+    if bench.out.band != band - 1:
+        problems.append(f"band {bench.out.band}, the faster band {band - 1} should be tried after band {band}")
+    if len(bench.count_holds) < 4 or bench.cycle < HOLD_CYCLES + TIMEOUT_CYCLES:
+        problems.append("locked before any time-out")
+    record("lock_timeout_retry", not problems, "; ".join(problems) or
+           f"{megahertz(f_ref)}, band {band} cannot climb, lock on band {band - 1} at "
+           f"{bench.lock_time(bench.cycle) * 1e6:.2f} us")
+
+
+@case
+async def lock_timeout_cal_fail(dut):
+    f_ref, band = slower_band_reference(fixture("tt"))
+    parameters = reach_limited("tt", band, band - 1)
+    bench = Bench(dut, f_ref, LoopPlant(parameters, f_ref))
+    await bench.reset()
+    failed = await bench.run(LOCK_LIMIT, until=lambda out: out.lock or out.status & CAL_FAIL)
+    problems = []
+    if bench.out.lock:
+        problems.append("lock asserted")
+    if not bench.out.status & CAL_FAIL:
+        problems.append(f"cal_fail not set after {bench.cycle} cycles")
+    elif failed < HOLD_CYCLES + 2 * TIMEOUT_CYCLES:
+        problems.append(f"cal_fail at cycle {failed}, before both bands had timed out")
+    record("lock_timeout_cal_fail", not problems, "; ".join(problems) or
+           f"{megahertz(f_ref)}, bands {band} and {band - 1} cannot reach, cal_fail at cycle {failed}")
+
+
+# CONTROL VOLTAGE AT A RAIL
+
+async def rail_start(dut, name, vctrl):
+    # A count taken before vctrl has come from the rail to vhold reads the ring fast or slow, and
+    # at 84 MHz that is enough to clear the wrong bit of the search.
+    parameters = fixture("tt")
+    await lock_case(dut, name, parameters, 84e6, vctrl=parameters.vdd if vctrl is None else vctrl)
+
+
+@case
+async def vctrl_start_0V(dut):
+    await rail_start(dut, "vctrl_start_0V", 0.0)
+
+
+@case
+async def vctrl_start_vdd(dut):
+    await rail_start(dut, "vctrl_start_vdd", None)
+
+
+# LOCK DETECTION
+
+async def fixed_run(dut, f_ref, error_s, cycles, glitch=None, skip=None, until=None):
+    """The band override and a feedback with a fixed edge error, so the detector alone is judged."""
+    bench = Bench(dut, f_ref, FixedPlant(f_ref, error_s))
+    if glitch:
+        bench.glitch = glitch
+    if skip:
+        bench.skip = skip
+    await bench.reset()
+    await bench.run(RELEASE_CYCLES)
+    await bench.write(CTRL, ENABLE | AUTO_DUTY)
+    at = await bench.run(cycles, until=until)
+    return bench, at
+
+
+LOCK_WAIT = HOLD_CYCLES + 6 * WINDOW_CYCLES
+NO_LOCK_WAIT = HOLD_CYCLES + 10 * WINDOW_CYCLES
+
+
+def phase_case(name, error_periods=None, error_s=None, locks=True):
+    async def run(dut):
+        f_ref = 100e6
+        error = error_s if error_s is not None else error_periods / f_ref
+        bench, at = await fixed_run(dut, f_ref, error, LOCK_WAIT if locks else NO_LOCK_WAIT,
+                                    until=lambda out: out.lock)
+        if locks:
+            passed = at is not None
+            reason = f"lock at cycle {at}" if passed else f"no lock in {LOCK_WAIT} cycles"
+        else:
+            passed = at is None
+            reason = f"no lock in {NO_LOCK_WAIT} cycles" if passed else f"lock asserted at cycle {at}"
+        record(name, passed, f"feedback {error * 1e12:+.0f} ps: {reason}")
+    run.__name__ = name
+    return case(run)
+
+
+phase_lead_10ps = phase_case("phase_lead_10ps", error_s=-10e-12)
+phase_lag_10ps = phase_case("phase_lag_10ps", error_s=10e-12)
+phase_lead_40ps = phase_case("phase_lead_40ps", error_s=-40e-12)
+phase_lag_40ps = phase_case("phase_lag_40ps", error_s=40e-12)
+phase_lead_eighth = phase_case("phase_lead_eighth", error_periods=-1 / 8)
+phase_lag_eighth = phase_case("phase_lag_eighth", error_periods=1 / 8)
+phase_lead_three_eighths = phase_case("phase_lead_three_eighths", error_periods=-3 / 8, locks=False)
+phase_lag_three_eighths = phase_case("phase_lag_three_eighths", error_periods=3 / 8, locks=False)
+
+
+def count_case(name, extra, locks):
+    """extra fb_clk edges in every 64 reference cycles: glitches in the low half of fb_clk, or
+    missing edges where fb_quad still toggles."""
+    async def run(dut):
+        f_ref = 100e6
+        spacing = 64 // abs(extra)
+        period = 1 / f_ref
+        glitch = (lambda cycle: 0.75 * period if cycle % spacing == 0 else None) if extra > 0 else None
+        skip = (lambda cycle: cycle % spacing == 0) if extra < 0 else None
+        bench, at = await fixed_run(dut, f_ref, 0.0, LOCK_WAIT if locks else NO_LOCK_WAIT, glitch=glitch, skip=skip,
+                                    until=lambda out: out.lock)
+        count = await bench.read(COUNT)
+        if locks:
+            passed = at is not None
+            reason = f"lock at cycle {at}" if passed else "no lock"
+        else:
+            passed = at is None
+            reason = "no lock" if passed else f"lock asserted at cycle {at}"
+        record(name, passed, f"count {count}: {reason}")
+    run.__name__ = name
+    return case(run)
+
+
+count_65_locks = count_case("count_65_locks", 1, True)
+count_66_no_lock = count_case("count_66_no_lock", 2, False)
+count_63_locks = count_case("count_63_locks", -1, True)
+count_62_no_lock = count_case("count_62_no_lock", -2, False)
+
+
+async def locked_fixed(dut, missed_windows):
+    """Lock on a clean feedback, then three glitches in each of the next missed_windows windows."""
+    f_ref = 100e6
+    period = 1 / f_ref
+    targets = set()
+    holder = {}
+
+    def glitch(cycle):
+        bench = holder["bench"]
+        if len(bench.count_holds) - 1 in targets and bench.counting:
+            offset = cycle - bench.window_opened
+            if offset in (10, 20, 30):
+                return 0.75 * period
+        return None
+
+    bench = Bench(dut, f_ref, FixedPlant(f_ref, 0.0))
+    holder["bench"] = bench
+    bench.glitch = glitch
+    await bench.reset()
+    await bench.run(RELEASE_CYCLES)
+    await bench.write(CTRL, ENABLE | AUTO_DUTY)
+    at = await bench.run(LOCK_WAIT, until=lambda out: out.lock)
+    if at is None:
+        return bench, "no lock before the disturbance"
+    opened = len(bench.count_holds)
+    targets.update(range(opened, opened + missed_windows))
+    dropped = await bench.run((missed_windows + 3) * WINDOW_CYCLES, until=lambda out: not out.lock)
+    return bench, dropped
+
+
+@case
+async def single_missed_window_keeps_lock(dut):
+    bench, dropped = await locked_fixed(dut, 1)
+    if isinstance(dropped, str):
+        record("single_missed_window_keeps_lock", False, dropped)
+        return
+    record("single_missed_window_keeps_lock", dropped is None and not bench.out.status & LOST_LOCK,
+           "lock kept" if dropped is None else f"lock dropped at cycle {dropped}")
+
+
+@case
+async def two_missed_windows_lose_lock(dut):
+    bench, dropped = await locked_fixed(dut, 2)
+    if isinstance(dropped, str):
+        record("two_missed_windows_lose_lock", False, dropped)
+        return
+    await bench.run(2)
+    problems = []
+    if dropped is None:
+        problems.append("lock kept through two missed windows")
+    if not bench.out.status & LOST_LOCK:
+        problems.append("lost_lock not set")
+    record("two_missed_windows_lose_lock", not problems, "; ".join(problems) or f"lock dropped at cycle {dropped}")
+
+
+# REFERENCE DROPOUT
+
+DROPOUT_CYCLES = 200
+
+
+@case
+async def reference_dropout(dut):
+    parameters = fixture("tt")
+    f_ref = 100e6
+    bench = Bench(dut, f_ref, LoopPlant(parameters, f_ref))
+    await bench.reset()
+    await bench.run(LOCK_LIMIT, until=lambda out: out.lock or out.status & CAL_FAIL)
+    if not bench.out.lock:
+        record("reference_dropout", False, f"no lock before the dropout after {bench.cycle} cycles")
+        return
+    await bench.run(WINDOW_CYCLES)
+
+    problems = []
+    start = bench.cycle + 2
+    bench.dropout = range(start, start + DROPOUT_CYCLES)
+    lost = await bench.run(DROPOUT_CYCLES + 6 * WINDOW_CYCLES, until=lambda out: not out.lock)
+    await bench.run(2)
+    if lost is None:
+        problems.append("lock kept through the dropout")
+    if not bench.out.status & LOST_LOCK:
+        problems.append("lost_lock not set")
+
+    # The loop settles again by itself, but lock must wait for CTRL.relock.
+    early = await bench.run(12 * WINDOW_CYCLES, until=lambda out: out.lock)
+    settled_ps = abs(bench.plant.error_s or 0.0) * 1e12
+    if early is not None:
+        problems.append(f"lock asserted at cycle {early} without CTRL.relock")
+    if not bench.out.status & LOST_LOCK:
+        problems.append("lost_lock cleared by itself")
+
+    opened = len(bench.count_holds)
+    await bench.write(CTRL, CTRL_RESET | RELOCK)
+    relocked = await bench.run(LOCK_LIMIT, until=lambda out: out.lock or out.status & CAL_FAIL)
+    await bench.run(2)
+    if relocked is None or not bench.out.lock:
+        problems.append("no lock after CTRL.relock")
+    holds = bench.count_holds[opened:]
+    if not holds or holds[0] * bench.period < 3e-6:
+        problems.append(f"relock counted after {holds[0] if holds else 0} cycles of hold, under 3 us")
+    if not bench.out.status & LOST_LOCK:
+        problems.append("lost_lock not sticky through the relock")
+    await bench.write(STATUS, LOST_LOCK)
+    await bench.run(2)
+    if bench.out.status & LOST_LOCK:
+        problems.append("lost_lock not cleared by writing 1")
+
+    record("reference_dropout", not problems, "; ".join(problems) or
+           f"{DROPOUT_CYCLES} cycles without reference, lock dropped at cycle {lost}, "
+           f"loop error {settled_ps:.0f} ps with lock held low, relocked at cycle {relocked}")
+
+
+# DUTY SEARCH
+
+async def duty_run(dut, shift_pct):
+    f_ref = 100e6
+    duty = DutyPlant(duty_transfer(), f_ref, shift_pct=shift_pct)
+    bench = Bench(dut, f_ref, FixedPlant(f_ref), duty=duty)
+    await bench.reset()
+    await bench.run(RELEASE_CYCLES)
+    await bench.write(CTRL, ENABLE | AUTO_DUTY)
+    await bench.run(LOCK_WAIT, until=lambda out: out.lock)
+    await bench.run(6 * 48, until=lambda out: out.status & DUTY_DONE)
+    await bench.run(2)
+    return bench, duty
+
+
+@case
+async def duty_search_tt(dut):
+    bench, duty = await duty_run(dut, 0.0)
+    code = bench.out.code
+    duties = [duty.duty(c) for c in range(64)]
+    best = min(range(64), key=lambda c: abs(duties[c] - 50))
+    problems = []
+    if not bench.out.status & DUTY_DONE:
+        problems.append("duty_done not set")
+    if bench.out.status & DUTY_FAIL:
+        problems.append("duty_fail set")
+    if abs(code - best) > 1:
+        problems.append(f"code {code} ({duties[code]:.2f} %), the nearest to 50 % is {best}")
+    record("duty_search_tt", not problems, "; ".join(problems) or
+           f"code {code}, {duties[code]:.2f} % (nearest code {best}, comparator offset {duty.offset} %)")
+
+
+async def duty_fail_case(dut, name, shift_pct, end_code):
+    bench, duty = await duty_run(dut, shift_pct)
+    problems = []
+    if not bench.out.status & DUTY_DONE:
+        problems.append("duty_done not set")
+    if not bench.out.status & DUTY_FAIL:
+        problems.append("duty_fail not set")
+    if bench.out.code != end_code:
+        problems.append(f"search ended at code {bench.out.code}")
+    record(name, not problems, "; ".join(problems) or f"transfer moved {shift_pct:+.0f} %, code {bench.out.code}")
+
+
+@case
+async def duty_fail_code0(dut):
+    await duty_fail_case(dut, "duty_fail_code0", 20.0, 0)
+
+
+@case
+async def duty_fail_code63(dut):
+    await duty_fail_case(dut, "duty_fail_code63", -15.0, 63)
+
+
+# REGISTERS
+
+@case
+async def registers(dut):
+    f_ref = 100e6
+    bench = Bench(dut, f_ref, FixedPlant(f_ref))
+    await bench.reset()
+    problems = []
+
+    def expect(what, value, wanted, mask=0xFFFF):
+        if value & mask != wanted:
+            problems.append(f"{what} read {value & mask:#x}, expected {wanted:#x}")
+
+    expect("CTRL after reset", await bench.read(CTRL), CTRL_RESET)
+    expect("BAND override after reset", await bench.read(BAND), 4, 0x7)
+    expect("ICP after reset", await bench.read(ICP), 1)
+    expect("DUTY override after reset", await bench.read(DUTY), 32, 0x3F)
+    expect("COUNT after reset", await bench.read(COUNT), 0)
+
+    await bench.write(CTRL, 0xFFFF)
+    expect("CTRL written with ones", await bench.read(CTRL), 0xF)
+    await bench.write(ICP, 0xFFFF)
+    expect("ICP written with ones", await bench.read(ICP), 3)
+    await bench.write(BAND, 0xFFFF)
+    expect("BAND written with ones", await bench.read(BAND), 7, 0xFF)
+    await bench.write(DUTY, 0xFFFF)
+    expect("DUTY written with ones", await bench.read(DUTY), 63, 0xFF)
+
+    # overrides reach the core
+    await bench.write(CTRL, ENABLE)
+    await bench.write(BAND, 2)
+    await bench.write(DUTY, 17)
+    await bench.write(ICP, 0)
+    await bench.run(3)
+    if (bench.out.band, bench.out.code, bench.out.icp) != (2, 17, 0):
+        problems.append(f"band, code and icp at {bench.out.band}, {bench.out.code}, {bench.out.icp} "
+                        "with overrides 2, 17 and 0")
+    band_result = (await bench.read(BAND) >> 8) & 0x7
+    if band_result != 2:
+        problems.append(f"BAND result {band_result} with override 2")
+
+    # read-only registers ignore writes
+    count = await bench.read(COUNT)
+    await bench.write(COUNT, 0x3FF ^ count)
+    expect("COUNT after a write", await bench.read(COUNT), count)
+    await bench.write(STATUS, 0xFFFF & ~LOST_LOCK)
+    status = await bench.read(STATUS)
+    if status & (CAL_FAIL | DUTY_DONE | DUTY_FAIL):
+        problems.append(f"STATUS {status:#x} after a write of ones")
+
+    # enable cleared powers the core down with hold asserted
+    await bench.write(CTRL, 0)
+    await bench.run(3)
+    if (bench.out.pd, bench.out.hold, bench.out.lock) != (1, 1, 0):
+        problems.append(f"pd, hold and lock at {bench.out.pd}, {bench.out.hold}, {bench.out.lock} "
+                        "with enable cleared")
+    record("registers", not problems, "; ".join(problems) or "reset values, masks, overrides and enable")
