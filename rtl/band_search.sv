@@ -6,8 +6,8 @@ module band_search #(
     parameter int SETTLE    = 4,    // reference cycles after a band change before the count
     parameter int TARGET    = 64,
     parameter int CLIMB_MIN = 56,   // a slower band under this count must climb more than 1.14 times
-    parameter int FAIL_LOW  = 48,
-    parameter int FAIL_HIGH = 84
+    parameter int FAIL_LOW  = 48,   // band 0 reaches at most 1.36 times faster than at hold
+    parameter int FAIL_HIGH = 116   // a full band step (1.79, bands 0 and 1 at tt) plus one count
 ) (
     input  logic             clk,
     input  logic             rst_n,

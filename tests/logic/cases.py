@@ -227,14 +227,16 @@ async def unreachable(dut, name, f_ref):
     record(name, not problems, "; ".join(problems) or detail)
 
 
+# At tt band 7 reaches down to 34 MHz and band 0 up to 2.03 GHz over 0.5 to 1.3 V.
+
 @case
-async def unreachable_reference_15MHz(dut):
-    await unreachable(dut, "unreachable_reference_15MHz", 15e6)
+async def unreachable_reference_3MHz(dut):
+    await unreachable(dut, "unreachable_reference_3MHz", 3e6)
 
 
 @case
-async def unreachable_reference_250MHz(dut):
-    await unreachable(dut, "unreachable_reference_250MHz", 250e6)
+async def unreachable_reference_300MHz(dut):
+    await unreachable(dut, "unreachable_reference_300MHz", 300e6)
 
 
 # LOCK TIME-OUT
