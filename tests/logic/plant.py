@@ -99,11 +99,13 @@ class DutyPlant:
     """Duty of clk_out from the trim code, the two-section averager and the swapped comparator.
 
     shift_pct moves the whole transfer, as an input duty far from 50 % would, and offset_pct is
-    the comparator's offset referred to duty.
+    the comparator's offset referred to duty. A decision latched less than three comparator
+    clocks after the code changed comes out inverted, so a search that reads one goes wrong.
     """
 
     SECTION_TAU_S = 20e-9
     STEPS = 4
+    SETTLE_CYCLES = 3 * 8
 
     def __init__(self, transfer_pct, f_ref, shift_pct=0.0, offset_pct=0.2):
         self.transfer = list(transfer_pct)
@@ -112,16 +114,27 @@ class DutyPlant:
         self.offset = offset_pct
         self.first = self.second = 50.0
         self.last_clock = 0
+        self.last_code = None
+        self.since_change = 0
         self.output = 0
+        self.early_decisions = 0
 
     def duty(self, code):
         return self.transfer[code] + self.shift
 
     def cycle(self, code, cmp_clk, cmp_swap):
+        if code != self.last_code:
+            self.since_change = 0
+            self.last_code = code
         if cmp_clk and not self.last_clock:
             difference = self.second - 50.0
-            self.output = int((-difference if cmp_swap else difference) + self.offset > 0)
+            decision = int((-difference if cmp_swap else difference) + self.offset > 0)
+            if self.since_change < self.SETTLE_CYCLES:
+                decision = 1 - decision
+                self.early_decisions += 1
+            self.output = decision
         self.last_clock = cmp_clk
+        self.since_change += 1
 
         target = self.duty(code)
         decay = math.exp(-self.period / self.STEPS / self.SECTION_TAU_S)
