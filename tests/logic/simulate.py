@@ -40,7 +40,9 @@ def build(folder):
 def run(runner, folder, module, environment=None):
     """Run a cocotb module and return the JSON lines its tests wrote."""
     results = folder / f"{module}.jsonl"
+    summary = folder / f"{module}.xml"
     results.unlink(missing_ok=True)
+    summary.unlink(missing_ok=True)
     extra = {"LOGIC_RESULTS": str(results)}
     extra.update(environment or {})
 
@@ -49,10 +51,10 @@ def run(runner, folder, module, environment=None):
         sys.path.insert(0, str(ROOT))
     try:
         runner.test(test_module=f"tests.logic.{module}", hdl_toplevel=TOP, build_dir=folder / "sim_build",
-                    test_dir=folder, results_xml=str(folder / f"{module}.xml"), extra_env=extra,
+                    test_dir=folder, results_xml=str(summary), extra_env=extra,
                     log_file=folder / f"{module}.log")
     except Exception as error:
         raise SimulationError(f"the {module} simulation did not run: {error} (log in {folder / module}.log)") from error
-    if not results.exists():
-        raise SimulationError(f"the {module} simulation wrote no results (log in {folder / module}.log)")
+    if not results.exists() or not summary.exists():
+        raise SimulationError(f"the {module} simulation did not finish (log in {folder / module}.log)")
     return [json.loads(line) for line in results.read_text().splitlines() if line.strip()]
