@@ -6,8 +6,8 @@ module band_search #(
     parameter int SETTLE    = 4,    // reference cycles after a band change before the count
     parameter int TARGET    = 64,
     parameter int CLIMB_MIN = 56,   // a slower band under this count must climb more than 1.14 times
-    parameter int FAIL_LOW  = 48,   // band 0 reaches at most 1.36 times faster than at hold
-    parameter int FAIL_HIGH = 116   // a full band step (1.79, bands 0 and 1 at tt) plus one count
+    parameter int FAIL_LOW  = 48,   // the kept band would have to speed up over 1.33 times
+    parameter int FAIL_HIGH = 116   // a full step of the widest band pair (1.79) plus one count
 ) (
     input  logic             clk,
     input  logic             rst_n,
@@ -130,7 +130,7 @@ module band_search #(
                                 fast_valid <= 1'b1;
                                 fast_count <= count;
                                 band       <= slower_kept ? 3'd1 : 3'd0;
-                                fail       <= slower_kept ? (slow_count < WIDTH'(FAIL_LOW)) :
+                                fail       <= !slower_kept &&
                                               (count < WIDTH'(FAIL_LOW) || count > WIDTH'(FAIL_HIGH));
                                 other       <= slower_kept ? 3'd0 : 3'd1;
                                 other_valid <= 1'b1;

@@ -19,8 +19,8 @@ up to 56 x 1.79 = 100, and 84 fails good parts from about 91 to 100 MHz at ss_ho
 ## Fix
 
 The upper limit is now a full step of the widest measured band pair (1.79, bands 0 and 1 at tt)
-plus one count: cal_fail above 116. The lower limit stays at 48, since a count under 48 on band 0
-asks for more than the 1.36 times that a band can speed up below hold. With the new limit every case
+plus one count: cal_fail above 116. The lower limit stays at 48, where band 0 would have to speed up
+1.33 times, close to the 1.36 to 1.5 times that a band reaches below hold. With the new limit every case
 passes, and ss_hot locks at 100 MHz on band 0 in 15.8 us. A band that counts inside the limits but
 cannot reach the target still ends in cal_fail, through the lock time-out on both bands of the
 bracket (case lock_timeout_cal_fail). The references out of reach in the bench moved to 3 and
