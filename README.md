@@ -52,6 +52,7 @@ The project needs these tools on the machine:
 | `signoff` | the project's sign-off; only a run whose last line is `SIGNOFF PASS` is signed off |
 | ngspice 45 with the SKY130 kit under `$PDK_ROOT` | every bench |
 | Python 3 with numpy, matplotlib and pytest | measurement, plots and tests (`make deps` installs them from PyPI) |
+| Icarus Verilog 13 with cocotb 2.1 | the logic bench (`make deps` installs cocotb from PyPI) |
 | GNU make, patch | the flow and the fault patches |
 
 `signoff run` ends with `SIGNOFF OPEN` while rows stand in `signoff/pending`. That is not a sign-off.
@@ -73,8 +74,9 @@ One bench at one corner while designing: `make vco CORNER=ss_hot` (also `pump`, 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `ring`, `divider` and `pll_core` only connect leaves |
-| `bench/` | the specification's benches (`vco.sp`, `pump.sp`, `duty.sp`), block benches in `bench/blocks/`, and behavioural stand-ins for debugging the loop in `bench/behavioural/` |
-| `model/` | measurement scripts that the benches run, and the loop bench (`model/loop.py`) |
+| `bench/` | the specification's benches (`vco.sp`, `pump.sp`, `duty.sp`), the scripts that run and read them (the loop bench is `bench/loop.py`), block benches in `bench/blocks/`, behavioural stand-ins for debugging the loop in `bench/behavioural/`, and the crossing corners in `bench/crossings.toml` |
+| `model/` | the sampled z-domain loop model (`model/loop.py`) |
+| `rtl/` | the control logic in SystemVerilog, top `pll_ctrl` |
 | `signoff/` | `pll.toml`, the locked limits `pll.limits.toml`, and `pending` |
-| `tests/` | pytest tests of the measurement code, and fault patches in `tests/faults/` |
+| `tests/` | pytest tests of the measurement and model code, the cocotb bench of the logic in `tests/logic/`, and fault patches in `tests/faults/` |
 | `doc/` | the design review, design notes and plots |
