@@ -2,72 +2,104 @@
 
 xr vctrl zero vss sky130_fd_pr__res_high_po w=1.41 l=5.748 $ 1.6 kOhm, same poly and width as the bias resistor
 
-* C1, 1 NF, VARACTOR IN ACCUMULATION WITH MIM ABOVE
-xc1v0 zero vss vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ gate above the well, so accumulation over 0.5 to 1.3 V
-xc1v1 zero vss vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
-xc1v2 zero vss vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
-xc1v3 zero vss vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
-xc1v4 zero vss vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
-xc1v5 zero vss vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
-xc1v6 zero vss vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
-xc1v7 zero vss vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
-xc1v8 zero vss vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
-xc1v9 zero vss vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
-xc1v10 zero vss vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
-xc1v11 zero vss vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
-xc1m0 zero vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m1 zero vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m2 zero vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m3 zero vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m4 zero vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m5 zero vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m6 zero vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m7 zero vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m8 zero vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m9 zero vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m10 zero vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m11 zero vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m12 zero vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m13 zero vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m14 zero vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m15 zero vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m16 zero vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m17 zero vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m18 zero vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m19 zero vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
+* C1, VARACTORS AND MIM TO VDD
+* The loads see vdd minus vctrl, so C1 and C2 hold vctrl against vdd and a supply step moves
+* vctrl with it. Each varactor has its gate on vdd and its well on the filter node, which keeps
+* it in accumulation over vctrl 0.5 to 1.3 V. The wells' junction to the substrate stays on vss.
+xc1v0 vdd zero vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ gate on vdd, well on zero, so gate minus well is vdd minus vctrl
+xc1v1 vdd zero vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
+xc1v2 vdd zero vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
+xc1v3 vdd zero vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
+xc1v4 vdd zero vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
+xc1v5 vdd zero vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
+xc1v6 vdd zero vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
+xc1v7 vdd zero vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
+xc1v8 vdd zero vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
+xc1v9 vdd zero vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
+xc1v10 vdd zero vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
+xc1v11 vdd zero vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
+xc1m0 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ bottom plate on vdd, so its own parasitic is on vdd too
+xc1m1 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
+xc1m2 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
+xc1m3 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
+xc1m4 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
+xc1m5 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
+xc1m6 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
+xc1m7 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
+xc1m8 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
+xc1m9 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
+xc1m10 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
+xc1m11 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
+xc1m12 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
+xc1m13 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
+xc1m14 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
+xc1m15 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
+xc1m16 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
+xc1m17 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
+xc1m18 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
+xc1m19 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
+
+cwell zero vss 18p $ the twelve wells' junction to the substrate, about 10000 um2 and 2020 um each at 0.8 V reverse bias
 
 * C2
-xc2m0 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8 $ one of two plates, 12 pF in all, pole near 8 MHz with R
-xc2m1 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8 $ one of two plates, 12 pF in all, pole near 8 MHz with R
+xc2m0 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8 $ one of two plates, 12 pF in all, pole near 8 MHz with R
+xc2m1 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8 $ one of two plates, 12 pF in all, pole near 8 MHz with R
 
-* HOLD PRESET, 4/9 OF VDD
+* HOLD COMPLEMENT
 xphold hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, hold is slow
 xnhold hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter, hold is slow
-xphead htop hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ divider draws current only while hold
-xrh0 htop h1 vss sky130_fd_pr__res_high_po w=5.73 l=2.684 $ five units over four, about 500 Ohm source
-xrh1 h1 h2 vss sky130_fd_pr__res_high_po w=5.73 l=2.684 $ one of nine equal units
-xrh2 h2 h3 vss sky130_fd_pr__res_high_po w=5.73 l=2.684 $ one of nine equal units
-xrh3 h3 h4 vss sky130_fd_pr__res_high_po w=5.73 l=2.684 $ one of nine equal units
-xrh4 h4 vhold vss sky130_fd_pr__res_high_po w=5.73 l=2.684 $ one of nine equal units
-xrh5 vhold h6 vss sky130_fd_pr__res_high_po w=5.73 l=2.684 $ one of nine equal units
-xrh6 h6 h7 vss sky130_fd_pr__res_high_po w=5.73 l=2.684 $ one of nine equal units
-xrh7 h7 h8 vss sky130_fd_pr__res_high_po w=5.73 l=2.684 $ one of nine equal units
-xrh8 h8 hbot vss sky130_fd_pr__res_high_po w=5.73 l=2.684 $ one of nine equal units
-xnfoot hbot hold vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ divider current only while hold
-xnhv vctrl hold vhold vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ long channel for low leakage at 125 C
-xnhr zero hold vctrl vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ shorts R while hold
+
+* PRESET, ONE LOAD'S DROP BELOW VDD
+* The preset is the drop of a pfet like the ring's loads at about the current of a load at hold,
+* so the ring's swing at hold follows the loads' threshold over process and temperature.
+xpdiode vref vref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as the delay cell load
+xrref vref rfoot vss sky130_fd_pr__res_high_po w=1 l=22 $ about 100 uA, for a preset near 0.8 V at tt
+xnref rfoot hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference current only while hold
+
+* BUFFER BIAS
+xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt and long, low overdrive for the tail's headroom at 1.71 V
+xrbias pbias bfoot vss sky130_fd_pr__res_high_po w=1 l=29 $ about 100 uA
+xnbias bfoot hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias current only while hold
+xpboff pbias hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the tail off
+
+* BUFFER, A CURRENT-MIRROR AMPLIFIER AS A FOLLOWER OF THE ZERO NODE
+* The follower senses the zero node, so C1 behind the switch sets its dominant pole and the
+* switch's resistance adds a zero. The twentyfold output mirrors slew C1 at about 2 mA. They are
+* regular-threshold devices because their leakage reaches the filter while hold is low.
+xptail btail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xpbias, 100 uA
+xpinr sidea vref btail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ pfet pair, since the preset is too low for an nfet pair at ss and -40 C
+xpinf sideb zero btail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ as xpinr
+xnloada sidea sidea vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one twentieth of xnout
+xnloadb sideb sideb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xnloada
+xnfold pmir sideb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xnloadb, turns side b up to the pfet mirror
+xpmir pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one twentieth of xpout
+xnout preset sidea vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ twenty times xnloada, pulls down while zero is above the preset
+xpout preset pmir vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ twenty times xpmir, pulls up while zero is below the preset
+xnoffa sidea hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds xnout off
+xpoffm pmir hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds xpout off
+
+* HOLD SWITCHES
+* Transmission gates reach the preset from either rail. A regular pfet would leave a dead band
+* near 1.1 V at 1.71 V and -40 C, so the pfets are lvt. While hold is low the preset node is
+* clamped to vss, which keeps every switch defined at DC and reverse-biases the lvt pfets; only
+* the regular nfets leak into the filter. The wide pair charges C1 on the zero node directly, and
+* the narrow pair ties vctrl, so R is shorted while hold.
+xnhz zero hold preset vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ regular threshold for low leakage at 125 C
+xphz zero hold_b preset vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ about 100 Ohm with xnhz, so C1 settles well inside 3 us
+xnhv vctrl hold preset vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one tenth of xnhz for C2
+xphv vctrl hold_b preset vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xphz, one tenth
+xnclamp preset hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the preset node at vss while hold is low
 
 * WIRE LOADS
 cw_zero zero vss 1f
 cw_hold_b hold_b vss 1f
-cw_htop htop vss 1f
-cw_h1 h1 vss 1f
-cw_h2 h2 vss 1f
-cw_h3 h3 vss 1f
-cw_h4 h4 vss 1f
-cw_vhold vhold vss 1f
-cw_h6 h6 vss 1f
-cw_h7 h7 vss 1f
-cw_h8 h8 vss 1f
-cw_hbot hbot vss 1f
+cw_vref vref vss 1f
+cw_rfoot rfoot vss 1f
+cw_pbias pbias vss 1f
+cw_bfoot bfoot vss 1f
+cw_btail btail vss 1f
+cw_sidea sidea vss 1f
+cw_sideb sideb vss 1f
+cw_pmir pmir vss 1f
+cw_preset preset vss 5f
 .ends loop_filter

@@ -28,7 +28,7 @@ xma3 mir mir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4
 xma4 aout mir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xma3
 xma5 atail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice xmbd, 10 uA
 xmaoff aout pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, turns xmpa off in power-down
-xcc aout vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 $ 370 fF dominant pole, at least 50 degrees of margin up to vctrl 1.3 V
+xcc aout vdd sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 $ 370 fF dominant pole, at least 50 degrees of margin up to vctrl 1.3 V; on vdd, the source of xmpa, so a supply step leaves its gate drive alone
 
 * START-UP
 * Pulls the compensation node down while vbn is still low after pd falls, so

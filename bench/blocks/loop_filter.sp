@@ -1,6 +1,6 @@
-loop_filter block bench: hold settling to vhold from either rail, and leakage at 1.3 V
+loop_filter block bench: hold settling to the preset from either rail, leakage at 1.3 V, and C1 over vctrl
 
-.param vstart=0
+.param start=0
 .option method=trap reltol=1e-4
 
 vvdd vdd 0 {vdd}
@@ -11,13 +11,14 @@ xbuf_hold hold_src 0 0 vdd vdd hold sky130_fd_sc_hd__buf_4
 xlf vdd 0 vctrl hold loop_filter
 cw_vctrl vctrl 0 20f
 
-* SECOND FILTER HELD AT 1.3 V WITH HOLD LOW, FOR LEAKAGE
+* SECOND FILTER WITH HOLD LOW, FOR LEAKAGE AT 1.3 V AND FOR ITS CAPACITANCE
 vlow_src low_src 0 0
 xbuf_low low_src 0 0 vdd vdd low sky130_fd_sc_hd__buf_4
-vleak vctrl_leak 0 1.3
+vleak vctrl_leak 0 pwl(0 1.3 1 1.3)
 xlf_leak vdd 0 vctrl_leak low loop_filter
 
-.ic v(vctrl)={vstart} v(xlf.zero)={vstart}
+* Every run starts with vctrl and the zero node at a share of vdd, so a cold start begins at vdd.
+.ic v(vctrl)={start*vdd} v(xlf.zero)={start*vdd}
 
 .control
 set num_threads=1
@@ -26,51 +27,71 @@ let final = vector(2)*0
 let failed = 0
 let k = 0
 
-* FROM GROUND, THEN FROM VDD
+* FROM VDD, THEN FROM GROUND
+* Settling is the last time either filter node is more than 10 mV from the final vctrl.
 while k < 2
   if k = 0
-    alterparam vstart = 0
+    alterparam start = 1
   else
-    alterparam vstart = 1.8
+    alterparam start = 0
   end
   reset
-  tran 1n 8u 0 5n
+  tran 1n 6u 0 5n
   let vend = -1
-  meas tran vend avg v(vctrl) from=7.8u to=8u
-  let lo = vend - 0.005
-  let hi = vend + 0.005
-  let tin = -1
-  if k = 0
-    meas tran tin when v(vctrl)=$&lo rise=1
-  else
-    meas tran tin when v(vctrl)=$&hi fall=1
-  end
-  if vend < 0 | tin < 0
+  meas tran vend avg v(vctrl) from=5.8u to=6u
+  let away = (abs(v(vctrl) - vend) gt 0.01) + (abs(v(xlf.zero) - vend) gt 0.01)
+  let last = vecmax(time*(away gt 0))
+  if vend < 0 | last < 10n
     let failed = 1
   end
-  let settle[k] = (tin - 10n)*1e9
+  let settle[k] = (last - 10n)*1e9
   let final[k] = vend*1e3
   let k = k + 1
 end
 
 * LEAKAGE WITH HOLD LOW AND VCTRL AT 1.3 V, FROM THE LAST RUN
 let ileak = 1
-meas tran ileak avg i(vleak) from=7.8u to=8u
+meas tran ileak avg i(vleak) from=5.8u to=6u
 let leak = abs(ileak)*1e9
 
-* FIGURES
+* SETTLING AND LEAKAGE FIGURES
 if failed = 0
   let s0 = settle[0]
   let s1 = settle[1]
   let f0 = final[0]
   let f1 = final[1]
-  echo "vhold_from_low_mv = $&f0"
-  echo "vhold_from_high_mv = $&f1"
-  echo "hold_settle_from_low_ns = $&s0"
-  echo "hold_settle_from_high_ns = $&s1"
+  echo "preset_from_high_mv = $&f0"
+  echo "preset_from_low_mv = $&f1"
+  echo "hold_settle_from_high_ns = $&s0"
+  echo "hold_settle_from_low_ns = $&s1"
+  let worst = vecmax(settle)
+  echo "hold_settle_ns = $&worst"
   echo "leak_at_1v3_na = $&leak"
 else
   echo "loop_filter bench: a measure failed, so no figure is printed"
 end
+
+* FILTER CAPACITANCE OVER VCTRL
+* The leakage filter's vctrl is ramped by 1 V in 100 us, so its current is the capacitance at
+* vctrl times 10 kV/s, and the zero node lags by only 16 mV. An ac run would need an operating
+* point with the held filter floating, which a Newton step can throw far enough to overflow
+* the varactor model.
+alter @vleak[pwl] = [ 0 0.4 100u 1.4 ]
+tran 100n 100u 0 100n
+let ctotal = vector(5)*0
+let j = 0
+foreach volts 0.5 0.7 0.9 1.1 1.3
+  let when = ($volts - 0.4)*100u
+  let ramp_current = -1
+  meas tran ramp_current find i(vleak) at=$&when
+  let ctotal[j] = abs(ramp_current)/1e4*1e12
+  let j = j + 1
+end
+let cmin = vecmin(ctotal)
+let cmax = vecmax(ctotal)
+let cmid = ctotal[2]
+echo "c_filter_min_pf = $&cmin"
+echo "c_filter_max_pf = $&cmax"
+echo "c_filter_at_0v9_pf = $&cmid"
 .endc
 .end
