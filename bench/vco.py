@@ -9,11 +9,12 @@ from bench import measure
 
 BANDS = tuple(range(8))
 TUNING_MV = tuple(range(500, 1301, 100))
-VHOLD_MV = 800
-GAIN_STEP_MV = 100
+HOLD = "hold"                # the run at the measured preset
+REACH_MIN = 64 / 56          # a slower band kept from a count of 56 must still reach 64
 SETTLING_EDGES = 3  # rising edges left out while the amplitude settles
 MINIMUM_CYCLES = 3
 MINIMUM_SWING = 0.1  # V, differential peak to peak
+PRESET_SETTLED = 0.002  # V, largest movement over the last fifth of the preset run
 SWING_TOLERANCE = 0.02  # a smaller fall over two cycles counts as steady
 POWER_TARGET_MHZ = 800
 
@@ -30,7 +31,21 @@ class Run:
 
 
 def run_path(folder, band, millivolts):
+    if millivolts == HOLD:
+        return Path(folder) / f"vco_band{band}_hold.txt"
     return Path(folder) / f"vco_band{band}_{millivolts}mv.txt"
+
+
+def read_preset(folder):
+    """Hold preset at the end of the filter's run, refused unless it has settled."""
+    wave = measure.read_wrdata(Path(folder) / "vco_preset.txt", ["v(vpreset)"])
+    time, voltage = wave["time"], wave["v(vpreset)"]
+    late = voltage[time >= 0.8 * time[-1]]
+    if len(late) < 2:
+        raise measure.MeasureError("too few points at the end of the preset run")
+    if np.ptp(late) > PRESET_SETTLED:
+        raise measure.MeasureError(f"preset still moves by {1e3 * np.ptp(late):.1f} mV at the end of its run")
+    return float(voltage[-1])
 
 
 # ONE RUN
@@ -120,21 +135,37 @@ def worst_overlap(tuning):
     return min(shares)
 
 
-def relative_gain(tuning, band):
-    """|df/dvctrl| / f at vhold, per volt, by a central difference."""
-    below = tuning[band][VHOLD_MV - GAIN_STEP_MV]
-    centre = tuning[band][VHOLD_MV]
-    above = tuning[band][VHOLD_MV + GAIN_STEP_MV]
-    if None in (below, centre, above):
-        raise measure.MeasureError(f"band {band} has no frequency near vhold")
-    slope = (above - below) / (2 * GAIN_STEP_MV / 1000)
-    return abs(slope) / centre
+def bracket(preset):
+    """Grid points in millivolts on either side of the preset."""
+    millivolts = 1000 * preset
+    if not TUNING_MV[0] <= millivolts < TUNING_MV[-1]:
+        raise measure.MeasureError(f"preset {preset:.3f} V is outside the tuning grid")
+    below = max(mv for mv in TUNING_MV if mv <= millivolts)
+    return below, TUNING_MV[TUNING_MV.index(below) + 1]
 
 
-def needed_points():
+def relative_gain(tuning, band, preset):
+    """|d ln f / dvctrl| at the preset, per volt, across the grid points on either side of it."""
+    below, above = bracket(preset)
+    f_below = tuning[band][below]
+    f_above = tuning[band][above]
+    if f_below is None or f_above is None:
+        raise measure.MeasureError(f"band {band} has no frequency next to the preset")
+    return abs(np.log(f_above / f_below)) / ((above - below) / 1000)
+
+
+def reach(tuning, band, f_hold):
+    """How many times faster a band runs at the bottom of the control range than at the preset."""
+    f_bottom = tuning[band][TUNING_MV[0]]
+    if f_bottom is None or f_hold is None or not f_hold > 0:
+        raise measure.MeasureError(f"band {band} has no frequency at 0.5 V or at the preset")
+    return f_bottom / f_hold
+
+
+def needed_points(preset):
     points = set()
     for band in BANDS:
-        for millivolts in (TUNING_MV[0], TUNING_MV[-1], VHOLD_MV - GAIN_STEP_MV, VHOLD_MV, VHOLD_MV + GAIN_STEP_MV):
+        for millivolts in (TUNING_MV[0], TUNING_MV[-1], *bracket(preset), HOLD):
             points.add((band, millivolts))
     return points
 
@@ -165,8 +196,12 @@ def main():
     # Every run must be there and readable
     runs = {}
     errors = []
+    try:
+        preset = read_preset(folder)
+    except measure.MeasureError as error:
+        errors.append(str(error))
     for band in BANDS:
-        for millivolts in TUNING_MV:
+        for millivolts in (*TUNING_MV, HOLD):
             try:
                 runs[band, millivolts] = read_run(folder, band, millivolts, supply)
             except measure.MeasureError as error:
@@ -179,10 +214,16 @@ def main():
     tuning = {band: {mv: runs[band, mv].frequency_hz for mv in TUNING_MV} for band in BANDS}
     write_table(Path(folder) / "tuning.csv", tuning)
 
-    silent = sorted(point for point, run in runs.items() if not run.oscillates)
+    silent = sorted((point for point, run in runs.items() if not run.oscillates), key=str)
     for band, millivolts in silent:
-        print(f"band {band} does not oscillate at vctrl {millivolts / 1000:.1f} V", file=sys.stderr)
-    missing = [point for point in silent if point in needed_points()]
+        where = "the preset" if millivolts == HOLD else f"vctrl {millivolts / 1000:.1f} V"
+        print(f"band {band} does not oscillate at {where}", file=sys.stderr)
+    try:
+        needed = needed_points(preset)
+    except measure.MeasureError as error:
+        print(error, file=sys.stderr)
+        return 1
+    missing = [point for point in silent if point in needed]
     if missing:
         print(f"{len(missing)} of the points that the figures need did not oscillate", file=sys.stderr)
         return 1
@@ -193,14 +234,22 @@ def main():
         measure.figure("f_top_mhz", tuning[BANDS[0]][TUNING_MV[0]] / 1e6)
         measure.figure("overlap_min_pct", overlap)
         measure.figure("overlap_min_band", faster_band)
+        at_hold = {band: runs[band, HOLD].frequency_hz for band in BANDS}
+        measure.figure("vhold_v", preset)
         for band in BANDS:
-            measure.figure(f"f_vhold_band{band}_mhz", tuning[band][VHOLD_MV] / 1e6)
+            measure.figure(f"f_vhold_band{band}_mhz", at_hold[band] / 1e6)
         for band in BANDS:
-            measure.figure(f"kf_band{band}_per_v", relative_gain(tuning, band))
+            measure.figure(f"kf_band{band}_per_v", relative_gain(tuning, band, preset))
+        reaches = {band: reach(tuning, band, at_hold[band]) for band in BANDS}
+        for band in BANDS:
+            measure.figure(f"reach_band{band}", reaches[band])
+        weakest = min(BANDS, key=lambda band: reaches[band])
+        measure.figure("reach_min", reaches[weakest])
+        measure.figure("reach_min_band", weakest)
 
-        # Power at vhold in the band nearest 800 MHz
-        nearest = min(BANDS, key=lambda band: abs(tuning[band][VHOLD_MV] / 1e6 - POWER_TARGET_MHZ))
-        run = runs[nearest, VHOLD_MV]
+        # Power at the preset in the band nearest 800 MHz
+        nearest = min(BANDS, key=lambda band: abs(at_hold[band] / 1e6 - POWER_TARGET_MHZ))
+        run = runs[nearest, HOLD]
         measure.figure("power_band", nearest)
         measure.figure("ring_power_vhold_mw", 1e3 * supply * run.ring_current)
         measure.figure("d2s_power_vhold_mw", 1e3 * supply * run.converter_current)

@@ -27,7 +27,7 @@ xband1 band1_source 0 0 vdd_logic vdd_logic band1 sky130_fd_sc_hd__buf_2
 xband0 band0_source 0 0 vdd_logic vdd_logic band0 sky130_fd_sc_hd__buf_2
 
 * RING, CONVERTERS AND THEIR LOADS
-xring vdd_ring 0 0 vctrl band2 band1 band0 o1p o1n o2p o2n o3p o3n o4p o4n ring
+xring vdd_ring 0 pd vctrl band2 band1 band0 o1p o1n o2p o2n o3p o3n o4p o4n ring
 xd1 vdd_convert 0 o1p o1n d1 d2s
 xd2 vdd_convert 0 o2p o2n d2 d2s
 xd3 vdd_convert 0 o3p o3n d3 d2s
@@ -41,6 +41,17 @@ cw_d2 d2 0 5f
 cw_d3 d3 0 5f
 cw_d4 d4 0 5f
 
+* HOLD PRESET
+* A loop filter on the ring's supply gives the measured preset. It is held only in its own run,
+* with the ring powered down, and stays idle through the ring runs.
+vpd pd_source 0 {vdd}
+vhold hold_source 0 {vdd}
+xpd pd_source 0 0 vdd_logic vdd_logic pd sky130_fd_sc_hd__buf_2
+xhold hold_source 0 0 vdd_logic vdd_logic hold sky130_fd_sc_hd__buf_2
+xpreset vdd_ring 0 vpreset hold loop_filter
+cw_vpreset vpreset 0 20f
+.ic v(vpreset)={vdd} v(xpreset.zero)={vdd}
+
 * INITIAL STATE
 * Each run starts from a running ring's phases (45 degrees a stage) so that
 * its time steps go to the steady cycle. Start-up is covered by ring_start.
@@ -52,9 +63,23 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-op
-let supply_value = v(vdd_logic)
+* PRESET, FROM VDD AS AT A COLD START
+* This run comes first and has no operating point of its own, because an operating point with the
+* filter idle and its nodes floating can throw them far enough to overflow the varactor model.
+tran 5n 3u 0 5n
+let supply_value = v(vdd_logic)[0]
 set supply = $&supply_value
+wrdata vco_preset.txt v(vpreset)
+let preset_value = v(vpreset)[length(v(vpreset)) - 1]
+set preset = $&preset_value
+let above = ceil((preset_value - 0.5)/0.1 - 1e-6) + 1
+if above > 9
+  let above = 9
+end
+set slot = $&above
+alter vpd dc = 0
+alter vhold dc = 0
+destroy all
 
 * PERIOD GUESSES
 * Each run takes 34 steps a guessed period and lasts 7.5 guessed periods. 34
@@ -82,13 +107,21 @@ foreach band 0 1 2 3 4 5 6 7
   set last = 0
   set observed = ( )
   set step = 0
-  foreach mv 500 600 700 800 900 1000 1100 1200 1300
-    let tune = $mv/1000
-    alter vtune dc = $&tune
-    if $step > 0
-      let expected = $reference[$step]
-      let next_guess = $last*expected*$correction
-      set guess = $&next_guess
+  set periods = ( )
+
+  * The last pass, marked 0, runs at the preset from the period of the grid point just above it.
+  foreach mv 500 600 700 800 900 1000 1100 1200 1300 0
+    if $mv = 0
+      alter vtune dc = $preset
+      set guess = $periods[$slot]
+    else
+      let tune = $mv/1000
+      alter vtune dc = $&tune
+      if $step > 0
+        let expected = $reference[$step]
+        let next_guess = $last*expected*$correction
+        set guess = $&next_guess
+      end
     end
 
     * RUN WITH RETRIES
@@ -157,6 +190,14 @@ foreach band 0 1 2 3 4 5 6 7
       end
     end
 
+    if $mv = 0
+      wrdata vco_band{$band}_hold.txt v(o1p) v(o1n) v(d1) i(vring) i(vconvert)
+      if $done = 2
+        echo "band $band at the preset: fewer than seven rising edges after $attempt tries"
+      end
+      destroy all
+      continue
+    end
     wrdata vco_band{$band}_{$mv}mv.txt v(o1p) v(o1n) v(d1) i(vring) i(vconvert)
 
     * GROWTH RECORD
@@ -179,6 +220,7 @@ foreach band 0 1 2 3 4 5 6 7
       let next_last = 4*$guess
       set last = $&next_last
     end
+    set periods = ( $periods $last )
     let next_step = $step + 1
     set step = $&next_step
     destroy all

@@ -5,19 +5,9 @@ xr vctrl zero vss sky130_fd_pr__res_high_po w=1.41 l=5.748 $ 1.6 kOhm, same poly
 * C1, VARACTORS AND MIM TO VDD
 * The loads see vdd minus vctrl, so C1 and C2 hold vctrl against vdd and a supply step moves
 * vctrl with it. Each varactor has its gate on vdd and its well on the filter node, which keeps
-* it in accumulation over vctrl 0.5 to 1.3 V. The wells' junction to the substrate stays on vss.
-xc1v0 vdd zero vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ gate on vdd, well on zero, so gate minus well is vdd minus vctrl
-xc1v1 vdd zero vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
-xc1v2 vdd zero vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
-xc1v3 vdd zero vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
-xc1v4 vdd zero vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
-xc1v5 vdd zero vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
-xc1v6 vdd zero vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
-xc1v7 vdd zero vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
-xc1v8 vdd zero vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
-xc1v9 vdd zero vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
-xc1v10 vdd zero vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
-xc1v11 vdd zero vss sky130_fd_pr__cap_var_lvt w=1000 l=8 $ one of twelve equal varactors
+* it in accumulation over vctrl 0.5 to 1.3 V. The varactors share one well, whose junction to the
+* substrate stays on vss; a separate well each would double it and the lag of vctrl behind vdd.
+xc1v vdd zero vss sky130_fd_pr__cap_var_lvt w=1000 l=8 vm=12 $ twelve equal varactors by the kit's own multiplier, which evaluates the model once; gate on vdd, well on zero
 xc1m0 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ bottom plate on vdd, so its own parasitic is on vdd too
 xc1m1 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
 xc1m2 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
@@ -39,7 +29,7 @@ xc1m17 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates 
 xc1m18 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
 xc1m19 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
 
-cwell zero vss 18p $ the twelve wells' junction to the substrate, about 10000 um2 and 2020 um each at 0.8 V reverse bias
+cwell zero vss 8.3p $ junction of one well, about 1000 x 120 um, shared by the twelve varactors, at 0.8 V reverse bias
 
 * C2
 xc2m0 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8 $ one of two plates, 12 pF in all, pole near 8 MHz with R

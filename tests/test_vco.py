@@ -124,16 +124,60 @@ def test_span_refuses_a_band_that_rises_with_vctrl():
 
 def test_relative_gain_of_an_exponential_tuning_curve():
     table = {0: {mv: 1e9 * math.exp(-2.0 * mv / 1000) for mv in vco.TUNING_MV}}
-    assert vco.relative_gain(table, 0) == pytest.approx(2.0, rel=0.01)
+    assert vco.relative_gain(table, 0, 0.79) == pytest.approx(2.0, rel=1e-6)
     table = {0: {mv: 1e9 * math.exp(0.5 * mv / 1000) for mv in vco.TUNING_MV}}
-    assert vco.relative_gain(table, 0) == pytest.approx(0.5, rel=0.01)
+    assert vco.relative_gain(table, 0, 0.65) == pytest.approx(0.5, rel=1e-6)
 
 
-def test_relative_gain_needs_the_points_around_vhold():
-    table = {0: {mv: 1e9 for mv in vco.TUNING_MV}}
-    table[0][vco.VHOLD_MV + vco.GAIN_STEP_MV] = None
+def test_relative_gain_uses_the_grid_points_around_the_preset():
+    table = {0: {mv: 1e9 * math.exp(-2.0 * mv / 1000) for mv in vco.TUNING_MV}}
+    table[0][900] = table[0][800] * math.exp(-3.0 * 0.1)  # steeper just above 0.8 V
+    assert vco.relative_gain(table, 0, 0.85) == pytest.approx(3.0, rel=1e-6)
+    assert vco.relative_gain(table, 0, 0.75) == pytest.approx(2.0, rel=1e-6)
+    table[0][900] = None
     with pytest.raises(measure.MeasureError):
-        vco.relative_gain(table, 0)
+        vco.relative_gain(table, 0, 0.85)
+
+
+def test_bracket_refuses_a_preset_off_the_grid():
+    assert vco.bracket(0.654) == (600, 700)
+    assert vco.bracket(0.8) == (800, 900)
+    with pytest.raises(measure.MeasureError):
+        vco.bracket(0.45)
+    with pytest.raises(measure.MeasureError):
+        vco.bracket(1.3)
+
+
+def test_reach_is_bottom_over_preset():
+    table = {0: {mv: 1e9 / (1 + mv / 1000) for mv in vco.TUNING_MV}}
+    f_hold = 1e9 / 1.8
+    assert vco.reach(table, 0, f_hold) == pytest.approx(1.8 / 1.5)
+    assert vco.reach(table, 0, 2 * f_hold) == pytest.approx(0.9 / 1.5)
+    with pytest.raises(measure.MeasureError):
+        vco.reach(table, 0, None)
+    table[0][vco.TUNING_MV[0]] = None
+    with pytest.raises(measure.MeasureError):
+        vco.reach(table, 0, f_hold)
+
+
+def write_preset(folder, final, movement=0.0):
+    time = np.linspace(0, 3e-6, 301)
+    voltage = final + movement * (1 - time / time[-1]) + 1.0 * np.exp(-time / 0.2e-6)
+    text = "time v(vpreset)\n" + "\n".join(f"{t:.9e} {v:.9e}" for t, v in zip(time, voltage))
+    (folder / "vco_preset.txt").write_text(text + "\n")
+
+
+def test_read_preset_takes_the_settled_end(tmp_path):
+    write_preset(tmp_path, 0.792)
+    assert vco.read_preset(tmp_path) == pytest.approx(0.792, abs=1e-5)
+
+
+def test_read_preset_refuses_a_moving_or_missing_preset(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        vco.read_preset(tmp_path)
+    write_preset(tmp_path, 0.792, movement=0.05)
+    with pytest.raises(measure.MeasureError):
+        vco.read_preset(tmp_path)
 
 
 # WHOLE BENCH
@@ -161,6 +205,11 @@ def test_main_reports_a_silent_point_plainly(tmp_path, monkeypatch, capsys):
             rows = np.column_stack([vectors[name] for name in names])
             text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows)
             vco.run_path(tmp_path, band, mv).write_text(text + "\n")
+        vectors = ring_vectors(2e9 / (1 + band) / 1.5, 10)
+        rows = np.column_stack([vectors[name] for name in names])
+        text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows)
+        vco.run_path(tmp_path, band, vco.HOLD).write_text(text + "\n")
+    write_preset(tmp_path, 0.79)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert vco.main() == 1
@@ -170,3 +219,36 @@ def test_main_reports_a_silent_point_plainly(tmp_path, monkeypatch, capsys):
     table = (tmp_path / "tuning.csv").read_text().splitlines()
     assert "7,1.3,,no" in table
     assert "0,0.5,2000.00,yes" in table
+
+
+def write_bench(folder, reach_by_band):
+    names = ["time", "v(o1p)", "v(o1n)", "v(d1)", "i(vring)", "i(vconvert)"]
+
+    def write(path, frequency):
+        vectors = ring_vectors(frequency, 10)
+        rows = np.column_stack([vectors[name] for name in names])
+        text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows)
+        path.write_text(text + "\n")
+
+    for band in vco.BANDS:
+        for index, mv in enumerate(vco.TUNING_MV):
+            write(vco.run_path(folder, band, mv), 2e9 / (1 + band) / (1 + 0.2 * index))
+        write(vco.run_path(folder, band, vco.HOLD), 2e9 / (1 + band) / reach_by_band[band])
+    write_preset(folder, 0.79)
+
+
+@pytest.mark.parametrize("weak", [2, 6])
+def test_main_prints_each_band_reach_and_the_weakest(tmp_path, monkeypatch, capsys, weak):
+    reaches = [1.4] * 8
+    reaches[weak] = 1.1
+    reaches[7 - weak] = 1.2
+    write_bench(tmp_path, reaches)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert vco.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["reach_min"]) == pytest.approx(1.1, rel=1e-3)
+    assert float(figures["reach_min_band"]) == weak
+    assert float(figures[f"reach_band{7 - weak}"]) == pytest.approx(1.2, rel=1e-3)
+    assert float(figures["vhold_v"]) == pytest.approx(0.79, abs=1e-4)
+    assert float(figures["f_vhold_band0_mhz"]) == pytest.approx(2000 / 1.4, rel=1e-3)

@@ -24,3 +24,10 @@ periods are short (3.3 ns, settling to 4.0 ns), and each retry took its length f
 periods, which again gave six edges instead of seven. A retry now lasts at least 1.4 times the try
 before. The bench then passes at all three corners (range_bottom 25.1 MHz, range_top 1453 MHz,
 band_overlap 84.8 % at ss_hot, `signoff sim signoff/pll.toml vco --corner ss_hot`, schematic).
+
+## Preset run
+
+The bench now holds a loop filter on the ring's supply for 3 us, with the ring powered down, and runs every band once more at the vctrl that the filter settles to, so the reach and the frequencies at hold are read at the measured preset. Two things went wrong on the way:
+
+- A variable whose name holds an underscore, used as a list index (`$periods[$above_index]`), is read by ngspice as `$above` and fails, and the preset run of every band then ran from no period guess. The index now has a plain name.
+- The held filter stays in the circuit through every ring run. With its twelve varactors as twelve instances the bench took 129 s of CPU at tt instead of 66 s, because each varactor is a set of behavioural sources evaluated at every step. The filter now gives the kit's varactor its own multiplier (vm=12), which evaluates the model once.

@@ -1,0 +1,17 @@
+# Supply pushing at the limit
+
+## What failed
+
+The first supply pushing run with the filter on vdd gave 2.01 % at tt for a 100 mV step (1.85 to 1.75 V and back, band 1, vctrl 0.874 V), against the project's limit of 2 %. ss_hot gave 1.91 % and ff_cold 1.80 % (`signoff sim signoff/pll.toml supply`, schematic).
+
+## Cause
+
+We split the change at ff_cold by replacing parts of the deck in scratch runs.
+
+- With vctrl held at a fixed drop below vdd by an ideal source, the ring and its replica bias alone move by 1.40 %. The replica keeps vbn within 2 mV and the swing within 1 mV, so this part comes from capacitance that is referenced to vss (the pair's drain junctions and the converters' inputs).
+- The filter adds 0.36 %. vctrl ends 2 mV behind vdd, because the varactor wells' junction to the substrate (18 pF with a separate well for each varactor) holds the zero node against vss.
+- The idle pump adds nothing measurable.
+
+## Fix
+
+The twelve varactors share one well of about 1000 x 120 um, whose junction is about 8.3 pF at 0.8 V reverse bias. tt then reads 1.78 %. The ring's own 1.4 % is left as it is, so the row keeps little margin; a smaller share of vss-referenced capacitance at the ring's outputs is the next lever.
