@@ -14,4 +14,4 @@ We split the change at ff_cold by replacing parts of the deck in scratch runs.
 
 ## Fix
 
-The twelve varactors share one well of about 1000 x 120 um, whose junction is about 8.3 pF at 0.8 V reverse bias. tt then reads 1.78 %. The ring's own 1.4 % is left as it is, so the row keeps little margin; a smaller share of vss-referenced capacitance at the ring's outputs is the next lever.
+The twelve varactors share one well of about 1000 x 120 um, whose junction is about 8.3 pF at 0.8 V reverse bias. The bench then reads 1.78 % at tt, 1.66 % at ss_hot and 1.60 % at ff_cold. The ring's own 1.4 % is left as it is, so the row keeps little margin; a smaller share of vss-referenced capacitance at the ring's outputs is the next lever.
