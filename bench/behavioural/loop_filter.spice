@@ -1,6 +1,6 @@
 * behavioural stand-in for debugging the loop only
 .subckt loop_filter vdd vss vctrl hold
-r1 vctrl nc1 1.3k
-c1 nc1 vss 0.5n
-c2 vctrl vss 15p
+r1 vctrl zero 1.6k
+c1 zero vdd 1n
+c2 vctrl vdd 12p
 .ends loop_filter
