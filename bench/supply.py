@@ -25,6 +25,7 @@ RING_SETTLE_CYCLES = 16
 RING_COUNT_CYCLES = 8
 SEARCH_RUNS = 4
 SEARCH_TOLERANCE = 2e-3
+SEARCH_SLOWEST = 1.5         # a search run is long enough for a ring this much slower than the target
 SETTLE_CYCLES = 40           # after each supply step, five times the filter's R C2
 COUNT_CYCLES_PUSH = 16
 
@@ -202,7 +203,7 @@ def lock_vctrl(corner, supply, band, preset, f_preset):
     vctrl = preset + (np.log(F_OUT) - np.log(f_preset)) / slope
     points = [(preset, f_preset)]
     for run in range(SEARCH_RUNS):
-        f_ring, used = ring_frequency(corner, supply, band, vctrl, F_OUT, f"search{run}")
+        f_ring, used = ring_frequency(corner, supply, band, vctrl, F_OUT / SEARCH_SLOWEST, f"search{run}")
         cpu += used
         points.append((vctrl, f_ring))
         if abs(f_ring / F_OUT - 1) < SEARCH_TOLERANCE:

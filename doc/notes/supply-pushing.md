@@ -15,3 +15,13 @@ We split the change at ff_cold by replacing parts of the deck in scratch runs.
 ## Fix
 
 The twelve varactors share one well of about 1000 x 120 um, whose junction is about 8.3 pF at 0.8 V reverse bias. The bench then reads 1.78 % at tt, 1.66 % at ss_hot and 1.60 % at ff_cold. The ring's own 1.4 % is left as it is, so the row keeps little margin; a smaller share of vss-referenced capacitance at the ring's outputs is the next lever.
+
+## Slow devices at -40 C
+
+At the crossing of slow devices, -40 C and 1.71 V (`signoff sim signoff/pll.toml supply --corner ss_hot --at temp=-40`, schematic) the bench reads 3.82 % (1.71 to 1.81 V and back, band 0, vctrl 0.745 V). Its first search run there was sized for a ring at 800 MHz and counted too few edges, so every search run is now sized for a ring 1.5 times slower.
+
+- With vctrl held at a fixed drop below vdd by an ideal source, the ring alone moves by 3.55 %, and by 3.73 % with its converters replaced by 5 fF each. Stepping the band switches' gate supply with vdd changes nothing.
+- vbn stays within 1 mV and the replica's low level within 1.5 mV of vctrl, so the tail current and the swing hold. We take the rest to be the pair's switching speed, whose threshold rises with its source (the tail node follows vdd) and matters most with slow devices at -40 C.
+- The filter adds 0.27 %.
+
+This is left open. The pair and tail of the delay cell set it, not the filter.
