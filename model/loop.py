@@ -170,8 +170,16 @@ def band_counts(p, f_ref, vctrl=None):
 
 def lock_point(p, f_ref):
     """Band that the rule picks for f_ref, and the vctrl where it runs on target (None if out of reach)."""
-    band = pick_band(band_counts(p, f_ref))
-    return band, curves(p)[band].vctrl_for(p.divide * f_ref)
+    return pick_lock(p.bands, p.vhold, f_ref, p.divide)
+
+
+def pick_lock(bands, vhold, f_ref, divide=8):
+    """lock_point from tuning curves alone, before the rest of the parameters are known."""
+    tuning = [Curve(band["vctrl"], band["freq_hz"]) for band in bands]
+    counts = {band: math.floor(COUNT_CYCLES * curve.frequency(vhold) / (divide * f_ref))
+              for band, curve in enumerate(tuning)}
+    band = pick_band(counts)
+    return band, tuning[band].vctrl_for(divide * f_ref)
 
 
 # TIME-DOMAIN LOOP
@@ -296,6 +304,32 @@ class Loop:
         self.pending = [(at - period, state) for at, state in self.pending]
         self.time += period
         return edges
+
+
+# PHASE STEP
+
+def correction_sequence(p, f_ref, band, vctrl, error_s, cycles=50, vzero=None, icp_code=1):
+    """Per-cycle errors e[k], feedback less reference, of the loop started from a measured state.
+
+    The first feedback edge comes error_s after the first reference edge (before it where
+    negative). vctrl and vzero are the filter's two nodes; vzero defaults to vctrl. With vctrl None
+    the loop starts where the model's own band runs at divide times f_ref, so that a small error
+    in the measured tuning curve does not enter as a frequency step.
+    """
+    if cycles < 1:
+        raise ValueError("cycles must be at least one")
+    if vctrl is None:
+        vctrl = curves(p)[band].vctrl_for(p.divide * f_ref)
+        if vctrl is None:
+            raise ValueError(f"band {band} does not reach {p.divide * f_ref / 1e6:g} MHz")
+    loop = Loop(p, f_ref, band, vctrl, vzero=vzero, phase_s=error_s, icp_code=icp_code)
+    errors = []
+    for k in range(cycles):
+        loop.cycle()
+        if loop.error_s is None:
+            raise ValueError(f"no feedback edge near reference edge {k}")
+        errors.append(loop.error_s)
+    return np.array(errors)
 
 
 # SAMPLED OPEN LOOP

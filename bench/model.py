@@ -1,0 +1,649 @@
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from bench import measure
+from bench.loop import Corner, SimulationError, band_controls, logic_levels, run_ngspice
+from model.loop import BANDS, ICP_CODES, Parameters, loop_figures, lock_point, pick_lock, ref_spur_rejection_db
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# OPERATING POINTS
+TUNING_V = (0.5, 0.7, 0.9, 1.0, 1.3)     # with the hold voltage added; locks fall near 0.65 to 1.0 V
+TABLE_V = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3)
+F_REF = 100e6                 # pump runs, spur, and the saved parameters' lock point
+REFERENCES_HZ = np.arange(50e6, 100e6 + 1, 1e6)
+LOCK_TIME_REF = 50e6
+ICP_CODE = 1
+DUTY_CODE = 32
+REF_EDGE = 100e-12
+
+# RING RUNS, BY COUNT
+# The period still creeps by about 0.3 % after the first six, as the bias settles. The error is
+# nearly the same at every vctrl, so the ring's relative gain keeps it out.
+SETTLE_PERIODS = 6
+COUNT_PERIODS = 8
+COUNT_MIN = 5                 # fewest whole periods counted after settling
+STEPS_PER_PERIOD = 40
+BAND0_GUESS_HZ = {0.5: 1.5e9, 0.7: 1.2e9, 0.8: 1.0e9, 0.9: 0.84e9, 1.0: 0.67e9, 1.3: 0.26e9}  # tt less 25 %
+BAND_STEP_MAX = 2.0           # largest frequency ratio between adjacent bands
+GUESS_MARGIN = 0.85           # a guessed frequency is lowered by this much before sizing a run
+
+# FILTER AND HOLD
+HOLD_PROBE_AMPS = 10e-6
+FILTER_FIT_HZ = (1e3, 3e8)
+FILTER_FIT_RESIDUAL = 0.05    # largest relative misfit of the filter's admittance
+DC_PATH_HENRY = 1e6           # sets the floating filter's operating point for the ac runs
+
+# PUMP RUNS
+DELAY_SKEW = 1e-9             # long pulses, for the delay from an edge to the current
+BRACKET = (-150e-12, 50e-12)  # first bracket of the null, in source skew
+LOCAL_STEP = 20e-12           # half-width of the pair of runs around the null
+CYCLE = 10e-9
+FIRST_EDGE = 1e-9
+QUARTER_EDGE = 100e-12
+
+
+# TABLES AND ARITHMETIC
+
+def read_table(path, columns):
+    """Columns of a file that wrdata wrote, with no order assumed in the first one."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise measure.MeasureError(f"{path}: no rows")
+    try:
+        data = np.array([[float(field) for field in line] for line in lines[1:]])
+    except ValueError:
+        raise measure.MeasureError(f"{path}: not a number") from None
+    if data.ndim != 2 or data.shape[1] != columns:
+        raise measure.MeasureError(f"{path}: expected {columns} columns")
+    if not np.all(np.isfinite(data)):
+        raise measure.MeasureError(f"{path}: a value is not finite")
+    return data
+
+
+def ring_frequency(time, swing, settle=SETTLE_PERIODS, count_min=COUNT_MIN):
+    """Mean frequency over the whole periods after the first few, from rising zero crossings."""
+    edges = measure.crossings(time, swing, 0.0, "rise")
+    counted = edges[settle:]
+    if len(counted) < count_min + 1:
+        raise measure.MeasureError(f"{len(edges)} rising edges, need {settle + count_min + 1}")
+    return (len(counted) - 1) / (counted[-1] - counted[0])
+
+
+def fit_filter(freqs, admittance):
+    """R, C1 and C2 of a series R-C1 beside C2, fitted to the admittance seen at vctrl.
+
+    For a given R*C1 the admittance is linear in C1 and C2, so only the time constant is searched.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    y = np.asarray(admittance, dtype=complex)
+    s = 2j * np.pi * freqs
+
+    def solve(tau):
+        basis = np.stack([s, s / (1 + s * tau)], axis=1) / np.abs(y)[:, None]
+        target = y / np.abs(y)
+        stacked = np.concatenate([basis.real, basis.imag])
+        values, *_ = np.linalg.lstsq(stacked, np.concatenate([target.real, target.imag]), rcond=None)
+        c2, c1 = values
+        misfit = np.abs(s * c2 + s * c1 / (1 + s * tau) - y) / np.abs(y)
+        return float(np.max(misfit)), c1, c2
+
+    taus = np.logspace(-9, -3, 121)
+    best = min(range(len(taus)), key=lambda i: solve(taus[i])[0])
+    low, high = math.log(taus[max(best - 1, 0)]), math.log(taus[min(best + 1, len(taus) - 1)])
+    for _ in range(60):
+        third = (high - low) / 3
+        if solve(math.exp(low + third))[0] < solve(math.exp(high - third))[0]:
+            high -= third
+        else:
+            low += third
+    tau = math.exp((low + high) / 2)
+    misfit, c1, c2 = solve(tau)
+    if not (c1 > 0 and c2 > 0):
+        raise measure.MeasureError("the filter fit gives a capacitance that is not positive")
+    if misfit > FILTER_FIT_RESIDUAL:
+        raise measure.MeasureError(f"the filter is not a series R-C1 beside C2 (misfit {misfit:.1%})")
+    return tau / c1, c1, c2
+
+
+def pole_frequency(freqs, transfer):
+    """First frequency where the transfer falls 3 dB below its low-frequency value."""
+    freqs = np.asarray(freqs, dtype=float)
+    magnitude = np.abs(np.asarray(transfer, dtype=complex))
+    if not magnitude[0] > 0:
+        raise measure.MeasureError("no transfer at the lowest frequency")
+    level = 20 * np.log10(magnitude / magnitude[0])
+    below = np.nonzero(level < -10 * math.log10(2))[0]
+    if len(below) == 0 or below[0] == 0:
+        raise measure.MeasureError("the transfer does not fall 3 dB inside the sweep")
+    i = below[0]
+    f0, f1 = math.log(freqs[i - 1]), math.log(freqs[i])
+    v0, v1 = level[i - 1], level[i]
+    return math.exp(f0 + (-10 * math.log10(2) - v0) / (v1 - v0) * (f1 - f0))
+
+
+def null_and_gain(error_low, charge_low, error_high, charge_high):
+    """Error at which the net charge a cycle is zero, and the charge's slope there (A)."""
+    if not error_high > error_low:
+        raise measure.MeasureError("the two pump runs need different errors, the later one larger")
+    slope = (charge_high - charge_low) / (error_high - error_low)
+    if not slope < 0:
+        raise measure.MeasureError(f"net charge does not fall as feedback gets later ({slope:.3g} A)")
+    return error_low - charge_low / slope, -slope
+
+
+def interpolate(points, v):
+    """Linear in vctrl between table points, held flat past the ends."""
+    volts = sorted(points)
+    return float(np.interp(v, volts, [points[key] for key in volts]))
+
+
+# DECK PIECES
+
+def deck(title, corner, levels, body, control):
+    return "\n".join([title, corner.includes(levels), *body, ".control", "set wr_singlescale",
+                      "set wr_vecnames", *control, ".endc", ".end", ""])
+
+
+def supplies(vdd):
+    return [f"vdd vdd 0 {vdd}", f"vdig vdig 0 {vdd}"]
+
+
+class Runs:
+    """Block runs of one corner in its run folder, with their CPU time."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.cpu = {}
+
+    def run(self, group, name, text):
+        self.cpu[group] = self.cpu.get(group, 0.0) + run_ngspice(self.corner, name, text)
+
+    def path(self, name):
+        return self.corner.folder / name
+
+
+# HOLD
+
+def measure_hold(runs):
+    corner = runs.corner
+    body = [*supplies(corner.vdd), *logic_levels(corner.vdd, {"hold": 1}),
+            "xfilter vdd 0 vctrl hold loop_filter",
+            "iprobe 0 vctrl dc 0",
+            f".nodeset v(vctrl)={4 / 9 * corner.vdd:.4f}",
+            ".option klu"]
+    control = [f"dc iprobe {-HOLD_PROBE_AMPS} {HOLD_PROBE_AMPS} {HOLD_PROBE_AMPS}",
+               "wrdata hold.txt v(vctrl)"]
+    runs.run("hold", "model_hold", deck("* loop filter with hold asserted", corner, [], body, control))
+    data = read_table(runs.path("hold.txt"), 2)
+    if data.shape[0] != 3:
+        raise measure.MeasureError("hold.txt: expected three probe currents")
+    current, volts = data[:, 0], data[:, 1]
+    resistance = (volts[2] - volts[0]) / (current[2] - current[0])
+    if not resistance > 0:
+        raise measure.MeasureError(f"hold path resistance {resistance:.3g} Ohm is not positive")
+    return float(volts[1]), float(resistance)
+
+
+# RING TUNING
+
+def ring_body(corner, band, vctrl):
+    vdd = corner.vdd
+    controls = {"pd": 0, **band_controls(band), **{f"code{bit}": DUTY_CODE >> bit & 1 for bit in range(6)}}
+    return [
+        *supplies(vdd),
+        f"vctrl vctrl 0 {vctrl}",
+        *logic_levels(vdd, controls),
+        "xring vdd 0 pd vctrl band2 band1 band0 o1p o1n o2p o2n o3p o3n o4p o4n ring",
+
+        # converters with their next stages as in pll_core
+        "xd2s_main vdd 0 o1p o1n clk_main d2s",
+        "xd2s_div vdd 0 o2p o2n clk_div d2s",
+        "xd2s_tap vdd 0 o3p o3n clk_tap d2s",
+        "xd2s_dummy vdd 0 o4p o4n clk_dummy d2s",
+        "xdivider vdd 0 clk_div fb_clk fb_quad divider",
+        "xdcc_main vdd 0 clk_main code5 code4 code3 code2 code1 code0 clk_out dcc",
+        "xdcc_tap vdd 0 clk_tap code5 code4 code3 code2 code1 code0 clk90_out dcc",
+        *[f"cw_{net} {net} 0 5f" for net in ("clk_main", "clk_div", "clk_tap", "clk_dummy", "fb_clk",
+                                             "fb_quad")],
+        "cw_clk_out clk_out 0 50f",
+        "cw_clk90_out clk90_out 0 50f",
+
+        # A running ring's phases, so that the time steps go to the steady cycle at once.
+        f".ic v(o1p)={vdd} v(o1n)={vdd - 0.6:.4f} v(o2p)={vdd - 0.09:.4f} v(o2n)={vdd - 0.51:.4f}"
+        f" v(o3p)={vdd - 0.3:.4f} v(o3n)={vdd - 0.3:.4f} v(o4p)={vdd - 0.51:.4f} v(o4n)={vdd - 0.09:.4f}",
+        ".option method=trap klu noopiter",
+    ]
+
+
+def ring_control(points, band):
+    lines = []
+    for i, (vctrl, guess) in enumerate(points):
+        period = 1 / (guess * GUESS_MARGIN)
+        step = period / STEPS_PER_PERIOD
+        stop = (SETTLE_PERIODS + COUNT_PERIODS + 1) * period
+        lines += [f"alter vctrl dc = {vctrl}",
+                  f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                  "let swing = v(o1p) - v(o1n)",
+                  f"wrdata {ring_file(band, i)} swing",
+                  "destroy all"]
+    return lines
+
+
+def ring_file(band, i):
+    return f"ring_band{band}_point{i}.txt"
+
+
+def run_ring_points(runs, band, points, tag):
+    corner = runs.corner
+    text = deck(f"* ring with its loads, band {band}", corner, ["ring", "divider"],
+                ring_body(corner, band, points[0][0]), ring_control(points, band))
+    runs.run("ring", f"model_ring_band{band}{tag}", text)
+    frequencies = []
+    for i, _ in enumerate(points):
+        wave = measure.read_wrdata(runs.path(ring_file(band, i)), ["swing"])
+        try:
+            frequencies.append(ring_frequency(wave["time"], wave["swing"]))
+        except measure.MeasureError:
+            frequencies.append(None)
+    return frequencies
+
+
+def guesses(band, measured, voltages):
+    if band == 0:
+        return [float(np.interp(v, list(BAND0_GUESS_HZ), list(BAND0_GUESS_HZ.values())))
+                for v in voltages]
+    faster = measured[band - 1]
+    if band == 1:
+        return [faster[v] / BAND_STEP_MAX for v in voltages]
+    before = measured[band - 2]
+    return [faster[v] * min(faster[v] / before[v], 1.0) for v in voltages]
+
+
+def measure_tuning(runs, vhold):
+    voltages = sorted(set(TUNING_V) | {round(vhold, 4)})
+    measured = {}
+    for band in range(BANDS):
+        points = list(zip(voltages, guesses(band, measured, voltages)))
+        found = run_ring_points(runs, band, points, "")
+
+        # A point whose run held too few periods runs again, sized from what it showed.
+        retry = [(v, guess * 0.5) for (v, guess), f in zip(points, found) if f is None]
+        if retry:
+            again = iter(run_ring_points(runs, band, retry, "_again"))
+            found = [f if f is not None else next(again) for f in found]
+        missing = [v for v, f in zip(voltages, found) if f is None]
+        if missing:
+            raise SimulationError(f"band {band}: too few ring periods at vctrl {missing} V")
+        measured[band] = dict(zip(voltages, found))
+    return [{"vctrl": voltages, "freq_hz": [measured[band][v] for v in voltages]} for band in range(BANDS)]
+
+
+# FILTER SMALL SIGNAL
+
+def measure_filter(runs):
+    corner = runs.corner
+    body = [*supplies(corner.vdd), *logic_levels(corner.vdd, {"hold": 0}),
+            "xfilter vdd 0 vctrl hold loop_filter",
+            f"ldc vset vctrl {DC_PATH_HENRY:g}",
+            f"vset vset 0 {TABLE_V[0]}",
+            "iac 0 vctrl dc 0 ac 1"]
+    control = []
+    for i, v in enumerate(TABLE_V):
+        control += [f"alter vset dc = {v}",
+                    f"ac dec 10 {FILTER_FIT_HZ[0]:g} {FILTER_FIT_HZ[1]:g}",
+                    "let zr = real(v(vctrl))",
+                    "let zi = imag(v(vctrl))",
+                    f"wrdata filter_{i}.txt zr zi",
+                    "destroy all"]
+    runs.run("filter", "model_filter", deck("* loop filter small signal", corner, [], body, control))
+    table = {}
+    for i, v in enumerate(TABLE_V):
+        data = read_table(runs.path(f"filter_{i}.txt"), 3)
+        impedance = data[:, 1] + 1j * data[:, 2]
+        admittance = 1 / impedance - 1 / (2j * np.pi * data[:, 0] * DC_PATH_HENRY)
+        table[v] = fit_filter(data[:, 0], admittance)
+    return table
+
+
+# REPLICA BIAS
+
+def measure_replica(runs):
+    corner = runs.corner
+    body = [*supplies(corner.vdd), *logic_levels(corner.vdd, {"pd": 0, **band_controls(0)}),
+            f"vctrl vctrl 0 dc {TABLE_V[0]} ac 1",
+            "xring vdd 0 pd vctrl band2 band1 band0 o1p o1n o2p o2n o3p o3n o4p o4n ring",
+            ".option klu"]
+    control = []
+    for i, v in enumerate(TABLE_V):
+        control += [f"alter vctrl dc = {v}",
+                    "ac dec 20 100k 10g",
+                    "let hr = real(v(xring.vbn))",
+                    "let hi = imag(v(xring.vbn))",
+                    f"wrdata replica_{i}.txt hr hi",
+                    "destroy all"]
+    runs.run("replica", "model_replica", deck("* replica bias with its ring", corner, ["ring"], body, control))
+    table = {}
+    for i, v in enumerate(TABLE_V):
+        data = read_table(runs.path(f"replica_{i}.txt"), 3)
+        table[v] = pole_frequency(data[:, 0], data[:, 1] + 1j * data[:, 2])
+    return table
+
+
+# PUMP
+
+def pump_static_body(corner, vctrl):
+    vdd = corner.vdd
+    sources = ("up", "up_b", "dn", "dn_b", "icp0", "icp1")
+    return [
+        *supplies(vdd),
+        *[f"v{net}_src {net}_src 0 0" for net in sources],
+        *[f"xb{net} {net}_src 0 0 vdig vdig {net} sky130_fd_sc_hd__buf_4" for net in sources],
+        *logic_levels(vdd, {"pd": 0, "hold": 0}),
+        "xbias vdd 0 pd ib bias",
+        "xpump vdd 0 ib up up_b dn dn_b icp1 icp0 hold out charge_pump",
+        f"vout out 0 {vctrl}",
+        ".option klu",
+    ]
+
+
+def measure_pump_currents(runs, vctrl):
+    corner = runs.corner
+    vdd = corner.vdd
+    sweep = f"dc vicp0_src 0 {vdd} {vdd} vicp1_src 0 {vdd} {vdd}"
+    control = [
+        f"alter vup_src dc = {vdd}", "alter vdn_b_src dc = 0", f"alter vdn_src dc = 0",
+        "alter vup_b_src dc = 0", f"alter vdn_b_src dc = {vdd}",
+        sweep, "let current = i(vout)", "wrdata pump_up.txt current", "destroy all",
+        "alter vup_src dc = 0", f"alter vup_b_src dc = {vdd}",
+        f"alter vdn_src dc = {vdd}", "alter vdn_b_src dc = 0",
+        sweep, "let current = i(vout)", "wrdata pump_down.txt current", "destroy all",
+    ]
+    runs.run("pump", "model_pump_static", deck("* pump current by code", corner, [], pump_static_body(corner, vctrl),
+                                               control))
+    up = read_table(runs.path("pump_up.txt"), 2)[:, 1]
+    down = read_table(runs.path("pump_down.txt"), 2)[:, 1]
+    if len(up) != ICP_CODES or len(down) != ICP_CODES:
+        raise measure.MeasureError(f"expected {ICP_CODES} codes in the pump's current runs")
+    if not (np.all(up > 0) and np.all(down < 0)):
+        raise measure.MeasureError("the pump's up current must flow out and its down current in")
+    return [float(u - d) / 2 for u, d in zip(up, down)], up.tolist(), (-down).tolist()
+
+
+def quarter_source(skews, vdd):
+    """The /4 clock that the divider's last stage divides, each cycle's two rising edges skewed."""
+    points = [(0.0, 0.0)]
+    for k, skew in enumerate(skews):
+        for rise in (0.0, CYCLE / 2):
+            start = FIRST_EDGE + k * CYCLE + rise + skew
+            points += [(start, 0.0), (start + QUARTER_EDGE, vdd),
+                       (start + CYCLE / 4, vdd), (start + CYCLE / 4 + QUARTER_EDGE, 0.0)]
+    return "vquarter_src quarter_src 0 pwl(" + " ".join(f"{t:.5e} {v:g}" for t, v in points) + ")"
+
+
+def pump_dynamic_deck(corner, vctrl, skews, data):
+    vdd = corner.vdd
+    stop = FIRST_EDGE + len(skews) * CYCLE - 2e-9
+    body = [
+        *supplies(vdd),
+        f"vref_src ref_src 0 pulse(0 {vdd} {FIRST_EDGE} {REF_EDGE} {REF_EDGE} {CYCLE / 2 - REF_EDGE} {CYCLE})",
+        "xbref ref_src 0 0 vdig vdig ref sky130_fd_sc_hd__buf_4",
+
+        # feedback from the divider's last stage, loaded as in pll_core
+        quarter_source(skews, vdd),
+        "xbquarter quarter_src 0 0 vdd vdd quarter sky130_fd_sc_hd__buf_2",
+        "xeighth vdd 0 quarter fb fb_b tspc_div2",
+        "xretime vdd 0 quarter fb fb_quad retimer",
+
+        *logic_levels(vdd, {"pd": 0, "hold": 0, "icp0": ICP_CODE & 1, "icp1": ICP_CODE >> 1 & 1}),
+
+        # wired as in pll_core: fb_clk on the PFD's ref side
+        "xbias vdd 0 pd ib bias",
+        "xpfd vdd 0 fb ref up up_b dn dn_b pfd",
+        "xpump vdd 0 ib up up_b dn dn_b icp1 icp0 hold out charge_pump",
+        "vsense out vctrl 0",
+        "xfilter vdd 0 vctrl hold loop_filter",
+        *[f"cw_{net} {net} 0 5f" for net in ("ref", "fb", "quarter", "fb_quad", "up", "up_b", "dn", "dn_b",
+                                             "ib", "out")],
+        "cw_vctrl vctrl 0 20f",
+        f".ic v(vctrl)={vctrl} v(fb)=0 v(xeighth.state)={vdd}",
+        ".option method=trap klu",
+    ]
+    control = [f"tran 5p {stop:.4g} 0 50p", f"wrdata {data} v(ref) v(fb) i(vsense)"]
+    return deck("* PFD and pump as pll_core wires them", corner, [], body, control)
+
+
+def cycle_figures(wave, vdd, cycles):
+    """Feedback-minus-reference error and net charge of each cycle."""
+    time = wave["time"]
+    reference = measure.crossings(time, wave["v(ref)"], vdd / 2, "rise")
+    feedback = measure.crossings(time, wave["v(fb)"], vdd / 2, "rise")
+    if len(reference) < cycles or len(feedback) < cycles:
+        raise measure.MeasureError(f"{len(reference)} reference and {len(feedback)} feedback edges, "
+                                   f"expected {cycles}")
+    errors, charges = [], []
+    for k in range(cycles):
+        start = FIRST_EDGE + k * CYCLE - 0.3 * CYCLE
+        window = (time >= start) & (time <= start + CYCLE)
+        charges.append(float(np.trapezoid(wave["i(vsense)"][window], time[window])))
+        errors.append(float(feedback[k] - reference[k]))
+    return reference[:cycles], feedback[:cycles], errors, charges
+
+
+def pulse_delay(time, current, start_edge, stop_edge, sign):
+    """Delays from the edge that starts a long pump pulse, and from the edge that ends it, to the
+    net current crossing half its plateau."""
+    window = (time > start_edge - 0.5e-9) & (time < stop_edge + 2e-9)
+    t, i = time[window], sign * current[window]
+    if len(t) < 3 or not np.max(i) > 0:
+        raise measure.MeasureError("no pump pulse of the expected sign")
+    plateau = float(np.median(i[i > 0.5 * np.max(i)]))
+    rises = measure.crossings(t, i, plateau / 2, "rise")
+    falls = measure.crossings(t, i, plateau / 2, "fall")
+    rises, falls = rises[rises > start_edge], falls[falls > stop_edge]
+    if len(rises) < 1 or len(falls) < 1:
+        raise measure.MeasureError("the pump pulse has no clean edges")
+    return rises[0] - start_edge, falls[0] - stop_edge, plateau
+
+
+def measure_pump_dynamics(runs, vctrl):
+    corner = runs.corner
+    vdd = corner.vdd
+
+    # long pulses up then down, then a bracket of the null
+    skews = [-DELAY_SKEW] * 2 + [DELAY_SKEW] * 2 + [BRACKET[0]] * 2 + [BRACKET[1]] * 2
+    runs.run("pump", "model_pump_bracket", pump_dynamic_deck(corner, vctrl, skews, "pump_bracket.txt"))
+    wave = measure.read_wrdata(runs.path("pump_bracket.txt"), ["v(ref)", "v(fb)", "i(vsense)"])
+    reference, feedback, errors, charges = cycle_figures(wave, vdd, len(skews))
+    up_on, up_off, up_current = pulse_delay(wave["time"], wave["i(vsense)"], feedback[1], reference[1], 1)
+    down_on, down_off, down_current = pulse_delay(wave["time"], wave["i(vsense)"], reference[3], feedback[3], -1)
+    delay = (up_on + up_off + down_on + down_off) / 4
+    null, gain = null_and_gain(errors[5], charges[5], errors[7], charges[7])
+
+    # a pair of cycles either side of that null, for the gain at the null
+    path = (skews[5] - errors[5] + skews[7] - errors[7]) / 2       # source skew less the error it gave
+    centre = null + path
+    skews = [centre - LOCAL_STEP] * 2 + [centre + LOCAL_STEP] * 2
+    runs.run("pump", "model_pump_null", pump_dynamic_deck(corner, vctrl, skews, "pump_null.txt"))
+    wave = measure.read_wrdata(runs.path("pump_null.txt"), ["v(ref)", "v(fb)", "i(vsense)"])
+    _, _, errors, charges = cycle_figures(wave, vdd, len(skews))
+    null, gain = null_and_gain(errors[1], charges[1], errors[3], charges[3])
+    return {"null_s": null, "gain_amps": gain, "delay_s": delay,
+            "delays_s": [up_on, up_off, down_on, down_off], "pulse_amps": [up_current, down_current]}
+
+
+# PARAMETERS
+
+def measure_parameters(corner):
+    if corner.behavioural:
+        raise SimulationError("behavioural stand-ins are not measured for the model")
+    runs = Runs(corner)
+
+    vhold, hold_ohm = measure_hold(runs)
+    bands = measure_tuning(runs, vhold)
+    band, vlock = pick_lock(bands, vhold, F_REF)
+    if vlock is None:
+        raise SimulationError(f"no band reaches {8 * F_REF / 1e6:.0f} MHz at the corner")
+
+    filters = measure_filter(runs)
+    poles = measure_replica(runs)
+    icp, up, down = measure_pump_currents(runs, vlock)
+    pump = measure_pump_dynamics(runs, vlock)
+
+    notes = {
+        "lock_band": band, "lock_vctrl": vlock,
+        "filter_by_vctrl": {f"{v:.2f}": {"r_ohm": r, "c1_farad": c1, "c2_farad": c2}
+                            for v, (r, c1, c2) in filters.items()},
+        "replica_pole_by_vctrl_hz": {f"{v:.2f}": pole for v, pole in poles.items()},
+        "pump_up_amps": up, "pump_down_amps": down,
+        "pump_pulse_amps": pump["pulse_amps"], "pump_delays_s": pump["delays_s"],
+        "pump_gain_amps": pump["gain_amps"],
+        "cpu_s": runs.cpu,
+    }
+    return Parameters(
+        corner=corner.name,
+        source=(f"bench/model.py measure_parameters at {corner.name}: block runs of the schematic in "
+                f"{corner.folder}"),
+        vdd=corner.vdd,
+        vhold=vhold,
+        hold_ohm=hold_ohm,
+        bands=bands,
+        icp_amps=icp,
+        pump_offset_s=pump["null_s"],
+        r_ohm=interpolate({v: f[0] for v, f in filters.items()}, vlock),
+        c1_farad=interpolate({v: f[1] for v, f in filters.items()}, vlock),
+        c2_farad=interpolate({v: f[2] for v, f in filters.items()}, vlock),
+        replica_pole_hz=interpolate(poles, vlock),
+        delay_s=pump["delay_s"],
+        pump_gain=pump["gain_amps"] / icp[ICP_CODE],
+        notes=notes,
+    )
+
+
+def at_vctrl(p, vctrl):
+    """The parameters with the filter and replica pole taken at another lock voltage."""
+    filters = {float(v): values for v, values in p.notes["filter_by_vctrl"].items()}
+    poles = {float(v): pole for v, pole in p.notes["replica_pole_by_vctrl_hz"].items()}
+    return replace(p, r_ohm=interpolate({v: f["r_ohm"] for v, f in filters.items()}, vctrl),
+                   c1_farad=interpolate({v: f["c1_farad"] for v, f in filters.items()}, vctrl),
+                   c2_farad=interpolate({v: f["c2_farad"] for v, f in filters.items()}, vctrl),
+                   replica_pole_hz=interpolate(poles, vctrl))
+
+
+# LOCK TIME
+
+def lock_time_us(path):
+    """Lock time of pll_ctrl in Icarus against the model with these parameters."""
+    result = subprocess.run([sys.executable, "-m", "tests.logic.lock_time", str(path)], cwd=ROOT,
+                            capture_output=True, text=True)
+    found = re.findall(r"(?m)^lock_time_us = (\S+)$", result.stdout)
+    if result.returncode != 0 or len(found) != 1:
+        raise SimulationError(f"lock time run failed: {result.stderr.strip() or result.stdout.strip()}")
+    return float(found[0])
+
+
+# JITTER
+# The noise runs and the jitter model are wired here and nowhere else. Until model/noise.py and
+# bench/noise.py are in the tree, no jitter figure is printed and the jitter row stays unmeasured.
+
+def jitter(corner, p, f_ref, band, vctrl):
+    from bench.noise import measure_sources
+    from model.noise import jitter as integrate
+    return integrate(p, f_ref, band, vctrl, measure_sources(corner, band, vctrl), icp_code=ICP_CODE)
+
+
+def noise_in_tree():
+    return all((ROOT / path).is_file() for path in ("model/noise.py", "bench/noise.py"))
+
+
+# EVERY REFERENCE
+
+def sweep_references(p, references_hz):
+    """Loop figures at the lock point of every reference, each with the filter and replica pole at
+    its own lock voltage, and the references that no band reaches."""
+    rows, unreachable = [], []
+    for f_ref in references_hz:
+        band, vctrl = lock_point(p, f_ref)
+        if vctrl is None:
+            unreachable.append((float(f_ref), band))
+            continue
+        figures = loop_figures(at_vctrl(p, vctrl), f_ref, band, vctrl, ICP_CODE)
+        rows.append({"f_ref_hz": float(f_ref), "band": band, "vctrl": vctrl, **figures})
+    return rows, unreachable
+
+
+def worst_rows(rows):
+    if not rows:
+        raise measure.MeasureError("no reference has a lock point")
+    return (min(rows, key=lambda row: row["bandwidth_hz"]),
+            max(rows, key=lambda row: row["bandwidth_hz"] / row["f_ref_hz"]),
+            min(rows, key=lambda row: row["phase_margin_deg"]))
+
+
+def write_sweep(path, rows):
+    names = ["f_ref_hz", "band", "vctrl", "bandwidth_hz", "phase_margin_deg", "crossover_hz", "gain_hz_per_v"]
+    lines = [",".join(names)] + [",".join(f"{row[name]:.6g}" for name in names) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# MAIN
+
+def main():
+    corner = Corner(os.environ)
+    p = measure_parameters(corner)
+    parameters = corner.folder / "model_parameters.json"
+    p.save(parameters)
+
+    rows, unreachable = sweep_references(p, REFERENCES_HZ)
+    write_sweep(corner.folder / "model_sweep.csv", rows)
+    low, high, margin = worst_rows(rows)
+    measure.figure("bandwidth_min_mhz", low["bandwidth_hz"] / 1e6)
+    measure.figure("bandwidth_min_ref_mhz", low["f_ref_hz"] / 1e6)
+    measure.figure("bandwidth_ratio_max", high["bandwidth_hz"] / high["f_ref_hz"])
+    measure.figure("bandwidth_ratio_max_ref_mhz", high["f_ref_hz"] / 1e6)
+    measure.figure("phase_margin_min_deg", margin["phase_margin_deg"])
+    measure.figure("phase_margin_min_ref_mhz", margin["f_ref_hz"] / 1e6)
+
+    band, vctrl = lock_point(p, F_REF)
+    if vctrl is not None:
+        measure.figure("ref_spur_rejection_db", ref_spur_rejection_db(p, F_REF, band, vctrl, ICP_CODE))
+
+    measure.figure("lock_time_us", lock_time_us(parameters))
+
+    if vctrl is not None and noise_in_tree():
+        measure.figure("jitter_rms_ps", jitter(corner, p, F_REF, band, vctrl)["jitter_rms_ps"])
+    else:
+        print("model: no jitter figure, the noise runs are not in this tree", file=sys.stderr)
+
+    for name, seconds in p.notes["cpu_s"].items():
+        measure.figure(f"{name}_cpu_s", seconds)
+    used = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total = used.ru_utime + used.ru_stime + children.ru_utime + children.ru_stime
+    measure.figure("total_cpu_min", total / 60)
+
+    if unreachable:
+        for f_ref, band in unreachable:
+            print(f"model: no band reaches {8 * f_ref / 1e6:.0f} MHz for a {f_ref / 1e6:.0f} MHz reference "
+                  f"(the rule keeps band {band})", file=sys.stderr)
+        raise SimulationError(f"{len(unreachable)} references out of reach")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
