@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from model.loop import (Curve, Loop, Parameters, band_counts, continuous_loop, lock_point, loop_figures,
-                        open_loop, pick_band, ref_spur_rejection_db)
+from model.loop import (Curve, Loop, Parameters, band_counts, continuous_loop, correction_sequence, lock_point,
+                        loop_figures, open_loop, pick_band, pick_lock, ref_spur_rejection_db)
 
 
 def parameters(**changes):
@@ -208,3 +208,52 @@ def test_spur_falls_with_offset():
     assert small - large == pytest.approx(20 * math.log10(2), abs=1e-6)
     with pytest.raises(ValueError):
         ref_spur_rejection_db(parameters(), 100e6, band, vctrl)
+
+
+# PHASE STEP FROM A MEASURED STATE
+
+def first_correction(p, error_s, f_ref=100e6, gain_per_v=2.0):
+    """e[0] - e[1] of a short charge packet: its voltage on C2, spreading to C1, over one period."""
+    charge = p.icp(1) * error_s
+    total = p.c1_farad + p.c2_farad
+    tau = p.r_ohm * p.c1_farad * p.c2_farad / total
+    period = 1 / f_ref
+    area = charge * period / total + charge * (1 / p.c2_farad - 1 / total) * tau * (1 - math.exp(-period / tau))
+    return gain_per_v * area
+
+
+def test_correction_sequence_known_first_step():
+    p = parameters()
+    band, vctrl = lock_point(p, 100e6)
+    errors = correction_sequence(p, 100e6, band, vctrl, 50e-12, cycles=5)
+    assert len(errors) == 5
+    assert errors[0] == pytest.approx(50e-12, abs=0.2e-12)
+    assert errors[0] - errors[1] == pytest.approx(first_correction(p, 50e-12), rel=0.03)
+    doubled = correction_sequence(parameters(pump_gain=2.0), 100e6, band, vctrl, 50e-12, cycles=2)
+    assert doubled[0] - doubled[1] == pytest.approx(2 * (errors[0] - errors[1]), rel=0.03)
+
+
+def test_correction_sequence_sign_follows_the_step():
+    p = parameters()
+    band, vctrl = lock_point(p, 100e6)
+    late = correction_sequence(p, 100e6, band, vctrl, 500e-12, cycles=50)
+    early = correction_sequence(p, 100e6, band, vctrl, -500e-12, cycles=50)
+    assert late[0] == pytest.approx(500e-12, abs=1e-12) and early[0] == pytest.approx(-500e-12, abs=1e-12)
+    assert np.all(np.diff(late[:10]) < 0) and np.all(np.diff(early[:10]) > 0)
+    assert abs(late[-1]) < 0.5 * late[0]
+
+
+def test_correction_sequence_starts_at_the_models_own_lock():
+    p = parameters()
+    band, vctrl = lock_point(p, 100e6)
+    own = correction_sequence(p, 100e6, band, None, 100e-12, cycles=10)
+    assert own == pytest.approx(correction_sequence(p, 100e6, band, vctrl, 100e-12, cycles=10), abs=1e-15)
+    with pytest.raises(ValueError):
+        correction_sequence(p, 100e6, band, vctrl, 100e-12, cycles=0)
+    with pytest.raises(ValueError):
+        correction_sequence(p, 1e9, 7, None, 100e-12)
+
+
+def test_lock_from_curves_matches_lock_point():
+    p = parameters()
+    assert pick_lock(p.bands, p.vhold, 77e6) == lock_point(p, 77e6)
