@@ -30,10 +30,11 @@ REF_EDGE = 100e-12
 # The period still creeps by about 0.3 % after the first six, as the bias settles. The error is
 # nearly the same at every vctrl, so the ring's relative gain keeps it out.
 SETTLE_PERIODS = 6
-COUNT_PERIODS = 8
-COUNT_MIN = 5                 # fewest whole periods counted after settling
+COUNT_PERIODS = 6
+COUNT_MIN = 4                 # fewest whole periods counted after settling
 STEPS_PER_PERIOD = 40
-BAND0_GUESS_HZ = {0.5: 1.5e9, 0.7: 1.2e9, 0.8: 1.0e9, 0.9: 0.84e9, 1.0: 0.67e9, 1.3: 0.26e9}  # tt less 25 %
+BAND0_START_HZ = 1.5e9        # band 0 at 0.5 V, below its value at every corner
+BAND0_SHAPE = {0.5: 1.0, 0.7: 0.79, 0.8: 0.67, 0.9: 0.55, 1.0: 0.44, 1.3: 0.165}   # f(v) / f(0.5 V)
 BAND_STEP_MAX = 2.0           # largest frequency ratio between adjacent bands
 GUESS_MARGIN = 0.92           # a guessed frequency is lowered by this much before sizing a run
 
@@ -261,10 +262,9 @@ def run_ring_points(runs, band, points, tag):
     return frequencies
 
 
-def guesses(band, measured, voltages):
+def guesses(band, measured, voltages, start_hz=BAND0_START_HZ):
     if band == 0:
-        return [float(np.interp(v, list(BAND0_GUESS_HZ), list(BAND0_GUESS_HZ.values())))
-                for v in voltages]
+        return [start_hz * float(np.interp(v, list(BAND0_SHAPE), list(BAND0_SHAPE.values()))) for v in voltages]
     faster = measured[band - 1]
     if band == 1:
         return [faster[v] / BAND_STEP_MAX for v in voltages]
@@ -274,9 +274,15 @@ def guesses(band, measured, voltages):
 
 def measure_tuning(runs, vhold):
     voltages = sorted(set(TUNING_V) | {round(vhold, 4)})
+
+    # Band 0 at the lowest vctrl first, whose frequency then scales the guesses of the rest.
+    start = run_ring_points(runs, 0, [(voltages[0], BAND0_START_HZ)], "_start")[0]
+    if start is None:
+        raise SimulationError(f"band 0: too few ring periods at vctrl {voltages[0]} V")
+
     measured = {}
     for band in range(BANDS):
-        points = list(zip(voltages, guesses(band, measured, voltages)))
+        points = list(zip(voltages, guesses(band, measured, voltages, start)))
         found = run_ring_points(runs, band, points, "")
 
         # A point whose run held too few periods runs again, sized from what it showed.
