@@ -1,4 +1,3 @@
-import json
 import math
 import os
 import re
@@ -21,13 +20,12 @@ TUNING_V = (0.5, 0.7, 0.9, 1.0, 1.3)     # with the hold voltage added; locks fa
 TABLE_V = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3)
 F_REF = 100e6                 # pump runs, spur, and the saved parameters' lock point
 REFERENCES_HZ = np.arange(50e6, 100e6 + 1, 1e6)
-LOCK_TIME_REF = 50e6
 ICP_CODE = 1
 DUTY_CODE = 32
 REF_EDGE = 100e-12
 
 # RING RUNS, BY COUNT
-# The period still creeps by about 0.3 % after the first six, as the bias settles. The error is
+# The period still creeps by up to 1 % after the first six, as the bias settles. The error is
 # nearly the same at every vctrl, so the ring's relative gain keeps it out.
 SETTLE_PERIODS = 6
 COUNT_PERIODS = 6
@@ -183,6 +181,8 @@ def measure_hold(runs):
     body = [*supplies(corner.vdd), *logic_levels(corner.vdd, {"hold": 1}),
             "xfilter vdd 0 vctrl hold loop_filter",
             "iprobe 0 vctrl dc 0",
+
+            # The varactors' model fails its first Newton steps from 0 V, so vctrl starts near the preset.
             f".nodeset v(vctrl)={4 / 9 * corner.vdd:.4f}",
             ".option klu"]
     control = [f"dc iprobe {-HOLD_PROBE_AMPS} {HOLD_PROBE_AMPS} {HOLD_PROBE_AMPS}",

@@ -1,6 +1,6 @@
 import json
 import math
-from dataclasses import asdict, dataclass, fields
+from dataclasses import MISSING, asdict, dataclass, fields
 from pathlib import Path
 
 import numpy as np
@@ -62,6 +62,9 @@ class Parameters:
         unknown = set(data) - known
         if unknown:
             raise ValueError(f"{path}: unknown fields {', '.join(sorted(unknown))}")
+        needed = {item.name for item in fields(cls) if item.default is MISSING}
+        if needed - set(data):
+            raise ValueError(f"{path}: missing fields {', '.join(sorted(needed - set(data)))}")
         return cls(**data)
 
     def save(self, path):
