@@ -3,7 +3,7 @@ CORNER := tt
 PYTHON := python3
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all deps loop test pytest signoff vco pump duty divider plots clean
+.PHONY: all deps loop test pytest signoff vco pump duty divider plots model-params clean
 
 all: loop
 
@@ -33,6 +33,16 @@ vco pump duty divider: deps
 
 plots: vco
 	$(PYTHON) -m bench.plot_vco build/signoff/pll.sim.vco/spec/vco/$(CORNER)/tuning.csv --output doc/img/vco_tuning.png
+
+# LOOP PARAMETERS FOR THE LOGIC BENCH
+# The model bench at each corner, its measured parameters copied into tests/cases. A run whose rows
+# miss still writes its parameters, so only a missing file stops the target.
+MODEL_RUN := build/signoff/pll.sim.model/spec/model
+model-params: deps
+	@for corner in tt ss_hot ff_cold; do \
+		$(SIM) model --corner $$corner; \
+		$(PYTHON) -m bench.model case $(MODEL_RUN)/$$corner/model_parameters.json tests/cases/loop_$$corner.json || exit 1; \
+	done
 
 clean:
 	rm -rf build
