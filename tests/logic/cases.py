@@ -16,6 +16,7 @@ from tests.logic.plant import DutyPlant, FixedPlant, LoopPlant, allowed_bands
 ROOT = Path(__file__).resolve().parents[2]
 FIXTURES = ROOT / "tests" / "fixtures"
 DUTY_FIXTURE = FIXTURES / "duty_tt.json"
+LOOP_CASES = ROOT / "tests" / "cases"      # written by make model-params from the model bench
 
 HOLD_CYCLES = 300          # the sequencer's hold before the first count
 TIMEOUT_CYCLES = 1024      # the sequencer's lock time-out
@@ -59,7 +60,7 @@ def case(function):
 
 def fixture(corner):
     """Measured loop parameters of a corner."""
-    return Parameters.load(FIXTURES / f"loop_{corner}.json")
+    return Parameters.load(LOOP_CASES / f"loop_{corner}.json")
 
 
 def duty_transfer():
@@ -200,7 +201,7 @@ def sweep_case(corner):
 
 def corner_names():
     """Corners with fixtures, known before the simulator starts so every case is named."""
-    names = {path.stem[len("loop_"):] for path in FIXTURES.glob("loop_*.json")}
+    names = {path.stem[len("loop_"):] for path in LOOP_CASES.glob("loop_*.json")}
     return sorted(names | {"tt", "ss_hot", "ff_cold"})
 
 
@@ -227,7 +228,7 @@ async def unreachable(dut, name, f_ref):
     record(name, not problems, "; ".join(problems) or detail)
 
 
-# At tt band 7 reaches down to 34 MHz and band 0 up to 2.03 GHz over 0.5 to 1.3 V.
+# At tt band 7 reaches down to 34 MHz and band 0 up to 2.01 GHz over 0.5 to 1.3 V.
 
 @case
 async def unreachable_reference_3MHz(dut):
@@ -244,8 +245,8 @@ async def unreachable_reference_300MHz(dut):
 def reach_limited(corner, slower, faster=None):
     """Loop parameters in which band slower cannot speed up from hold and, where given, band faster
     cannot slow down from it, as where a band's reach falls short of its measured curve."""
-    data = json.loads((FIXTURES / f"loop_{corner}.json").read_text())
-    parameters = Parameters.load(FIXTURES / f"loop_{corner}.json")
+    data = json.loads((LOOP_CASES / f"loop_{corner}.json").read_text())
+    parameters = Parameters.load(LOOP_CASES / f"loop_{corner}.json")
     vhold = parameters.vhold
     for band, stops_below in ((slower, True), (faster, False)):
         if band is None:
