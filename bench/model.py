@@ -285,7 +285,7 @@ def measure_tuning(runs, vhold):
         points = list(zip(voltages, guesses(band, measured, voltages, start)))
         found = run_ring_points(runs, band, points, "")
 
-        # A point whose run held too few periods runs again, sized from what it showed.
+        # A point whose run held too few periods runs again for twice as long.
         retry = [(v, guess * 0.5) for (v, guess), f in zip(points, found) if f is None]
         if retry:
             again = iter(run_ring_points(runs, band, retry, "_again"))
