@@ -20,6 +20,7 @@ TUNING_V = (0.5, 0.7, 0.9, 1.0, 1.3)     # with the hold voltage added; locks fa
 TABLE_V = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3)
 F_REF = 100e6                 # pump runs, spur, and the saved parameters' lock point
 REFERENCES_HZ = np.arange(50e6, 100e6 + 1, 1e6)
+FIGURE_POINTS = 1000          # frequencies of each open loop; 4000 move no figure in its fifth digit
 ICP_CODE = 1
 DUTY_CODE = 32
 REF_EDGE = 100e-12
@@ -590,7 +591,7 @@ def sweep_references(p, references_hz):
         if vctrl is None:
             unreachable.append((float(f_ref), band))
             continue
-        figures = loop_figures(at_vctrl(p, vctrl), f_ref, band, vctrl, ICP_CODE)
+        figures = loop_figures(at_vctrl(p, vctrl), f_ref, band, vctrl, ICP_CODE, FIGURE_POINTS)
         rows.append({"f_ref_hz": float(f_ref), "band": band, "vctrl": vctrl, **figures})
     return rows, unreachable
 
