@@ -38,7 +38,8 @@ BAND_STEP_MAX = 2.0           # largest frequency ratio between adjacent bands
 GUESS_MARGIN = 0.92           # a guessed frequency is lowered by this much before sizing a run
 
 # FILTER AND HOLD
-HOLD_PROBE_AMPS = 10e-6
+HOLD_SETTLE_S = 3e-6            # the preset settles from either rail within 1.9 us at every corner
+HOLD_AVERAGE_S = 0.2e-6
 FILTER_FIT_HZ = (1e3, 3e8)
 FILTER_FIT_RESIDUAL = 0.05    # largest relative misfit of the filter's admittance
 DC_PATH_HENRY = 1e6           # sets the floating filter's operating point for the ac runs
@@ -178,25 +179,37 @@ class Runs:
 # HOLD
 
 def measure_hold(runs):
+    """Hold preset and the time constant of the last approach to it, from a cold start at vdd.
+
+    A transient, because the turned varactors overflow their model in a DC solution from a cold
+    start. The hold path slews first, so only the tail between 20 mV and 5 mV from the preset is
+    fitted.
+    """
     corner = runs.corner
+    stop = HOLD_SETTLE_S
     body = [*supplies(corner.vdd), *logic_levels(corner.vdd, {"hold": 1}),
             "xfilter vdd 0 vctrl hold loop_filter",
-            "iprobe 0 vctrl dc 0",
-
-            # The varactors' model fails its first Newton steps from 0 V, so vctrl starts near the preset.
-            f".nodeset v(vctrl)={4 / 9 * corner.vdd:.4f}",
-            ".option klu"]
-    control = [f"dc iprobe {-HOLD_PROBE_AMPS} {HOLD_PROBE_AMPS} {HOLD_PROBE_AMPS}",
-               "wrdata hold.txt v(vctrl)"]
+            f".ic v(vctrl)={corner.vdd:.4f} v(xfilter.zero)={corner.vdd:.4f}",
+            ".option method=trap klu"]
+    control = [f"tran 2n {stop:.4g} 0 2n",
+               f"meas tran preset avg v(vctrl) from={stop - HOLD_AVERAGE_S:.4g} to={stop:.4g}",
+               "let far = preset + 0.02",
+               "let near = preset + 0.005",
+               "meas tran t_far when v(vctrl)=$&far fall=last",
+               "meas tran t_near when v(vctrl)=$&near fall=last",
+               "echo $&preset $&t_far $&t_near > hold.txt"]
     runs.run("hold", "model_hold", deck("* loop filter with hold asserted", corner, [], body, control))
-    data = read_table(runs.path("hold.txt"), 2)
-    if data.shape[0] != 3:
-        raise measure.MeasureError("hold.txt: expected three probe currents")
-    current, volts = data[:, 0], data[:, 1]
-    resistance = (volts[2] - volts[0]) / (current[2] - current[0])
-    if not resistance > 0:
-        raise measure.MeasureError(f"hold path resistance {resistance:.3g} Ohm is not positive")
-    return float(volts[1]), float(resistance)
+    path = runs.path("hold.txt")
+    fields = path.read_text().split() if path.is_file() else []
+    try:
+        preset, t_far, t_near = (float(field) for field in fields)
+    except ValueError:
+        raise measure.MeasureError(f"{path}: expected the preset and two settling times") from None
+    if not 0 < preset < corner.vdd:
+        raise measure.MeasureError(f"hold preset {preset:.4g} V is outside the supply")
+    if not 0 < t_far < t_near < stop - HOLD_AVERAGE_S:
+        raise measure.MeasureError(f"hold settling times {t_far:.3g} s and {t_near:.3g} s are out of order")
+    return preset, (t_near - t_far) / math.log(4)
 
 
 # RING TUNING
@@ -503,13 +516,14 @@ def measure_parameters(corner):
         raise SimulationError("behavioural stand-ins are not measured for the model")
     runs = Runs(corner)
 
-    vhold, hold_ohm = measure_hold(runs)
+    vhold, hold_tau = measure_hold(runs)
     bands = measure_tuning(runs, vhold)
     band, vlock = pick_lock(bands, vhold, F_REF)
     if vlock is None:
         raise SimulationError(f"no band reaches {8 * F_REF / 1e6:.0f} MHz at the corner")
 
     filters = measure_filter(runs)
+    hold_ohm = hold_tau / (interpolate({v: f[1] + f[2] for v, f in filters.items()}, vhold))
     poles = measure_replica(runs)
     icp, up, down = measure_pump_currents(runs, vlock)
     pump = measure_pump_dynamics(runs, vlock)

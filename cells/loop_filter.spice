@@ -43,7 +43,7 @@ xnhold hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as
 * The preset is the drop of a pfet like the ring's loads at about the current of a load at hold,
 * so the ring's swing at hold follows the loads' threshold over process and temperature.
 xpdiode vref vref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as the delay cell load
-xrref vref rfoot vss sky130_fd_pr__res_high_po w=1 l=22 $ about 100 uA, for a preset near 0.8 V at tt
+xrref vref rfoot vss sky130_fd_pr__res_high_po w=1 l=24 $ about 95 uA, for a preset near 0.81 V at tt, a little above the lock points at 50 MHz
 xnref rfoot hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference current only while hold
 
 * BUFFER BIAS

@@ -3,7 +3,7 @@
 
 module sequencer #(
     parameter int HOLD_CYCLES    = 300,    // 3 us at the fastest reference, 100 MHz
-    parameter int TIMEOUT_CYCLES = 1024    // from loop close to lock
+    parameter int TIMEOUT_CYCLES = 2048    // loop close to lock, over the slowest pull-in and four windows
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -38,7 +38,7 @@ module sequencer #(
     typedef enum logic [2:0] {OFF, HOLD, SEARCH, CLOSE, LOCKED, LOST, FAIL} state_t;
 
     state_t      state;
-    logic [10:0] timer;
+    logic [11:0] timer;
     logic        retried;        // the other band of the bracket has been tried
     logic        searched;       // a search has been made since the last start
     logic [2:0]  band_kept;
@@ -50,7 +50,7 @@ module sequencer #(
     assign hold         = !(state == CLOSE || state == LOCKED || state == LOST);
     assign lock         = (state == LOCKED);
     assign lock_run     = (state == CLOSE || state == LOCKED);
-    assign search_start = (state == HOLD) && (timer == 11'(HOLD_CYCLES - 1)) && auto_band && !searched;
+    assign search_start = (state == HOLD) && (timer == 12'(HOLD_CYCLES - 1)) && auto_band && !searched;
     assign band         = !auto_band ? band_override :
                           (state == SEARCH) ? search_band : band_kept;
 
@@ -83,7 +83,7 @@ module sequencer #(
                     end
 
                     HOLD: begin
-                        if (timer != 11'(HOLD_CYCLES - 1)) begin
+                        if (timer != 12'(HOLD_CYCLES - 1)) begin
                             timer <= timer + 1'b1;
                         end else begin
                             timer <= '0;
@@ -114,7 +114,7 @@ module sequencer #(
                         if (lock_seen) begin
                             state      <= LOCKED;
                             duty_start <= auto_duty;
-                        end else if (auto_band && timer == 11'(TIMEOUT_CYCLES - 1)) begin
+                        end else if (auto_band && timer == 12'(TIMEOUT_CYCLES - 1)) begin
                             timer <= '0;
                             if (!retried && search_other_valid) begin
                                 retried   <= 1'b1;

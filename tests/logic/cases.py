@@ -19,7 +19,7 @@ DUTY_FIXTURE = FIXTURES / "duty_tt.json"
 LOOP_CASES = ROOT / "tests" / "cases"      # written by make model-params from the model bench
 
 HOLD_CYCLES = 300          # the sequencer's hold before the first count
-TIMEOUT_CYCLES = 1024      # the sequencer's lock time-out
+TIMEOUT_CYCLES = 2048      # the sequencer's lock time-out
 WINDOW_CYCLES = 72         # a lock window with its handshake, a little over
 SEARCH_CYCLES = 4 * 80
 RELEASE_CYCLES = 3         # the reset synchroniser's delay, before the first register write
