@@ -1,0 +1,709 @@
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bench import measure
+from bench.loop import (F_REF, REF_EDGE, SimulationError, Corner, band_controls, kit_buffer, logic_levels,
+                        output_loads, run_ngspice)
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# OPERATING POINT
+F_OUT = 800e6
+ICP_CODE = 1
+DUTY_CODE = 32
+
+# RING RUNS, BY COUNT
+STEPS_PER_CYCLE = 200
+SETTLE_CYCLES = 40               # the period still creeps by 5e-4 over the first 40 cycles
+FREE_CYCLES = 12
+KICK_PHASES = 32
+CHECK_KICKS = 8                  # repeated at twice the charge, for linearity
+KICK_SPACING = 5                 # cycles from one kick to the next
+KICK_CHARGE = 0.3e-15            # about 1 % of the charge swing on a ring node
+KICK_HALF_WIDTH = 10e-12
+BEFORE_EDGES = 3                 # rising edges that fix the phase before a kick
+AFTER_SKIP = 2                   # rising edges left out while the amplitude recovers
+ISF_HARMONICS = 6
+
+# NOISE RUNS
+BIAS_POINTS = 32
+NOISE_FREQS = (1e4, 1e5, 1e6, 1e7, 1e8)
+EDGE_NOISE_START = 1e4
+EDGE_NOISE_STOP = 1e11
+PUMP_CYCLES = 4
+
+# CELL NAMES OF THE FEEDBACK AND OUTPUT PATHS
+CODE_BITS = 6
+DIVIDER_HIGH = ("xdivider.half", "xdivider.quarter", "fb_clk")
+DIVIDER_STATE_LOW = ("xdivider.xhalf.state", "xdivider.xquarter.state", "xdivider.xeighth.state")
+
+
+# RING WITH ITS LOADS
+
+def ring_deck(corner, band, vctrl, stop, step, data, probes, kicks=()):
+    """The ring as in pll_core: every stage drives a converter, the main and tap converters drive
+    their correctors and output loads, the stage-2 converter drives the divider."""
+    vdd = corner.vdd
+    controls = {"pd": 0, **band_controls(band)}
+    controls.update({f"code{bit}": DUTY_CODE >> bit & 1 for bit in range(CODE_BITS)})
+    codes = " ".join(f"code{bit}" for bit in reversed(range(CODE_BITS)))
+    lines = [
+        "* ring with its loads",
+        corner.includes(["ring", "divider"]),
+        f"vdd vdd 0 {vdd}",
+        f"vdig vdig 0 {vdd}",
+        f"vctrl vctrl 0 {vctrl}",
+        *logic_levels(vdd, controls),
+        "xring vdd 0 pd vctrl band2 band1 band0 o1p o1n o2p o2n o3p o3n o4p o4n ring",
+        "xd2s_main vdd 0 o1p o1n clk_main d2s",
+        "xd2s_div vdd 0 o2p o2n clk_div d2s",
+        "xd2s_tap vdd 0 o3p o3n clk_tap d2s",
+        "xd2s_dummy vdd 0 o4p o4n clk_dummy d2s",
+        "xdivider vdd 0 clk_div fb_clk fb_quad divider",
+        f"xdcc_main vdd 0 clk_main {codes} clk_out dcc",
+        f"xdcc_tap vdd 0 clk_tap {codes} clk90_out dcc",
+        "xdetector vdd 0 clk_out avg ref_half duty_detector",
+        *output_loads(),
+        *[f"cw_{net} {net} 0 5f" for net in ("clk_main", "clk_div", "clk_tap", "clk_dummy", "fb_clk", "fb_quad")],
+    ]
+    if kicks:
+        # Each kick is a triangle of current into o1p, so its charge is exactly known.
+        points = ["0 0"]
+        for at, charge in kicks:
+            peak = charge / KICK_HALF_WIDTH
+            points += [f"{at - KICK_HALF_WIDTH:.6e} 0", f"{at:.6e} {peak:.6e}", f"{at + KICK_HALF_WIDTH:.6e} 0"]
+        lines.append(f"ikick 0 o1p pwl({' '.join(points)})")
+    lines += [
+        f".ic v(o1p)={vdd} v(o1n)={vctrl}"
+        + "".join(f" v({node})={vdd}" for node in DIVIDER_HIGH)
+        + "".join(f" v({node})=0" for node in DIVIDER_STATE_LOW),
+        ".option method=trap klu",
+        f".tran {step / 4:.4e} {stop:.6e} 0 {step:.4e}",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data} {' '.join(probes)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
+RING_PROBES = ("v(o1p)", "v(o1n)", "v(o4p)", "v(o4n)", "v(xring.vbn)", "v(clk_main)", "v(clk_out)",
+               "v(clk_div)", "v(fb_clk)")
+
+
+def free_ring(corner, band, vctrl):
+    """Period, one cycle of the first stage's nodes and the edge rates of the paths after the ring."""
+    period = 1 / F_OUT
+    stop = (SETTLE_CYCLES + FREE_CYCLES) * period
+    data = "noise_ring_free.txt"
+    deck = ring_deck(corner, band, vctrl, stop, period / STEPS_PER_CYCLE, data, RING_PROBES)
+    cpu = run_ngspice(corner, "noise_ring_free", deck)
+    wave = measure.read_wrdata(corner.folder / data, RING_PROBES)
+    return wave, cpu
+
+
+def ring_edges(wave):
+    """Rising zero crossings of the first stage's differential output."""
+    return measure.crossings(wave["time"], wave["v(o1p)"] - wave["v(o1n)"], 0.0, "rise")
+
+
+def settled_period(edges, after):
+    edges = edges[edges >= after]
+    if len(edges) < 4:
+        raise measure.MeasureError(f"{len(edges)} ring edges after {after:g} s, need 4")
+    index = np.arange(len(edges))
+    slope, _ = np.polyfit(index, edges, 1)
+    return float(slope), edges
+
+
+def one_cycle(wave, edges, points):
+    """Node voltages at evenly spaced phases of the last whole cycle, phase 0 at a rising crossing."""
+    start, stop = edges[-2], edges[-1]
+    times = start + (stop - start) * np.arange(points) / points
+    return {name: np.interp(times, wave["time"], wave[name]) for name in wave if name != "time"}
+
+
+def edge_rate(time, value, level, after):
+    """Mean slope of the rising crossings of level after a time, in V/s."""
+    edges = measure.crossings(time, value, level, "rise")
+    edges = edges[edges >= after]
+    if len(edges) < 2:
+        raise measure.MeasureError(f"{len(edges)} rising edges after {after:g} s, need 2")
+    slope = np.gradient(value, time)
+    rates = np.interp(edges, time, slope)
+    if np.any(rates <= 0):
+        raise measure.MeasureError("an edge with no rising slope")
+    return float(np.mean(rates))
+
+
+# IMPULSE SENSITIVITY
+
+def kick_plan(first_edge, period):
+    """Kick times and charges: KICK_PHASES phases across the cycle, then CHECK_KICKS of them again
+    at twice the charge."""
+    phases = [j / KICK_PHASES for j in range(KICK_PHASES)]
+    charges = [KICK_CHARGE] * KICK_PHASES
+    for j in range(CHECK_KICKS):
+        phases.append(phases[j * KICK_PHASES // CHECK_KICKS])
+        charges.append(2 * KICK_CHARGE)
+    kicks = []
+    for j, (phase, charge) in enumerate(zip(phases, charges)):
+        cycle = BEFORE_EDGES + 1 + j * KICK_SPACING
+        kicks.append((first_edge + (cycle + phase) * period, charge))
+    return kicks
+
+
+def kick_shifts(edges, period, kicks):
+    """Phase of each kick in the cycle and the delay that it left on the later edges.
+
+    The simulated period moves by a few parts in 10^4 with the time steps that the kicks force and
+    still creeps slowly after the ring has started, so the period is fitted around each kick in the
+    kicked run itself. The undisturbed edges between kicks form segments. Lines with one common
+    period and an offset each are fitted through the two segments either side of a kick, and its
+    shift is the step between the offsets just before and just after it. A positive shift is a
+    later edge.
+    """
+    edges = np.asarray(edges, dtype=float)
+    times = [at for at, _ in kicks]
+    bounds = [-math.inf] + times + [math.inf]
+    segments = []
+    for j in range(len(bounds) - 1):
+        inside = edges[(edges > bounds[j] + KICK_HALF_WIDTH) & (edges < bounds[j + 1] - KICK_HALF_WIDTH)]
+        if j > 0:
+            inside = inside[AFTER_SKIP:]
+        if j < len(bounds) - 2:
+            inside = inside[-BEFORE_EDGES:]
+        if len(inside) < 2:
+            raise measure.MeasureError(f"{len(inside)} undisturbed ring edges around the kick at {bounds[j + 1]:g} s")
+        segments.append(inside)
+
+    results = []
+    for j, (at, charge) in enumerate(kicks):
+        near = range(max(0, j - 1), min(len(segments), j + 3))
+        offsets, local_period = segment_fit([segments[k] for k in near], period)
+        before, after = offsets[j - near[0]], offsets[j + 1 - near[0]]
+        last = before + local_period * np.round((segments[j][-1] - before) / local_period)
+        phase = (at - last) / local_period
+        if not -0.05 <= phase < 1.05:
+            raise measure.MeasureError(f"kick at {at:g} s lands at phase {phase:.3f}, not inside one cycle")
+        results.append((phase % 1.0, after - before, charge))
+    return results
+
+
+def segment_fit(segments, period):
+    """Offsets of edge segments on one common period, by least squares."""
+    first = segments[0][0]
+    cycles = [np.round((segment - first) / period) for segment in segments]
+    design = np.zeros((sum(len(segment) for segment in segments), len(segments) + 1))
+    row = 0
+    for j, count in enumerate(cycles):
+        design[row:row + len(count), j] = 1.0
+        design[row:row + len(count), -1] = count
+        row += len(count)
+    solution, *_ = np.linalg.lstsq(design, np.concatenate(segments), rcond=None)
+    offsets = solution[:-1]
+    if abs(solution[-1] / period - 1) > 0.01:
+        raise measure.MeasureError(f"ring period {solution[-1]:g} s around a kick, {period:g} s free")
+    return offsets, float(solution[-1])
+
+
+def fourier_fit(phases, values, harmonics=ISF_HARMONICS):
+    """Least-squares Fourier series through samples of a periodic function of phase (cycles)."""
+    phases = np.asarray(phases, dtype=float)
+    if len(phases) < 2 * harmonics + 2:
+        raise measure.MeasureError(f"{len(phases)} samples for {harmonics} harmonics")
+    columns = [np.ones_like(phases)]
+    for k in range(1, harmonics + 1):
+        columns += [np.cos(2 * math.pi * k * phases), np.sin(2 * math.pi * k * phases)]
+    coefficients, *_ = np.linalg.lstsq(np.array(columns).T, np.asarray(values, dtype=float), rcond=None)
+    return coefficients
+
+
+def fourier_eval(coefficients, phases):
+    phases = np.asarray(phases, dtype=float)
+    harmonics = (len(coefficients) - 1) // 2
+    value = np.full_like(phases, coefficients[0])
+    for k in range(1, harmonics + 1):
+        value += coefficients[2 * k - 1] * np.cos(2 * math.pi * k * phases)
+        value += coefficients[2 * k] * np.sin(2 * math.pi * k * phases)
+    return value
+
+
+def periodic_interp(phases, values, at):
+    """Linear interpolation of samples of a periodic function of phase (cycles)."""
+    order = np.argsort(np.asarray(phases, dtype=float) % 1.0)
+    phases = np.asarray(phases, dtype=float)[order] % 1.0
+    values = np.asarray(values, dtype=float)[order]
+    return np.interp(np.asarray(at, dtype=float) % 1.0, phases, values, period=1.0)
+
+
+def isf_from_kicks(shifts):
+    """ISF in seconds of delay per coulomb into o1p, and the check at twice the charge."""
+    single = [(phase, shift / charge) for phase, shift, charge in shifts if charge == KICK_CHARGE]
+    double = [(phase, shift / charge) for phase, shift, charge in shifts if charge != KICK_CHARGE]
+    if len(single) < 2 * ISF_HARMONICS + 2:
+        raise measure.MeasureError(f"{len(single)} kicks, need {2 * ISF_HARMONICS + 2}")
+    phases, sensitivity = (np.array(column) for column in zip(*single))
+    coefficients = fourier_fit(phases, sensitivity)
+    check = [(phase, float(periodic_interp(phases, sensitivity, phase)), value) for phase, value in double]
+    return {"phase": phases.tolist(), "s_per_coulomb": sensitivity.tolist(),
+            "dc_s_per_coulomb": float(coefficients[0]),
+            "rms_s_per_coulomb": float(np.sqrt(np.mean(sensitivity ** 2))),
+            "linearity": check}
+
+
+def kicked_ring(corner, band, vctrl, period, first_edge):
+    kicks = kick_plan(first_edge, period)
+    stop = kicks[-1][0] + (AFTER_SKIP + 3) * period
+    data = "noise_ring_kicks.txt"
+    probes = ("v(o1p)", "v(o1n)")
+    deck = ring_deck(corner, band, vctrl, stop, period / STEPS_PER_CYCLE, data, probes, kicks)
+    cpu = run_ngspice(corner, "noise_ring_kicks", deck)
+    wave = measure.read_wrdata(corner.folder / data, probes)
+    return kick_shifts(ring_edges(wave), period, kicks), cpu
+
+
+
+# DEVICE NOISE OF A DELAY CELL ACROSS THE CYCLE
+
+CELL_OUTPUTS = ("p", "n", "d")      # current into outp, into outn, and their difference
+
+
+def noise_command(output, source, name, plot):
+    """One .noise run at NOISE_FREQS with every generator kept, written as an ASCII raw file."""
+    return [f"noise v({output}) {source} dec 1 {NOISE_FREQS[0]:g} {NOISE_FREQS[-1]:g} 1",
+            f"setplot noise{plot}", f"write {name}"]
+
+
+def cell_noise_deck(corner, band, vctrl, bias):
+    """One delay cell with every pin held at the ring's voltages at each bias point, the replica
+    bias making vbn, and the noise current into each held output read through a current sensor."""
+    vdd = corner.vdd
+    points = len(bias["outp"])
+    lines = [
+        "* delay cell noise across the cycle",
+        corner.includes([]),
+        f"vdd vdd 0 {vdd}",
+        f"vdig vdig 0 {vdd}",
+        f"vctrl vctrl 0 {vctrl} ac 1",
+        *logic_levels(vdd, {"pd": 0, **band_controls(band)}),
+        "xbias vdd 0 pd vctrl vbn replica_bias",
+        "cw_vbn vbn 0 5f",
+        "xcell vdd 0 inp inn outp outn vctrl vbn band2 band1 band0 delay_cell",
+        f"vinp inp 0 {bias['inp'][0]}",
+        f"vinn inn 0 {bias['inn'][0]}",
+        f"voutp outp 0 {bias['outp'][0]}",
+        f"voutn outn 0 {bias['outn'][0]}",
+        "hsense_p sense_p 0 voutp 1",
+        "hsense_n sense_n 0 voutn 1",
+        "esense_d sense_d 0 sense_p sense_n 1",
+        ".control",
+        "set filetype=ascii",
+    ]
+    plot = 1
+    for k in range(points):
+        lines += [f"alter v{pin} dc = {bias[pin][k]:.6f}" for pin in ("inp", "inn", "outp", "outn")]
+        for output in CELL_OUTPUTS:
+            lines += noise_command(f"sense_{output}", "vctrl", f"cell_{k}_{output}.raw", plot)
+            plot += 2
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
+
+
+def read_raw(path):
+    """Real vectors of an ASCII raw file that ngspice wrote, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such raw file")
+    lines = path.read_text().split("\n")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + i].split("\t")[2] if "\t" in lines[start + i] else lines[start + i].split()[1]
+                 for i in range(count)]
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise measure.MeasureError(f"{path}: not an ASCII raw file") from None
+    numbers = " ".join(lines[values_at:]).split()
+    if len(numbers) != points * (count + 1):
+        raise measure.MeasureError(f"{path}: {len(numbers)} values, expected {points * (count + 1)}")
+    try:
+        table = np.array([float(number.split(",")[0]) for number in numbers]).reshape(points, count + 1)
+    except ValueError:
+        raise measure.MeasureError(f"{path}: a value is not a number") from None
+    if not np.all(np.isfinite(table[:, 1:])):
+        raise measure.MeasureError(f"{path}: a value is not finite")
+    return {name: table[:, 1 + i] for i, name in enumerate(names)}
+
+
+
+def device_noise(vectors):
+    """Flicker and thermal parts of each device's noise at the output, in units per root hertz.
+
+    ngspice names a device's total onoise.DEVICE and its generators onoise.DEVICE.GENERATOR, the
+    flicker generator being 1overf; every other generator is thermal or shot noise.
+    """
+    names = [name for name in vectors if name.startswith("onoise.")]
+    totals = [name for name in names if not any(name.startswith(other + ".") for other in names)
+              or name + ".1overf" in vectors]
+    totals = [name for name in totals if not any(name.startswith(other + ".") and other in totals
+                                                 for other in totals if other != name)]
+    if not totals:
+        raise measure.MeasureError("no device noise in the noise run")
+    result = {}
+    for name in totals:
+        total = vectors[name]
+        flicker = vectors.get(name + ".1overf", np.zeros_like(total))
+        if np.any(total < 0) or np.any(flicker < 0):
+            raise measure.MeasureError(f"{name}: negative noise density")
+        thermal = np.sqrt(np.maximum(total ** 2 - flicker ** 2, 0.0))
+        result[name[len("onoise."):]] = (flicker, thermal)
+    return result
+
+
+
+def transfer_sign(direct, other, difference):
+    """Sign of a device's current into outn against its current into outp, from the noise of each
+    output and of their difference (noise of one device into two outputs is fully correlated)."""
+    cross = np.sum(direct ** 2 + other ** 2 - difference ** 2)
+    scale = np.sum(2 * direct * other)
+    if scale <= 0:
+        return 1.0
+    return 1.0 if cross / scale >= 0 else -1.0
+
+
+def cell_sources(corner, band, vctrl, wave, edges):
+    """Each device's flicker and thermal noise current into outp and outn at BIAS_POINTS phases.
+
+    The outn transfer carries its sign against outp. Devices of the replica bias (xbias) are shared
+    by the four stages, so they are kept apart from the stage's own devices.
+    """
+    cycle = one_cycle(wave, edges, BIAS_POINTS)
+    bias = {"inp": cycle["v(o4n)"], "inn": cycle["v(o4p)"], "outp": cycle["v(o1p)"], "outn": cycle["v(o1n)"]}
+    cpu = run_ngspice(corner, "noise_cell", cell_noise_deck(corner, band, vctrl, bias))
+
+    runs = {output: [device_noise(read_raw(corner.folder / f"cell_{k}_{output}.raw")) for k in range(BIAS_POINTS)]
+            for output in CELL_OUTPUTS}
+    frequencies = read_raw(corner.folder / "cell_0_p.raw")["frequency"]
+    if not np.allclose(frequencies, NOISE_FREQS, rtol=1e-6):
+        raise measure.MeasureError(f"noise frequencies {frequencies}, expected {NOISE_FREQS}")
+    devices = {}
+    for name in runs["p"][0]:
+        if not (name.startswith("m.xcell.") or name.startswith("m.xbias.") or ".xcell." in name
+                or ".xbias." in name):
+            continue
+        entry = {"shared": ".xbias." in name or name.startswith("m.xbias.")}
+        for part, kind in ((0, "flicker"), (1, "thermal")):
+            direct, other, difference = (np.array([runs[output][k][name][part] for k in range(BIAS_POINTS)])
+                                         for output in CELL_OUTPUTS)
+            sign = transfer_sign(direct, other, difference)
+            entry[f"{kind}_p"] = direct.tolist()
+            entry[f"{kind}_n"] = (sign * other).tolist()
+        devices[name] = entry
+    return {"phase": (np.arange(BIAS_POINTS) / BIAS_POINTS).tolist(), "freq_hz": list(NOISE_FREQS),
+            "devices": devices, "bias": {pin: values.tolist() for pin, values in bias.items()}}, cpu
+
+
+
+def read_value(path, name):
+    """A value that ngspice printed as 'name = value'."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such file")
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", path.read_text())
+    if len(found) != 1:
+        raise measure.MeasureError(f"{path}: {len(found)} values of {name}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise measure.MeasureError(f"{path}: {name} = {found[0]} is not a number") from None
+    if not math.isfinite(value):
+        raise measure.MeasureError(f"{path}: {name} is not finite")
+    return value
+
+
+# PUMP AND FILTER
+
+def pump_noise_deck(corner, vctrl):
+    vdd = corner.vdd
+    controls = {"pd": 0, "hold": 0, **{f"icp{bit}": ICP_CODE >> bit & 1 for bit in range(2)}}
+    lines = [
+        "* pump and filter noise at lock",
+        corner.includes([]),
+        f"vdd vdd 0 {vdd}",
+        f"vdig vdig 0 {vdd}",
+        *logic_levels(vdd, controls),
+        "xbias vdd 0 pd ib_cp bias",
+        "cw_ib_cp ib_cp 0 5f",
+    ]
+    for net, level in (("up", vdd), ("up_b", 0), ("dn", vdd), ("dn_b", 0)):
+        lines += [f"v{net}_in {net}_in 0 {level}", kit_buffer(f"b{net}", f"{net}_in", net, "vdig"), f"cw_{net} {net} 0 5f"]
+    lines += [
+        "xpump vdd 0 ib_cp up up_b dn dn_b icp1 icp0 hold pout charge_pump",
+        f"vpout pout 0 {vctrl} ac 1",
+        "hpump spump 0 vpout 1",
+        "xfilter vdd 0 fnode hold loop_filter",
+        # The 1 GOhm path only sets the filter's DC level; it is noiseless and its pole with C1 is near 0.2 Hz.
+        "rdc fnode fsource 1e9 noisy=0",
+        f".nodeset v(fnode)={vctrl} v(xfilter.zero)={vctrl}",
+        f"vfsource fsource 0 {vctrl} ac 1",
+        ".control",
+        "set filetype=ascii",
+        "op",
+        "let up_current = @m.xpump.xm6.msky130_fd_pr__pfet_01v8[id]",
+        "print up_current > pump_on_current.txt",
+        *noise_command("spump", "vpout", "pump_on.raw", 1),
+        f"alter vup_in dc = 0",
+        f"alter vup_b_in dc = {vdd}",
+        f"alter vdn_in dc = 0",
+        f"alter vdn_b_in dc = {vdd}",
+        *noise_command("spump", "vpout", "pump_off.raw", 3),
+        *noise_command("fnode", "vfsource", "filter.raw", 5),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
+def pump_on_time_deck(corner, vctrl, stop, data, probes):
+    """PFD and pump in lock: both inputs through the kit buffer with the same edge."""
+    vdd = corner.vdd
+    period = 1 / F_REF
+    controls = {"pd": 0, "hold": 0, **{f"icp{bit}": ICP_CODE >> bit & 1 for bit in range(2)}}
+    pulse = f"pulse(0 {vdd} {period / 4} {REF_EDGE} {REF_EDGE} {period / 2 - REF_EDGE} {period})"
+    lines = [
+        "* pump on-time in lock",
+        corner.includes([]),
+        f"vdd vdd 0 {vdd}",
+        f"vdig vdig 0 {vdd}",
+        *logic_levels(vdd, controls),
+        f"vref ref_src 0 {pulse}",
+        "xbref ref_src 0 0 vdig vdig ref sky130_fd_sc_hd__buf_4",
+        f"vfb fb_src 0 {pulse}",
+        "xbfb fb_src 0 0 vdig vdig fb sky130_fd_sc_hd__buf_4",
+        "xbias vdd 0 pd ib_cp bias",
+        "xpfd vdd 0 fb ref up up_b dn dn_b pfd",
+        "xpump vdd 0 ib_cp up up_b dn dn_b icp1 icp0 hold pout charge_pump",
+        f"vpout pout 0 {vctrl}",
+        *[f"cw_{net} {net} 0 5f" for net in ("ib_cp", "up", "up_b", "dn", "dn_b", "ref", "fb")],
+        ".save all @m.xpump.xm6.msky130_fd_pr__pfet_01v8[id] @m.xpump.xm7.msky130_fd_pr__nfet_01v8[id]",
+        ".option method=trap",
+        f".tran 1p {stop:.6e} 0 5p",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data} {' '.join(probes)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
+PUMP_PROBES = ("@m.xpump.xm6.msky130_fd_pr__pfet_01v8[id]", "v(ref)", "v(xpfd.refi)")
+
+
+def on_time(time, current, idle_after, period):
+    """Equivalent on-time of the up output: its charge per reference cycle over its on current."""
+    window = time >= idle_after
+    time, current = time[window], np.abs(current[window])
+    if time[-1] - time[0] < period:
+        raise measure.MeasureError("less than one reference cycle to read the on-time from")
+    cycles = math.floor((time[-1] - time[0]) / period)
+    stop = time[0] + cycles * period
+    inside = time <= stop
+    idle = np.percentile(current[inside], 10)
+    charge = np.trapezoid(current[inside] - idle, time[inside]) / cycles
+    return charge
+
+
+def pump_sources(corner, vctrl):
+    period = 1 / F_REF
+    stop = (PUMP_CYCLES + 0.25) * period
+    data = "noise_pump_time.txt"
+    cpu = run_ngspice(corner, "noise_pump_time", pump_on_time_deck(corner, vctrl, stop, data, PUMP_PROBES))
+    wave = measure.read_wrdata(corner.folder / data, PUMP_PROBES)
+    cpu += run_ngspice(corner, "noise_pump", pump_noise_deck(corner, vctrl))
+
+    on_current = abs(read_value(corner.folder / "pump_on_current.txt", "up_current"))
+    charge = on_time(wave["time"], wave[PUMP_PROBES[0].lower()], period, period)
+    states = {}
+    for state in ("on", "off"):
+        vectors = read_raw(corner.folder / f"pump_{state}.raw")
+        total = vectors["onoise_spectrum"]
+        flicker = np.sqrt(sum(part[0] ** 2 for part in device_noise(vectors).values()))
+        states[state] = {"flicker": flicker.tolist(),
+                         "thermal": np.sqrt(np.maximum(total ** 2 - flicker ** 2, 0)).tolist()}
+    filter_vectors = read_raw(corner.folder / "filter.raw")
+    edges = {"reference_buffer": edge_rate(wave["time"], wave["v(ref)"], corner.vdd / 2, period),
+             "pfd_input": edge_rate(wave["time"], wave["v(xpfd.refi)"], corner.vdd / 2, period)}
+    return ({"freq_hz": list(NOISE_FREQS), "on_current_a": on_current, "on_time_s": charge / on_current,
+             "on": states["on"], "off": states["off"]},
+            {"freq_hz": list(NOISE_FREQS), "vctrl_noise": filter_vectors["onoise_spectrum"].tolist()},
+            edges, cpu)
+
+
+
+# EDGE JITTER OF THE BLOCKS ON THE EDGE PATHS
+
+# Each static block is held at its switching point, with the named node at half the supply. A slow
+# servo sets the input there at DC and is open at every noise frequency (its pole is near 1e-10 Hz).
+# Its noise, referred to the input, over the input's edge rate gives the jitter of an edge.
+EDGE_BLOCKS = {
+    "d2s": ("d2s_inp", "d2s_out"),
+    "dcc": ("dcc_in", "dcc_out"),
+    "reference_buffer": ("buf_in", "buf_out"),
+    "pfd_input": ("pfd_in", "xpfd_trip.refi"),
+}
+SERVO_GAIN = 1000
+WHITE_BAND = (2e8, 2e9)          # where the input-referred noise is read as white
+
+
+def edge_deck(corner, common_mode):
+    vdd = corner.vdd
+    codes = " ".join(f"code{bit}" for bit in reversed(range(CODE_BITS)))
+    controls = {f"code{bit}": DUTY_CODE >> bit & 1 for bit in range(CODE_BITS)}
+    lines = [
+        "* edge paths at their switching points",
+        corner.includes([]),
+        f"vdd vdd 0 {vdd}",
+        f"vdig vdig 0 {vdd}",
+        f"vhalf half 0 {vdd / 2}",
+        *logic_levels(vdd, controls),
+        f"vd2s_ref d2s_inn 0 {common_mode}",
+        "xd2s vdd 0 d2s_inp d2s_inn d2s_out d2s",
+        f"xdcc_load vdd 0 d2s_out {codes} load_out dcc",
+        "cw_d2s_out d2s_out 0 5f",
+        f"xdcc vdd 0 dcc_in {codes} dcc_out dcc",
+        "xload_main dcc_out 0 0 vdig vdig load_main sky130_fd_sc_hd__clkbuf_16",
+        "cwire_main dcc_out 0 50f",
+        "xdetector vdd 0 dcc_out avg ref_half duty_detector",
+        "xbuf buf_in 0 0 vdig vdig buf_out sky130_fd_sc_hd__buf_4",
+        "xpfd_load vdd 0 buf_out 0 up_l up_b_l dn_l dn_b_l pfd",
+        "cw_buf_out buf_out 0 5f",
+        "xpfd_trip vdd 0 pfd_in 0 up_t up_b_t dn_t dn_b_t pfd",
+    ]
+    for name, (pin, node) in EDGE_BLOCKS.items():
+        lines += [
+            f"eerr_{name} err_{name} 0 half {node} {SERVO_GAIN}",
+            f"rlp_{name} err_{name} lp_{name} 1e9 noisy=0",
+            f"clp_{name} lp_{name} 0 1",
+            f"eservo_{name} servo_{name} 0 lp_{name} 0 1",
+            f"v{name} {pin} servo_{name} 0 ac 1",
+        ]
+    lines += [".control", "set filetype=ascii", "op", f"print {' '.join(f'v({node})' for _, node in EDGE_BLOCKS.values())}"]
+    plot = 1
+    for name, (pin, node) in EDGE_BLOCKS.items():
+        lines += [f"noise v({node}) v{name} dec 10 {EDGE_NOISE_START:g} {EDGE_NOISE_STOP:g}",
+                  f"setplot noise{plot}", f"write edge_{name}.raw"]
+        plot += 2
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
+
+
+def white_level(frequency, density, band=WHITE_BAND):
+    """Median of a noise density over a band, as its white level."""
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 3:
+        raise measure.MeasureError(f"fewer than three noise points in {band[0]:g} to {band[1]:g} Hz")
+    return float(np.median(density[inside]))
+
+
+def edge_noise(corner, common_mode):
+    """White input-referred noise density of each block at its switching point, in V per root hertz."""
+    cpu = run_ngspice(corner, "noise_edge", edge_deck(corner, common_mode))
+    density = {}
+    for name in EDGE_BLOCKS:
+        vectors = read_raw(corner.folder / f"edge_{name}.raw")
+        density[name] = white_level(vectors["frequency"], vectors["inoise_spectrum"])
+    return density, cpu
+
+
+def edge_jitter(density, slope_in, slope_out, vdd):
+    """Jitter of one edge through a block: its input noise over the block's noise bandwidth, read
+    from the output edge's 10-90 % time, over the input's slope."""
+    noise_band = 0.55 / (0.8 * vdd / slope_out)
+    return density * math.sqrt(noise_band) / slope_in
+
+
+
+# EVERY SOURCE AT THE LOCK POINT
+
+def measure_sources(corner, band, vctrl):
+    """Noise sources of the loop at one band and control voltage, from block runs at the corner."""
+    cpu = {}
+    wave, cpu["ring_free"] = free_ring(corner, band, vctrl)
+    edges = ring_edges(wave)
+    period, settled = settled_period(edges, (SETTLE_CYCLES - 2) / F_OUT)
+    shifts, cpu["ring_kicks"] = kicked_ring(corner, band, vctrl, period, settled[0])
+    isf = isf_from_kicks(shifts)
+    cell, cpu["cell"] = cell_sources(corner, band, vctrl, wave, edges)
+    pump, loop_filter, pump_edges, cpu["pump"] = pump_sources(corner, vctrl)
+
+    last = wave["time"] >= settled[0]
+    common_mode = float(np.mean((wave["v(o1p)"] + wave["v(o1n)"])[last]) / 2)
+    density, cpu["edges"] = edge_noise(corner, common_mode)
+    half = corner.vdd / 2
+    time = wave["time"]
+    slopes = {
+        "ring": edge_rate(time, wave["v(o1p)"] - wave["v(o1n)"], 0.0, settled[0]),
+        "clk_main": edge_rate(time, wave["v(clk_main)"], half, settled[0]),
+        "clk_out": edge_rate(time, wave["v(clk_out)"], half, settled[0]),
+        "source": corner.vdd / REF_EDGE,
+        **pump_edges,
+    }
+    jitter = {
+        "d2s": edge_jitter(density["d2s"], slopes["ring"], slopes["clk_main"], corner.vdd),
+        "dcc": edge_jitter(density["dcc"], slopes["clk_main"], slopes["clk_out"], corner.vdd),
+        "reference_buffer": edge_jitter(density["reference_buffer"], slopes["source"],
+                                        slopes["reference_buffer"], corner.vdd),
+        "pfd_input": edge_jitter(density["pfd_input"], slopes["reference_buffer"], slopes["pfd_input"],
+                                 corner.vdd),
+    }
+    return {
+        "corner": corner.name, "band": band, "vctrl": vctrl, "f_ring_hz": 1 / period, "stages": 4,
+        "isf": isf, "cell": cell, "pump": pump, "filter": loop_filter,
+        "edges": {"jitter_s": jitter, "input_noise_v_per_rthz": density, "slope_v_per_s": slopes},
+        "cpu_s": cpu,
+    }
+
+
+def main():
+    import model.loop
+
+    corner = Corner(os.environ)
+    parameters = model.loop.Parameters.load(os.environ.get(
+        "NOISE_PARAMETERS", ROOT / "tests" / "fixtures" / f"loop_{corner.name}.json"))
+    band, vctrl = model.loop.lock_point(parameters, F_REF)
+    if vctrl is None:
+        raise SimulationError(f"band {band} cannot reach {F_OUT / 1e6:g} MHz")
+    sources = measure_sources(corner, band, vctrl)
+    (corner.folder / "noise_sources.json").write_text(json.dumps(sources, indent=1) + "\n")
+
+    measure.figure("band", band)
+    measure.figure("vctrl_v", vctrl)
+    measure.figure("f_ring_mhz", sources["f_ring_hz"] / 1e6)
+    measure.figure("isf_rms_ps_per_fc", sources["isf"]["rms_s_per_coulomb"] * 1e-3)
+    for name, value in sources["edges"]["jitter_s"].items():
+        measure.figure(f"{name}_edge_jitter_ps", value * 1e12)
+    for name, value in sources["cpu_s"].items():
+        measure.figure(f"{name}_cpu_s", value)
+    measure.figure("total_cpu_min", sum(sources["cpu_s"].values()) / 60)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError, OSError, ValueError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        sys.exit(1)
