@@ -34,12 +34,14 @@ ISF_HARMONICS = 6
 # NOISE RUNS
 BIAS_POINTS = 32
 NOISE_FREQS = (1e4, 1e5, 1e6, 1e7, 1e8)
+LOOP_NOISE_PER_DECADE = 10       # the filter's pole near 8 MHz shapes its noise
 EDGE_NOISE_START = 1e4
 EDGE_NOISE_STOP = 1e11
 PUMP_CYCLES = 4
 
 # CELL NAMES OF THE FEEDBACK AND OUTPUT PATHS
 CODE_BITS = 6
+DIVIDER_STAGES = 3
 DIVIDER_HIGH = ("xdivider.half", "xdivider.quarter", "fb_clk")
 DIVIDER_STATE_LOW = ("xdivider.xhalf.state", "xdivider.xquarter.state", "xdivider.xeighth.state")
 
@@ -278,9 +280,10 @@ def kicked_ring(corner, band, vctrl, period, first_edge):
 CELL_OUTPUTS = ("p", "n", "d")      # current into outp, into outn, and their difference
 
 
-def noise_command(output, source, name, plot):
-    """One .noise run at NOISE_FREQS with every generator kept, written as an ASCII raw file."""
-    return [f"noise v({output}) {source} dec 1 {NOISE_FREQS[0]:g} {NOISE_FREQS[-1]:g} 1",
+def noise_command(output, source, name, plot, per_decade=1):
+    """One .noise run from NOISE_FREQS[0] to NOISE_FREQS[-1] with every generator kept, written as
+    an ASCII raw file."""
+    return [f"noise v({output}) {source} dec {per_decade} {NOISE_FREQS[0]:g} {NOISE_FREQS[-1]:g} 1",
             f"setplot noise{plot}", f"write {name}"]
 
 
@@ -462,13 +465,13 @@ def pump_noise_deck(corner, vctrl):
         "op",
         "let up_current = @m.xpump.xm6.msky130_fd_pr__pfet_01v8[id]",
         "print up_current > pump_on_current.txt",
-        *noise_command("spump", "vpout", "pump_on.raw", 1),
+        *noise_command("spump", "vpout", "pump_on.raw", 1, LOOP_NOISE_PER_DECADE),
         f"alter vup_in dc = 0",
         f"alter vup_b_in dc = {vdd}",
         f"alter vdn_in dc = 0",
         f"alter vdn_b_in dc = {vdd}",
-        *noise_command("spump", "vpout", "pump_off.raw", 3),
-        *noise_command("fnode", "vfsource", "filter.raw", 5),
+        *noise_command("spump", "vpout", "pump_off.raw", 3, LOOP_NOISE_PER_DECADE),
+        *noise_command("fnode", "vfsource", "filter.raw", 5, LOOP_NOISE_PER_DECADE),
         ".endc",
         ".end",
     ]
@@ -513,8 +516,8 @@ def pump_on_time_deck(corner, vctrl, stop, data, probes):
 PUMP_PROBES = ("@m.xpump.xm6.msky130_fd_pr__pfet_01v8[id]", "v(ref)", "v(xpfd.refi)")
 
 
-def on_time(time, current, idle_after, period):
-    """Equivalent on-time of the up output: its charge per reference cycle over its on current."""
+def pulse_charge(time, current, idle_after, period):
+    """Charge of the current pulses above the idle current, per reference cycle."""
     window = time >= idle_after
     time, current = time[window], np.abs(current[window])
     if time[-1] - time[0] < period:
@@ -523,8 +526,7 @@ def on_time(time, current, idle_after, period):
     stop = time[0] + cycles * period
     inside = time <= stop
     idle = np.percentile(current[inside], 10)
-    charge = np.trapezoid(current[inside] - idle, time[inside]) / cycles
-    return charge
+    return np.trapezoid(current[inside] - idle, time[inside]) / cycles
 
 
 def pump_sources(corner, vctrl):
@@ -536,7 +538,8 @@ def pump_sources(corner, vctrl):
     cpu += run_ngspice(corner, "noise_pump", pump_noise_deck(corner, vctrl))
 
     on_current = abs(read_value(corner.folder / "pump_on_current.txt", "up_current"))
-    charge = on_time(wave["time"], wave[PUMP_PROBES[0].lower()], period, period)
+    # The outputs conduct for an equivalent on-time of the up output's charge over its on current.
+    charge = pulse_charge(wave["time"], wave[PUMP_PROBES[0].lower()], period, period)
     states = {}
     for state in ("on", "off"):
         vectors = read_raw(corner.folder / f"pump_{state}.raw")
@@ -545,11 +548,12 @@ def pump_sources(corner, vctrl):
         states[state] = {"flicker": flicker.tolist(),
                          "thermal": np.sqrt(np.maximum(total ** 2 - flicker ** 2, 0)).tolist()}
     filter_vectors = read_raw(corner.folder / "filter.raw")
+    frequencies = filter_vectors["frequency"].tolist()
     edges = {"reference_buffer": edge_rate(wave["time"], wave["v(ref)"], corner.vdd / 2, period),
              "pfd_input": edge_rate(wave["time"], wave["v(xpfd.refi)"], corner.vdd / 2, period)}
-    return ({"freq_hz": list(NOISE_FREQS), "on_current_a": on_current, "on_time_s": charge / on_current,
+    return ({"freq_hz": frequencies, "on_current_a": on_current, "on_time_s": charge / on_current,
              "on": states["on"], "off": states["off"]},
-            {"freq_hz": list(NOISE_FREQS), "vctrl_noise": filter_vectors["onoise_spectrum"].tolist()},
+            {"freq_hz": frequencies, "vctrl_noise": filter_vectors["onoise_spectrum"].tolist()},
             edges, cpu)
 
 
@@ -670,6 +674,9 @@ def measure_sources(corner, band, vctrl):
         "pfd_input": edge_jitter(density["pfd_input"], slopes["reference_buffer"], slopes["pfd_input"],
                                  corner.vdd),
     }
+    # The TSPC stages have no static switching point, so each is taken as one PFD input chain, the
+    # same two-gate path from a clock edge to a sharp output edge.
+    jitter["divider"] = math.sqrt(DIVIDER_STAGES) * jitter["pfd_input"]
     return {
         "corner": corner.name, "band": band, "vctrl": vctrl, "f_ring_hz": 1 / period, "stages": 4,
         "isf": isf, "cell": cell, "pump": pump, "filter": loop_filter,
