@@ -562,6 +562,7 @@ def pump_sources(corner, vctrl):
 
 # Each static block is held at its switching point, with the named node at half the supply. A slow
 # servo sets the input there at DC and is open at every noise frequency (its pole is near 1e-10 Hz).
+# Unbounded, the servo let the operating point settle with an input hundreds of volts high.
 # Its noise, referred to the input, over the input's edge rate gives the jitter of an edge.
 EDGE_BLOCKS = {
     "d2s": ("d2s_inp", "d2s_out"),
@@ -570,7 +571,9 @@ EDGE_BLOCKS = {
     "pfd_input": ("pfd_in", "xpfd_trip.refi"),
 }
 SERVO_GAIN = 1000
+SERVO_SPAN = 0.5                 # the servo moves an input at most this far, so it stays inside the rails
 WHITE_BAND = (2e8, 2e9)          # where the input-referred noise is read as white
+WANDER_TOP = 1e8
 
 
 def edge_deck(corner, common_mode):
@@ -598,14 +601,17 @@ def edge_deck(corner, common_mode):
         "xpfd_trip vdd 0 pfd_in 0 up_t up_b_t dn_t dn_b_t pfd",
     ]
     for name, (pin, node) in EDGE_BLOCKS.items():
+        start = common_mode if name == "d2s" else vdd / 2
         lines += [
             f"eerr_{name} err_{name} 0 half {node} {SERVO_GAIN}",
             f"rlp_{name} err_{name} lp_{name} 1e9 noisy=0",
             f"clp_{name} lp_{name} 0 1",
-            f"eservo_{name} servo_{name} 0 lp_{name} 0 1",
+            f"bservo_{name} servo_{name} 0 v = {start} + {SERVO_SPAN} * tanh(v(lp_{name}) / {SERVO_SPAN})",
             f"v{name} {pin} servo_{name} 0 ac 1",
+            f".nodeset v(lp_{name})=0",
         ]
-    lines += [".control", "set filetype=ascii", "op", f"print {' '.join(f'v({node})' for _, node in EDGE_BLOCKS.values())}"]
+    lines += [".control", "set filetype=ascii", "op",
+              f"print {' '.join(f'v({node})' for _, node in EDGE_BLOCKS.values())} > edge_levels.txt"]
     plot = 1
     for name, (pin, node) in EDGE_BLOCKS.items():
         lines += [f"noise v({node}) v{name} dec 10 {EDGE_NOISE_START:g} {EDGE_NOISE_STOP:g}",
@@ -626,11 +632,25 @@ def white_level(frequency, density, band=WHITE_BAND):
 def edge_noise(corner, common_mode):
     """White input-referred noise density of each block at its switching point, in V per root hertz."""
     cpu = run_ngspice(corner, "noise_edge", edge_deck(corner, common_mode))
-    density = {}
+    levels = {node: read_value(corner.folder / "edge_levels.txt", f"v({node})") for _, node in EDGE_BLOCKS.values()}
+    missed = [node for node, level in levels.items() if abs(level - corner.vdd / 2) > 0.01 * corner.vdd]
+    if missed:
+        raise measure.MeasureError(f"no switching point found for {', '.join(missed)}")
+    density, spectra = {}, {}
     for name in EDGE_BLOCKS:
         vectors = read_raw(corner.folder / f"edge_{name}.raw")
         density[name] = white_level(vectors["frequency"], vectors["inoise_spectrum"])
-    return density, cpu
+        spectra[name] = (vectors["frequency"], vectors["inoise_spectrum"])
+    return density, spectra, cpu
+
+
+def wander(spectrum, white, slope_in, top=WANDER_TOP):
+    """Single-sided PSD of the slow edge-time wander that a block's input noise above its white
+    level gives, in s^2/Hz, up to a top frequency."""
+    frequency, density = spectrum
+    keep = frequency <= top
+    excess = np.maximum(density[keep] ** 2 - white ** 2, 0.0)
+    return {"freq_hz": frequency[keep].tolist(), "s2_per_hz": (excess / slope_in ** 2).tolist()}
 
 
 def edge_jitter(density, slope_in, slope_out, vdd):
@@ -656,7 +676,7 @@ def measure_sources(corner, band, vctrl):
 
     last = wave["time"] >= settled[0]
     common_mode = float(np.mean((wave["v(o1p)"] + wave["v(o1n)"])[last]) / 2)
-    density, cpu["edges"] = edge_noise(corner, common_mode)
+    density, spectra, cpu["edges"] = edge_noise(corner, common_mode)
     half = corner.vdd / 2
     time = wave["time"]
     slopes = {
@@ -674,19 +694,27 @@ def measure_sources(corner, band, vctrl):
         "pfd_input": edge_jitter(density["pfd_input"], slopes["reference_buffer"], slopes["pfd_input"],
                                  corner.vdd),
     }
+    slow = {
+        "d2s": wander(spectra["d2s"], density["d2s"], slopes["ring"]),
+        "dcc": wander(spectra["dcc"], density["dcc"], slopes["clk_main"]),
+        "reference_buffer": wander(spectra["reference_buffer"], density["reference_buffer"], slopes["source"]),
+        "pfd_input": wander(spectra["pfd_input"], density["pfd_input"], slopes["reference_buffer"]),
+    }
     # The TSPC stages have no static switching point, so each is taken as one PFD input chain, the
     # same two-gate path from a clock edge to a sharp output edge.
     jitter["divider"] = math.sqrt(DIVIDER_STAGES) * jitter["pfd_input"]
+    slow["divider"] = dict(slow["pfd_input"], s2_per_hz=[DIVIDER_STAGES * value for value in slow["pfd_input"]["s2_per_hz"]])
     return {
         "corner": corner.name, "band": band, "vctrl": vctrl, "f_ring_hz": 1 / period, "stages": 4,
         "isf": isf, "cell": cell, "pump": pump, "filter": loop_filter,
-        "edges": {"jitter_s": jitter, "input_noise_v_per_rthz": density, "slope_v_per_s": slopes},
+        "edges": {"jitter_s": jitter, "wander": slow, "input_noise_v_per_rthz": density, "slope_v_per_s": slopes},
         "cpu_s": cpu,
     }
 
 
 def main():
     import model.loop
+    import model.noise
 
     corner = Corner(os.environ)
     parameters = model.loop.Parameters.load(os.environ.get(
@@ -703,6 +731,12 @@ def main():
     measure.figure("isf_rms_ps_per_fc", sources["isf"]["rms_s_per_coulomb"] * 1e-3)
     for name, value in sources["edges"]["jitter_s"].items():
         measure.figure(f"{name}_edge_jitter_ps", value * 1e12)
+    result = model.noise.jitter(parameters, F_REF, band, vctrl, sources)
+    measure.figure("jitter_rms_ps", result["jitter_rms_ps"])
+    for name, value in result["rms_ps"].items():
+        measure.figure(f"{name}_jitter_ps", value)
+    measure.figure("ring_flicker_share", result["ring_flicker_share"])
+    measure.figure("free_ring_dbc_hz_1mhz", result["free_ring_dbc_hz_1mhz"])
     for name, value in sources["cpu_s"].items():
         measure.figure(f"{name}_cpu_s", value)
     measure.figure("total_cpu_min", sum(sources["cpu_s"].values()) / 60)

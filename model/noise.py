@@ -13,6 +13,7 @@ VCTRL = ("pump", "filter")
 REFERENCE_SIDE = ("reference_buffer", "pfd", "divider", "d2s_feedback")
 OUTPUT_SIDE = ("d2s", "dcc")
 SOURCES = RING + VCTRL + REFERENCE_SIDE + OUTPUT_SIDE
+EDGE_BLOCKS = ("reference_buffer", "pfd_input", "divider", "d2s", "dcc")
 
 
 # CHECKS
@@ -53,10 +54,12 @@ def check(sources):
     if not 0 < duty:
         raise ValueError("pump: on-time must be positive")
     _array(sources["filter"]["vctrl_noise"], "filter", (len(sources["filter"]["freq_hz"]),))
-    for name in ("reference_buffer", "pfd_input", "divider", "d2s", "dcc"):
-        if name not in sources["edges"]["jitter_s"]:
-            raise ValueError(f"edges: no jitter of {name}")
+    for name in EDGE_BLOCKS:
+        if name not in sources["edges"]["jitter_s"] or name not in sources["edges"]["wander"]:
+            raise ValueError(f"edges: no jitter or wander of {name}")
         _array(sources["edges"]["jitter_s"][name], f"{name} jitter")
+        wander = sources["edges"]["wander"][name]
+        _array(wander["s2_per_hz"], f"{name} wander", (len(wander["freq_hz"]),))
 
 
 def _loglog(freq_hz, density, at):
@@ -157,20 +160,25 @@ def jitter(p, f_ref, band, vctrl, sources, icp_code=1, limits=BAND_HZ, points=PO
     x["pump"] = pump_psd(sources["pump"], f_ref, f) * per_amp * high_pass
     x["filter"] = _loglog(sources["filter"]["freq_hz"], sources["filter"]["vctrl_noise"], f) ** 2 * tuning * high_pass
 
-    # edge jitter once a reference cycle, white: 2 sigma^2 / f_ref single-sided
+    # edge jitter once a reference cycle, white at 2 sigma^2 / f_ref single-sided, and the slow
+    # wander of each switching point
     edge = sources["edges"]["jitter_s"]
+
+    def slow(name):
+        return _loglog(sources["edges"]["wander"][name]["freq_hz"], sources["edges"]["wander"][name]["s2_per_hz"], f)
+
     reference_side = {
-        "reference_buffer": edge["reference_buffer"] ** 2,
-        "pfd": 2 * edge["pfd_input"] ** 2,                 # both inputs
-        "divider": edge["divider"] ** 2,
-        "d2s_feedback": edge["d2s"] ** 2,
+        "reference_buffer": (edge["reference_buffer"] ** 2, slow("reference_buffer")),
+        "pfd": (2 * edge["pfd_input"] ** 2, 2 * slow("pfd_input")),       # both inputs
+        "divider": (edge["divider"] ** 2, slow("divider")),
+        "d2s_feedback": (edge["d2s"] ** 2, slow("d2s")),
     }
-    for name, variance in reference_side.items():
-        x[name] = np.full_like(f, 2 * variance / f_ref) * low_pass
+    for name, (variance, wander) in reference_side.items():
+        x[name] = (2 * variance / f_ref + wander) * low_pass
 
     # the main converter and corrector sit after the loop: every output edge, unshaped
     for name in OUTPUT_SIDE:
-        x[name] = np.full_like(f, 2 * edge[name] ** 2 / f_out)
+        x[name] = 2 * edge[name] ** 2 / f_out + slow(name)
 
     rms = {name: math.sqrt(np.trapezoid(psd, f)) for name, psd in x.items()}
     total = math.sqrt(sum(value ** 2 for value in rms.values()))

@@ -47,7 +47,8 @@ def sources(isf=lambda theta: 5e3 * np.sin(2 * np.pi * theta), devices=None, jit
                  "on": {"flicker": [0.0] * 5, "thermal": [0.0] * 5},
                  "off": {"flicker": [0.0] * 5, "thermal": [0.0] * 5}},
         "filter": {"freq_hz": FREQS, "vctrl_noise": [0.0] * 5},
-        "edges": {"jitter_s": edges},
+        "edges": {"jitter_s": edges,
+                  "wander": {name: {"freq_hz": FREQS, "s2_per_hz": [0.0] * 5} for name in edges}},
     }
 
 
@@ -170,6 +171,7 @@ def test_total_is_the_root_sum():
     lambda s: s["cell"]["devices"]["m.xcell.a"].__setitem__("flicker_p", [[0.0] * 4] * PHASES),
     lambda s: s["cell"].__setitem__("devices", {}),
     lambda s: s["edges"]["jitter_s"].pop("divider"),
+    lambda s: s["edges"]["wander"]["dcc"].__setitem__("s2_per_hz", [1e-30] * 4),
     lambda s: s["pump"].__setitem__("on_time_s", 0.0),
     lambda s: s["filter"].__setitem__("vctrl_noise", [1e-9] * 3),
 ])
@@ -314,3 +316,21 @@ def test_white_level_and_read_value(tmp_path):
     path.write_text("up_current = nan\n")
     with pytest.raises(measure.MeasureError):
         bench_noise.read_value(path, "up_current")
+
+
+def test_slow_wander_adds_to_the_output_side():
+    p = parameters()
+    vctrl = curves(p)[1].vctrl_for(800e6)
+    data = sources()
+    data["edges"]["wander"]["d2s"]["s2_per_hz"] = [1e-30] * 5
+    result = noise.jitter(p, F_REF, 1, vctrl, data)
+    f1, f2 = noise.BAND_HZ
+    assert result["rms_ps"]["d2s"] * 1e-12 == pytest.approx(math.sqrt(1e-30 * (f2 - f1)), rel=1e-3)
+
+
+def test_wander_is_the_excess_over_white():
+    frequency = np.array([1e4, 1e6, 1e8, 1e9])
+    density = np.array([5e-8, 2e-8, 1e-8, 1e-8])
+    slow = bench_noise.wander((frequency, density), 1e-8, 1e9)
+    assert slow["freq_hz"] == [1e4, 1e6, 1e8]
+    assert slow["s2_per_hz"] == pytest.approx([24e-16 / 1e18, 3e-16 / 1e18, 0.0])
