@@ -52,8 +52,9 @@ def main(argv=None):
     if vctrl is None:
         sys.exit(f"band {band} cannot reach 800 MHz")
     result = noise.jitter(p, F_REF, band, vctrl, sources)
-    title = (f"Model at {sources['corner']}, band {band}, vctrl {vctrl:.3f} V: sources from schematic "
-             f"noise runs at band {sources['band']}, {sources['vctrl']:.3f} V;\nloop from {Path(args.parameters).name}")
+    rough = "provisional, rough loop parameters" if p.source.startswith("rough") else "measured loop parameters"
+    title = (f"Model at {sources['corner']}, band {band}, vctrl {vctrl:.3f} V: sources from schematic noise runs;\n"
+             f"loop from {Path(args.parameters).name} ({rough})")
     plot(args.output, result, title)
     for name, value in sorted(result["rms_ps"].items(), key=lambda item: -item[1]):
         print(f"{name} = {value:.3f} ps")
