@@ -29,7 +29,8 @@ KICK_CHARGE = 0.3e-15            # about 1 % of the charge swing on a ring node
 KICK_HALF_WIDTH = 10e-12
 BEFORE_EDGES = 3                 # rising edges that fix the phase before a kick
 AFTER_SKIP = 2                   # rising edges left out while the amplitude recovers
-ISF_HARMONICS = 6
+MIN_KICKS = 20
+DC_CHECK_CURRENT = 20e-6          # into o1p, a steady charge rate whose period change the ISF's mean predicts
 
 # NOISE RUNS
 BIAS_POINTS = 32
@@ -48,7 +49,7 @@ DIVIDER_STATE_LOW = ("xdivider.xhalf.state", "xdivider.xquarter.state", "xdivide
 
 # RING WITH ITS LOADS
 
-def ring_deck(corner, band, vctrl, stop, step, data, probes, kicks=()):
+def ring_deck(corner, band, vctrl, stop, step, data, probes, kicks=(), extra=()):
     """The ring as in pll_core: every stage drives a converter, the main and tap converters drive
     their correctors and output loads, the stage-2 converter drives the divider."""
     vdd = corner.vdd
@@ -81,6 +82,7 @@ def ring_deck(corner, band, vctrl, stop, step, data, probes, kicks=()):
             peak = charge / KICK_HALF_WIDTH
             points += [f"{at - KICK_HALF_WIDTH:.6e} 0", f"{at:.6e} {peak:.6e}", f"{at + KICK_HALF_WIDTH:.6e} 0"]
         lines.append(f"ikick 0 o1p pwl({' '.join(points)})")
+    lines += list(extra)
     lines += [
         f".ic v(o1p)={vdd} v(o1n)={vctrl}"
         + "".join(f" v({node})={vdd}" for node in DIVIDER_HIGH)
@@ -218,28 +220,6 @@ def segment_fit(segments, period):
     return offsets, float(solution[-1])
 
 
-def fourier_fit(phases, values, harmonics=ISF_HARMONICS):
-    """Least-squares Fourier series through samples of a periodic function of phase (cycles)."""
-    phases = np.asarray(phases, dtype=float)
-    if len(phases) < 2 * harmonics + 2:
-        raise measure.MeasureError(f"{len(phases)} samples for {harmonics} harmonics")
-    columns = [np.ones_like(phases)]
-    for k in range(1, harmonics + 1):
-        columns += [np.cos(2 * math.pi * k * phases), np.sin(2 * math.pi * k * phases)]
-    coefficients, *_ = np.linalg.lstsq(np.array(columns).T, np.asarray(values, dtype=float), rcond=None)
-    return coefficients
-
-
-def fourier_eval(coefficients, phases):
-    phases = np.asarray(phases, dtype=float)
-    harmonics = (len(coefficients) - 1) // 2
-    value = np.full_like(phases, coefficients[0])
-    for k in range(1, harmonics + 1):
-        value += coefficients[2 * k - 1] * np.cos(2 * math.pi * k * phases)
-        value += coefficients[2 * k] * np.sin(2 * math.pi * k * phases)
-    return value
-
-
 def periodic_interp(phases, values, at):
     """Linear interpolation of samples of a periodic function of phase (cycles)."""
     order = np.argsort(np.asarray(phases, dtype=float) % 1.0)
@@ -252,14 +232,14 @@ def isf_from_kicks(shifts):
     """ISF in seconds of delay per coulomb into o1p, and the check at twice the charge."""
     single = [(phase, shift / charge) for phase, shift, charge in shifts if charge == KICK_CHARGE]
     double = [(phase, shift / charge) for phase, shift, charge in shifts if charge != KICK_CHARGE]
-    if len(single) < 2 * ISF_HARMONICS + 2:
-        raise measure.MeasureError(f"{len(single)} kicks, need {2 * ISF_HARMONICS + 2}")
+    if len(single) < MIN_KICKS:
+        raise measure.MeasureError(f"{len(single)} kicks, need {MIN_KICKS}")
     phases, sensitivity = (np.array(column) for column in zip(*single))
-    coefficients = fourier_fit(phases, sensitivity)
     check = [(phase, float(periodic_interp(phases, sensitivity, phase)), value) for phase, value in double]
+    uniform = periodic_interp(phases, sensitivity, np.arange(1000) / 1000)
     return {"phase": phases.tolist(), "s_per_coulomb": sensitivity.tolist(),
-            "dc_s_per_coulomb": float(coefficients[0]),
-            "rms_s_per_coulomb": float(np.sqrt(np.mean(sensitivity ** 2))),
+            "dc_s_per_coulomb": float(np.mean(uniform)),
+            "rms_s_per_coulomb": float(np.sqrt(np.mean(uniform ** 2))),
             "linearity": check}
 
 
@@ -272,6 +252,19 @@ def kicked_ring(corner, band, vctrl, period, first_edge):
     cpu = run_ngspice(corner, "noise_ring_kicks", deck)
     wave = measure.read_wrdata(corner.folder / data, probes)
     return kick_shifts(ring_edges(wave), period, kicks), cpu
+
+
+def dc_check(corner, band, vctrl, period, settled_after):
+    """Relative period change of the free ring with a steady current into o1p. The ISF predicts
+    its mean times the current."""
+    stop = (SETTLE_CYCLES + FREE_CYCLES) / F_OUT
+    data = "noise_ring_dc.txt"
+    deck = ring_deck(corner, band, vctrl, stop, period / STEPS_PER_CYCLE, data, ("v(o1p)", "v(o1n)"),
+                     extra=[f"idc 0 o1p dc {DC_CHECK_CURRENT}"])
+    cpu = run_ngspice(corner, "noise_ring_dc", deck)
+    wave = measure.read_wrdata(corner.folder / data, ("v(o1p)", "v(o1n)"))
+    pushed, _ = settled_period(ring_edges(wave), settled_after)
+    return (pushed - period) / period, cpu
 
 
 
@@ -671,6 +664,9 @@ def measure_sources(corner, band, vctrl):
     period, settled = settled_period(edges, (SETTLE_CYCLES - 2) / F_OUT)
     shifts, cpu["ring_kicks"] = kicked_ring(corner, band, vctrl, period, settled[0])
     isf = isf_from_kicks(shifts)
+    change, cpu["ring_dc"] = dc_check(corner, band, vctrl, period, (SETTLE_CYCLES - 2) / F_OUT)
+    isf["dc_check"] = {"current_a": DC_CHECK_CURRENT, "period_change": change,
+                       "predicted": isf["dc_s_per_coulomb"] * DC_CHECK_CURRENT}
     cell, cpu["cell"] = cell_sources(corner, band, vctrl, wave, edges)
     pump, loop_filter, pump_edges, cpu["pump"] = pump_sources(corner, vctrl)
 
@@ -715,6 +711,7 @@ def measure_sources(corner, band, vctrl):
 def main():
     import model.loop
     import model.noise
+    from bench import plot_noise
 
     corner = Corner(os.environ)
     parameters = model.loop.Parameters.load(os.environ.get(
@@ -729,9 +726,16 @@ def main():
     measure.figure("vctrl_v", vctrl)
     measure.figure("f_ring_mhz", sources["f_ring_hz"] / 1e6)
     measure.figure("isf_rms_ps_per_fc", sources["isf"]["rms_s_per_coulomb"] * 1e-3)
+    measure.figure("isf_dc_ps_per_fc", sources["isf"]["dc_s_per_coulomb"] * 1e-3)
+    check = sources["isf"]["dc_check"]
+    measure.figure("dc_check_period_change_ppm", check["period_change"] * 1e6)
+    measure.figure("dc_check_isf_predicts_ppm", check["predicted"] * 1e6)
     for name, value in sources["edges"]["jitter_s"].items():
         measure.figure(f"{name}_edge_jitter_ps", value * 1e12)
     result = model.noise.jitter(parameters, F_REF, band, vctrl, sources)
+    loop_from = Path(os.environ.get("NOISE_PARAMETERS", f"loop_{corner.name}.json")).name
+    plot_noise.plot(corner.folder / "phase_noise.png", result,
+                    plot_noise.title(parameters, sources, band, vctrl, loop_from))
     measure.figure("jitter_rms_ps", result["jitter_rms_ps"])
     for name, value in result["rms_ps"].items():
         measure.figure(f"{name}_jitter_ps", value)

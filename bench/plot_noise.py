@@ -39,6 +39,12 @@ def plot(path, result, title):
     plt.close(figure)
 
 
+def title(p, sources, band, vctrl, loop_from):
+    rough = "provisional, rough loop parameters" if p.source.startswith("rough") else "measured loop parameters"
+    return (f"Model at {sources['corner']}, band {band}, vctrl {vctrl:.3f} V: sources from schematic noise runs;\n"
+            f"loop from {loop_from} ({rough})")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="phase noise by source at 800 MHz from 100 MHz")
     parser.add_argument("sources", help="noise_sources.json from the noise runs")
@@ -52,10 +58,7 @@ def main(argv=None):
     if vctrl is None:
         sys.exit(f"band {band} cannot reach 800 MHz")
     result = noise.jitter(p, F_REF, band, vctrl, sources)
-    rough = "provisional, rough loop parameters" if p.source.startswith("rough") else "measured loop parameters"
-    title = (f"Model at {sources['corner']}, band {band}, vctrl {vctrl:.3f} V: sources from schematic noise runs;\n"
-             f"loop from {Path(args.parameters).name} ({rough})")
-    plot(args.output, result, title)
+    plot(args.output, result, title(p, sources, band, vctrl, Path(args.parameters).name))
     for name, value in sorted(result["rms_ps"].items(), key=lambda item: -item[1]):
         print(f"{name} = {value:.3f} ps")
     print(f"jitter_rms_ps = {result['jitter_rms_ps']:.3f}")

@@ -217,7 +217,7 @@ def test_isf_from_kicks_and_its_check():
     shifts = [(phase, 3e-16 * 5e3 * math.sin(2 * math.pi * phase), bench_noise.KICK_CHARGE) for phase in phases]
     shifts.append((0.25, 6e-16 * 5e3 * 0.9, 2 * bench_noise.KICK_CHARGE))
     isf = bench_noise.isf_from_kicks(shifts)
-    assert isf["rms_s_per_coulomb"] == pytest.approx(5e3 / math.sqrt(2), rel=1e-6)
+    assert isf["rms_s_per_coulomb"] == pytest.approx(5e3 / math.sqrt(2), rel=0.01)
     assert isf["dc_s_per_coulomb"] == pytest.approx(0, abs=1e-6)
     assert isf["linearity"][0][1:] == pytest.approx((5e3, 4.5e3))
     with pytest.raises(measure.MeasureError):
