@@ -30,7 +30,7 @@ KICK_HALF_WIDTH = 10e-12
 BEFORE_EDGES = 3                 # rising edges that fix the phase before a kick
 AFTER_SKIP = 2                   # rising edges left out while the amplitude recovers
 MIN_KICKS = 20
-DC_CHECK_CURRENT = 20e-6          # into o1p, a steady charge rate whose period change the ISF's mean predicts
+STEADY_CURRENT = 5e-6
 
 # NOISE RUNS
 BIAS_POINTS = 32
@@ -238,7 +238,7 @@ def isf_from_kicks(shifts):
     check = [(phase, float(periodic_interp(phases, sensitivity, phase)), value) for phase, value in double]
     uniform = periodic_interp(phases, sensitivity, np.arange(1000) / 1000)
     return {"phase": phases.tolist(), "s_per_coulomb": sensitivity.tolist(),
-            "dc_s_per_coulomb": float(np.mean(uniform)),
+            "kick_mean_s_per_coulomb": float(np.mean(uniform)),
             "rms_s_per_coulomb": float(np.sqrt(np.mean(uniform ** 2))),
             "linearity": check}
 
@@ -254,18 +254,23 @@ def kicked_ring(corner, band, vctrl, period, first_edge):
     return kick_shifts(ring_edges(wave), period, kicks), cpu
 
 
-def dc_check(corner, band, vctrl, period, settled_after):
-    """Relative period change of the free ring with a steady current into o1p. The ISF predicts
-    its mean times the current."""
-    stop = (SETTLE_CYCLES + FREE_CYCLES) / F_OUT
-    data = "noise_ring_dc.txt"
-    deck = ring_deck(corner, band, vctrl, stop, period / STEPS_PER_CYCLE, data, ("v(o1p)", "v(o1n)"),
-                     extra=[f"idc 0 o1p dc {DC_CHECK_CURRENT}"])
-    cpu = run_ngspice(corner, "noise_ring_dc", deck)
-    wave = measure.read_wrdata(corner.folder / data, ("v(o1p)", "v(o1n)"))
-    pushed, _ = settled_period(ring_edges(wave), settled_after)
-    return (pushed - period) / period, cpu
+def steady_sensitivity(corner, band, vctrl, period, settled_after):
+    """Mean of the ISF, from the period with a steady current into o1p either way.
 
+    The kicks resolve the ISF's sharp steps too coarsely to give its small mean, which sets the
+    flicker noise that the ring turns into phase noise. A current either way cancels the even
+    order of the period's response, and 5 uA reads the same slope as 20 uA.
+    """
+    periods = {}
+    cpu = 0.0
+    for sign, tag in ((1, "up"), (-1, "down")):
+        data = f"noise_ring_{tag}.txt"
+        deck = ring_deck(corner, band, vctrl, (SETTLE_CYCLES + FREE_CYCLES) / F_OUT, period / STEPS_PER_CYCLE,
+                         data, ("v(o1p)", "v(o1n)"), extra=[f"isteady 0 o1p dc {sign * STEADY_CURRENT}"])
+        cpu += run_ngspice(corner, f"noise_ring_{tag}", deck)
+        wave = measure.read_wrdata(corner.folder / data, ("v(o1p)", "v(o1n)"))
+        periods[sign], _ = settled_period(ring_edges(wave), settled_after)
+    return (periods[1] - periods[-1]) / (2 * STEADY_CURRENT * period), cpu
 
 
 # DEVICE NOISE OF A DELAY CELL ACROSS THE CYCLE
@@ -664,9 +669,8 @@ def measure_sources(corner, band, vctrl):
     period, settled = settled_period(edges, (SETTLE_CYCLES - 2) / F_OUT)
     shifts, cpu["ring_kicks"] = kicked_ring(corner, band, vctrl, period, settled[0])
     isf = isf_from_kicks(shifts)
-    change, cpu["ring_dc"] = dc_check(corner, band, vctrl, period, (SETTLE_CYCLES - 2) / F_OUT)
-    isf["dc_check"] = {"current_a": DC_CHECK_CURRENT, "period_change": change,
-                       "predicted": isf["dc_s_per_coulomb"] * DC_CHECK_CURRENT}
+    isf["dc_s_per_coulomb"], cpu["ring_steady"] = steady_sensitivity(corner, band, vctrl, period,
+                                                                    (SETTLE_CYCLES - 2) / F_OUT)
     cell, cpu["cell"] = cell_sources(corner, band, vctrl, wave, edges)
     pump, loop_filter, pump_edges, cpu["pump"] = pump_sources(corner, vctrl)
 
@@ -726,10 +730,8 @@ def main():
     measure.figure("vctrl_v", vctrl)
     measure.figure("f_ring_mhz", sources["f_ring_hz"] / 1e6)
     measure.figure("isf_rms_ps_per_fc", sources["isf"]["rms_s_per_coulomb"] * 1e-3)
-    measure.figure("isf_dc_ps_per_fc", sources["isf"]["dc_s_per_coulomb"] * 1e-3)
-    check = sources["isf"]["dc_check"]
-    measure.figure("dc_check_period_change_ppm", check["period_change"] * 1e6)
-    measure.figure("dc_check_isf_predicts_ppm", check["predicted"] * 1e6)
+    measure.figure("isf_mean_ps_per_fc", sources["isf"]["dc_s_per_coulomb"] * 1e-3)
+    measure.figure("isf_kick_mean_ps_per_fc", sources["isf"]["kick_mean_s_per_coulomb"] * 1e-3)
     for name, value in sources["edges"]["jitter_s"].items():
         measure.figure(f"{name}_edge_jitter_ps", value * 1e12)
     result = model.noise.jitter(parameters, F_REF, band, vctrl, sources)

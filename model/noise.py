@@ -36,6 +36,7 @@ def check(sources):
     isf = sources["isf"]
     phases = _array(isf["phase"], "isf phase")
     _array(isf["s_per_coulomb"], "isf", phases.shape, signed=True)
+    _array(isf["dc_s_per_coulomb"], "isf mean", (), signed=True)
     if len(phases) < 8 or np.any(phases >= 1):
         raise ValueError("isf: need eight or more phases inside one cycle")
     cell = sources["cell"]
@@ -72,10 +73,13 @@ def _loglog(freq_hz, density, at):
 # RING
 
 def isf_at(isf, phases):
-    """ISF in seconds per coulomb at the given phases, by periodic linear interpolation."""
+    """ISF in seconds per coulomb at the given phases: its shape from the kicks, by periodic
+    linear interpolation, and its mean from the steady-current runs."""
     order = np.argsort(isf["phase"])
-    return np.interp(np.asarray(phases) % 1.0, np.asarray(isf["phase"])[order],
-                     np.asarray(isf["s_per_coulomb"])[order], period=1.0)
+    phase, kicks = np.asarray(isf["phase"])[order], np.asarray(isf["s_per_coulomb"])[order]
+    shape = np.interp(np.asarray(phases) % 1.0, phase, kicks, period=1.0)
+    kick_mean = np.interp(np.arange(1000) / 1000, phase, kicks, period=1.0).mean()
+    return shape - kick_mean + isf["dc_s_per_coulomb"]
 
 
 def ring_velocity(sources):

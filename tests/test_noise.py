@@ -40,7 +40,8 @@ def sources(isf=lambda theta: 5e3 * np.sin(2 * np.pi * theta), devices=None, jit
     edges.update(jitter or {})
     return {
         "corner": "tt", "band": 1, "vctrl": 0.8, "f_ring_hz": 800e6, "stages": stages,
-        "isf": {"phase": theta.tolist(), "s_per_coulomb": isf(theta).tolist()},
+        "isf": {"phase": theta.tolist(), "s_per_coulomb": isf(theta).tolist(),
+                "dc_s_per_coulomb": float(np.mean(isf(np.arange(1000) / 1000)))},
         "cell": {"phase": theta.tolist(), "freq_hz": FREQS,
                  "devices": devices if devices is not None else {"m.xcell.a": device(thermal=1e-12)}},
         "pump": {"freq_hz": FREQS, "on_time_s": 0.2e-9,
@@ -166,6 +167,7 @@ def test_total_is_the_root_sum():
 
 @pytest.mark.parametrize("garble", [
     lambda s: s.pop("isf"),
+    lambda s: s["isf"].pop("dc_s_per_coulomb"),
     lambda s: s["isf"]["s_per_coulomb"].__setitem__(3, float("nan")),
     lambda s: s["cell"]["devices"]["m.xcell.a"].__setitem__("thermal_p", [[-1e-12] * 5] * PHASES),
     lambda s: s["cell"]["devices"]["m.xcell.a"].__setitem__("flicker_p", [[0.0] * 4] * PHASES),
@@ -218,7 +220,7 @@ def test_isf_from_kicks_and_its_check():
     shifts.append((0.25, 6e-16 * 5e3 * 0.9, 2 * bench_noise.KICK_CHARGE))
     isf = bench_noise.isf_from_kicks(shifts)
     assert isf["rms_s_per_coulomb"] == pytest.approx(5e3 / math.sqrt(2), rel=0.01)
-    assert isf["dc_s_per_coulomb"] == pytest.approx(0, abs=1e-6)
+    assert isf["kick_mean_s_per_coulomb"] == pytest.approx(0, abs=1e-6)
     assert isf["linearity"][0][1:] == pytest.approx((5e3, 4.5e3))
     with pytest.raises(measure.MeasureError):
         bench_noise.isf_from_kicks(shifts[:10])
@@ -334,3 +336,12 @@ def test_wander_is_the_excess_over_white():
     slow = bench_noise.wander((frequency, density), 1e-8, 1e9)
     assert slow["freq_hz"] == [1e4, 1e6, 1e8]
     assert slow["s2_per_hz"] == pytest.approx([24e-16 / 1e18, 3e-16 / 1e18, 0.0])
+
+
+def test_isf_mean_comes_from_the_steady_current_runs():
+    data = sources(stages=4, devices={"m.xcell.a": device(flicker=1e-12)})
+    data["isf"]["dc_s_per_coulomb"] = 300.0
+    theta = np.arange(PHASES) / PHASES
+    assert noise.isf_at(data["isf"], theta) == pytest.approx(5e3 * np.sin(2 * np.pi * theta) + 300.0, abs=1e-6)
+    flicker = noise.ring_velocity(data)[0]
+    assert flicker == pytest.approx(4 * (300.0 * 1e-12) ** 2 * 1e6 / np.array(FREQS), rel=1e-6)
