@@ -40,7 +40,7 @@ EDGE_NOISE_START = 1e4
 EDGE_NOISE_STOP = 1e11
 PUMP_CYCLES = 4
 
-# CELL NAMES OF THE FEEDBACK AND OUTPUT PATHS
+# CODES AND PRESETS
 CODE_BITS = 6
 DIVIDER_STAGES = 3
 DIVIDER_HIGH = ("xdivider.half", "xdivider.quarter", "fb_clk")
@@ -100,12 +100,12 @@ def ring_deck(corner, band, vctrl, stop, step, data, probes, kicks=(), extra=())
     return "\n".join(lines)
 
 
-RING_PROBES = ("v(o1p)", "v(o1n)", "v(o4p)", "v(o4n)", "v(xring.vbn)", "v(clk_main)", "v(clk_out)",
-               "v(clk_div)", "v(fb_clk)")
+RING_PROBES = ("v(o1p)", "v(o1n)", "v(o4p)", "v(o4n)", "v(clk_main)", "v(clk_out)")
 
 
 def free_ring(corner, band, vctrl):
-    """Period, one cycle of the first stage's nodes and the edge rates of the paths after the ring."""
+    """The ring run free, for its period, one cycle of the first stage's nodes and the edge rates
+    after it."""
     period = 1 / F_OUT
     stop = (SETTLE_CYCLES + FREE_CYCLES) * period
     data = "noise_ring_free.txt"
@@ -259,7 +259,7 @@ def steady_sensitivity(corner, band, vctrl, period, settled_after):
 
     The kicks resolve the ISF's sharp steps too coarsely to give its small mean, which sets the
     flicker noise that the ring turns into phase noise. A current either way cancels the even
-    order of the period's response, and 5 uA reads the same slope as 20 uA.
+    order of the period's response; at tt, 5 uA read the same slope as 20 uA.
     """
     periods = {}
     cpu = 0.0
@@ -347,18 +347,15 @@ def read_raw(path):
     return {name: table[:, 1 + i] for i, name in enumerate(names)}
 
 
-
 def device_noise(vectors):
     """Flicker and thermal parts of each device's noise at the output, in units per root hertz.
 
     ngspice names a device's total onoise.DEVICE and its generators onoise.DEVICE.GENERATOR, the
     flicker generator being 1overf; every other generator is thermal or shot noise.
     """
-    names = [name for name in vectors if name.startswith("onoise.")]
-    totals = [name for name in names if not any(name.startswith(other + ".") for other in names)
-              or name + ".1overf" in vectors]
-    totals = [name for name in totals if not any(name.startswith(other + ".") and other in totals
-                                                 for other in totals if other != name)]
+    names = {name for name in vectors if name.startswith("onoise.")}
+    totals = [name for name in sorted(names)
+              if not any(name[:dot] in names for dot in range(len(name)) if name[dot] == ".")]
     if not totals:
         raise measure.MeasureError("no device noise in the noise run")
     result = {}
@@ -370,7 +367,6 @@ def device_noise(vectors):
         thermal = np.sqrt(np.maximum(total ** 2 - flicker ** 2, 0.0))
         result[name[len("onoise."):]] = (flicker, thermal)
     return result
-
 
 
 def transfer_sign(direct, other, difference):
@@ -413,7 +409,6 @@ def cell_sources(corner, band, vctrl, wave, edges):
         devices[name] = entry
     return {"phase": (np.arange(BIAS_POINTS) / BIAS_POINTS).tolist(), "freq_hz": list(NOISE_FREQS),
             "devices": devices, "bias": {pin: values.tolist() for pin, values in bias.items()}}, cpu
-
 
 
 def read_value(path, name):
@@ -464,9 +459,9 @@ def pump_noise_deck(corner, vctrl):
         "let up_current = @m.xpump.xm6.msky130_fd_pr__pfet_01v8[id]",
         "print up_current > pump_on_current.txt",
         *noise_command("spump", "vpout", "pump_on.raw", 1, LOOP_NOISE_PER_DECADE),
-        f"alter vup_in dc = 0",
+        "alter vup_in dc = 0",
         f"alter vup_b_in dc = {vdd}",
-        f"alter vdn_in dc = 0",
+        "alter vdn_in dc = 0",
         f"alter vdn_b_in dc = {vdd}",
         *noise_command("spump", "vpout", "pump_off.raw", 3, LOOP_NOISE_PER_DECADE),
         *noise_command("fnode", "vfsource", "filter.raw", 5, LOOP_NOISE_PER_DECADE),
@@ -555,13 +550,12 @@ def pump_sources(corner, vctrl):
             edges, cpu)
 
 
-
 # EDGE JITTER OF THE BLOCKS ON THE EDGE PATHS
 
-# Each static block is held at its switching point, with the named node at half the supply. A slow
-# servo sets the input there at DC and is open at every noise frequency (its pole is near 1e-10 Hz).
-# Unbounded, the servo let the operating point settle with an input hundreds of volts high.
-# Its noise, referred to the input, over the input's edge rate gives the jitter of an edge.
+# Each static block is held at its switching point, with the named node at half the supply, and its
+# noise referred to the input, over the input's edge rate, gives the jitter of an edge. A slow servo
+# sets the input there at DC and is open at every noise frequency (its pole is near 1e-10 Hz). It is
+# bounded, because unbounded it let the operating point settle with an input hundreds of volts high.
 EDGE_BLOCKS = {
     "d2s": ("d2s_inp", "d2s_out"),
     "dcc": ("dcc_in", "dcc_out"),
@@ -656,7 +650,6 @@ def edge_jitter(density, slope_in, slope_out, vdd):
     from the output edge's 10-90 % time, over the input's slope."""
     noise_band = 0.55 / (0.8 * vdd / slope_out)
     return density * math.sqrt(noise_band) / slope_in
-
 
 
 # EVERY SOURCE AT THE LOCK POINT

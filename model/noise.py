@@ -7,13 +7,8 @@ from model.loop import continuous_loop, curves, open_loop
 BAND_HZ = (1e4, 5e7)
 POINTS = 400
 
-# Sources by where they enter the loop
-RING = ("ring",)
-VCTRL = ("pump", "filter")
-REFERENCE_SIDE = ("reference_buffer", "pfd", "divider", "d2s_feedback")
-OUTPUT_SIDE = ("d2s", "dcc")
-SOURCES = RING + VCTRL + REFERENCE_SIDE + OUTPUT_SIDE
 EDGE_BLOCKS = ("reference_buffer", "pfd_input", "divider", "d2s", "dcc")
+OUTPUT_SIDE = ("d2s", "dcc")      # the main path after the loop
 
 
 # CHECKS
@@ -39,6 +34,12 @@ def check(sources):
     _array(isf["dc_s_per_coulomb"], "isf mean", (), signed=True)
     if len(phases) < 8 or np.any(phases >= 1):
         raise ValueError("isf: need eight or more phases inside one cycle")
+    if not (isinstance(sources["stages"], int) and sources["stages"] > 0):
+        raise ValueError("noise sources: stages must be a positive count")
+    for block in ("cell", "pump", "filter"):
+        freq = _array(sources[block]["freq_hz"], f"{block} frequencies")
+        if len(freq) < 2 or np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+            raise ValueError(f"{block}: frequencies must be positive and rise")
     cell = sources["cell"]
     shape = (len(cell["phase"]), len(cell["freq_hz"]))
     if not cell["devices"]:

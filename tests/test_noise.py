@@ -176,6 +176,8 @@ def test_total_is_the_root_sum():
     lambda s: s["edges"]["wander"]["dcc"].__setitem__("s2_per_hz", [1e-30] * 4),
     lambda s: s["pump"].__setitem__("on_time_s", 0.0),
     lambda s: s["filter"].__setitem__("vctrl_noise", [1e-9] * 3),
+    lambda s: s["pump"].__setitem__("freq_hz", FREQS[::-1]),
+    lambda s: s.__setitem__("stages", 0),
 ])
 def test_garbled_sources_fail(garble):
     data = copy.deepcopy(sources())
