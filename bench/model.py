@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import measure
+from bench import measure, noise
 from bench.loop import Corner, SimulationError, band_controls, logic_levels, run_ngspice
 from model.loop import BANDS, ICP_CODES, Parameters, loop_figures, lock_point, pick_lock, ref_spur_rejection_db
 
@@ -580,20 +580,6 @@ def lock_time_us(path):
     return float(found[0])
 
 
-# JITTER
-# The noise runs and the jitter model are wired here and nowhere else. Until model/noise.py and
-# bench/noise.py are in the tree, no jitter figure is printed and the jitter row stays unmeasured.
-
-def jitter(corner, p, f_ref, band, vctrl):
-    from bench.noise import measure_sources
-    from model.noise import jitter as integrate
-    return integrate(p, f_ref, band, vctrl, measure_sources(corner, band, vctrl), icp_code=ICP_CODE)
-
-
-def noise_in_tree():
-    return all((ROOT / path).is_file() for path in ("model/noise.py", "bench/noise.py"))
-
-
 # EVERY REFERENCE
 
 def sweep_references(p, references_hz):
@@ -648,10 +634,8 @@ def main():
 
     measure.figure("lock_time_us", lock_time_us(parameters))
 
-    if vctrl is not None and noise_in_tree():
-        measure.figure("jitter_rms_ps", jitter(corner, p, F_REF, band, vctrl)["jitter_rms_ps"])
-    else:
-        print("model: no jitter figure, the noise runs are not in this tree", file=sys.stderr)
+    if vctrl is not None:
+        noise.report(corner, p, F_REF, band, vctrl)
 
     for name, seconds in p.notes["cpu_s"].items():
         measure.figure(f"{name}_cpu_s", seconds)

@@ -705,45 +705,25 @@ def measure_sources(corner, band, vctrl):
     }
 
 
-def main():
-    import model.loop
+def report(corner, parameters, f_ref, band, vctrl):
+    """Noise runs at the lock point, jitter by source through the model, and the plot."""
     import model.noise
     from bench import plot_noise
 
-    corner = Corner(os.environ)
-    parameters = model.loop.Parameters.load(os.environ.get(
-        "NOISE_PARAMETERS", ROOT / "tests" / "fixtures" / f"loop_{corner.name}.json"))
-    band, vctrl = model.loop.lock_point(parameters, F_REF)
-    if vctrl is None:
-        raise SimulationError(f"band {band} cannot reach {F_OUT / 1e6:g} MHz")
     sources = measure_sources(corner, band, vctrl)
     (corner.folder / "noise_sources.json").write_text(json.dumps(sources, indent=1) + "\n")
-
-    measure.figure("band", band)
-    measure.figure("vctrl_v", vctrl)
-    measure.figure("f_ring_mhz", sources["f_ring_hz"] / 1e6)
     measure.figure("isf_rms_ps_per_fc", sources["isf"]["rms_s_per_coulomb"] * 1e-3)
     measure.figure("isf_mean_ps_per_fc", sources["isf"]["dc_s_per_coulomb"] * 1e-3)
-    measure.figure("isf_kick_mean_ps_per_fc", sources["isf"]["kick_mean_s_per_coulomb"] * 1e-3)
     for name, value in sources["edges"]["jitter_s"].items():
         measure.figure(f"{name}_edge_jitter_ps", value * 1e12)
-    result = model.noise.jitter(parameters, F_REF, band, vctrl, sources)
-    loop_from = Path(os.environ.get("NOISE_PARAMETERS", f"loop_{corner.name}.json")).name
+
+    result = model.noise.jitter(parameters, f_ref, band, vctrl, sources)
     plot_noise.plot(corner.folder / "phase_noise.png", result,
-                    plot_noise.title(parameters, sources, band, vctrl, loop_from))
+                    plot_noise.title(parameters, sources, band, vctrl, "the block runs of the model bench"))
     measure.figure("jitter_rms_ps", result["jitter_rms_ps"])
     for name, value in result["rms_ps"].items():
         measure.figure(f"{name}_jitter_ps", value)
     measure.figure("ring_flicker_share", result["ring_flicker_share"])
     measure.figure("free_ring_dbc_hz_1mhz", result["free_ring_dbc_hz_1mhz"])
-    for name, value in sources["cpu_s"].items():
-        measure.figure(f"{name}_cpu_s", value)
-    measure.figure("total_cpu_min", sum(sources["cpu_s"].values()) / 60)
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError, OSError, ValueError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.figure("noise_cpu_s", sum(sources["cpu_s"].values()))
+    return result
