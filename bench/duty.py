@@ -11,7 +11,7 @@ from bench import measure
 WAVE_FILE = "duty_wave.txt"
 CODE_BITS = ("v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)")
 UNTRIMMED_CODE = 32
-START_SKIP = 100e-9  # s, the correctors' bias settles from the preset state
+START_SKIP = 20e-9  # s, the ring and correctors settle from the preset state
 CODE_SETTLE = 25e-9  # s, after a code change
 MINIMUM_CYCLES = 16
 

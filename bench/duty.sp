@@ -57,8 +57,8 @@ cw_ref_half ref_half 0 5f
 cw_duty_high duty_high 0 5f
 
 * LOGIC STAND-IN
-* The control section plays the trim logic: it stops the run at each decision, reads duty_high
-* and moves these sources.
+* The control section plays the trim logic: it stops the run at each decision, clocks the
+* comparator, reads duty_high and moves these sources.
 vcode5 code5_source 0 0
 vcode4 code4_source 0 0
 vcode3 code3_source 0 0
@@ -66,7 +66,7 @@ vcode2 code2_source 0 0
 vcode1 code1_source 0 0
 vcode0 code0_source 0 0
 vswap swap_source 0 0
-vclock clock_source 0 pulse(0 {vdd} 80n 100p 100p 39.9n 80n)
+vclock clock_source 0 0
 xcode5 code5_source 0 0 vdd_logic vdd_logic code5 sky130_fd_sc_hd__buf_2
 xcode4 code4_source 0 0 vdd_logic vdd_logic code4 sky130_fd_sc_hd__buf_2
 xcode3 code3_source 0 0 vdd_logic vdd_logic code3 sky130_fd_sc_hd__buf_2
@@ -85,11 +85,12 @@ cw_swap swap 0 5f
 cw_compare_clock compare_clock 0 5f
 
 * INITIAL STATE
-* The ring starts from a running ring's phases and the averager from mid supply, so the run
-* spends no time on start-up.
+* The ring starts from a running ring's phases. The averager starts from averager_start, which
+* the control section sets to the mean of clk_out at code 32 before the search.
+.param averager_start={vdd/2}
 .ic v(o1p)={vdd} v(o1n)={vdd-0.6} v(o2p)={vdd-0.09} v(o2n)={vdd-0.51}
 .ic v(o3p)={vdd-0.3} v(o3n)={vdd-0.3} v(o4p)={vdd-0.51} v(o4n)={vdd-0.09}
-.ic v(xdetect.mid)={vdd/2} v(avg)={vdd/2}
+.ic v(xdetect.mid)={averager_start} v(avg)={averager_start}
 
 .control
 set num_threads=1
@@ -99,7 +100,10 @@ set wr_vecnames
 op
 let supply_value = v(vdd_logic)
 set supply = $&supply_value
+let half_value = supply_value/2
+set level = $&half_value
 destroy all
+alter vcode5 dc = $supply
 
 * BAND AT 0.8 V
 * Each short run counts the ring's rising crossings before any meas, because a meas that finds
@@ -178,9 +182,12 @@ let bit0 = $chosen - 2*floor($chosen/2)
 let level2 = bit2*$supply
 let level1 = bit1*$supply
 let level0 = bit0*$supply
-alter vband2 dc = $&level2
-alter vband1 dc = $&level1
-alter vband0 dc = $&level0
+set band_level2 = $&level2
+set band_level1 = $&level1
+set band_level0 = $&level0
+alter vband2 dc = $band_level2
+alter vband1 dc = $band_level1
+alter vband0 dc = $band_level0
 
 * CONTROL VOLTAGE FOR 800 MHZ
 * Secant steps from 0.8 V, the first one sized from a gain of two times the frequency per volt.
@@ -207,6 +214,16 @@ while $settled = 0
   meas tran edge_last when swing=0 rise=10
   let frequency = 6/(edge_last - edge_first)
   set frequency_now = $&frequency
+  let clk_start = -1
+  let clk_stop = -1
+  meas tran clk_start when v(clk_out)=$level rise=4
+  meas tran clk_stop when v(clk_out)=$level rise=10
+  if (clk_start < 0) or (clk_stop < 0)
+    echo "duty bench: clk_out has fewer than ten cycles at vctrl $tune_now V"
+    quit 1
+  end
+  meas tran clk_mean avg v(clk_out) from=$&clk_start to=$&clk_stop
+  set averager_level = $&clk_mean
   destroy all
   let steps_next = $steps + 1
   set steps = $&steps_next
@@ -229,36 +246,107 @@ while $settled = 0
 end
 alter vtune dc = $tune_now
 
+* AVERAGER PRESET
+* The last control-voltage run ran at code 32, so the averager starts from the mean of clk_out
+* there. A reset applies the new .ic and drops every alter, so the sources are set again.
+alterparam averager_start = $averager_level
+reset
+alter vband2 dc = $band_level2
+alter vband1 dc = $band_level1
+alter vband0 dc = $band_level0
+alter vtune dc = $tune_now
+alter vcode5 dc = $supply
+
 * TRIM SEARCH
-* Each bit is tried for four comparator clocks: the code moves 5 ns after a clock edge, the
-* third edge after it gives decision A with swap low and the fourth decision B with swap high.
-* duty_high reads high for a high duty in A and low in B, and the bit is cleared only when both
-* agree that the duty is high.
+* The logic's bit order, swap and rule: decision A with swap low, decision B with swap high, and
+* a bit is cleared only when both say the duty is high. The logic clocks A 280 ns and B 360 ns
+* after the code moves, when the averager has nearly settled. The run clocks each decision as
+* soon as the comparator cannot decide otherwise than it would on the settled averager, whose
+* value is the mean of clk_out: either the averager and that mean lie on the same side of
+* ref_half, each by more than the comparator's offset bound, or the averager is within the
+* tolerance of that mean. The check runs every 5 ns on the last whole clk_out cycles, from
+* 20 ns after the code moves and 10 ns after the swap, and the logic's own times are the latest
+* a decision is clocked. The offset bound is five times the input pair's designed sigma. Two
+* decisions on the same side that disagree show an offset above the bound, which voids the run.
+let tolerance_value = 0.001*$supply
+set tolerance = $&tolerance_value
+set offset_bound = 5e-3
 set code = 32
 set bit = 32
-let level5 = $supply
-alter vcode5 dc = $&level5
-alter vcode4 dc = 0
-alter vcode3 dc = 0
-alter vcode2 dc = 0
-alter vcode1 dc = 0
-alter vcode0 dc = 0
-alter vswap dc = 0
-foreach stop_time 245n 325n 565n 645n 885n 965n 1205n 1285n 1525n 1605n 1845n 1925n
-  stop when time = $stop_time
-end
-tran 25p 1990n 0 25p
+set change_time = 0
+save v(clk_out) v(clk90_out) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(avg) v(ref_half) v(duty_high)
+stop when time = 30n
+tran 25p 2500n 0 25p
 foreach step 5 4 3 2 1 0
-  let points = length(time)
-  let first = v(duty_high)[points-1] gt $supply/2
-  let level = $supply
-  alter vswap dc = $&level
-  resume
-  let points = length(time)
-  let second = v(duty_high)[points-1] gt $supply/2
-  alter vswap dc = 0
-  let high = first and (second eq 0)
-  let low = (first eq 0) and second
+  foreach swapped 0 1
+
+    * WAIT FOR THE AVERAGER
+    let latest = $change_time + 279.9n + $swapped*80n
+    set waiting = 1
+    while $waiting = 1
+      let points = length(time)
+      let now = time[points-1]
+      let window_start = now - 10n
+      let clk_start = -1
+      let clk_stop = -1
+      meas tran clk_start when v(clk_out)=$level rise=1 td=$&window_start
+      meas tran clk_stop when v(clk_out)=$level rise=7 td=$&window_start
+      if (clk_start < 0) or (clk_stop < 0) or (clk_stop > now)
+        echo "duty bench: fewer than seven clk_out cycles in the 10 ns before $&now s"
+        quit 1
+      end
+      meas tran final_value avg v(clk_out) from=$&clk_start to=$&clk_stop
+      let final_margin = final_value - v(ref_half)[points-1]
+      let present_margin = v(avg)[points-1] - v(ref_half)[points-1]
+      let residual = abs(v(avg)[points-1] - final_value)
+      let same_side = (final_margin*present_margin gt 0) and (abs(final_margin) gt $offset_bound) and (abs(present_margin) gt $offset_bound)
+      if same_side or (residual < $tolerance) or (now > latest)
+        set waiting = 0
+        set side_$swapped = $&same_side
+        let waited_ns = 1e9*(now - $change_time)
+        set waited_text = $&waited_ns
+        let residual_mv = 1e3*residual
+        set residual_text = $&residual_mv
+      else
+        let next_check = now + 5n
+        set next_check = $&next_check
+        delete all
+        stop when time = $next_check
+        resume
+      end
+    end
+
+    * DECISION
+    alter vclock dc = $supply
+    let read_time = now + 5n
+    set read_time = $&read_time
+    delete all
+    stop when time = $read_time
+    resume
+    let points = length(time)
+    let high_now = v(duty_high)[points-1] gt $supply/2
+    set decision_$swapped = $&high_now
+    alter vclock dc = 0
+    echo "trim bit $step, swap $swapped: clocked $waited_text ns after the code moved, averager $residual_text mV from the mean of clk_out"
+    if $swapped = 0
+      alter vswap dc = $supply
+      let next_check = time[points-1] + 10n
+      set next_check = $&next_check
+      delete all
+      stop when time = $next_check
+      resume
+    else
+      alter vswap dc = 0
+    end
+  end
+
+  * NEXT CODE
+  let high = $decision_0 and ($decision_1 eq 0)
+  let low = ($decision_0 eq 0) and $decision_1
+  if $side_0 and $side_1 and (high eq 0) and (low eq 0)
+    echo "duty bench: bit $step's decisions disagree although the averager sat beyond the offset bound"
+    quit 1
+  end
   if high
     let code_next = $code - $bit
     echo "trim bit $step: duty high"
@@ -288,6 +376,19 @@ foreach step 5 4 3 2 1 0
   alter vcode2 dc = $&level2
   alter vcode1 dc = $&level1
   alter vcode0 dc = $&level0
+  let points = length(time)
+  let change_value = time[points-1]
+  set change_time = $&change_value
+
+  * The final code runs on for the duty and tap windows.
+  if $step > 0
+    let next_check = change_value + 20n
+  else
+    let next_check = change_value + 55n
+  end
+  set next_check = $&next_check
+  delete all
+  stop when time = $next_check
   resume
 end
 

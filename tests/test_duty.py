@@ -100,6 +100,16 @@ def test_worst_tap_edge_is_kept_in_either_order():
 
 # MISSING AND GARBLED INPUT
 
+def test_early_first_change_leaves_untrimmed_window():
+    figures = duty.analyse(bench(changes=(60e-9, 700e-9)), SUPPLY)
+    assert figures["duty_untrimmed_pct"] == pytest.approx(45.0, abs=0.05)
+
+
+def test_short_untrimmed_window_fails():
+    with pytest.raises(measure.MeasureError):
+        duty.analyse(bench(changes=(35e-9, 700e-9)), SUPPLY)
+
+
 def test_short_final_window_fails():
     with pytest.raises(measure.MeasureError):
         duty.analyse(bench(changes=(400e-9, 990e-9)), SUPPLY)
