@@ -260,15 +260,16 @@ alter vcode5 dc = $supply
 * TRIM SEARCH
 * The logic's bit order, swap and rule: decision A with swap low, decision B with swap high, and
 * a bit is cleared only when both say the duty is high. The logic clocks A 280 ns and B 360 ns
-* after the code moves, when the averager has nearly settled. The run clocks each decision as
+* after the code moves, when the averager has nearly settled. The run clocks A as
 * soon as the comparator cannot decide otherwise than it would on the settled averager, whose
 * value is the mean of clk_out: either the averager and that mean lie on the same side of
 * ref_half, each by more than the comparator's offset bound, or the averager is within the
-* tolerance of that mean. The check runs every 5 ns on the last whole clk_out cycles, from
-* 20 ns after the code moves and 10 ns after the swap, and the logic's own times are the latest
-* a decision is clocked. The offset bound is five times the input pair's designed sigma. Two
-* decisions on the same side that disagree show an offset above the bound, which voids the run.
-let tolerance_value = 0.001*$supply
+* tolerance of that mean. The check runs every 5 ns on the last whole clk_out cycles from 20 ns
+* after the code moves, and A is clocked at 280 ns at the latest. B follows the swap by 40 ns
+* as in the logic, because the swap kicks the averager. The offset bound is five times the
+* input pair's designed sigma. Decisions that disagree although A saw the averager beyond the
+* bound show a larger offset, which voids the run.
+let tolerance_value = 0.0003*$supply
 set tolerance = $&tolerance_value
 set offset_bound = 5e-3
 set code = 32
@@ -281,8 +282,9 @@ foreach step 5 4 3 2 1 0
   foreach swapped 0 1
 
     * WAIT FOR THE AVERAGER
-    let latest = $change_time + 279.9n + $swapped*80n
-    set waiting = 1
+    let latest = $change_time + 279.9n
+    let waiting_value = 1 - $swapped
+    set waiting = $&waiting_value
     while $waiting = 1
       let points = length(time)
       let now = time[points-1]
@@ -302,7 +304,7 @@ foreach step 5 4 3 2 1 0
       let same_side = (final_margin*present_margin gt 0) and (abs(final_margin) gt $offset_bound) and (abs(present_margin) gt $offset_bound)
       if same_side or (residual < $tolerance) or (now > latest)
         set waiting = 0
-        set side_$swapped = $&same_side
+        set same_side = $&same_side
         let waited_ns = 1e9*(now - $change_time)
         set waited_text = $&waited_ns
         let residual_mv = 1e3*residual
@@ -318,7 +320,8 @@ foreach step 5 4 3 2 1 0
 
     * DECISION
     alter vclock dc = $supply
-    let read_time = now + 5n
+    let points = length(time)
+    let read_time = time[points-1] + 5n
     set read_time = $&read_time
     delete all
     stop when time = $read_time
@@ -327,10 +330,10 @@ foreach step 5 4 3 2 1 0
     let high_now = v(duty_high)[points-1] gt $supply/2
     set decision_$swapped = $&high_now
     alter vclock dc = 0
-    echo "trim bit $step, swap $swapped: clocked $waited_text ns after the code moved, averager $residual_text mV from the mean of clk_out"
     if $swapped = 0
+      echo "trim bit $step: A clocked $waited_text ns after the code moved, averager $residual_text mV from the mean of clk_out"
       alter vswap dc = $supply
-      let next_check = time[points-1] + 10n
+      let next_check = time[points-1] + 40n
       set next_check = $&next_check
       delete all
       stop when time = $next_check
@@ -343,7 +346,7 @@ foreach step 5 4 3 2 1 0
   * NEXT CODE
   let high = $decision_0 and ($decision_1 eq 0)
   let low = ($decision_0 eq 0) and $decision_1
-  if $side_0 and $side_1 and (high eq 0) and (low eq 0)
+  if $same_side and (high eq 0) and (low eq 0)
     echo "duty bench: bit $step's decisions disagree although the averager sat beyond the offset bound"
     quit 1
   end
