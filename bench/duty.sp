@@ -260,15 +260,15 @@ alter vcode5 dc = $supply
 * TRIM SEARCH
 * The logic's bit order, swap and rule: decision A with swap low, decision B with swap high, and
 * a bit is cleared only when both say the duty is high. The logic clocks A 280 ns and B 360 ns
-* after the code moves, when the averager has nearly settled. The run clocks A as
-* soon as the comparator cannot decide otherwise than it would on the settled averager, whose
-* value is the mean of clk_out: either the averager and that mean lie on the same side of
-* ref_half, each by more than the comparator's offset bound, or the averager is within the
-* tolerance of that mean. The check runs every 5 ns on the last whole clk_out cycles from 20 ns
-* after the code moves, and A is clocked at 280 ns at the latest. B follows the swap by 40 ns
-* as in the logic, because the swap kicks the averager. The offset bound is five times the
-* input pair's designed sigma. Decisions that disagree although A saw the averager beyond the
-* bound show a larger offset, which voids the run.
+* after the code moves, when the averager has nearly settled. The run clocks A as soon as the
+* comparator cannot decide otherwise than it would on the settled averager, whose value is the
+* mean of clk_out: either the averager and that mean lie on the same side of ref_half, each by
+* more than the comparator's offset bound, or the averager is within the tolerance of that mean.
+* The check runs every 5 ns on the last whole clk_out cycles from 20 ns after the code moves,
+* and A is clocked at 280 ns at the latest. B follows the swap by 40 ns as in the logic, because
+* the swap kicks the averager. The offset bound is five times the input pair's designed sigma.
+* Decisions that disagree although A saw the averager beyond the bound show a larger offset,
+* which voids the run.
 let tolerance_value = 0.0003*$supply
 set tolerance = $&tolerance_value
 set offset_bound = 5e-3

@@ -45,3 +45,54 @@ during it: the same duty samples took 13 min each against 8 min in the first run
 bench alone took 55 s against 45 s earlier. The duty bench still takes 64 to 76 % of CI, and the
 remaining cut must come from its search wait, which needs a faster averager or a wait taken from
 its time constant.
+
+## Duty bench search wait
+
+We cut the duty bench's trim search from a fixed 1990 ns to the time the comparator needs to
+decide as it would on a settled averager. The comparator, the bit order, the swap and the rule
+are the logic's. Nothing in the circuit changed.
+
+- The set-up runs use code 32, and the averager starts at t=0 from the mean of clk_out in the
+  last control-voltage run, in place of mid supply.
+- After each code change the run checks every 5 ns, from 20 ns on, the averager against its
+  final value, which is the mean of clk_out over the last whole cycles. Decision A is clocked
+  once both lie on the same side of ref_half by more than 5 mV, five times the comparator pair's
+  designed sigma, or once the averager is within 0.03 % of the supply of its final value, and
+  at 280 ns at the latest, which is the logic's own time. Decisions that disagree although the
+  averager sat beyond 5 mV void the run.
+- Decision B follows the swap by 40 ns as in the logic. The comparator is clocked for the two
+  decisions only, and the final code runs on for 55 ns for the duty and tap windows.
+
+Not changed: the 25 ps step limit and KLU. A 120 ns slice at code 50 at tt (seed 1) gave
+807.09 MHz with 10 ps steps, 805.66 MHz with 25 ps and 804.42 MHz with 35 ps, so the present step
+is already 0.18 % off the fine run in frequency, and a coarser one moves it further. The duty
+moved by 0.10 % and 0.17 %. Resetting the run at each code with the averager preset was tried
+too. The ring's start-up and the averager's ripple phase left the averager 6 to 8 mV off after
+20 ns, which decays with the averager's 60 to 70 ns time constant, so it saved nothing.
+
+The averager settles slower than its design values suggest. After a step from code 32 to 16
+at tt the last 50 ns intervals shrank the error by 0.44 each, a time constant of about 61 ns,
+and at ss_hot about 70 ns. At the logic's 280 ns a 5 % step still leaves 1 to 2.4 mV.
+
+| Corner | CPU per sample before | CPU per sample after | duty_cycle before | duty_cycle after | tap_error after |
+|---|---|---|---|---|---|
+| tt | 379 s (2 samples alone), 8 to 13 min in CI | 97 to 128 s | 49.60 to 50.06 % | 49.61 to 50.06 % | 15.3 to 48.8 ps |
+| ss_hot | 8 to 13 min in CI | 85 to 154 s | 49.42 to 49.74 % | 49.42 to 50.04 % | 25.9 to 92.1 ps |
+| ff_cold | 8 to 13 min in CI | 133 to 168 s | 49.71 to 50.04 % | 49.73 to 50.04 % | 12.7 to 35.9 ps |
+
+The 18 samples took 39.8 CPU minutes in all (2.2 a sample), measured from the user and system
+time of each ngspice run of `signoff sim signoff/pll.toml duty --corner X -j 3`, run one corner
+after another on the schematics while the machine carried other runs (load about 9 on 8
+cores). The figures before come from the last CI run, except tt's 379 s, which comes from two
+samples of the old bench run alone here. The old bench and the new one gave the same code, duty
+and tap at tt for seed 1 (code 50, 49.96 % both, 40.6 and 39.7 ps) and seed 2 (code 14, 49.76
+and 49.75 %, 44.1 ps both). The tap windows differ in length, so the tap moves by up to 1 ps.
+
+At ss_hot two samples were also run with every A clocked at 280 ns. They ended at the same
+codes as the fast search (44 and 37). With a 0.1 % tolerance the fast search had ended one
+code higher on sample 5, so the tolerance was set to 0.03 %. Sample 4 ends at code 44
+(50.04 %), where the old bench ended one code lower, because the old bench took B 75 ns after
+the swap (design note "Duty bench B decision after the swap").
+
+With the duty bench at about 40 CPU minutes in place of about 218, CI should come to about 110
+CPU minutes. That is an estimate; no CI run has been made with it yet.
