@@ -88,11 +88,12 @@ samples of the old bench run alone here. The old bench and the new one gave the 
 and tap at tt for seed 1 (code 50, 49.96 % both, 40.6 and 39.7 ps) and seed 2 (code 14, 49.76
 and 49.75 %, 44.1 ps both). The tap windows differ in length, so the tap moves by up to 1 ps.
 
-At ss_hot two samples were also run with every A clocked at 280 ns. They ended at the same
-codes as the fast search (44 and 37). With a 0.1 % tolerance the fast search had ended one
-code higher on sample 5, so the tolerance was set to 0.03 %. Sample 4 ends at code 44
-(50.04 %), where the old bench ended one code lower, because the old bench took B 75 ns after
-the swap (design note "Duty bench B decision after the swap").
+At ss_hot samples 4 and 5 were also run with every A clocked at the logic's 280 ns. They ended
+at the same codes as the fast search (44 and 37). With a 0.1 % tolerance the fast search had
+ended one code higher on sample 5, so the tolerance was set to 0.03 %. Sample 4 ends at code 44
+(50.04 %), above the old bench's highest figure at ss_hot, because the old bench took B 75 ns
+after the swap where the logic takes 40 ns (design note "Duty bench B decision after the
+swap"). With B 75 ns after the swap the same sample ends at code 43 (49.66 %).
 
 With the duty bench at about 40 CPU minutes in place of about 218, CI should come to about 110
 CPU minutes. That is an estimate; no CI run has been made with it yet.
