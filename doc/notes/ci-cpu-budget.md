@@ -88,9 +88,11 @@ samples of the old bench run alone here. The old bench and the new one gave the 
 and tap at tt for seed 1 (code 50, 49.96 % both, 40.6 and 39.7 ps) and seed 2 (code 14, 49.76
 and 49.75 %, 44.1 ps both). The tap windows differ in length, so the tap moves by up to 1 ps.
 
-At ss_hot samples 4 and 5 were also run with every A clocked at the logic's 280 ns. They ended
-at the same codes as the fast search (44 and 37). With a 0.1 % tolerance the fast search had
-ended one code higher on sample 5, so the tolerance was set to 0.03 %. Sample 4 ends at code 44
+Four samples (ss_hot 4 and 5, tt 4 and ff_cold 1) were also run with every A clocked at the
+logic's 280 ns and B 40 ns after the swap, which took 307 to 369 s each. Each ended at the same
+code as the fast search (44, 37, 33 and 45). Their tap errors differ by up to 1.8 ps, because
+the final windows fall later in the run. With a 0.1 % tolerance the fast search had ended one
+code higher on ss_hot sample 5, so the tolerance was set to 0.03 %. Sample 4 ends at code 44
 (50.04 %), above the old bench's highest figure at ss_hot, because the old bench took B 75 ns
 after the swap where the logic takes 40 ns (design note "Duty bench B decision after the
 swap"). With B 75 ns after the swap the same sample ends at code 43 (49.66 %).
