@@ -68,11 +68,11 @@ Not changed: the 25 ps step limit and KLU. A 120 ns slice at code 50 at tt (seed
 is already 0.18 % off the fine run in frequency, and a coarser one moves it further. The duty
 moved by 0.10 % and 0.17 %. Resetting the run at each code with the averager preset was tried
 too. The ring's start-up and the averager's ripple phase left the averager 6 to 8 mV off after
-20 ns, which decays with the averager's 60 to 70 ns time constant, so it saved nothing.
+20 ns, which decays with the averager's 60 to 70 ns time constant, so it was not kept.
 
 The averager settles slower than its design values suggest. After a step from code 32 to 16
 at tt the last 50 ns intervals shrank the error by 0.44 each, a time constant of about 61 ns,
-and at ss_hot about 70 ns. At the logic's 280 ns a 5 % step still leaves 1 to 2.4 mV.
+and at ss_hot about 70 ns. At the logic's 280 ns a 100 mV step at ss_hot still leaves 2.4 mV.
 
 | Corner | CPU per sample before | CPU per sample after | duty_cycle before | duty_cycle after | tap_error after |
 |---|---|---|---|---|---|
