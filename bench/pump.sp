@@ -15,19 +15,21 @@ vdd_div vdd_div 0 {vdd}
 vref_src ref_src 0 pulse(0 {vdd} 1n {tedge} {tedge} 4.9n 10n)
 xbuf_ref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4
 
-* FEEDBACK FROM THE DIVIDER'S LAST STAGE
-* As in the loop, fb is the q of the /8 toggle, loaded by the retimer and the PFD. Its clock
-* (the /4 output) rises every 5 ns; the rising edges that start feedback cycles 0 and 1 are
-* skewed by sb, those of cycles 2 and 3 by sc.
-vquarter_src quarter_src 0 pwl(0 0 {1n+sb} 0 {1n+sb+tedge} {vdd} {3.5n+sb} {vdd} {3.5n+sb+tedge} 0
-+ {6n+sb} 0 {6n+sb+tedge} {vdd} {8.5n+sb} {vdd} {8.5n+sb+tedge} 0
-+ {11n+sb} 0 {11n+sb+tedge} {vdd} {13.5n+sb} {vdd} {13.5n+sb+tedge} 0
-+ {16n+sb} 0 {16n+sb+tedge} {vdd} {18.5n+sb} {vdd} {18.5n+sb+tedge} 0
-+ {21n+sc} 0 {21n+sc+tedge} {vdd} {23.5n+sc} {vdd} {23.5n+sc+tedge} 0
-+ {26n+sc} 0 {26n+sc+tedge} {vdd} {28.5n+sc} {vdd} {28.5n+sc+tedge} 0
-+ {31n+sc} 0 {31n+sc+tedge} {vdd} {33.5n+sc} {vdd} {33.5n+sc+tedge} 0
-+ {36n+sc} 0 {36n+sc+tedge} {vdd} {38.5n+sc} {vdd} {38.5n+sc+tedge} 0)
-xbuf_quarter quarter_src 0 0 vdd_div vdd_div quarter sky130_fd_sc_hd__buf_2
+* FEEDBACK THROUGH THE DIVIDER'S LAST TWO STAGES
+* As in the loop, fb is the q of the /8 toggle, clocked by the /4 toggle and loaded by the retimer
+* and the PFD. The /4 toggle's clock (the /2 output) rises every 2.5 ns; its edges in feedback
+* cycles 0 and 1 are skewed by sb, those in cycles 2 and 3 by sc.
+vhalf_src half_src 0 pwl(0 0
++ {0.9n+sb} 0 {0.9n+sb+tedge} {vdd} {2.15n+sb} {vdd} {2.15n+sb+tedge} 0 {3.4n+sb} 0 {3.4n+sb+tedge} {vdd} {4.65n+sb} {vdd} {4.65n+sb+tedge} 0
++ {5.9n+sb} 0 {5.9n+sb+tedge} {vdd} {7.15n+sb} {vdd} {7.15n+sb+tedge} 0 {8.4n+sb} 0 {8.4n+sb+tedge} {vdd} {9.65n+sb} {vdd} {9.65n+sb+tedge} 0
++ {10.9n+sb} 0 {10.9n+sb+tedge} {vdd} {12.15n+sb} {vdd} {12.15n+sb+tedge} 0 {13.4n+sb} 0 {13.4n+sb+tedge} {vdd} {14.65n+sb} {vdd} {14.65n+sb+tedge} 0
++ {15.9n+sb} 0 {15.9n+sb+tedge} {vdd} {17.15n+sb} {vdd} {17.15n+sb+tedge} 0 {18.4n+sb} 0 {18.4n+sb+tedge} {vdd} {19.65n+sb} {vdd} {19.65n+sb+tedge} 0
++ {20.9n+sc} 0 {20.9n+sc+tedge} {vdd} {22.15n+sc} {vdd} {22.15n+sc+tedge} 0 {23.4n+sc} 0 {23.4n+sc+tedge} {vdd} {24.65n+sc} {vdd} {24.65n+sc+tedge} 0
++ {25.9n+sc} 0 {25.9n+sc+tedge} {vdd} {27.15n+sc} {vdd} {27.15n+sc+tedge} 0 {28.4n+sc} 0 {28.4n+sc+tedge} {vdd} {29.65n+sc} {vdd} {29.65n+sc+tedge} 0
++ {30.9n+sc} 0 {30.9n+sc+tedge} {vdd} {32.15n+sc} {vdd} {32.15n+sc+tedge} 0 {33.4n+sc} 0 {33.4n+sc+tedge} {vdd} {34.65n+sc} {vdd} {34.65n+sc+tedge} 0
++ {35.9n+sc} 0 {35.9n+sc+tedge} {vdd} {37.15n+sc} {vdd} {37.15n+sc+tedge} 0 {38.4n+sc} 0 {38.4n+sc+tedge} {vdd} {39.65n+sc} {vdd} {39.65n+sc+tedge} 0)
+xbuf_half half_src 0 0 vdd_div vdd_div half sky130_fd_sc_hd__buf_2
+xquarter vdd_div 0 half quarter quarter_b tspc_div2
 xeighth vdd_div 0 quarter fb fb_b tspc_div2
 xretime vdd_div 0 quarter fb fb_quad retimer
 
@@ -52,6 +54,7 @@ xlf vdd_lf 0 vctrl hold loop_filter
 * WIRE LOADS BETWEEN BLOCKS
 cw_ref ref 0 5f
 cw_fb fb 0 5f
+cw_half half 0 5f
 cw_quarter quarter 0 5f
 cw_fb_quad fb_quad 0 5f
 cw_up up 0 5f
@@ -69,14 +72,13 @@ cw_vctrl vctrl 0 20f
 * Both filter nodes start at the control voltage under test, so the filter still loads the pump.
 .ic v(vctrl)={vc} v(xlf.zero)={vc}
 
-* The /8 toggle starts with fb low, so the first skewed clock edge raises it.
-.ic v(fb)=0 v(xeighth.state)={vdd}
+* Both toggles start low, so the first skewed clock edge raises quarter and then fb.
+.ic v(quarter)=0 v(xquarter.state)={vdd} v(fb)=0 v(xeighth.state)={vdd}
 
 .control
 set num_threads=1
 
 * SEARCH STATE, KEPT IN THE CONSTANT PLOT ACROSS RUNS
-let points = vector(5)*0.2 + 0.5
 let nulls = vector(5)*0
 let gains = vector(5)*0
 let failed = 0
@@ -94,12 +96,27 @@ let ua_cp = 0
 let ua_bias = 0
 let ua_lf = 0
 
+* STEERING NODE CURRENTS
+* The channel currents of the devices on nu and nd exclude their capacitive parts, so their sum is
+* the current that charges each steering node. A p-type device's id is positive out of its drain.
+set up_units = ( 0 1 2 3 4 5 )
+set down_units = ( 0 1 2 3 4 5 )
+set pch = msky130_fd_pr__pfet_01v8
+set nch = msky130_fd_pr__nfet_01v8
+set steering = ( @m.xcp.xm6.{$pch}[id] @m.xcp.xm2.{$pch}[id] @m.xcp.xm7.{$nch}[id] @m.xcp.xm3.{$nch}[id] )
+foreach u $up_units
+  set steering = ( $steering @m.xcp.xm5_{$u}.{$pch}[id] )
+end
+foreach u $down_units
+  set steering = ( $steering @m.xcp.xm8_{$u}.{$nch}[id] )
+end
+
 * NULL SEARCH AT EACH CONTROL VOLTAGE
 * The first run measures cycle 1 at the guess less the bracket and cycle 3 at the
 * guess plus the bracket, each after a cycle at the same skew. The second run settles
 * for two cycles at the secant estimate and measures the third.
-while k < 5
-  let vcnow = points[k]
+foreach mv 500 700 900 1100 1300
+  let vcnow = $mv/1000
   alterparam vc = $&vcnow
   let plo = guess - bracket
   let phi = guess + bracket
@@ -109,17 +126,17 @@ while k < 5
   tran 5p 39n 0 50p
   let vsup = 0
   meas tran vsup avg v(vdd) from=0.5n to=1n
-  let half = vsup/2
+  let midlevel = vsup/2
   let tr2 = -1
   let tf2 = -1
   let tr3 = -1
   let tf3 = -1
   let q2 = 1
   let q3 = 1
-  meas tran tr2 when v(ref)=$&half rise=2
-  meas tran tf2 when v(fb)=$&half rise=2
-  meas tran tr3 when v(ref)=$&half rise=4
-  meas tran tf3 when v(fb)=$&half rise=4
+  meas tran tr2 when v(ref)=$&midlevel rise=2
+  meas tran tf2 when v(fb)=$&midlevel rise=2
+  meas tran tr3 when v(ref)=$&midlevel rise=4
+  meas tran tf3 when v(fb)=$&midlevel rise=4
   meas tran q2 integ i(vsense) from=9n to=19n
   meas tran q3 integ i(vsense) from=29n to=39n
   if tr2 < 0 | tf2 < 0 | tr3 < 0 | tf3 < 0 | abs(q2) > 1e-9 | abs(q3) > 1e-9
@@ -132,19 +149,33 @@ while k < 5
   alterparam sb = $&pcheck
   alterparam sc = $&pcheck
   reset
+  save all $steering
   tran 5p 29n 0 50p
   let vsup = 0
   meas tran vsup avg v(vdd) from=0.5n to=1n
-  let half = vsup/2
+  let midlevel = vsup/2
   let tr2 = -1
   let tf2 = -1
   let q2 = 1
-  meas tran tr2 when v(ref)=$&half rise=3
-  meas tran tf2 when v(fb)=$&half rise=3
+  meas tran tr2 when v(ref)=$&midlevel rise=3
+  meas tran tf2 when v(fb)=$&midlevel rise=3
   meas tran q2 integ i(vsense) from=19n to=29n
   if tr2 < 0 | tf2 < 0 | abs(q2) > 1e-9
     let failed = 1
   end
+  let inu = 0*time
+  foreach u $up_units
+    let inu = inu + @m.xcp.xm5_{$u}.{$pch}[id]
+  end
+  let inu = inu - @m.xcp.xm6.{$pch}[id] - @m.xcp.xm2.{$pch}[id]
+  let ind = 0*time
+  foreach u $down_units
+    let ind = ind + @m.xcp.xm8_{$u}.{$nch}[id]
+  end
+  let ind = ind - @m.xcp.xm7.{$nch}[id] - @m.xcp.xm3.{$nch}[id]
+  set wr_singlescale
+  set wr_vecnames
+  wrdata pump_{$mv}mv.txt inu ind
   let nulls[k] = ((tf2 - tr2) - q2/slope)*1e12
   let gains[k] = abs(slope)*1e6
   let guess = pcheck - q2/slope
