@@ -124,8 +124,8 @@ xfpmo dump fpm vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd
 xcdump dump vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ holds the dump node through each pulse; on vdd like the filter, so a supply step moves it with vctrl
 
 * STEERING CHARGE BALANCE
-* The long M5 legs put more charge on nu than the M8 legs put on nd, so nd is padded to match.
-xcpad nd vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ evens the charge that nu and nd take per pulse at tt
+* The long M5 legs put more charge on nu than the M8 legs put on nd, so nd is padded to match near the lock voltage at tt.
+xcpad nd vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ evens the charge that nu and nd take per pulse near the lock voltage at tt
 
 * STEERING WIRES FROM THE FLOORPLAN SKETCH
 * The six M5 legs (8.6 um pitch with dummies) sit in one row with M6 and M2 at its end, so nu runs

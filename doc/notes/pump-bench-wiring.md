@@ -46,3 +46,12 @@ After the fix the bench reads -10 ps near 0.82 V at tt, and the loop run of 80 r
 ends at -26 ps with a drift of +2.3 ps over its last ten cycles, towards the bench's figure
 (CI run of `signoff run signoff/pll.toml`, schematic). Over the whole control range the
 nulls are still far apart, which the note on the pump's static phase error records.
+
+## The /8 stage's own clock
+
+The /8 stage of the bench was first clocked by a kit buffer. It is now clocked by a tspc_div2 as
+the divider's /4 stage, with that stage's wire load, and the skews are applied to the /4 stage's
+clock. This moved the nulls at tt by less than 0.6 ps (schematic, `signoff sim` of the pump
+bench without mismatch), so the buffer was not the missing part of the 35 ps. With this bench
+and the pump of attempt 4, the bench's null at the loop's control voltage agrees with a 250-cycle
+loop run within 4 ps (design note "Charge pump static phase error").
