@@ -106,3 +106,9 @@ def test_main_prints_the_worst_difference(tmp_path, monkeypatch, capsys):
     printed = capsys.readouterr().out
     assert "steering_charge_diff_fc = 3" in printed
     assert "charge_nd_fc_v110 = 5" in printed
+
+
+def test_swing_either_way_gives_its_size():
+    time, taking = pulse_current(8e-15, first=+1)
+    _, giving = pulse_current(8e-15, first=-1)
+    assert pump.steering_charge(time, giving) == pytest.approx(pump.steering_charge(time, taking), rel=0.01)

@@ -2,47 +2,62 @@
 
 ## Design as built
 
-The pump steers each current between a fixed-gate output device and a dump switch, following "Design of a Charge-Pump PLL for LVDS SerDes", section II.A. The up current comes from six 10 uA pfet units (M5) whose common drain is the steering node nu. From nu the current leaves either through M6 to the output, with its gate held at vpc, or through the switch M2 to the dump node. The down side mirrors this with M8, nd, M7 (gate vnc) and M3. The unit count is 3 + icp0 + 2 icp1, so codes 0 to 3 give 30 to 60 uA at a 10 uA reference.
+The pump steers each current between a fixed-gate output device and a dump switch, following "Design of a Charge-Pump PLL for LVDS SerDes", section II.A. The up current comes from six 10 uA pfet legs (M5, each two fingers of w=4 l=1) whose common drain is the steering node nu. From nu the current leaves either through M6 to the output, with its gate held at vpc, or through the switch M2 to the dump node. The down side mirrors this with M8 (w=4 l=1 legs), nd, M7 (gate vnc) and M3. The leg count is 3 + icp0 + 2 icp1, so codes 0 to 3 give 30 to 60 uA at a 10 uA reference.
 
-- vpc and vnc come from replica stacks, so M5 and M8 sit about 0.15 V from saturation whatever the corner, and M6 with M5 (M7 with M8) form the wide-swing cascode mirror.
+- vpc and vnc come from replica stacks, so M5 and M8 sit at a set drain drop whatever the corner, and M6 with M5 (M7 with M8) form the wide-swing cascode mirror. Every pfet copy of the reference (xpref, xpvnc, xpvglb, the follower tail) is a whole M5 leg.
 - Each switch gate is driven by a level shifter whose dump-side rail (vgl, vgh) is made by a full-size copy of the switch on a poly resistor. The steering node then sits one designed swing away from its active level in the idle state. The other rail is a source-follower clamp, so the gate swing is about 0.9 V rather than rail to rail.
-- The dump node is held at the output by a rail-to-rail follower: an nfet-input and a pfet-input pair, each with mirrors of gain 8 into the dump node, and 1 pF of MIM on the node.
+- The dump node is held at the output by a rail-to-rail follower: an nfet-input and a pfet-input pair, each with mirrors of gain 8 into the dump node, and 1 pF of MIM on the node. The dump and vgl capacitors return to vdd, like the filter.
+- nu, nd, gu, gd and dump carry wire loads from a floorplan sketch of the matched arrays (nu 5 fF, nd 3 fF). nd carries a 2.6 um by 2.6 um MIM pad, which evens the charge that the two steering nodes take per pulse near the lock voltage at typical.
 - The bias sets the unit current with 2/9 of vdd across a res_high_po resistor of the filter's width, so Icp times R is a ratio of resistors times vdd. It sources 9.8 uA into the pump's ib pin at typical.
 
 ## Results
 
-Pump bench, icp code 1, null of the net charge over a reference cycle at each control voltage, with
-the bench wired as in pll_core (see the note on the pump bench's wiring). Nominal runs are
-`signoff sim signoff/pll.toml pump --corner C --samples 0`, schematic. A negative null means the
-feedback edge leads.
+Pump bench, icp code 1, null of the net charge over a reference cycle at each control voltage, with the bench wired as in pll_core (see the note on the pump bench's wiring). A negative null means the feedback edge leads. Nominal runs are `signoff sim signoff/pll.toml pump --corner C --samples 0`, schematic. The charges are those that nu and nd take per pulse at the null, printed by the bench.
 
-| Corner | 0.5 V | 0.7 V | 0.9 V | 1.1 V | 1.3 V | Gain at the null (uA) |
-|---|---|---|---|---|---|---|
-| tt | -28.9 | -4.4 | -14.5 | -19.2 | +53.5 | 37 to 40 |
-| ss_hot | -50.4 | -9.3 | -23.8 | +8.4 | +245.1 | 30 to 32 |
-| ff_cold | -38.8 | -21.6 | -29.2 | -36.1 | -15.7 | 47 to 49 |
+| Corner | 0.5 V | 0.7 V | 0.9 V | 1.1 V | 1.3 V | Gain at the null (uA) | nu and nd charge, worst difference |
+|---|---|---|---|---|---|---|---|
+| tt | -0.3 | +20.9 | +5.5 | -6.3 | +63.0 | 28 to 33 | 8.6 to 11.4 fC against 11.4 to 12.8 fC, 3.8 fC |
+| ss_hot | -4.1 | +34.8 | +12.6 | +30.6 | +309.2 | 19 to 25 | 6.6 to 12.7 fC against 11.9 to 14.2 fC, 7.5 fC |
+| ff_cold | -31.8 | -16.8 | -28.3 | -37.2 | -30.5 | 38 to 44 | 9.9 to 10.9 fC against 10.4 to 11.6 fC, 1.1 fC |
 
-The row of the specification (40 ps at every corner, under mismatch) is missed at tt and ss_hot
-without mismatch, at both ends of the control range. Near the lock voltage at tt (0.82 V) the null
-is about -10 ps. Under mismatch, the CI run of `signoff run signoff/pll.toml` (8 samples a corner,
-schematic) gave a worst null of 44.8 to 157.2 ps at tt, 103.3 to 353.7 ps at ss_hot and 24.3 to
-113.5 ps at ff_cold, 22 of the 24 samples over 40 ps.
+MISMATCH_RESULTS
+
+Neither static_phase_error (40 ps) nor steering_charge (0.5 fC) is met at any corner. A bench run takes 50 to 68 s of CPU a sample (user time of ngspice, nominal runs at the three corners).
+
+## Bench check against the loop
+
+The pump bench now drives the feedback input through the divider's /4 and /8 stages with their own loads, and wires the PFD's reference-side output to the pump's sink as pll_core does. With the pump of attempt 4, the bench's null at the loop's control voltage (0.823 V at tt, band 1) is -10.2 ps. The loop bench at tt, run for 250 reference cycles in place of 80 from the same starting point, ends at -14.0 ps with a drift of -0.19 ps over its last ten cycles, so the bench reads the settled loop within 4 ps. Both runs are schematic. The loop run took 21.4 CPU minutes.
 
 ## Attempts
 
-| Attempt | Change | Worst null, nominal |
-|---|---|---|
-| 1 | First cut with ratioed level shifters and a 940 ps reset pulse | 146 ps at tt |
-| 2 | Bias lines decoupled, level shifter rails from switch replicas, shifter edges balanced, reset cut to 330 ps | 150 ps at tt, 212 at ss_hot, 61 at ff_cold |
-| 3 | Rail sink fixed, rails run at four units, 0.25 um switches, the down swing used to centre the curve, stronger follower | 42 ps at tt, 190 at ss_hot, 47 at ff_cold |
-| 4 | Bench wired as in pll_core with the divider's own output stage (which alone read 56 ps at tt), up level shifter pull-up doubled, divider output inverter doubled | 53 ps at tt, 245 at ss_hot, 39 at ff_cold |
+Figures are nominal nulls in ps at 0.5, 0.7, 0.9, 1.1 and 1.3 V. Attempts 1 to 4 are the earlier design's. From attempt 5 on, the pump bench is the one of this note, run with the same header and simulator settings as `signoff sim` (scratch copies of the deck where only the pump or PFD subcircuit differs), schematic.
 
-Attempts 1 and 2 were run without the simulator's hsa mode. Their figures are indicative only, because that mode changes the fingered devices. Attempts 1 to 3 were read from the bench before it was wired as in the loop, so their signs are reversed and their size differs by 15 to 35 ps.
+| Attempt | Change | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 1 | First cut with ratioed level shifters and a 940 ps reset pulse | worst 146 | | |
+| 2 | Bias lines decoupled, level shifter rails from switch replicas, shifter edges balanced, reset cut to 330 ps | worst 150 | worst 212 | worst 61 |
+| 3 | Rail sink fixed, rails run at four units, 0.25 um switches, the down swing used to centre the curve, stronger follower | worst 42 | worst 190 | worst 47 |
+| 4 | Bench wired as in pll_core with the divider's own output stage, up level shifter pull-up doubled, divider output inverter doubled | worst 53 | worst 245 | worst 39 |
+| 5 | Bench only: the /8 stage clocked by the divider's /4 stage, charge per pulse of nu and nd printed | -29, -4, -15, -20, +54 (4.6 fC) | -51, -9, -23, +7, +245 (7.3 fC) | -38, -22, -30, -37, -16 (2.3 fC) |
+| 6 | M5 legs w=8 l=1, M6 w=32 l=0.25, M7 w=16 l=0.25, drain drops raised to 0.21 and 0.24 V, floorplan wire loads, capacitors on vdd | -246, -207, -205, -202, -73 (5.6 fC) | | |
+| 7 | As 6 with M5 legs w=6, M6 and M7 at l=0.15 | -97, -160, -233, -298, -269 (5.1 fC) | | |
+| 8 | Devices of attempt 4, floorplan wire loads, capacitors on vdd | -47, -23, -34, -38, +46 (4.0 fC) | -74, -32, -46, -8, +245 (7.1 fC) | -56, -38, -46, -53, -27 (2.5 fC) |
+| 9 | As 8 with M5 legs and their copies at w=8 l=1 | -92, -80, -95, -109, -33 (4.3 fC) | -122, -95, -116, -100, +175 (5.5 fC) | -99, -90, -104, -115, -106 (4.3 fC) |
+| 10 | As 9 with the dump split in two, each follower holding a quarter-size switch copy's source at vctrl | -96, -75, -103, -130, +200 (5.1 fC) | | |
+| 11 | As 9 with nd padded by 2 um by 2 um of MIM | -34, -15, -32, -44, +27 (2.3 fC) | -46, -10, -32, -14, +262 (5.7 fC) | -57, -44, -56, -68, -59 (1.9 fC) |
+| 12 | As 11 with M2, M3 and their rail copies twice as wide at l=0.15 | -159, -135, -111, -84, -15 (4.1 fC) | -198, -210, -180, -135, +62 (5.8 fC) | |
+| 13 | As 12 with the PFD's reset delay inverters at l=0.5 | | -321, -309, -279, -232, -25 (5.1 fC) | |
+| 14 | As 11 with M2 and its rail copy at l=0.15 | | -130, -89, -88, -63, +158 (4.2 fC) | |
+| 15 | As 11 with 2:1 follower input pairs, to hold dump a little below vctrl at the top and above it at the bottom | -22, -14, -32, -44, +44 (2.7 fC) | -28, -9, -31, -12, +299 (6.0 fC) | |
+| 16 | As 11 with the pad at 2.6 um by 2.6 um, centring the nulls near the lock voltage (the pump as built) | -0, +21, +5, -6, +63 (3.8 fC) | -4, +35, +13, +31, +309 (7.5 fC) | -32, -17, -28, -37, -30 (1.1 fC) |
+
+Under mismatch, attempt 8 at tt (4 samples) gave a worst null of 50 to 110 ps, and attempt 9 of 75 to 132 ps, with the same seeds. Attempt 11 with 8 samples a corner (`signoff sim signoff/pll.toml pump --corner tt,ss_hot,ff_cold`) gave 40.4 to 96.1 ps at tt, 201.9 to 398.7 ps at ss_hot and 34.9 to 102.7 ps at ff_cold, and a steering-charge difference of 1.3 to 3.5, 4.3 to 7.0 and 1.3 to 2.9 fC. Mismatch moves a sample's nulls from the nominal ones by -44 to +69 ps at tt, -61 to +136 ps at ss_hot (most of it at 1.3 V, where the leak depends on thresholds) and -34 to +43 ps at ff_cold. Attempts 1 and 2 were run without the simulator's hsa mode, and attempts 1 to 3 were read from the bench before it was wired as in the loop, so their figures are indicative only.
 
 ## Why it misses
 
-- At 1.3 V and 1.71 V the up output device has about 0.25 V between its active source voltage and the output. Its gate is fixed, so in the idle state it is only 0.25 V below its on condition. Either the steering node stays above vctrl and M6 leaks several hundred nA, or M2 clamps nu to the dump node and the swing, and with it the charge that nu takes from the pulse, shrinks by 0.2 V. Both happen at ss_hot, which gives the worst point there (+245 ps with the bench wired as in the loop). The dump node at vctrl does not remove this, because a few mV of residual drain voltage across M6 still carries a current of this size.
-- Mismatch spreads every null by 35 to 110 ps (one sigma). The 3 x 0.35 um pfet units and the 4 x 1 um nfet units were kept small to keep the steering nodes near 20 fF. The leak and the steering charge depend on thresholds exponentially or through the swing.
-- The pulse charge depends on the steering-node swing, and the gate charge of the switches couples into it, so the curve moves with corner by up to 50 ps.
+- At vctrl 1.3 V and 1.71 V only 0.41 V is left above the output. DC sweeps at ss and 125 C show that a 10 uA pfet leg at l=1 needs w=16 to come within 3.5 % of saturation at 0.2 V (w=8 needs 0.25 V), and M6 at 40 uA needs another 0.15 to 0.2 V. There is then no room for an idle swing that turns M6 off. M2 clamps nu 40 mV above the dump node, and the idle M6, its gate still 0.69 V below nu, carries 0.55 to 0.85 uA into the output over the whole cycle. That is the +245 to +300 ps at ss_hot and 1.3 V. Holding M6 off would need its source about 0.4 V (3.5 decades at 125 C) below its active level. A wider, shorter M2 halves the clamp drop and the leak (attempts 12 and 14), but adds charge on nu.
+- Every step that the matching and headroom ask for adds charge on nu: the l=1 legs 2.9 fC, a wide M6 about 4 fC of channel charge, a wider M2 1 to 3 fC. The n-type devices on nd are smaller, so the imbalance grows. A pad evens it at one corner and control voltage only, because nu's swing halves where it is clamped. steering_charge misses by 1.4 to 5.2 fC.
+- With 11 to 15 fC on nu, the steering node takes 0.3 to 0.5 ns to slew at 30 uA, about as long as the reset pulse, so the pump gain at the null falls to 21 to 29 uA. A longer pulse lets both nodes swing fully and shows the whole imbalance instead (attempt 13).
+- The dump follower cannot hold a steering node at vctrl near the top of the range. Its nfet input pair is in triode above about 1.1 V, because its pfet diode loads drop 1.1 V (attempt 10 left the replica source 165 mV above vctrl at tt).
 
-Closing the row needs more room above the output at 1.3 V than a 1.71 V supply leaves for a fixed-gate device, larger mirror units with smaller steering-node capacitance, or a trim. None of these was tried.
+Closing the row needs an idle state in which the output device sees no voltage at the top of the range, from an amplifier with gain up to 1.35 V at 1.71 V, and steering nodes whose charge is matched by construction rather than by a pad. None of these fits the present topology without a larger change.
