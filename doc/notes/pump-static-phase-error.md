@@ -20,9 +20,25 @@ Pump bench, icp code 1, null of the net charge over a reference cycle at each co
 | ss_hot | -4.1 | +34.8 | +12.6 | +30.6 | +309.2 | 19 to 25 | 6.6 to 12.7 fC against 11.9 to 14.2 fC, 7.5 fC |
 | ff_cold | -31.8 | -16.8 | -28.3 | -37.2 | -30.5 | 38 to 44 | 9.9 to 10.9 fC against 10.4 to 11.6 fC, 1.1 fC |
 
-MISMATCH_RESULTS
+Under mismatch, `signoff sim signoff/pll.toml pump --corner tt,ss_hot,ff_cold` (8 samples a corner, schematic) gave:
 
-Neither static_phase_error (40 ps) nor steering_charge (0.5 fC) is met at any corner. A bench run takes 50 to 68 s of CPU a sample (user time of ngspice, nominal runs at the three corners).
+| Corner | static_phase_error, worst of each sample | steering_charge | Samples within 40 ps |
+|---|---|---|---|
+| tt | 28.1 to 135.1 ps | 2.5 to 5.2 fC | 2 of 8 |
+| ss_hot | 246.7 to 455.9 ps | 6.0 to 9.0 fC | 0 of 8 |
+| ff_cold | 14.4 to 73.2 ps | 0.7 to 2.4 fC | 4 of 8 |
+
+Mismatch moves a sample's nulls from the nominal ones by -43 to +72 ps at tt, -63 to +147 ps at ss_hot and -36 to +44 ps at ff_cold, mostly by the same amount at every control voltage. The largest moves are at 1.3 V at ss_hot, where the leak depends on thresholds.
+
+The pad was sized for the lock voltage rather than for the worst null. With the 2 um pad of attempt 11 the worst nominal null at tt is 44 ps instead of 63 ps, but the nulls near the lock voltage sit 25 to 55 ps early at every corner. With the pad as built the loop bench (`signoff sim signoff/pll.toml loop`, 80 reference cycles, schematic) meets lock_typical and lock_corners at all three corners:
+
+| Corner | Lock voltage | Peak error over the last ten cycles | Final error, drift | CPU |
+|---|---|---|---|---|
+| tt | 0.823 V, band 1 | 8.1 ps | -5.8 ps, +2.4 ps | 6.4 min |
+| ss_hot | 0.925 V, band 0 | 31.4 ps | -29.3 ps, +2.0 ps | 6.7 min |
+| ff_cold | 0.865 V, band 2 | 44.3 ps | -42.7 ps, +1.4 ps | 7.8 min |
+
+Neither static_phase_error (40 ps) nor steering_charge (0.5 fC) is met at any corner. The pump bench takes 62 s of CPU a sample on average (1487 s of user time for the 24 sampled runs), and 48 to 66 s for a nominal run.
 
 ## Bench check against the loop
 
@@ -55,9 +71,9 @@ Under mismatch, attempt 8 at tt (4 samples) gave a worst null of 50 to 110 ps, a
 
 ## Why it misses
 
-- At vctrl 1.3 V and 1.71 V only 0.41 V is left above the output. DC sweeps at ss and 125 C show that a 10 uA pfet leg at l=1 needs w=16 to come within 3.5 % of saturation at 0.2 V (w=8 needs 0.25 V), and M6 at 40 uA needs another 0.15 to 0.2 V. There is then no room for an idle swing that turns M6 off. M2 clamps nu 40 mV above the dump node, and the idle M6, its gate still 0.69 V below nu, carries 0.55 to 0.85 uA into the output over the whole cycle. That is the +245 to +300 ps at ss_hot and 1.3 V. Holding M6 off would need its source about 0.4 V (3.5 decades at 125 C) below its active level. A wider, shorter M2 halves the clamp drop and the leak (attempts 12 and 14), but adds charge on nu.
-- Every step that the matching and headroom ask for adds charge on nu: the l=1 legs 2.9 fC, a wide M6 about 4 fC of channel charge, a wider M2 1 to 3 fC. The n-type devices on nd are smaller, so the imbalance grows. A pad evens it at one corner and control voltage only, because nu's swing halves where it is clamped. steering_charge misses by 1.4 to 5.2 fC.
-- With 11 to 15 fC on nu, the steering node takes 0.3 to 0.5 ns to slew at 30 uA, about as long as the reset pulse, so the pump gain at the null falls to 21 to 29 uA. A longer pulse lets both nodes swing fully and shows the whole imbalance instead (attempt 13).
+- At vctrl 1.3 V and 1.71 V only 0.41 V is left above the output. DC sweeps at ss and 125 C show that a 10 uA pfet leg at l=1 needs w=16 to come within 3.5 % of saturation at 0.2 V (w=8 needs 0.25 V), and M6 at 40 uA needs another 0.15 to 0.2 V. There is then no room for an idle swing that turns M6 off. M2 clamps nu 40 mV above the dump node, and the idle M6, its gate still 0.69 V below nu, carries 0.55 to 0.85 uA into the output over the whole cycle (pump of attempt 4; attempt 11 is alike). That is the +245 to +310 ps at ss_hot and 1.3 V. Holding M6 off would need its source about 0.4 V (3.5 decades at 125 C) below its active level. A wider, shorter M2 halves the clamp drop and the leak (attempts 12 and 14), but adds charge on nu.
+- Every step that the matching and headroom ask for adds charge on nu: the l=1 legs 2.9 fC, a wide M6 about 4 fC of channel charge, a wider M2 1 to 3 fC. The n-type devices on nd are smaller, so the imbalance grows. A pad evens it at one corner and control voltage only, because nu's swing halves where it is clamped. Without mismatch, steering_charge misses by 0.6 to 7.0 fC.
+- With 11 to 15 fC on nu, the steering node takes 0.3 to 0.5 ns to slew at 30 uA, about as long as the reset pulse, so the pump gain at the null falls to 19 to 29 uA against 30 to 42 uA of DC current. A longer pulse lets both nodes swing fully and shows the whole imbalance instead (attempt 13).
 - The dump follower cannot hold a steering node at vctrl near the top of the range. Its nfet input pair is in triode above about 1.1 V, because its pfet diode loads drop 1.1 V (attempt 10 left the replica source 165 mV above vctrl at tt).
 
 Closing the row needs an idle state in which the output device sees no voltage at the top of the range, from an amplifier with gain up to 1.35 V at 1.71 V, and steering nodes whose charge is matched by construction rather than by a pad. None of these fits the present topology without a larger change.
