@@ -42,7 +42,12 @@ Neither static_phase_error (40 ps) nor steering_charge (0.5 fC) is met at any co
 
 ## Bench check against the loop
 
-The pump bench now drives the feedback input through the divider's /4 and /8 stages with their own loads, and wires the PFD's reference-side output to the pump's sink as pll_core does. With the pump of attempt 4, the bench's null at the loop's control voltage (0.823 V at tt, band 1) is -10.2 ps. The loop bench at tt, run for 250 reference cycles in place of 80 from the same starting point, ends at -14.0 ps with a drift of -0.19 ps over its last ten cycles, so the bench reads the settled loop within 4 ps. Both runs are schematic. The loop run took 21.4 CPU minutes.
+The pump bench now drives the feedback input through the divider's /4 and /8 stages with their own loads, and wires the PFD's reference-side output to the pump's sink as pll_core does. With the pump of attempt 4, the bench's null at the loop's control voltage (0.823 V at tt, band 1) is -10.2 ps. The loop bench at tt, run for 250 reference cycles in place of 80 from the same starting point, ends at -14.0 ps with a drift of -0.19 ps over its last ten cycles, so the bench reads the settled loop within 4 ps. With the pump as built the bench reads +11.2 ps at 0.823 V, and the same 250-cycle loop run ends at +10.0 ps with a drift of +0.22 ps, within 1.2 ps. All four runs are schematic. The loop runs took 21.4 and 16.1 CPU minutes.
+
+| Pump | Bench null at 0.823 V, tt | Loop after 250 cycles, drift over the last ten | Difference |
+|---|---|---|---|
+| attempt 4 | -10.2 ps | -14.0 ps, -0.19 ps | 3.8 ps |
+| as built (attempt 16) | +11.2 ps | +10.0 ps, +0.22 ps | 1.2 ps |
 
 ## Attempts
 
