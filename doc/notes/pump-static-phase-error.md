@@ -70,7 +70,7 @@ Figures are nominal nulls in ps at 0.5, 0.7, 0.9, 1.1 and 1.3 V. Attempts 1 to 4
 | 13 | As 12 with the PFD's reset delay inverters at l=0.5 | | -321, -309, -279, -232, -25 (5.1 fC) | |
 | 14 | As 11 with M2 and its rail copy at l=0.15 | | -130, -89, -88, -63, +158 (4.2 fC) | |
 | 15 | As 11 with 2:1 follower input pairs, to hold dump a little below vctrl at the top and above it at the bottom | -22, -14, -32, -44, +44 (2.7 fC) | -28, -9, -31, -12, +299 (6.0 fC) | |
-| 16 | As 11 with the pad at 2.6 um by 2.6 um, centring the nulls near the lock voltage (the pump as built) | -0, +21, +5, -6, +63 (3.8 fC) | -4, +35, +13, +31, +309 (7.5 fC) | -32, -17, -28, -37, -30 (1.1 fC) |
+| 16 | As 11 with the pad at 2.6 um by 2.6 um, centring the nulls near the lock voltage (the pump as built) | 0, +21, +5, -6, +63 (3.8 fC) | -4, +35, +13, +31, +309 (7.5 fC) | -32, -17, -28, -37, -30 (1.1 fC) |
 
 Under mismatch, attempt 8 at tt (4 samples) gave a worst null of 50 to 110 ps, and attempt 9 of 75 to 132 ps, with the same seeds. Attempt 11 with 8 samples a corner (`signoff sim signoff/pll.toml pump --corner tt,ss_hot,ff_cold`) gave 40.4 to 96.1 ps at tt, 201.9 to 398.7 ps at ss_hot and 34.9 to 102.7 ps at ff_cold, and a steering-charge difference of 1.3 to 3.5, 4.3 to 7.0 and 1.3 to 2.9 fC. Mismatch moves a sample's nulls from the nominal ones by -44 to +69 ps at tt, -61 to +136 ps at ss_hot (most of it at 1.3 V, where the leak depends on thresholds) and -34 to +43 ps at ff_cold. Attempts 1 and 2 were run without the simulator's hsa mode, and attempts 1 to 3 were read from the bench before it was wired as in the loop, so their figures are indicative only.
 
