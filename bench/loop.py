@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 import resource
@@ -9,13 +10,14 @@ from pathlib import Path
 import numpy as np
 
 from bench import measure
+from model.loop import COUNT_CYCLES, curves, lock_point, pick_band
 
 ROOT = Path(__file__).resolve().parent.parent
 
 # OPERATING POINT
 F_OUT = 800e6
 F_REF = 100e6
-VHOLD = 0.8
+DIVIDE = 8
 PHASE_STEP = 500e-12
 REF_EDGE = 100e-12
 ICP_CODE = 1                 # 40 uA
@@ -26,16 +28,21 @@ CMP_DIVIDE = 8               # comparator clock is the reference over 8
 BANDS = 8
 RING_SETTLE_CYCLES = 16      # the ring's period creeps while its amplitude settles
 RING_COUNT_CYCLES = 8
-BAND_STEP_MAX = 2.0          # largest frequency ratio between adjacent bands, for sizing a run
-OPEN_NS = 60
-OPEN_SETTLE_NS = 30
+BAND_STEP_MAX = 2.0          # largest frequency ratio between adjacent bands, for a first guess
+OPEN_SETTLE_CYCLES = 24
+OPEN_COUNT_CYCLES = 24
+RUN_EXTENSIONS = 4           # times a run may be resumed when its ring runs slower than guessed
 SEARCH_RUNS = 4
 SEARCH_TOLERANCE = 1e-4
 KF_GUESS = 2.0               # relative gain per volt, for the first step
-FREE_RUN_NS = 15
-FIRST_EDGE_NS = 2            # earliest first feedback edge that the reference can lead
-LOCK_REF_CYCLES = 80
+FREE_RUN_CYCLES = DIVIDE + 4 # ring cycles; fb_clk first rises on the eighth
+FIRST_EDGE_MIN = 2e-9        # earliest first feedback edge that the reference can lead
+CHUNK_CYCLES = 10            # reference cycles between looks at the error
+MIN_CYCLES = 60
+MAX_CYCLES = 300
 JUDGED_CYCLES = 10
+SETTLED_DRIFT = 2e-12
+MODEL_CYCLES = 50
 MAX_STEP_PS = 20
 
 LEAVES = ("bias", "pfd", "charge_pump", "loop_filter", "replica_bias", "delay_cell", "d2s",
@@ -44,7 +51,9 @@ LEVELS = ("ring", "divider", "pll_core")
 
 # Nets preset before the first step: vctrl and the filter's inner node, and a kick for the ring.
 # Every divider stage starts high, so fb_clk first rises on the eighth ring cycle and not at once.
-FILTER_NODES = ("vctrl", "xcore.xfilter.zero")
+FILTER_INNER = "zero"        # the node between the filter's R and C1
+FILTER_ZERO = f"xcore.xfilter.{FILTER_INNER}"
+FILTER_NODES = ("vctrl", FILTER_ZERO)
 OPEN_FILTER_NODES = ("xcore.vctrl_open", "xcore.xfilter_open.zero")
 RING_KICK = ("xcore.o1p", "xcore.o1n")
 DIVIDER_HIGH = ("xcore.xdivider.half", "xcore.xdivider.quarter", "fb_clk")
@@ -53,6 +62,14 @@ DIVIDER_STATE_LOW = ("xcore.xdivider.xhalf.state", "xcore.xdivider.xquarter.stat
 # starts high on the PFD's ref side, whose precharge node must then start low.
 PFD_IDLE_HIGH = ("xcore.xpfd.bu", "xcore.xpfd.bd")
 PFD_IDLE_LOW = ("xcore.xpfd.au",)
+
+LOOP_PROBES = ("v(ref)", "v(fb_clk)", "v(vctrl)", f"v({FILTER_ZERO})", "i(vip)")
+EDGE_PROBES = ("v(ref)", "v(fb_clk)")
+
+# A paused transient prints these, and only these may pass as normal
+PAUSE_LINES = re.compile(r"(?i)^\s*(doAnalyses: pause requested|(run )?simulation interrupted)\s*$")
+BREAKPOINT = re.compile(r"condition met: stop\s+when time >")
+FAILURE = re.compile(r"(?im)^\s*(error|simulation interrupted|doAnalyses:|tran simulation\(s\) aborted)")
 
 
 class SimulationError(RuntimeError):
@@ -120,17 +137,130 @@ def run_ngspice(corner, name, deck):
                             stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = log.read_text(errors="replace") if log.exists() else ""
-    failed = re.search(r"(?im)^\s*(error|simulation interrupted|doAnalyses:|tran simulation\(s\) aborted)", text)
+    failed = FAILURE.search(text)
     if result.returncode != 0 or failed:
         raise SimulationError(f"{name}: ngspice failed, see {log}")
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
+# PAUSED TRANSIENTS
+
+class Session:
+    """One ngspice in pipe mode, so that a transient can be paused, read and resumed from its own state."""
+
+    def __init__(self, corner, name, deck):
+        self.folder = corner.folder
+        self.name = name
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        self.log_path = self.folder / f"{name}.log"
+        self.log = self.log_path.open("w")
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=self.folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT)
+        self.started = False
+        self.stopped_at = 0.0
+        self.markers = 0
+        self.command("set noaskquit", "set wr_singlescale", "set wr_vecnames")
+
+    def command(self, *lines):
+        self.markers += 1
+        marker = f"loop_bench_marker_{self.markers}"
+        try:
+            self.process.stdin.write("".join(line + "\n" for line in lines) + f"echo {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"{self.name}: ngspice has gone, see {self.log_path}") from None
+        output = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            output.append(line)
+        else:
+            self.log.flush()
+            raise SimulationError(f"{self.name}: ngspice ended early, see {self.log_path}")
+        self.log.flush()
+        if failed(output):
+            raise SimulationError(f"{self.name}: ngspice failed, see {self.log_path}")
+        return "".join(output)
+
+    def advance(self, stop):
+        """Run the transient on to time stop and pause there."""
+        if stop <= self.stopped_at:
+            raise SimulationError(f"{self.name}: asked to stop at {stop:g} s, already at {self.stopped_at:g} s")
+        self.command("delete all", f"stop when time > {stop:.9e}", "resume" if self.started else "run")
+        self.started = True
+        self.stopped_at = stop
+
+    def read(self, probes):
+        data = f"{self.name}.txt"
+        self.command(f"wrdata {data} {' '.join(probes)}")
+        wave = measure.read_wrdata(self.folder / data, probes)
+        # wrdata prints nine digits, so the last time can read a hair before the stop
+        if wave["time"][-1] < self.stopped_at * (1 - 1e-7):
+            raise SimulationError(f"{self.name}: the transient ended at {wave['time'][-1]:g} s, "
+                                  f"before {self.stopped_at:g} s")
+        return wave
+
+    def close(self):
+        """End ngspice and return its CPU seconds."""
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        for line in self.process.stdout:
+            self.log.write(line)
+        code = self.process.wait()
+        self.log.close()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        if code != 0:
+            raise SimulationError(f"{self.name}: ngspice exited with {code}, see {self.log_path}")
+        return (after.ru_utime + after.ru_stime) - (self.before.ru_utime + self.before.ru_stime)
+
+
+def failed(lines):
+    """True if ngspice's output holds an error, leaving out what a pause at a breakpoint prints."""
+    # After the first pause of a run, ngspice 45 reports an iteration limit in place of the pause.
+    # The run itself goes on unharmed (edges within 0.2 ps of an unbroken run), so the report that
+    # follows a breakpoint is left out, and Session.read checks the time reached.
+    kept, after_breakpoint = [], False
+    for line in lines:
+        if after_breakpoint and line.strip().startswith("doAnalyses:"):
+            after_breakpoint = False
+            continue
+        after_breakpoint = after_breakpoint or bool(BREAKPOINT.search(line))
+        if not PAUSE_LINES.match(line):
+            kept.append(line)
+    return bool(FAILURE.search("".join(kept)))
+
+
+def ring_edges(session, probe, level, start, cycles, f_guess):
+    """Rising edges of a ring clock to at least cycles + 1 of them, the run sized by a count of periods.
+
+    The run goes on from where the session stopped. Where the ring runs slower than guessed, it
+    resumes for the missing periods at the rate seen so far.
+    """
+    stop = start + (cycles + 1) / f_guess
+    for _ in range(RUN_EXTENSIONS + 1):
+        session.advance(stop)
+        wave = session.read([probe])
+        edges = measure.crossings(wave["time"], wave[probe], level, "rise")
+        if len(edges) >= cycles + 1:
+            return edges
+        rate = (len(edges) - 1) / (edges[-1] - edges[0]) if len(edges) >= 3 else f_guess / BAND_STEP_MAX
+        stop = session.stopped_at + (cycles + 1 - len(edges)) / rate
+    raise SimulationError(f"{session.name}: {len(edges)} rising edges by {session.stopped_at:g} s, "
+                          f"expected {cycles + 1}")
+
+
+# LOGIC LEVELS
+
 def kit_buffer(name, net_in, net_out, supply):
     return f"x{name} {net_in} 0 0 {supply} {supply} {net_out} sky130_fd_sc_hd__buf_2"
 
-
-# RING AT THE CORNER
 
 def logic_levels(vdd, controls):
     # Static controls share one low and one high kit buffer, to keep the runs short.
@@ -147,31 +277,48 @@ def band_controls(band):
     return {f"band{bit}": band >> bit & 1 for bit in range(3)}
 
 
-def ring_deck(corner, band, vctrl, stop, data):
-    vdd = corner.vdd
-    lines = [
-        "* ring at the corner for the loop",
-        corner.includes(["ring"]),
-        f"vdd vdd 0 {vdd}",
-        f"vdig vdig 0 {vdd}",
-        f"vctrl vctrl 0 {vctrl}",
-        *logic_levels(vdd, {"pd": 0, **band_controls(band)}),
-        "xring vdd 0 pd vctrl band2 band1 band0 o1p o1n o2p o2n o3p o3n o4p o4n ring",
-        *[f"xd2s{stage} vdd 0 o{stage}p o{stage}n clk{stage} d2s" for stage in range(1, 5)],
-        *[f"cload{stage} clk{stage} 0 10f" for stage in range(1, 5)],
-        f".ic v(o1p)={vdd} v(o1n)={vctrl}" + corner.behavioural_ic("xring"),
-        ".option method=trap klu",
-        f".tran 5p {stop} 0 {MAX_STEP_PS}p",
+# HOLD VOLTAGE
+
+def hold_deck(corner):
+    return "\n".join([
+        "* loop filter with hold asserted",
+        corner.includes([]),
+        f"vdd vdd 0 {corner.vdd}",
+        f"vdig vdig 0 {corner.vdd}",
+        *logic_levels(corner.vdd, {"hold": 1}),
+        "xfilter vdd 0 vctrl hold loop_filter",
+        # Started from mid-supply, the operating point needs no gmin stepping, which takes the
+        # varactors' models out of range on the way.
+        f".nodeset v(vctrl)={corner.vdd / 2} v(xfilter.{FILTER_INNER})={corner.vdd / 2}",
         ".control",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {data} v(clk1)",
+        "op",
+        "let held = v(vctrl)",
+        'echo "hold_voltage = $&held"',
         ".endc",
         ".end",
-    ]
-    return "\n".join(lines)
+    ])
 
+
+def parse_hold(text, vdd):
+    """The one hold voltage that the hold deck printed, checked to lie between the rails."""
+    values = re.findall(r"(?m)^hold_voltage = (\S+)\s*$", text)
+    if len(values) != 1:
+        raise measure.MeasureError(f"{len(values)} hold voltages printed, expected 1")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise measure.MeasureError(f"hold voltage {values[0]!r} is not a number") from None
+    if not 0 < value < vdd:
+        raise measure.MeasureError(f"hold voltage {value:g} V lies outside the supply")
+    return value
+
+
+def hold_voltage(corner):
+    cpu = run_ngspice(corner, "hold", hold_deck(corner))
+    return parse_hold((corner.folder / "hold.log").read_text(errors="replace"), corner.vdd), cpu
+
+
+# WHOLE LOOP DECKS
 
 def output_loads():
     return [
@@ -181,63 +328,6 @@ def output_loads():
         "cwire_tap clk90_out 0 50f",
     ]
 
-
-def ring_frequency(corner, band, vctrl, f_guess, tag):
-    # The run is sized by a count of the slowest period that the guess allows.
-    stop = (RING_SETTLE_CYCLES + RING_COUNT_CYCLES + 1) / f_guess
-    data = f"ring_{tag}.txt"
-    cpu = run_ngspice(corner, f"ring_{tag}", ring_deck(corner, band, vctrl, stop, data))
-    wave = measure.read_wrdata(corner.folder / data, ["v(clk1)"])
-    edges = measure.crossings(wave["time"], wave["v(clk1)"], corner.vdd / 2, "rise")
-    if len(edges) < RING_SETTLE_CYCLES + RING_COUNT_CYCLES + 1:
-        raise SimulationError(f"ring {tag}: {len(edges)} rising edges in {stop:.3g} s, "
-                              f"expected {RING_SETTLE_CYCLES + RING_COUNT_CYCLES + 1}")
-    counted = edges[RING_SETTLE_CYCLES:]
-    return (len(counted) - 1) / (counted[-1] - counted[0]), cpu
-
-
-def pick_band(corner):
-    # Bands run from the fastest down, and the scan stops at the first band below the target,
-    # so only the two bands that bracket it are compared.
-    cpu = 0.0
-    at_vhold = {}
-    f_guess = F_OUT
-    for band in range(BANDS):
-        at_vhold[band], used = ring_frequency(corner, band, VHOLD, f_guess, f"band{band}")
-        cpu += used
-        if at_vhold[band] < F_OUT:
-            break
-        f_guess = at_vhold[band] / BAND_STEP_MAX
-    band = min(at_vhold, key=lambda code: abs(np.log(at_vhold[code] / F_OUT)))
-    return band, at_vhold, cpu
-
-
-def vctrl_for(corner, band, f_vhold):
-    # The ring's simulated frequency moves by about 0.05 % with the time steps that the rest of the
-    # circuit forces, which is more than the loop settles in its run. So vctrl is searched in the
-    # whole loop itself, opened after the pump, by a secant on log frequency.
-    cpu = 0.0
-    slope = -KF_GUESS
-    vctrl = VHOLD + (np.log(F_OUT) - np.log(f_vhold)) / slope
-    points = []
-    for run in range(SEARCH_RUNS):
-        f_out, used = open_loop_frequency(corner, band, vctrl, f"open{run}")
-        cpu += used
-        points.append((vctrl, f_out))
-        if abs(f_out / F_OUT - 1) < SEARCH_TOLERANCE:
-            break
-        if len(points) > 1:
-            (v1, f1), (v2, f2) = points[-2], points[-1]
-            slope = (np.log(f2) - np.log(f1)) / (v2 - v1)
-            if slope >= 0:
-                raise SimulationError(f"band {band}: frequency does not fall as vctrl rises")
-        vctrl = float(np.clip(vctrl + (np.log(F_OUT) - np.log(f_out)) / slope, 0.3, 1.5))
-    else:
-        raise SimulationError(f"band {band}: {SEARCH_RUNS} runs left the loop at {f_out / 1e6:.3f} MHz")
-    return vctrl, f_out, -slope, cpu
-
-
-# WHOLE LOOP
 
 def open_core(folder):
     # pll_core with the pump driving a second loop filter, so the ring holds its preset vctrl while
@@ -254,16 +344,18 @@ def open_core(folder):
     return path
 
 
-
-def core_deck(corner, band, vctrl, ref_delay, stop, data, probes, opened=False):
+def core_deck(corner, band, vctrl, ref_delay, stop, probes, opened=False, hold=False):
+    """The whole core at one band, preset at vctrl. Each run ends where its session pauses it,
+    and stop only bounds the transient."""
     vdd = corner.vdd
     period = 1 / F_REF
     cmp_period = period * CMP_DIVIDE
     core = "pll_core_open" if opened else "pll_core"
     presets = FILTER_NODES + (OPEN_FILTER_NODES if opened else ())
     lines = [
-        "* whole loop on transistors" if not opened else "* whole loop opened after the pump",
-        corner.includes(["ring", "divider", "pll_core"] if not opened else ["ring", "divider"]),
+        "* whole loop opened after the pump" if opened else
+        "* whole loop with hold asserted" if hold else "* whole loop on transistors",
+        corner.includes(["ring", "divider"] if opened else ["ring", "divider", "pll_core"]),
         f".include {open_core(corner.folder)}" if opened else "",
         f"vip vip 0 {vdd}",
         f"vdig vdig 0 {vdd}",
@@ -271,14 +363,12 @@ def core_deck(corner, band, vctrl, ref_delay, stop, data, probes, opened=False):
         # reference through a kit buffer with real edges
         f"vref ref_src 0 pulse(0 {vdd} {ref_delay} {REF_EDGE} {REF_EDGE} {period / 2 - REF_EDGE} {period})",
         "xbref ref_src 0 0 vdig vdig ref sky130_fd_sc_hd__buf_4",
-        f"vtime time_src 0 pulse(0 {vdd} {REF_EDGE} {REF_EDGE} {REF_EDGE} {period / 2 - REF_EDGE} {period})",
-        "xbtime time_src 0 0 vdig vdig time_ref sky130_fd_sc_hd__buf_4",
 
         # codes and controls from the logic's side
         f"vcmp cmp_in 0 pulse(0 {vdd} {period} {REF_EDGE} {REF_EDGE} {cmp_period / 2 - REF_EDGE} {cmp_period})",
         kit_buffer("bcmp", "cmp_in", "cmp_clk", "vdig"),
     ]
-    controls = {"pd": 0, "hold": 0, "cmp_swap": 0, **band_controls(band)}
+    controls = {"pd": 0, "hold": int(hold), "cmp_swap": 0, **band_controls(band)}
     controls.update({f"icp{bit}": ICP_CODE >> bit & 1 for bit in range(2)})
     controls.update({f"code{bit}": DUTY_CODE >> bit & 1 for bit in range(6)})
     lines += logic_levels(vdd, controls)
@@ -291,55 +381,151 @@ def core_deck(corner, band, vctrl, ref_delay, stop, data, probes, opened=False):
         ".ic " + " ".join(f"v({node})={vctrl}" for node in presets)
         + f" v({RING_KICK[0]})={vdd} v({RING_KICK[1]})={vctrl}" + corner.preset_states(vdd)
         + corner.behavioural_ic("xcore.xring"),
+        ".save " + " ".join(probes),
         ".option method=trap klu",
         f".tran 5p {stop} 0 {MAX_STEP_PS}p",
-        ".control",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {data} {' '.join(probes)}",
-        ".endc",
         ".end",
     ]
     return "\n".join(lines)
 
 
-def open_loop_frequency(corner, band, vctrl, tag):
-    stop = OPEN_NS * 1e-9
-    data = f"{tag}.txt"
-    deck = core_deck(corner, band, vctrl, 1 / F_REF, stop, data, ["v(clk_out)"], opened=True)
-    cpu = run_ngspice(corner, tag, deck)
-    wave = measure.read_wrdata(corner.folder / data, ["v(clk_out)"])
-    return measure.frequency(wave["time"], wave["v(clk_out)"], corner.vdd / 2, after=OPEN_SETTLE_NS * 1e-9), cpu
+def core_frequency(corner, band, vctrl, f_guess, tag, settle, count, opened=False, hold=False):
+    """Frequency of clk_out over count cycles after settle cycles, in the whole core."""
+    cycles = settle + count
+    stop_bound = (cycles + 1) / f_guess * BAND_STEP_MAX ** (RUN_EXTENSIONS + 1)
+    session = Session(corner, tag, core_deck(corner, band, vctrl, 1.0, stop_bound, ["v(clk_out)"],
+                                             opened=opened, hold=hold))
+    try:
+        edges = ring_edges(session, "v(clk_out)", corner.vdd / 2, 0.0, cycles, f_guess)
+    finally:
+        cpu = session.close()
+    counted = edges[settle:cycles + 1]
+    return count / (counted[-1] - counted[0]), cpu
 
 
-def free_run(corner, band, vctrl, tag):
-    # The reference stays low until after the first feedback edge, which this run times.
-    stop = FREE_RUN_NS * 1e-9
-    data = f"free_{tag}.txt"
-    probes = ["v(fb_clk)", "v(time_src)", "v(time_ref)"]
-    cpu = run_ngspice(corner, f"free_{tag}", core_deck(corner, band, vctrl, 2 * stop, stop, data, probes))
-    wave = measure.read_wrdata(corner.folder / data, probes)
+# BAND
+
+def band_count(f_ring, f_ref):
+    """fb_clk count in the search's 64 reference cycles, floored as the counter reads it."""
+    if not f_ring > 0 or not f_ref > 0:
+        raise measure.MeasureError("frequencies must be positive")
+    return math.floor(COUNT_CYCLES * f_ring / (DIVIDE * f_ref))
+
+
+def choose_band(corner, vhold):
+    # The search's own condition: the whole core with hold asserted, so its filter holds vctrl.
+    # Bands run from the fastest down and the scan stops at the first one under the target count,
+    # which completes the bracket that the band rule looks at.
+    cpu = 0.0
+    at_vhold, counts = {}, {}
+    f_guess = F_OUT
+    for band in range(BANDS):
+        at_vhold[band], used = core_frequency(corner, band, vhold, f_guess, f"hold_band{band}",
+                                              RING_SETTLE_CYCLES, RING_COUNT_CYCLES, hold=True)
+        cpu += used
+        counts[band] = band_count(at_vhold[band], F_REF)
+        if counts[band] < COUNT_CYCLES:
+            break
+        f_guess = at_vhold[band] / BAND_STEP_MAX
+    return pick_band(counts), counts, at_vhold, cpu
+
+
+def vctrl_for(corner, band, vhold, f_vhold):
+    # The ring's simulated frequency moves by about 0.05 % with the time steps that the rest of the
+    # circuit forces, which is more than the loop settles in its run. So vctrl is searched in the
+    # whole loop itself, opened after the pump, by a secant on log frequency from the hold point.
+    cpu = 0.0
+    points = [(vhold, f_vhold)]
+    vctrl = vhold + (np.log(F_OUT) - np.log(f_vhold)) / -KF_GUESS
+    f_guess = F_OUT
+    for run in range(SEARCH_RUNS):
+        f_out, used = core_frequency(corner, band, vctrl, f_guess, f"open{run}",
+                                     OPEN_SETTLE_CYCLES, OPEN_COUNT_CYCLES, opened=True)
+        cpu += used
+        points.append((vctrl, f_out))
+        (v1, f1), (v2, f2) = points[-2], points[-1]
+        slope = (np.log(f2) - np.log(f1)) / (v2 - v1)
+        if slope >= 0:
+            raise SimulationError(f"band {band}: frequency does not fall as vctrl rises")
+        if abs(f_out / F_OUT - 1) < SEARCH_TOLERANCE:
+            break
+        vctrl = float(np.clip(vctrl + (np.log(F_OUT) - np.log(f_out)) / slope, 0.3, 1.5))
+    else:
+        raise SimulationError(f"band {band}: {SEARCH_RUNS} runs left the loop at {f_out / 1e6:.3f} MHz")
+    return vctrl, f_out, -slope, cpu
+
+
+# FREE RUN AND CLOSED LOOP
+
+def free_run(corner, band, vctrl, f_ring, tag):
+    # The reference starts only after the first feedback edge, which this run times, and its own
+    # first edge gives the lag from the source's start to the PFD's input with the PFD's own load.
+    probes = ["v(fb_clk)", "v(ref)"]
+    ref_start = FREE_RUN_CYCLES / f_ring
+    stop = (FREE_RUN_CYCLES + 2) / f_ring
+    session = Session(corner, f"free_{tag}", core_deck(corner, band, vctrl, ref_start, 2 * stop, probes))
+    try:
+        session.advance(stop)
+        wave = session.read(probes)
+    finally:
+        cpu = session.close()
     half = corner.vdd / 2
     fb_edges = measure.crossings(wave["time"], wave["v(fb_clk)"], half, "rise")
-    if len(fb_edges) < 1:
-        raise SimulationError(f"free run {tag}: no feedback edge in {FREE_RUN_NS} ns")
-    if fb_edges[0] < FIRST_EDGE_NS * 1e-9:
+    if len(fb_edges) < 1 or fb_edges[0] > ref_start:
+        raise SimulationError(f"free run {tag}: no feedback edge in {FREE_RUN_CYCLES} ring cycles")
+    if fb_edges[0] < FIRST_EDGE_MIN:
         raise SimulationError(f"free run {tag}: first feedback edge at {fb_edges[0]:.3g} s, "
                               "before the reference can lead it")
-    source = measure.crossings(wave["time"], wave["v(time_src)"], half, "rise")
-    buffered = measure.crossings(wave["time"], wave["v(time_ref)"], half, "rise")
-    if len(source) < 1 or len(buffered) < 1:
-        raise SimulationError("no edge through the reference buffer")
-    return fb_edges[0], buffered[0] - source[0], cpu
+    ref_edges = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
+    if len(ref_edges) != 1:
+        raise SimulationError(f"free run {tag}: {len(ref_edges)} reference edges, expected 1")
+    return fb_edges[0], ref_edges[0] - ref_start, cpu
+
+
+def settled(errors, last=JUDGED_CYCLES, tolerance=SETTLED_DRIFT):
+    """True once the error has moved less than tolerance over each of the last two spans of last cycles.
+
+    The span before the printed drift is looked at too, because at the top of the step response
+    the error turns and one span alone can read flat.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("errors must be a finite sequence")
+    if len(errors) < 2 * last + 1:
+        return False
+    return bool(abs(errors[-1] - errors[-1 - last]) < tolerance
+                and abs(errors[-1 - last] - errors[-1 - 2 * last]) < tolerance)
+
+
+def stop_cycles(minimum=MIN_CYCLES, maximum=MAX_CYCLES, chunk=CHUNK_CYCLES):
+    """Reference cycle counts at which the run pauses to look at the error."""
+    if not 0 < minimum <= maximum or chunk <= 0:
+        raise ValueError("need 0 < minimum <= maximum and a positive chunk")
+    return list(range(minimum, maximum, chunk)) + [maximum]
 
 
 def closed_loop(corner, band, vctrl, ref_delay, tag):
-    stop = ref_delay + (LOCK_REF_CYCLES + 0.5) / F_REF
-    data = f"loop_{tag}.txt"
-    deck = core_deck(corner, band, vctrl, ref_delay, stop, data, ["v(ref)", "v(fb_clk)", "v(vctrl)", "i(vip)"])
-    cpu = run_ngspice(corner, f"loop_{tag}", deck)
-    wave = measure.read_wrdata(corner.folder / data, ["v(ref)", "v(fb_clk)", "v(vctrl)", "i(vip)"])
+    # Each pause falls half a reference period after an edge, so every edge so far has its feedback
+    # edge. The run ends at the first pause where the error has settled, or at the cap.
+    period = 1 / F_REF
+    half = corner.vdd / 2
+    stop_bound = ref_delay + (MAX_CYCLES + 1) * period
+    session = Session(corner, f"loop_{tag}", core_deck(corner, band, vctrl, ref_delay, stop_bound,
+                                                         list(LOOP_PROBES)))
+    try:
+        for cycles in stop_cycles():
+            session.advance(ref_delay + (cycles - 0.5) * period)
+            wave = session.read(list(EDGE_PROBES))
+            reference = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
+            feedback = measure.crossings(wave["time"], wave["v(fb_clk)"], half, "rise")
+            errors = measure.edge_errors(reference, feedback)
+            if len(reference) != cycles:
+                raise SimulationError(f"{len(reference)} reference edges by {cycles} periods")
+            if settled(errors):
+                break
+        wave = session.read(list(LOOP_PROBES))
+    finally:
+        cpu = session.close()
     return wave, cpu
 
 
@@ -349,14 +535,66 @@ def lock_figures(wave, vdd):
     reference = measure.crossings(time, wave["v(ref)"], half, "rise")
     feedback = measure.crossings(time, wave["v(fb_clk)"], half, "rise")
     errors = measure.edge_errors(reference, feedback)
-    if len(reference) < LOCK_REF_CYCLES:
-        raise SimulationError(f"{len(reference)} reference edges, expected {LOCK_REF_CYCLES}")
+    if len(reference) < MIN_CYCLES:
+        raise SimulationError(f"{len(reference)} reference edges, expected {MIN_CYCLES} or more")
     phase_error = measure.peak_error(errors, JUDGED_CYCLES)
     drift = measure.drift(errors, JUDGED_CYCLES)
     window = (time >= reference[-JUDGED_CYCLES - 1]) & (time <= reference[-1])
     current = -np.trapezoid(wave["i(vip)"][window], time[window]) / (time[window][-1] - time[window][0])
     return reference, errors, phase_error, drift, current * vdd
 
+
+def start_state(wave, reference):
+    """vctrl and the filter's inner node at the first reference edge, before the pump answers it."""
+    at = reference[0]
+    return (float(np.interp(at, wave["time"], wave["v(vctrl)"])),
+            float(np.interp(at, wave["time"], wave[f"v({FILTER_ZERO})"])))
+
+
+# MODEL AGAINST TRANSISTORS
+
+def model_error_pct(transistor, model, cycles=MODEL_CYCLES):
+    """Largest difference of the per-cycle corrections e[k] - e[k+1] over the first cycles errors,
+    model against transistors, as a percentage of the transistors' largest correction."""
+    sequences = []
+    for name, errors in (("transistor", transistor), ("model", model)):
+        try:
+            errors = np.asarray(errors, dtype=float)
+        except (TypeError, ValueError):
+            raise measure.MeasureError(f"{name} errors are not numbers") from None
+        if errors.ndim != 1 or len(errors) < cycles:
+            raise measure.MeasureError(f"{name} errors: need a sequence of {cycles} or more")
+        if not np.all(np.isfinite(errors[:cycles])):
+            raise measure.MeasureError(f"{name} errors are not all finite")
+        sequences.append(-np.diff(errors[:cycles]))
+    corrections, predicted = sequences
+    scale = np.max(np.abs(corrections))
+    if not scale > 0:
+        raise measure.MeasureError("the transistors made no correction")
+    return float(100 * np.max(np.abs(predicted - corrections)) / scale)
+
+
+def compare_model(corner, band, vctrl_preset, vctrl_start, vzero_start, errors):
+    # Both names belong to the model's own scripts.
+    from bench.model import measure_parameters
+    from model.loop import correction_sequence
+
+    parameters = measure_parameters(corner)
+    model_band = lock_point(parameters, F_REF)[0]
+    model_lock = curves(parameters)[band].vctrl_for(DIVIDE * F_REF)
+    if model_lock is None:
+        raise SimulationError(f"the model's band {band} cannot reach {DIVIDE * F_REF / 1e6:g} MHz")
+
+    # A model curve that misses the preset's frequency by 1 % at the same vctrl ramps the error by
+    # 100 ps a cycle, which would swamp the loop's own response. So the model starts the same
+    # distance from its own lock point as the transistors started from theirs.
+    shift = model_lock - vctrl_preset
+    model = correction_sequence(parameters, F_REF, band, vctrl_start + shift, errors[0],
+                                cycles=MODEL_CYCLES, vzero=vzero_start + shift, icp_code=ICP_CODE)
+    return model_band, shift, model_error_pct(errors, model)
+
+
+# PLOT
 
 def plot_lock(path, wave, reference, errors):
     import matplotlib
@@ -380,19 +618,23 @@ def main():
     corner = Corner(os.environ)
     cpu = {}
 
-    band, at_vhold, cpu["ring"] = pick_band(corner)
+    vhold, cpu["hold"] = hold_voltage(corner)
+    band, counts, at_vhold, cpu["bands"] = choose_band(corner, vhold)
+    measure.figure("vhold_v", vhold)
     for code, f_band in at_vhold.items():
         measure.figure(f"f_vhold_band{code}_mhz", f_band / 1e6)
-    vctrl, f_ring, gain, cpu["search"] = vctrl_for(corner, band, at_vhold[band])
+        measure.figure(f"count_band{code}", counts[code])
+    vctrl, f_ring, gain, cpu["search"] = vctrl_for(corner, band, vhold, at_vhold[band])
 
-    first_fb_edge, buffer_delay, cpu["free"] = free_run(corner, band, vctrl, "run")
+    first_fb_edge, ref_lag, cpu["free"] = free_run(corner, band, vctrl, f_ring, "run")
 
     # Until the first reference edge the loop run repeats the free run, so its first feedback edge
     # comes at the same time and the reference leads it by the phase step.
-    ref_delay = first_fb_edge - PHASE_STEP - buffer_delay
+    ref_delay = first_fb_edge - PHASE_STEP - ref_lag
 
     wave, cpu["loop"] = closed_loop(corner, band, vctrl, ref_delay, "main")
     reference, errors, phase_error, drift, power = lock_figures(wave, corner.vdd)
+    vctrl_start, vzero_start = start_state(wave, reference)
     plot_lock(corner.folder / "lock_transient.png", wave, reference, errors)
 
     measure.figure("band", band)
@@ -400,26 +642,38 @@ def main():
     measure.figure("f_ring_mhz", f_ring / 1e6)
     measure.figure("kf_per_v", gain)
     measure.figure("step_ps", errors[0] * 1e12)
+    measure.figure("cycles_run", len(errors))
     measure.figure("phase_error_ps", phase_error * 1e12)
     measure.figure("final_error_ps", errors[-1] * 1e12)
     measure.figure("drift_ps", drift * 1e12)
     measure.figure("power_mw", power * 1e3)
     measure.figure("loop_cpu_min", cpu["loop"] / 60)
-    measure.figure("total_cpu_min", sum(cpu.values()) / 60)
-    (corner.folder / "loop_summary.json").write_text(json.dumps({
-        "corner": corner.name, "band": band, "vctrl_start_v": vctrl, "phase_error_ps": phase_error * 1e12,
-        "drift_ps": drift * 1e12,
-        "power_mw": power * 1e3, "cpu_s": cpu, "behavioural": corner.behavioural,
-    }, indent=1))
+    summary = {
+        "corner": corner.name, "band": band, "counts": counts, "vhold_v": vhold, "vctrl_start_v": vctrl,
+        "state_at_first_edge": {"error_s": errors[0], "vctrl": vctrl_start, "vzero": vzero_start},
+        "cycles_run": len(errors), "phase_error_ps": phase_error * 1e12, "drift_ps": drift * 1e12,
+        "power_mw": power * 1e3, "errors_ps": list(errors * 1e12), "cpu_s": cpu,
+        "behavioural": corner.behavioural,
+    }
+    (corner.folder / "loop_summary.json").write_text(json.dumps(summary, indent=1))
 
     if corner.behavioural:
         raise SimulationError(f"behavioural stand-ins in use ({', '.join(corner.behavioural)}): "
                               "a debugging run, not a transistor result")
 
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    model_band, shift, error_pct = compare_model(corner, band, vctrl, vctrl_start, vzero_start, errors)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu["model"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    measure.figure("model_band", model_band)
+    measure.figure("model_lock_shift_mv", shift * 1e3)
+    measure.figure("model_error_pct", error_pct)
+    measure.figure("total_cpu_min", sum(cpu.values()) / 60)
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, measure.MeasureError, OSError) as error:
+    except (SimulationError, measure.MeasureError, OSError, ImportError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)
