@@ -41,7 +41,7 @@ CHUNK_CYCLES = 10            # reference cycles between looks at the error
 MIN_CYCLES = 60
 MAX_CYCLES = 300
 JUDGED_CYCLES = 10
-SETTLED_DRIFT = 2e-12
+SETTLED_DRIFT = 1e-12
 MODEL_CYCLES = 50
 MAX_STEP_PS = 20
 
@@ -365,7 +365,9 @@ def core_deck(corner, band, vctrl, ref_delay, stop, probes, opened=False, hold=F
         "xbref ref_src 0 0 vdig vdig ref sky130_fd_sc_hd__buf_4",
 
         # codes and controls from the logic's side
-        f"vcmp cmp_in 0 pulse(0 {vdd} {period} {REF_EDGE} {REF_EDGE} {cmp_period / 2 - REF_EDGE} {cmp_period})",
+        # The comparator clock is the reference over 8, so it keeps the reference's phase and
+        # every source corner falls on the reference's own grid.
+        f"vcmp cmp_in 0 pulse(0 {vdd} {ref_delay + period} {REF_EDGE} {REF_EDGE} {cmp_period / 2 - REF_EDGE} {cmp_period})",
         kit_buffer("bcmp", "cmp_in", "cmp_clk", "vdig"),
     ]
     controls = {"pd": 0, "hold": int(hold), "cmp_swap": 0, **band_controls(band)}
@@ -505,16 +507,20 @@ def stop_cycles(minimum=MIN_CYCLES, maximum=MAX_CYCLES, chunk=CHUNK_CYCLES):
 
 
 def closed_loop(corner, band, vctrl, ref_delay, tag):
-    # Each pause falls half a reference period after an edge, so every edge so far has its feedback
-    # edge. The run ends at the first pause where the error has settled, or at the cap.
+    # Each pause falls three quarters of a reference period after an edge, so every edge so far has
+    # its feedback edge. The run ends at the first pause where the error has settled, or at the cap.
+    # A pause that fell on a source's corner (the reference's falling edge) twice ended the
+    # run with "timestep too small", so pauses keep 2.4 ns clear of every corner, and the first
+    # pause comes early, before the reference starts.
     period = 1 / F_REF
     half = corner.vdd / 2
     stop_bound = ref_delay + (MAX_CYCLES + 1) * period
     session = Session(corner, f"loop_{tag}", core_deck(corner, band, vctrl, ref_delay, stop_bound,
                                                          list(LOOP_PROBES)))
     try:
+        session.advance(ref_delay / 2)
         for cycles in stop_cycles():
-            session.advance(ref_delay + (cycles - 0.5) * period)
+            session.advance(ref_delay + (cycles - 0.25) * period)
             wave = session.read(list(EDGE_PROBES))
             reference = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
             feedback = measure.crossings(wave["time"], wave["v(fb_clk)"], half, "rise")

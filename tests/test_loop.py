@@ -76,7 +76,7 @@ def test_settled_on_a_flat_tail():
 
 
 def test_not_settled_on_a_slope():
-    errors = np.concatenate([np.full(30, -50e-12), -50e-12 + 0.3e-12 * np.arange(30)])
+    errors = np.concatenate([np.full(30, -50e-12), -50e-12 + 0.15e-12 * np.arange(30)])
     assert not loop.settled(errors)
     assert not loop.settled(-errors)
     assert loop.settled(errors[::-1])
@@ -84,8 +84,8 @@ def test_not_settled_on_a_slope():
 
 def test_not_settled_at_a_turning_point():
     k = np.arange(40)
-    errors = 700e-12 - 0.1e-12 * (k - 34) ** 2
-    assert abs(errors[-1] - errors[-11]) < 2e-12
+    errors = 700e-12 - 0.05e-12 * (k - 34) ** 2
+    assert abs(errors[-1] - errors[-11]) < 1e-12
     assert not loop.settled(errors)
     assert not loop.settled(-errors)
 
