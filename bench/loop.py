@@ -190,9 +190,16 @@ class Session:
         """Run the transient on to time stop and pause there."""
         if stop <= self.stopped_at:
             raise SimulationError(f"{self.name}: asked to stop at {stop:g} s, already at {self.stopped_at:g} s")
-        self.command("delete all", f"stop when time > {stop:.9e}", "resume" if self.started else "run")
+        output = self.command(f"stop when time > {stop:.9e}", "resume" if self.started else "run")
         self.started = True
         self.stopped_at = stop
+
+        # The met breakpoint stays armed and would stop the next step at once. It is deleted by
+        # its number, because "delete all" also drops the deck's .save list.
+        met = re.findall(r"(?m)^\s*(\d+)\s*: condition met: stop", output)
+        if len(met) != 1:
+            raise SimulationError(f"{self.name}: the run did not pause at {stop:g} s, see {self.log_path}")
+        self.command(f"delete {met[0]}")
 
     def read(self, probes):
         data = f"{self.name}.txt"
