@@ -42,6 +42,7 @@ MIN_CYCLES = 60
 MAX_CYCLES = 300
 JUDGED_CYCLES = 10
 SETTLED_DRIFT = 1e-12
+SETTLED_LOOKS = 3
 MODEL_CYCLES = 50
 MAX_STEP_PS = 20
 
@@ -491,19 +492,33 @@ def free_run(corner, band, vctrl, f_ring, tag):
     return fb_edges[0], ref_edges[0] - ref_start, cpu
 
 
-def settled(errors, last=JUDGED_CYCLES, tolerance=SETTLED_DRIFT):
-    """True once the error has moved less than tolerance over each of the last two spans of last cycles.
+def trend(errors, block=CMP_DIVIDE, last=JUDGED_CYCLES):
+    """Change of the error over last cycles, from the means of the last two blocks of block cycles.
 
-    The span before the printed drift is looked at too, because at the top of the step response
-    the error turns and one span alone can read flat.
+    The comparator clock, the reference over 8, puts a ripple of about 1 ps on single cycles, which
+    a difference of two single errors reads as drift. Means over whole comparator periods drop it.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or not np.all(np.isfinite(errors)):
         raise measure.MeasureError("errors must be a finite sequence")
-    if len(errors) < 2 * last + 1:
+    if len(errors) < 2 * block:
+        raise measure.MeasureError(f"{len(errors)} errors, need {2 * block}")
+    return float((errors[-block:].mean() - errors[-2 * block:-block].mean()) * last / block)
+
+
+def settled(errors, block=CMP_DIVIDE, tolerance=SETTLED_DRIFT, looks=SETTLED_LOOKS):
+    """True once the trend over ten cycles is under tolerance now and at each of the blocks before.
+
+    Earlier trends are looked at too, because the error turns at the top of the step response, and
+    at tt its tail pauses for about 16 cycles near cycle 76 before it creeps on, so one or two
+    trends alone can read flat.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("errors must be a finite sequence")
+    if len(errors) < (looks + 1) * block:
         return False
-    return bool(abs(errors[-1] - errors[-1 - last]) < tolerance
-                and abs(errors[-1 - last] - errors[-1 - 2 * last]) < tolerance)
+    return all(abs(trend(errors[:len(errors) - look * block], block)) < tolerance for look in range(looks))
 
 
 def stop_cycles(minimum=MIN_CYCLES, maximum=MAX_CYCLES, chunk=CHUNK_CYCLES):
@@ -659,12 +674,14 @@ def main():
     measure.figure("phase_error_ps", phase_error * 1e12)
     measure.figure("final_error_ps", errors[-1] * 1e12)
     measure.figure("drift_ps", drift * 1e12)
+    measure.figure("trend_ps", trend(errors) * 1e12)
     measure.figure("power_mw", power * 1e3)
     measure.figure("loop_cpu_min", cpu["loop"] / 60)
     summary = {
         "corner": corner.name, "band": band, "counts": counts, "vhold_v": vhold, "vctrl_start_v": vctrl,
         "state_at_first_edge": {"error_s": errors[0], "vctrl": vctrl_start, "vzero": vzero_start},
         "cycles_run": len(errors), "phase_error_ps": phase_error * 1e12, "drift_ps": drift * 1e12,
+        "trend_ps": trend(errors) * 1e12,
         "power_mw": power * 1e3, "errors_ps": list(errors * 1e12), "cpu_s": cpu,
         "behavioural": corner.behavioural,
     }

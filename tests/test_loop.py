@@ -84,10 +84,25 @@ def test_not_settled_on_a_slope():
 
 def test_not_settled_at_a_turning_point():
     k = np.arange(40)
-    errors = 700e-12 - 0.05e-12 * (k - 34) ** 2
-    assert abs(errors[-1] - errors[-11]) < 1e-12
+    errors = 700e-12 - 0.05e-12 * (k - 31.5) ** 2
+    assert loop.trend(errors) == pytest.approx(0.0, abs=1e-18)
     assert not loop.settled(errors)
     assert not loop.settled(-errors)
+
+
+def test_trend_ignores_the_comparator_ripple():
+    k = np.arange(80)
+    bumps = np.where(k % 8 == 5, 1.5e-12, 0.0)
+    assert loop.trend(-20e-12 + bumps) == pytest.approx(0.0, abs=1e-18)
+    assert loop.settled(-20e-12 + bumps)
+    assert loop.trend(-20e-12 + 0.15e-12 * k + bumps) == pytest.approx(1.5e-12)
+    assert loop.trend(-20e-12 - 0.15e-12 * k + bumps) == pytest.approx(-1.5e-12)
+    assert not loop.settled(-20e-12 + 0.15e-12 * k + bumps)
+
+
+def test_trend_needs_two_blocks():
+    with pytest.raises(measure.MeasureError):
+        loop.trend(np.zeros(15))
 
 
 def test_settled_refuses_garbled_errors():
