@@ -251,7 +251,7 @@ def ring_edges(session, probe, level, start, cycles, f_guess):
     The run goes on from where the session stopped. Where the ring runs slower than guessed, it
     resumes for the missing periods at the rate seen so far.
     """
-    stop = start + (cycles + 1) / f_guess
+    stop = start + (cycles + 1.5) / f_guess
     for _ in range(RUN_EXTENSIONS + 1):
         session.advance(stop)
         wave = session.read([probe])
@@ -259,7 +259,7 @@ def ring_edges(session, probe, level, start, cycles, f_guess):
         if len(edges) >= cycles + 1:
             return edges
         rate = (len(edges) - 1) / (edges[-1] - edges[0]) if len(edges) >= 3 else f_guess / BAND_STEP_MAX
-        stop = session.stopped_at + (cycles + 1 - len(edges)) / rate
+        stop = session.stopped_at + (cycles + 1.5 - len(edges)) / rate
     raise SimulationError(f"{session.name}: {len(edges)} rising edges by {session.stopped_at:g} s, "
                           f"expected {cycles + 1}")
 

@@ -172,3 +172,54 @@ def test_pause_at_a_breakpoint_is_not_a_failure():
 ])
 def test_errors_still_fail(lines):
     assert loop.failed(lines)
+
+
+# RUNS BY COUNT
+
+class FakeSession:
+    """Stands in for an ngspice session on a clock of fixed frequency."""
+
+    name = "fake"
+
+    def __init__(self, frequency):
+        self.frequency = frequency
+        self.stopped_at = 0.0
+        self.stops = []
+
+    def advance(self, stop):
+        self.stops.append(stop)
+        self.stopped_at = stop
+
+    def read(self, probes):
+        time = np.linspace(0, self.stopped_at, int(self.stopped_at * self.frequency * 50) + 2)
+        return {"time": time, probes[0]: 0.9 - 0.9 * np.cos(2 * np.pi * self.frequency * time)}
+
+
+def test_ring_edges_sized_by_the_guess():
+    session = FakeSession(800e6)
+    edges = loop.ring_edges(session, "v(clk_out)", 0.9, 0.0, 24, 800e6)
+    assert len(session.stops) == 1
+    assert len(edges) >= 25
+
+
+def test_ring_edges_resume_for_a_slow_ring():
+    session = FakeSession(300e6)
+    edges = loop.ring_edges(session, "v(clk_out)", 0.9, 0.0, 24, 800e6)
+    assert len(session.stops) > 1
+    assert session.stops == sorted(session.stops)
+    assert len(edges) >= 25
+    assert (len(edges) - 1) / (edges[-1] - edges[0]) == pytest.approx(300e6, rel=1e-3)
+
+
+def test_ring_edges_fail_on_a_stopped_ring():
+    session = FakeSession(1e3)
+    with pytest.raises(loop.SimulationError):
+        loop.ring_edges(session, "v(clk_out)", 0.9, 0.0, 24, 800e6)
+
+
+def test_start_state_at_the_first_reference_edge():
+    time = np.linspace(0, 20e-9, 201)
+    wave = {"time": time, "v(vctrl)": 0.8 + 1e6 * time, f"v({loop.FILTER_ZERO})": 0.81 - 1e6 * time}
+    vctrl, vzero = loop.start_state(wave, np.array([10e-9, 20e-9]))
+    assert vctrl == pytest.approx(0.81)
+    assert vzero == pytest.approx(0.80)

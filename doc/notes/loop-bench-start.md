@@ -33,13 +33,17 @@ continuous model of the loop with the ring's 2.0 per volt gives the same tail, 2
 15 ps at 1 us. At ss_hot the ring runs for each band at vhold lasted a fixed 40 ns, too short for
 the slowest bands there.
 
-- The loop now runs for 80 reference cycles and prints the error of the last cycle and its drift
-  over the last ten (final_error_ps, drift_ps), so the figure shows how far the tail has gone.
+- The loop then ran for 80 reference cycles and printed the error of the last cycle and its drift
+  over the last ten (final_error_ps, drift_ps), so the figure showed how far the tail had gone.
   A first version ran 100 cycles, which CI's CPU budget could not carry (see the note on it).
-- Each ring run lasts 25 periods of the slowest frequency that the run can give, guessed from the
-  band before it and the largest band step, and the frequency is counted over its last 8 periods.
-- Bands are run from the fastest down and the scan stops at the first band below 800 MHz, so only
-  the two bands that bracket the target are compared.
+- Each ring run lasted 25 periods of the slowest frequency that the run could give, guessed from
+  the band before it and the largest band step, and the frequency was counted over its last 8
+  periods.
+- Bands were run from the fastest down and the scan stopped at the first band below 800 MHz, so
+  only the two bands that bracket the target were compared.
+
+The notes "Settling of the loop bench" and "Band and preset of the loop bench" describe how the
+bench now sizes its runs, ends the loop and keeps its band.
 
 In the CI run of `signoff run signoff/pll.toml` the loop at tt ends 26.3 ps early with a drift of
 +2.3 ps over its last ten cycles (lock_typical 28.4 ps), and the whole bench took 13.9 CPU minutes,
