@@ -32,3 +32,20 @@ theirs. The bench finds the vctrl where the model's curve of the kept band gives
 shifts the measured vctrl and inner-node voltage by its difference from the transistors' preset
 (printed as model_lock_shift_mv). With the same stand-in the comparison then read 19.7 %, and the
 rest came mostly from the file's pump offset of -30 ps, against about -20 ps in the transistor run.
+
+## Trial with measured parameters
+
+The same comparison was computed in Python, with no new simulation, from the errors of the three
+runs in the results of the note "Settling of the loop bench", the parameter files that the model's
+block runs gave at each corner, and the model's own stepper. The model's band rule keeps the same
+band as the bench at every corner.
+
+| Corner | Model lock point against the preset | model_error_pct, started from its own lock point | model_error_pct, started at the measured vctrl |
+|---|---|---|---|
+| tt | -4.0 mV | 23.7 % | 141.8 % |
+| ss_hot | -3.2 mV | 14.3 % | 118.3 % |
+| ff_cold | -2.2 mV | 12.8 % | 78.7 % |
+
+At tt the largest difference is the first correction. The transistors correct 13 ps in the first
+cycle and 32 to 49 ps in the next ones, while the model corrects 25 ps at once, so the model
+carries less lag between a pump pulse and the ring's answer than the transistors do.
