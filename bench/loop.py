@@ -41,7 +41,7 @@ CHUNK_CYCLES = 10            # reference cycles between looks at the error
 MIN_CYCLES = 60
 MAX_CYCLES = 300
 JUDGED_CYCLES = 10
-SETTLED_DRIFT = 1e-12
+SETTLED_DRIFT = 0.5e-12
 SETTLED_LOOKS = 3
 MODEL_CYCLES = 50
 MAX_STEP_PS = 20
@@ -510,8 +510,8 @@ def settled(errors, block=CMP_DIVIDE, tolerance=SETTLED_DRIFT, looks=SETTLED_LOO
     """True once the trend over ten cycles is under tolerance now and at each of the blocks before.
 
     Earlier trends are looked at too, because the error turns at the top of the step response, and
-    at tt its tail pauses for about 16 cycles near cycle 76 before it creeps on, so one or two
-    trends alone can read flat.
+    at tt the trend of its tail falls to 0.3 to 0.5 ps between cycles 70 and 90 before it rises
+    again to 1.7 ps, so one or two trends alone can read flat.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or not np.all(np.isfinite(errors)):
