@@ -17,11 +17,12 @@ A run sized from a guessed frequency resumes for the missing periods when the ri
 than guessed. The closed loop prints cycles_run, drift_ps (the error's change over its last ten
 cycles) and trend_ps (the same change taken from the means of the last two blocks of 8 cycles).
 
-The loop counts as settled when trend_ps is under 1 ps now and at the two looks 8 and 16 cycles
+The loop counts as settled when trend_ps is under 0.5 ps now and at the two looks 8 and 16 cycles
 earlier. The comparator clock, the reference over 8, puts a ripple of about 1 ps on single cycles,
 which a difference of two single errors reads as drift, and blocks of whole comparator periods
 drop it. The earlier looks are there because the error turns at the top of the step response,
-and at tt its tail paused for about 16 cycles near cycle 76 before it crept on.
+and at tt the trend of its tail falls to 0.3 to 0.5 ps between cycles 70 and 90 before it rises
+again to 1.7 ps.
 
 ## What failed
 
@@ -30,6 +31,9 @@ and at tt its tail paused for about 16 cycles near cycle 76 before it crept on.
 - The closed loop ran a fixed 80 reference cycles, and its figure did not say whether the error
   had settled. At ss_hot it read 61.5 ps (final -59.5 ps, drift +2.2 ps), which was taken for the
   pump's static offset.
+- With the rule at 1 ps, two runs of tt that differed only in where the vctrl search stopped
+  inside its tolerance (799.95 and 799.92 MHz) ended at 140 and at 90 cycles, with peaks of 21.0
+  and 27.9 ps over their last ten. The second stopped in the pause of the tail near cycle 80.
 - The phase step came out at 429 to 433 ps instead of 500 ps. The reference's lag was read from an
   unloaded copy of its buffer and from the middle of the source's edge, not its start.
 
@@ -58,14 +62,14 @@ by side.
 
 | Corner | Band | Cycles run | Peak of last ten | Final error | drift_ps | trend_ps | Power | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1 | 140 | 21.0 ps | -20.3 ps | +0.80 ps | +0.81 ps | 5.94 mW | 11.9 min |
-| ss_hot | 0 | 260 | 36.2 ps | -35.4 ps | +0.86 ps | +0.87 ps | 4.07 mW | 18.3 min |
-| ff_cold | 2 | 140 | 41.4 ps | -40.3 ps | +1.21 ps | +0.33 ps | 8.06 mW | 14.5 min |
+| tt | 1 | 230 | 16.0 ps | -15.6 ps | +0.38 ps | +0.39 ps | 5.94 mW | 14.9 min |
+| ss_hot | 0 | 300, the cap | 33.3 ps | -32.7 ps | +0.61 ps | +0.63 ps | 4.07 mW | 17.7 min |
+| ff_cold | 2 | 190 | 38.5 ps | -37.6 ps | +0.40 ps | +0.49 ps | 8.06 mW | 14.8 min |
 
 CPU is the ngspice time of the whole bench at the corner (hold point, band counts, vctrl search,
-free run and closed loop), of which the closed loop took 9.7, 15.6 and 11.1 minutes. The three
-corners ran in 22 min 46 s of wall time. The step read 500.0, 499.9 and 501.8 ps. At every corner
-the error still moves towards zero when the run ends.
+free run and closed loop), of which the closed loop took 13.2, 15.6 and 12.0 minutes. The three
+corners ran in 17 min 46 s of wall time. The step read 500.0, 499.9 and 501.8 ps. At every corner
+the error still moves towards zero when the run ends, so each peak is above the settled error.
 
 A run of the same bench at tt held to the 300-cycle cap ended at -13.5 ps, with a drift of 0.2 ps
 over its last ten cycles (peak over the last ten 13.7 ps). An exponential fitted to its tail from

@@ -42,10 +42,11 @@ band as the bench at every corner.
 
 | Corner | Model lock point against the preset | model_error_pct, started from its own lock point | model_error_pct, started at the measured vctrl |
 |---|---|---|---|
-| tt | -4.0 mV | 23.7 % | 141.8 % |
+| tt | -4.0 mV | 23.5 % | 141.6 % |
 | ss_hot | -3.2 mV | 14.3 % | 118.3 % |
-| ff_cold | -2.2 mV | 12.8 % | 78.7 % |
+| ff_cold | -2.2 mV | 11.2 % | 82.0 % |
 
 At tt the largest difference is the first correction. The transistors correct 13 ps in the first
-cycle and 32 to 49 ps in the next ones, while the model corrects 25 ps at once, so the model
-carries less lag between a pump pulse and the ring's answer than the transistors do.
+cycle and up to 50 ps in the next ones, while the model corrects 25 ps at once, so the model
+carries less lag between a pump pulse and the ring's answer than the transistors do. At ss_hot
+the first corrections are 10 and 17 ps.
