@@ -25,7 +25,7 @@ Schematic, from `signoff sim signoff/pll.toml loop` at each corner.
 | Corner | Hold voltage | Counts at hold (band: count) | Band kept | vctrl for 800 MHz |
 |---|---|---|---|---|
 | tt | 0.786 V | 0: 112, 1: 68, 2: 46 | 1 | 0.823 V |
-| ss_hot | 0.751 V | 0: 87, 1: 52 | 0 | 0.926 V |
+| ss_hot | 0.751 V | 0: 87, 1: 52 | 0 | 0.925 V |
 | ff_cold | 0.821 V | 0: 156, 1: 101, 2: 69, 3: 53 | 2 | 0.865 V |
 
 At ss_hot band 1 counts 52, under 56, so it would have to climb more than 1.14 times, and the

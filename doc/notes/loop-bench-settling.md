@@ -40,8 +40,9 @@ again to 1.7 ps.
 ## Cause of the long tail
 
 The filter's zero (R times C1, about 1.6 us at tt) leaves a slow closed-loop pole close to it. After
-the phase step the fast part of the response puts about 3.7 ns times one cycle of error on the pump
-(40 uA, 0.15 pC), and C1 gives that charge back over the slow pole, as a tail of opposite sign. At
+the phase step the errors of the first 20 cycles add up to about 3.8 ns, so the pump puts about
+0.15 pC on the filter at 40 uA, and C1 gives that charge back over the slow pole, as a tail of
+opposite sign. At
 tt the error undershoots to -30 ps near cycle 32 and then creeps back by 0.3 to 1.7 ps every ten
 cycles up to cycle 120, and by 0.2 ps at cycle 300. At ss_hot it undershoots to -76 ps and still
 creeps back by 2 ps every ten cycles at cycle 120. A drift under 2 ps over ten cycles therefore
