@@ -449,8 +449,9 @@ def pump_noise_deck(corner, vctrl):
         f"vpout pout 0 {vctrl} ac 1",
         "hpump spump 0 vpout 1",
         "xfilter vdd 0 fnode hold loop_filter",
-        # The 1 GOhm path only sets the filter's DC level; it is noiseless and its pole with C1 is near 0.2 Hz.
-        "rdc fnode fsource 1e9 noisy=0",
+        # The inductor only sets the filter's DC level. A resistor path leaves the turned varactors to
+        # overflow their model in the operating point, and 1 MH is far above the filter's impedance at 10 kHz.
+        "ldc fnode fsource 1e6",
         f".nodeset v(fnode)={vctrl} v(xfilter.zero)={vctrl}",
         f"vfsource fsource 0 {vctrl} ac 1",
         ".control",
