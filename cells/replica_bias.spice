@@ -33,7 +33,7 @@ xma3 mir mir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8
 xma4 aout mir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as xma3
 xma5 atail nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ eight times xmbd, 40 uA
 xmaoff aout pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, turns xmpa off in power-down
-xcc aout vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 810 fF dominant pole, twice the former 370 fF for the pair's higher gm; on vdd, the source of xmpa, so a supply step leaves its gate drive alone
+xcc aout vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF dominant pole, five times the former 370 fF for the pair's higher gm and the tails' larger gate load on vbn; on vdd, the source of xmpa, so a supply step leaves its gate drive alone
 
 * START-UP
 * Pulls the compensation node down while vbn is still low after pd falls, so
