@@ -9,22 +9,22 @@ xmlcn outn vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as
 * PAIR AND TAIL
 xmip outn inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ minimum length so the low level reaches vctrl 0.5 V above the tail
 xmin outp inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ as xmip
-xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 16 times the area of w=8 l=0.5 at the same W/L, because the tails' flicker set the ring's jitter; 460 uA at vctrl 0.5 V with vbn near 1.08 V
+xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ long for flicker noise, wide enough for 460 uA at vctrl 0.5 V
 
 * BAND CAPACITORS
 * Band code 0 is the fastest band. Each bit switches a binary-weighted MIM
-* capacitor (30, 62 and 118 fF) to vss on both outputs when it is high.
-xc0p outp cap0p sky130_fd_pr__cap_mim_m3_1 w=3.67 l=3.67 $ unit of 30 fF, a tenth above 27 fF to take back the speed the long tails gave at mid vctrl
+* capacitor (27, 53 and 107 fF) to vss on both outputs when it is high.
+xc0p outp cap0p sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit of 27 fF for a 7x span from code 0 to 7
 xms0p cap0p band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance well below the capacitor's impedance at 900 MHz
-xc1p outp cap1p sky130_fd_pr__cap_mim_m3_1 w=3.75 l=7.65 $ two units and 4 % more, so the slow corner's 50 MHz lock sits near the hold preset
+xc1p outp cap1p sky130_fd_pr__cap_mim_m3_1 w=3.5 l=7.15 $ two units
 xms1p cap1p band1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ scaled with its capacitor
-xc2p outp cap2p sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ four units
+xc2p outp cap2p sky130_fd_pr__cap_mim_m3_1 w=7.15 l=7.15 $ four units
 xms2p cap2p band2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ scaled with its capacitor
-xc0n outn cap0n sky130_fd_pr__cap_mim_m3_1 w=3.67 l=3.67 $ as xc0p
+xc0n outn cap0n sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ as xc0p
 xms0n cap0n band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xms0p
-xc1n outn cap1n sky130_fd_pr__cap_mim_m3_1 w=3.75 l=7.65 $ as xc1p
+xc1n outn cap1n sky130_fd_pr__cap_mim_m3_1 w=3.5 l=7.15 $ as xc1p
 xms1n cap1n band1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xms1p
-xc2n outn cap2n sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ as xc2p
+xc2n outn cap2n sky130_fd_pr__cap_mim_m3_1 w=7.15 l=7.15 $ as xc2p
 xms2n cap2n band2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xms2p
 
 * OFF-STATE BOTTOM PLATES

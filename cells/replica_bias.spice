@@ -15,29 +15,24 @@ xmbo nb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.121
 * REPLICA HALF BUFFER
 * The replica repeats one side of delay_cell device for device, so its low
 * level is the ring's. Half-width copies do not track, because the kit's
-* threshold depends on the total width. The copy is made twice, so the replica's
-* own noise reaches vbn at half the power it would from one copy.
+* threshold depends on the total width.
 xmrd rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as the delay cell load
-xmrd2 rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as xmrd
 xmrc rep vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as the delay cell load
-xmrc2 rep vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as xmrc
 xmri rep vdd rtail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ as the delay cell pair, gate at the high level
-xmri2 rep vdd rtail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ as xmri
-xmrt rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ as the delay cell tail, whose flicker through vbn moves all four stages together
-xmrt2 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ as xmrt
+xmrt rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ as the delay cell tail
 
 * AMPLIFIER
-xma1 mir vctrl atail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ lvt so the pair works at an input of 0.5 V; four times the former width and current, for a quarter of its thermal noise power on vbn
-xma2 aout rep atail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ as xma1
-xma3 mir mir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ long for gain, wide for the pair's 20 uA so the input still reaches 1.3 V
-xma4 aout mir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as xma3
-xma5 atail nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ eight times xmbd, 40 uA
+xma1 mir vctrl atail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ lvt so the pair works at an input of 0.5 V
+xma2 aout rep atail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ as xma1
+xma3 mir mir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for gain
+xma4 aout mir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xma3
+xma5 atail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice xmbd, 10 uA
 xmaoff aout pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, turns xmpa off in power-down
-xcc aout vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF dominant pole, five times the former 370 fF for the pair's higher gm and the tails' larger gate load on vbn; on vdd, the source of xmpa, so a supply step leaves its gate drive alone
+xcc aout vdd sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 $ 370 fF dominant pole, at least 50 degrees of margin up to vctrl 1.3 V; on vdd, the source of xmpa, so a supply step leaves its gate drive alone
 
 * START-UP
 * Pulls the compensation node down while vbn is still low after pd falls, so
-* the bias comes up in a few ns instead of slewing xcc from vdd at 40 uA.
+* the bias comes up in a few ns instead of slewing xcc from vdd at 10 uA.
 xmsu1 kick vbn aout aout sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short and body-tied for a low threshold, so it pulls aout to about 0.7 V above vbn, then lets go
 xmsu2 kick pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long to limit the pull-down current
 
