@@ -34,12 +34,66 @@ about -94 dBc/Hz at 1 MHz.
 
 ## Fix
 
-Not made yet. A noise run at tt on a copy of the cells with the stage tails and the replica's tail
-at w=16 l=1 (the same W/L, four times the area) read 10.7 ps in all, 10.6 ps from the ring with a
-flicker share of 44 %, and -88.1 dBc/Hz at 1 MHz. That ring ran 2.7 % faster at the same vctrl.
-The replica's tail still leads there (30 % of the ring's power as flicker), ahead of the stage
-tails' thermal noise (17 %) and the replica amplifier's input pair (12 %), so the tails and the
-replica amplifier are where the remaining margin has to come from.
+We tried five changes, all in the delay cell and the replica bias. They are not in the cells yet,
+because the vco bench stops at one point at tt or at ff_cold with each candidate (below), so the
+cells stand as before.
+
+| Device | Was | Now | Why |
+|---|---|---|---|
+| Stage tails (xmt) and the replica's copy (xmrt) | w=8 l=0.5 | w=32 l=2 | 16 times the area at the same W/L, for the tails' flicker; vbn at vctrl 0.5 V falls from 1.17 to 1.08 V at tt, so the bias point holds |
+| Replica half buffer (xmrd, xmrc, xmri, xmrt) | one copy | two copies | the replica's own noise reaches vbn at half the power, because its current and its noise current both double |
+| Replica amplifier pair and mirror (xma1 to xma5) | 5 uA a side | 20 uA a side, pair w=16, mirror w=8 | a quarter of the pair's thermal noise power on vbn; the mirror is widened with the current so the input still reaches 1.3 V |
+| Compensation (xcc) | 370 fF | 810 fF (w=l=20) | holds the replica loop's bandwidth with the pair's higher gm |
+| Band capacitors | 27, 53, 107 fF | 30, 62, 118 fF | the long tails track the replica better and made the ring 10 % faster at mid vctrl, which moved the 50 MHz lock points away from the hold preset and the lock time over 20 us; the middle bit gets 4 % more for the slow corner |
+
+Each step was judged with the model bench (schematic block runs, the model's own loop parameters).
+
+| Step | Corner | Jitter | Ring | Flicker share | Free ring at 1 MHz | Lock time | Phase margin |
+|---|---|---|---|---|---|---|---|
+| Cells as they were | tt | 13.27 ps | 13.17 ps | 68 % | -85.9 dBc/Hz | 18.97 us | 72.1 deg |
+| Tails w=32 l=2 alone | tt | 10.64 ps | 10.49 ps | 26 % | -87.9 dBc/Hz | 20.33 us | 70.7 deg |
+| Tails, band capacitors x1.1 | tt | 10.46 ps | 10.32 ps | 27 % | -88.0 dBc/Hz | 18.97 us | 70.6 deg |
+| Tails, capacitors, amplifier x4 (xcc 1.85 pF) | tt | 9.39 ps | 9.23 ps | 33 % | -88.9 dBc/Hz | 18.95 us | 70.6 deg |
+| The same | ss_hot | 13.59 ps | 13.38 ps | 16 % | | 20.41 us | 68.3 deg |
+| The same | ff_cold | 7.62 ps | | 49 % | | 18.97 us | 75.6 deg |
+| Also two replica copies, middle bit +4 % (xcc 1.85 pF) | tt | 8.46 ps | 8.28 ps | 25 % | -90.0 dBc/Hz | 17.55 us | 70.5 deg |
+| The same | ss_hot | 12.57 ps | 12.35 ps | 12 % | -87.6 dBc/Hz | 19.03 us | 68.2 deg |
+| The same | ff_cold | 6.42 ps | 6.27 ps | 39 % | -92.6 dBc/Hz | 18.95 us | 75.2 deg |
+| The same with xcc 810 fF | tt | 7.87 ps | 7.68 ps | 21 % | -90.6 dBc/Hz | 17.55 us | 70.9 deg |
+
+The lock time moves in steps of about 70 reference cycles (1.4 us): with the ss_hot parameters
+of the fourth step scaled 1 % slower it read 19.03 us instead of 20.41 us, and the ff_cold
+parameters scaled 2 % slower read 20.37 us. The 50 MHz lock point has to stay within about 20 mV
+of the hold preset at every corner, which is why the band capacitors were trimmed by corner.
+
+The vco bench with xcc at 1.85 pF stopped at tt in band 6 at 1.3 V, where the converter gave 2
+edges for 3 ring cycles in the short run of that point. The same cells with the former amplifier
+stopped at the same point (4 edges for 3 cycles), while the tails and capacitors alone and the
+final cells with xcc at 810 fF passed. The point is marginal in the bench's count of edges, not
+in the ring, whose swing there is 0.43 V. The cells with xcc at 810 fF passed the vco bench at
+ss_hot (range_bottom 23.6 MHz, range_top 1435 MHz, band_overlap 83.1 %, band_reach 1.300) and
+at tt (33.2 MHz, 2016 MHz, 83.8 %, 1.402), and stopped at ff_cold, where band 0 at 1.2 V and band
+1 at 1.3 V did not oscillate. The vco bench of the cells as they were was run at tt only
+(34.4 MHz, 2026 MHz, 85.5 %, 1.514), so whether those ff_cold points oscillated before is not
+known here. The model bench at ss_hot and ff_cold and the supply bench were not run on these cells.
+
+We kept vbn unfiltered. A series resistor between the replica and the stage tails would filter
+only above its pole, and the pole has to stay several times above the loop's crossover (1 to 2.2
+MHz) to keep the phase margin, where little of the ring's jitter remains. The resistor's own
+thermal noise would also reach the four tails together. A few hundred ohms already match the
+replica's noise on vbn.
+
+## What is left
+
+- Find why band 0 at 1.2 V and band 1 at 1.3 V stop at ff_cold with the stronger replica
+  amplifier, run the model bench at ss_hot and ff_cold and the supply bench on those cells, then
+  put them in.
+- At ss_hot the ring locks in band 0 at vctrl 0.95 V, the most starved point of the three
+  corners, and thermal noise of the stage's own devices sets its jitter (tails 33 %, pair 21 %,
+  loads 10 % of the ring's power). Tail area cannot reach it. More current at that lock point
+  needs a band plan in which the slow corner locks lower in vctrl.
+- At tt the stage tails' thermal noise leads (29 %), then the pair (14 %) and the replica's tails'
+  flicker (11 %).
 
 ## Measurement notes
 
