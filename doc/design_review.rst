@@ -6,9 +6,8 @@ They worked concrete cases through it by hand (headroom, range, stability and st
 corner, the logic's sequences, CPU time) and reported only faults that they could show. Nothing was
 simulated in the review itself. The plan was fixed before design work started, and a second reading
 of the plan and the statement of work added cases 9 to 11 later. A review of the first landed design,
-with its CI run and two longer runs of its benches, gave findings 12 to 27. Those that the closed loop
-at typical depends on (12, 13, 19, 20, 25 and 26) are entered below. The others (14 to 18, 21 to 24
-and 27) are not entered yet.
+with its CI run and two longer runs of its benches, gave findings 12 to 19, 25 and 26, a review of the
+revised plan gave findings 20 to 24, and a supply step in the locked loop gave finding 27.
 
 The table keeps each finding with the run that covers it now. "Not built yet" means the covering
 part does not exist, and the finding stands in ``signoff/pending`` until it does.
@@ -31,16 +30,17 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
        reference period late. lock_detect expects fb_quad low at every rising reference edge, counts
        of 64 +/- 1, and two missed windows in a row before loss of lock.
      - Divider bench: fb_quad lags fb_clk by 25 % of its period at every corner and input
-       frequency (rows divider_range, divider_fast_hot). The lock detector and its cocotb cases
-       are not built yet.
+       frequency (rows divider_range, divider_fast_hot). Logic bench: lock and loss-of-lock cases
+       with feedback leading and lagging by 10 ps, 40 ps and an eighth of a period, and reference
+       dropout (row logic_bench).
    * - 2
      - A band search with vctrl held at 0.9 V ends on an end band at ss_hot and ff_cold and raises
        cal_fail, because every band's frequency at the hold voltage was off plan.
      - blocks lock
      - Bands are planned at vhold = 0.8 V, the fastest band above 840 MHz at ss_hot and the slowest
        below 380 MHz at ff_cold. A fourth count on the chosen band decides cal_fail.
-     - The vco bench prints each band's frequency at vhold at every corner. The band search,
-       the lock_time row and the out-of-range cocotb case are not built yet.
+     - The vco bench prints each band's frequency at vhold at every corner. Logic bench: a
+       reference that no band reaches raises cal_fail and never asserts lock (row logic_bench).
    * - 3
      - Idle leakage of the pump's up output device at vctrl 1.3 V and ss_hot gives 60 to 170 ps of
        static error when the steering node sits below vctrl.
@@ -76,8 +76,8 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
      - duty margin
      - Two RC sections of about 20 ns, vdd/2 from matched kit resistors, each bit a swapped pair
        of decisions at least three comparator clocks after the code changes, duty_fail at 0 or 63.
-     - Duty bench, first cut, at every corner with six mismatch samples. The duty_fail cocotb case
-       is not built yet.
+     - Duty bench, first cut, at every corner with six mismatch samples. Logic bench: the duty
+       search against the duty bench's measured transfer, duty_fail at codes 0 and 63.
    * - 8
      - With the planned clock loads the CI runs took 260 to 330 CPU minutes.
      - CI time
@@ -89,9 +89,10 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
        binary search on "too fast" can keep a band 18 to 22 % off target, and even the nearer band
        can read 12.5 % off, so good parts report a failed calibration.
      - false cal_fail
-     - Set cal_fail only outside a full band step plus one count of the target (below 48 or above
-       84 of 64), and sweep the reference across every band boundary in the logic bench.
-     - Not built yet (band_search and its bench); the rule stands in the pending list.
+     - Set cal_fail only outside a full band step plus one count of the target, and sweep the
+       reference across every band boundary in the logic bench. The measured band steps moved the
+       upper limit from 84 to 116 counts (finding 17).
+     - Logic bench: the band-boundary sweep with each corner's curves (row logic_bench).
    * - 10
      - vctrl has not reached vhold when the first band count starts: 515 pF through up to 1 kOhm is
        a 0.52 us time constant, so after 1 us the ring reads 9 to 13 % fast and the search can lose
@@ -99,8 +100,9 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
      - wrong band
      - Hold for at least 3 us before the first count, at start-up and at every relock, and give
        the model the hold path's simulated resistance and a start at either rail.
-     - The loop filter's hold bench measures the settling from either rail. The sequencer and
-       the model are not built yet; the rule stands in the pending list.
+     - The sequencer holds vctrl for 300 reference cycles before each count, at start-up and at
+       every relock. Logic bench: vctrl starting at either rail. Rows hold_settling and hold_settling_cold (the loop filter bench, from
+       either rail, at most 3 us).
    * - 11
      - The divider's later stages see clocks far below the 250 MHz planned for the cell (100 MHz
        at a 400 MHz output, 75 MHz during a search at ss_hot), where a dynamic node can lose its
@@ -115,10 +117,11 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
        the first ring cycles, and after 0.6 us the error was still 215 ps and falling.
      - lock rows
      - vctrl is searched in the whole core opened after the pump, counted after the ring has
-       settled. The run lasts 80 reference cycles and prints the error's drift over its last
-       ten. At tt the error ends at -26 ps with a drift of +2.3 ps; the rest of the tail is the
-       slow pole near the filter's zero (R times C1 is 1.6 us).
-     - Loop bench at every corner (final_error_ps, drift_ps).
+       settled. ngspice pauses every ten reference cycles from the 60th, and the run ends once
+       the error's trend over ten cycles stays under 0.5 ps at three looks, or at 300 cycles.
+       The slow tail near the filter's zero has a time constant of about 114 cycles.
+     - Loop bench at every corner (cycles_run, drift_ps, trend_ps; rows lock_typical and
+       lock_corners).
    * - 13
      - The loop bench aborted at ss_hot: each band's ring run lasted a fixed 40 ns, too short for
        the slowest bands.
@@ -126,6 +129,50 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
      - Each ring run is sized by a count of the slowest period it can give, and the band scan
        stops at the first band below 800 MHz.
      - Loop bench at ss_hot (band 0 chosen, lock reached).
+   * - 14
+     - Static phase error of 12 to 491 ps over 24 samples. Without mismatch 20 to 45 ps is
+       systematic at every corner, and at ss_hot with vctrl at 1.3 V the up source and its cascode
+       run out of headroom (-279 ps). Mismatch adds 50 to 90 ps either way.
+     - static_phase_error
+     - Sixteen attempts, in the design note on the pump's static phase error. The bench's
+       feedback now passes the divider's /4 and /8 stages, the mirror legs are longer, the
+       steering nodes carry floorplan wire loads, the dump and gate-rail capacitors return to
+       vdd, and a MIM pad on nd balances the steering charge near the lock voltage. Headroom at
+       1.3 V from 1.71 V at 125 C was not found: a leg near saturation leaves no swing to turn the
+       up output device off, and it leaks 0.55 to 0.85 uA.
+     - Pump bench at every corner with eight samples (row static_phase_error, in the pending
+       list at 28 to 135, 247 to 456 and 14 to 73 ps).
+   * - 15
+     - Tap error of 3 to 87 ps against 20 ps. The signed error changes sign from sample to sample,
+       so mismatch between the main and tap paths dominates, on top of unequal loads.
+     - tap_error
+     - Not fixed yet. The main and tap paths are to be loaded alike, with the devices that set
+       the rising-edge delay sized for matching, after a sensitivity run.
+     - Duty bench at every corner with six samples (tap_error, in the pending list).
+   * - 16
+     - The delay cell's pair is at minimum length while the ring has speed to spare, and the
+       ring's flicker noise had not been simulated.
+     - jitter margin
+     - The noise runs give the ring's flicker share (68 % at tt). It comes from the tail sources,
+       the replica's tail copy most, while the pair's own flicker is about 1 %, so the pair stays
+       at minimum length. Tails at sixteen times their area with a doubled replica gave 7.9 ps
+       at tt and 12.6 ps at ss_hot, but stopped the vco bench at one point and are not in yet.
+     - Model bench at every corner (jitter_rms_ps, ring_flicker_share; row jitter, in the
+       pending list at 13.3 ps at tt).
+   * - 17
+     - Measured band steps at the hold voltage are 1.14 to 1.79, so the band nearest the target can
+       be 34 % off and a 12 % cal_fail rule fails good parts.
+     - false cal_fail
+     - The search keeps the band nearest a count of 64, and cal_fail is raised only below 48 or
+       above 116 counts (a full step of the widest band pair plus one count). The limit of 84 in
+       finding 9 failed good parts at ss_hot between 91 and 100 MHz.
+     - Logic bench: the reference swept across every band boundary with each corner's curves
+       (no cal_fail, no stuck loop from 50 to 100 MHz).
+   * - 18
+     - model/ held the benches' post-processing and the transistor loop driver.
+     - structure
+     - The scripts that run and read benches moved to bench/, and model/ holds the loop model.
+     - Repository layout in the README.
    * - 19
      - The pending list kept rows that passed.
      - pending list
@@ -136,13 +183,44 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
      - CI over its aim: the benches and the fault reruns came to more CPU than a 2-core machine
        can finish in its time.
      - CI time
-     - Partly done. The mirror-leg fault is aimed at a 7 s block-bench row instead of the 24 runs
-       of the pump row, the loop simulates only the two bands around 800 MHz and runs a fixed
-       80 reference cycles, the pump bench settles two cycles at its null, and the duty bench
-       uses KLU. The loop does not yet stop on its printed drift, and the duty search still waits
-       four comparator clocks a bit. CI took 224 and then 312 CPU minutes (the second on a
-       slower spell of the machine), over the 200 allowed; the row stands in the pending list.
+     - The mirror-leg fault is aimed at a 7 s block-bench row instead of the 24 runs of the pump
+       row, the loop simulates only the band that the rule keeps and stops on its printed trend,
+       the pump bench settles two cycles at its null, and the duty bench clocks each decision once
+       the averager can no longer change it (its 18 samples took 39.8 CPU minutes, against about
+       218 before).
      - CI wall and CPU time in each closing note; design note on the CI budget.
+   * - 21
+     - An agreement figure on the error sequence passes a model whose loop gain is 1.5 times
+       wrong, because both runs start from the same state.
+     - model_agreement
+     - model_error_pct compares the per-cycle corrections e[k] - e[k+1] over the first 50
+       reference cycles after the step, as a share of the transistors' largest correction.
+     - Loop bench at every corner (row model_agreement, in the pending list at 22 to 31 %).
+   * - 22
+     - The charge that moves a steering node at each pulse never reaches the output, about 7 to
+       9 ps a femtofarad, and interdigitated arrays make the two steering wires unequal.
+     - static_phase_error after layout
+     - The schematic loads nu, nd, dump, gu and gd with the wire of a floorplan sketch, and a
+       2.6 um MIM pad on nd balances the two nodes near the lock voltage at tt. The pump bench
+       prints the charge each steering node takes per pulse.
+     - Row steering_charge of the pump bench at every corner with eight samples (in the pending
+       list at 3.8, 7.5 and 1.1 fC without mismatch).
+   * - 23
+     - The loop bench chose its band by its own rule, so the transistor checks and the jitter
+       could sit at a lock point that the part never uses.
+     - jitter at ss_hot
+     - The model, the loop bench and the logic take the band from one rule (the band nearest 64
+       counts at the hold voltage, with the climb limit of finding 24).
+     - Model bench at every corner (every reference from 50 to 100 MHz at its lock point); the
+       loop and supply benches pick their band with the same rule at the measured hold voltage.
+   * - 24
+     - Keeping the band nearest 64 can keep a slower band that cannot climb to the target, so
+       vctrl runs to the pump's compliance, lock never asserts and cal_fail stays low.
+     - lock at a crossing
+     - The slower band is kept only if it counts 56 or more, otherwise the faster neighbour. A
+       lock time-out of 1024 reference cycles tries the other bracketing band before cal_fail.
+     - Logic bench (band-boundary sweep, lock time-out cases); row band_reach of
+       the vco bench at every corner (at least 64/56 from the hold preset down to 0.5 V).
    * - 25
      - The pump bench fed the reference to the PFD input that pll_core gives to fb_clk, and drove
        its feedback from a kit buffer, so its null had the wrong sign against the loop.
@@ -161,3 +239,14 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
        pull-up path was doubled and the divider's output inverter doubled, which moved the null
        by +29 ps. lock_typical is met at 28.4 ps.
      - Loop bench at tt (lock_typical); pump bench at tt.
+   * - 27
+     - A 100 mV supply drop in lock slowed the ring by 20 to 25 % and the loop lost lock, because
+       the filter held vctrl against vss while the loads sit on vdd.
+     - lock under supply noise
+     - C1 and C2 return to vdd, with the varactors turned (gate on vdd, well on the inner node,
+       the well's junction added) and the MIM bottom plates on vdd. The replica bias's compensation
+       capacitor returns to vdd. Hold is asserted from reset through transmission gates to a preset
+       one load-like pfet drop below vdd, buffered by a follower.
+     - Rows supply_pushing (supply bench, at most 2 % at every corner), hold_settling and
+       hold_settling_cold. At slow devices and -40 C the pushing is 3.82 %, listed in the pending
+       list (supply_pushing_cold).
