@@ -438,7 +438,7 @@ def pump_dynamic_deck(corner, vctrl, skews, data):
         *[f"cw_{net} {net} 0 5f" for net in ("ref", "fb", "quarter", "fb_quad", "up", "up_b", "dn", "dn_b",
                                              "ib", "out")],
         "cw_vctrl vctrl 0 20f",
-        f".ic v(vctrl)={vctrl} v(fb)=0 v(xeighth.state)={vdd}",
+        f".ic v(vctrl)={vctrl} v(xfilter.zero)={vctrl} v(fb)=0 v(xeighth.state)={vdd}",
         ".option method=trap klu",
     ]
     control = [f"tran 5p {stop:.4g} 0 50p", f"wrdata {data} v(ref) v(fb) i(vsense)"]
