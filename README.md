@@ -22,26 +22,39 @@ clk_out -> two-section RC averager -> clocked comparator against vdd/2 -> duty_h
 |---|---|---|---|---|
 | range_bottom, lowest band at 1.3 V (at most 400 MHz) | 34.4 MHz | 25.1 MHz | 69.6 MHz | schematic |
 | range_top, highest band at 0.5 V (at least 800 MHz) | 2026 MHz | 1453 MHz | 2904 MHz | schematic |
-| band_overlap (at least 10 %) | 85.5 % | 84.8 % | 84.6 % | schematic |
-| static_phase_error, 8 samples a corner (at most 40 ps) | 44.8 to 157.2 ps | 103.3 to 353.7 ps | 24.3 to 113.5 ps | schematic, not met |
-| static_phase_error without mismatch | 53.5 ps | 245.1 ps | 38.8 ps | schematic, not met |
-| duty_cycle after trim, 6 samples a corner (50 +/- 1.5 %) | 49.60 to 50.06 % | 49.42 to 49.74 % | 49.71 to 50.04 % | schematic |
-| tap_error, 6 samples a corner (at most 20 ps) | 14.5 to 49.9 ps | 25.6 to 92.1 ps | 12.8 to 35.1 ps | schematic, not met |
-| power at 800 MHz in lock (at most 20 mW at tt) | 5.94 mW | 4.07 mW | 8.06 mW | schematic |
-| lock_typical and lock_corners, peak error over the last ten reference cycles (at most 50 ps) | 28.4 ps | 61.5 ps | 43.2 ps | schematic, not met at ss_hot |
-| final error and its drift over the last ten cycles | -26.3 ps, +2.3 ps | -59.5 ps, +2.2 ps | -41.8 ps, +1.1 ps | schematic |
-| pump_current_match, up against down at 0.9 V (at most 3 %) | 0.65 % | 1.33 % | 2.37 % | schematic |
-| divider_range and divider_fast_hot, failing input frequencies (none) | 0 | 0 | 0, and 0 at 125 C and 1.71 V | schematic |
+| band_overlap (at least 10 %) | 85.5 % | 84.8 % | 84.7 % | schematic |
+| band_reach, weakest band from the hold preset to 0.5 V (at least 1.143) | 1.51 | 1.38 | 1.64 | schematic |
+| supply_pushing, 100 mV step in lock (at most 2 %) | 1.78 % | 1.66 % | 1.60 % | schematic |
+| lock_typical and lock_corners, peak error over the last ten reference cycles (at most 50 ps) | 8.3 ps | 5.2 ps | 36.1 ps | schematic |
+| reference cycles run, and drift over the last ten | 270, 0.42 ps | 300, 0.94 ps | 220, 0.32 ps | schematic |
+| power at 800 MHz in lock (at most 20 mW at tt) | 5.91 mW | 4.05 mW | 8.02 mW | schematic |
+| model_agreement (at most 20 %) | 31.3 % | 26.2 % | 22.3 % | model against schematic, not met |
+| bandwidth_low, lowest closed-loop bandwidth, 50 to 100 MHz (at least 0.5 MHz) | 0.85 MHz | 0.71 MHz | 1.01 MHz | model |
+| bandwidth_high, highest bandwidth over the reference (at most 0.05) | 0.019 | 0.021 | 0.022 | model |
+| phase_margin (at least 55 degrees) | 75.7 | 72.6 | 76.7 | model |
+| lock_time from reset release at 50 MHz (at most 20 us) | 18.97 us | 19.01 us | 17.59 us | model with pll_ctrl in Icarus |
+| jitter, 10 kHz to 50 MHz at 800 MHz (at most 10 ps) | 18.0 ps | 24.2 ps | 13.8 ps | model estimate from schematic noise runs, not met |
+| ref_spur (stretch, at least 35 dB) | 82.1 dB | 97.4 dB | 77.3 dB | model |
+| static_phase_error, 8 samples a corner (at most 40 ps) | 14.2 to 457.5 ps over the three corners | | | schematic, not met |
+| steering_charge, 8 samples a corner (at most 0.5 fC) | 0.90 to 8.93 fC over the three corners | | | schematic, not met |
+| duty_cycle after trim, 6 samples a corner (50 +/- 1.5 %) | met at every sample | | | schematic |
+| tap_error, 6 samples a corner (at most 20 ps) | 12.2 to 92.1 ps over the three corners | | | schematic, not met |
+| pump_current_match, divider_range, divider_fast_hot, hold_settling, hold_settling_cold | met | met | met | schematic |
+| logic_bench and logic_reset (failures, unknown outputs) | 0, 0 | | | pll_ctrl in Icarus against the model's measured parameters |
 
-Every figure above comes from one CI run of `signoff run signoff/pll.toml` on a clean clone,
-except the pump's nulls without mismatch, which come from `signoff sim signoff/pll.toml pump
---corner CORNER --samples 0`. The whole transistor loop at tt took 13.9 CPU minutes in that run.
-The rows of the loop model, the logic and its flow are not built yet.
+Every figure above comes from one CI run of `.ci/run` on a clean clone (`signoff run
+signoff/pll.toml`), which took 42 min 14 s of wall time and 175.6 CPU minutes on 8 cores. The
+lock rows run the whole transistor loop from a 500 ps phase step until the error's trend over ten
+cycles stays under 0.5 ps, capped at 300 reference cycles. The model takes its parameters from
+block runs of the schematic at the same corner, and the jitter is an estimate from simulated
+sensitivities and `.noise` runs, not a measured random jitter. The crossings of the ranges were run
+once outside CI with `make crossings` (design note "Runs at the crossings").
 
 Every figure is from schematics with junction areas and estimated wire loads. No layout has been
 drawn yet. Figures that are not met, and every part of the statement of work not built yet, are
-listed in `signoff/pending`. The lock transient at tt is in `doc/img/lock_transient.png` and the
-tuning curves at tt in `doc/img/vco_tuning.png`.
+listed in `signoff/pending`. The lock transient at tt is in `doc/img/lock_transient.png`, the
+tuning curves at tt in `doc/img/vco_tuning.png` and the phase noise by source in
+`doc/img/phase_noise.png`.
 
 ## Tools
 
