@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import shutil
 import sys
@@ -12,14 +13,15 @@ from tests.logic import simulate
 from tests.logic.bench import CAL_FAIL, Bench
 from tests.logic.plant import LoopPlant
 
-REFERENCE_HZ = 50e6
+REFERENCE_HZ = 50e6        # unless the command names another
 LIMIT_CYCLES = 4000        # the search, both bands of a bracket with their time-outs, and margin
 
 
 @cocotb.test()
 async def lock_time(dut):
     parameters = Parameters.load(os.environ["LOGIC_PARAMETERS"])
-    bench = Bench(dut, REFERENCE_HZ, LoopPlant(parameters, REFERENCE_HZ))
+    reference_hz = float(os.environ["LOGIC_REFERENCE_HZ"])
+    bench = Bench(dut, reference_hz, LoopPlant(parameters, reference_hz))
     await bench.reset()
     await bench.run(LIMIT_CYCLES, until=lambda out: out.lock or out.status & CAL_FAIL)
     result = {"lock": bool(bench.out.lock), "cal_fail": bool(bench.out.status & CAL_FAIL),
@@ -29,19 +31,38 @@ async def lock_time(dut):
         results.write(json.dumps(result) + "\n")
 
 
+def reference_hz(arguments):
+    """The reference of the run in Hz, from an optional argument in MHz."""
+    if not arguments:
+        return REFERENCE_HZ
+    try:
+        value = float(arguments[0]) * 1e6
+    except ValueError:
+        raise ValueError(f"reference {arguments[0]!r} is not a number of MHz") from None
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"reference {arguments[0]!r} MHz is not a positive frequency")
+    return value
+
+
 def main():
-    if len(sys.argv) != 2:
-        print("usage: python3 -m tests.logic.lock_time PARAMETERS_JSON", file=sys.stderr)
+    if len(sys.argv) not in (2, 3):
+        print("usage: python3 -m tests.logic.lock_time PARAMETERS_JSON [REFERENCE_MHZ]", file=sys.stderr)
         return 2
-    parameters = Path(sys.argv[1]).resolve()
-    Parameters.load(parameters)
+    try:
+        reference = reference_hz(sys.argv[2:])
+        parameters = Path(sys.argv[1]).resolve()
+        Parameters.load(parameters)
+    except (ValueError, OSError) as error:
+        print(f"lock time: {error}", file=sys.stderr)
+        return 2
 
     # Runs of several corners may go side by side, so each has its own folder.
     base = simulate.work_folder("logic-lock-time")
     folder = Path(tempfile.mkdtemp(prefix="run-", dir=base))
     try:
         runner = simulate.build(folder)
-        lines = simulate.run(runner, folder, "lock_time", {"LOGIC_PARAMETERS": str(parameters)})
+        lines = simulate.run(runner, folder, "lock_time", {"LOGIC_PARAMETERS": str(parameters),
+                                                            "LOGIC_REFERENCE_HZ": repr(reference)})
     except simulate.SimulationError as error:
         print(f"lock time: {error}", file=sys.stderr)
         return 1
@@ -51,7 +72,7 @@ def main():
     result = lines[0]
     if not result["lock"]:
         reason = "cal_fail set" if result["cal_fail"] else f"no lock in {result['cycles']} cycles"
-        print(f"lock time: {reason} at {REFERENCE_HZ / 1e6:.0f} MHz (band {result['band']})", file=sys.stderr)
+        print(f"lock time: {reason} at {reference / 1e6:g} MHz (band {result['band']})", file=sys.stderr)
         return 1
     print(f"lock time: band {result['band']}, {result['cycles']} reference cycles", file=sys.stderr)
     print(f"lock_time_us = {result['lock_time_us']:.3f}")
