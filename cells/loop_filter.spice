@@ -1,39 +1,39 @@
 .subckt loop_filter vdd vss vctrl hold
 
-xr vctrl zero vss sky130_fd_pr__res_high_po w=1.41 l=5.748 $ 1.6 kOhm, same poly and width as the bias resistor
+xr vctrl zero vss sky130_fd_pr__res_high_po w=1.41 l=7.28 $ 1.95 kOhm, same poly and width as the bias resistor
 
-* C1, VARACTORS AND MIM TO VDD
+* C1 AND C2, MIM TO VDD
 * The loads see vdd minus vctrl, so C1 and C2 hold vctrl against vdd and a supply step moves
-* vctrl with it. Each varactor has its gate on vdd and its well on the filter node, which keeps
-* it in accumulation over vctrl 0.5 to 1.3 V. The varactors share one well, whose junction to the
-* substrate stays on vss; a separate well each would double it and the lag of vctrl behind vdd.
-xc1v vdd zero vss sky130_fd_pr__cap_var_lvt w=1000 l=8 vm=12 $ twelve equal varactors by the kit's own multiplier, which evaluates the model once; gate on vdd, well on zero
-xc1m0 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ bottom plate on vdd, so its own parasitic is on vdd too
-xc1m1 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m2 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m3 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m4 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m5 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m6 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m7 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m8 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m9 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m10 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m11 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m12 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m13 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m14 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m15 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m16 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m17 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m18 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-xc1m19 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of twenty MIM plates over the varactors
-
-cwell zero vss 8.3p $ junction of one well, about 1000 x 120 um, shared by the twelve varactors, at 0.8 V reverse bias
-
-* C2
-xc2m0 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8 $ one of two plates, 12 pF in all, pole near 8 MHz with R
-xc2m1 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8 $ one of two plates, 12 pF in all, pole near 8 MHz with R
+* vctrl with it. Every plate has its bottom plate on vdd. C1 is MIM alone, because a varactor's
+* well leaks about 57 pA for each pF of varactor into the zero node at 125 C, against about 1 nA
+* that the filter may draw in lock.
+xc1m0 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates, 246 pF in all, zero near 0.33 MHz with R
+xc1m1 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
+xc1m2 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
+xc1m3 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
+xc1m4 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
+xc1m5 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
+xc1m6 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
+xc1m7 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
+xc1m8 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
+xc1m9 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
+xc1m10 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
+xc1m11 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
+xc1m12 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
+xc1m13 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
+xc1m14 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
+xc1m15 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
+xc1m16 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
+xc1m17 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
+xc1m18 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
+xc1m19 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
+xc1m20 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
+xc1m21 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
+xc1m22 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
+xc1m23 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
+xc1m24 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
+xc2m0 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7 $ one of two plates, 5.4 pF in all, pole near 15 MHz with R
+xc2m1 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7 $ one of two plates of C2
 
 * HOLD COMPLEMENT
 xphold hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, hold is slow
@@ -74,10 +74,10 @@ xpoffm pmir hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as
 * clamped to vss, which keeps every switch defined at DC and reverse-biases the lvt pfets; only
 * the regular nfets leak into the filter. The wide pair charges C1 on the zero node directly, and
 * the narrow pair ties vctrl, so R is shorted while hold.
-xnhz zero hold preset vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ regular threshold for low leakage at 125 C
-xphz zero hold_b preset vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ about 100 Ohm with xnhz, so C1 settles well inside 3 us
-xnhv vctrl hold preset vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one tenth of xnhz for C2
-xphv vctrl hold_b preset vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xphz, one tenth
+xnhz zero hold preset vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ regular threshold and no wider than the settling needs, since its leakage is most of the filter's at 125 C
+xphz zero hold_b preset vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ about 400 Ohm with xnhz, 0.1 us on C1
+xnhv vctrl hold preset vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one tenth of xnhz, C2 is small
+xphv vctrl hold_b preset vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xphz, one tenth
 xnclamp preset hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the preset node at vss while hold is low
 
 * WIRE LOADS

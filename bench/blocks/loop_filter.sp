@@ -1,4 +1,4 @@
-loop_filter block bench: hold settling to the preset from either rail, leakage at 1.3 V, and C1 over vctrl
+loop_filter block bench: hold settling to the preset from either rail, DC current with hold low, and C1 over vctrl
 
 .param start=0
 .option method=trap reltol=1e-4
@@ -11,11 +11,23 @@ xbuf_hold hold_src 0 0 vdd vdd hold sky130_fd_sc_hd__buf_4
 xlf vdd 0 vctrl hold loop_filter
 cw_vctrl vctrl 0 20f
 
-* SECOND FILTER WITH HOLD LOW, FOR LEAKAGE AT 1.3 V AND FOR ITS CAPACITANCE
+* FILTERS WITH HOLD LOW
+* One is ramped for its capacitance. Five more are held at fixed control voltages, so that their
+* operating points give the filter's DC current, which the pump must supply in lock.
 vlow_src low_src 0 0
 xbuf_low low_src 0 0 vdd vdd low sky130_fd_sc_hd__buf_4
-vleak vctrl_leak 0 pwl(0 1.3 1 1.3)
-xlf_leak vdd 0 vctrl_leak low loop_filter
+vramp vctrl_ramp 0 pwl(0 1.3 1 1.3)
+xlf_ramp vdd 0 vctrl_ramp low loop_filter
+vdc0 vctrl_dc0 0 0.5
+vdc1 vctrl_dc1 0 0.7
+vdc2 vctrl_dc2 0 0.9
+vdc3 vctrl_dc3 0 1.1
+vdc4 vctrl_dc4 0 1.3
+xlf_dc0 vdd 0 vctrl_dc0 low loop_filter
+xlf_dc1 vdd 0 vctrl_dc1 low loop_filter
+xlf_dc2 vdd 0 vctrl_dc2 low loop_filter
+xlf_dc3 vdd 0 vctrl_dc3 low loop_filter
+xlf_dc4 vdd 0 vctrl_dc4 low loop_filter
 
 * Every run starts with vctrl and the zero node at a share of vdd, so a cold start begins at vdd.
 .ic v(vctrl)={start*vdd} v(xlf.zero)={start*vdd}
@@ -49,10 +61,19 @@ while k < 2
   let k = k + 1
 end
 
-* LEAKAGE WITH HOLD LOW AND VCTRL AT 1.3 V, FROM THE LAST RUN
-let ileak = 1
-meas tran ileak avg i(vleak) from=5.8u to=6u
-let leak = abs(ileak)*1e9
+* DC CURRENT WITH HOLD LOW, FROM THE LAST RUN
+* Positive where the filter draws current out of vctrl, as a pump's down current would.
+let idc = vector(5)*0
+let j = 0
+foreach source vdc0 vdc1 vdc2 vdc3 vdc4
+  let drawn = 1
+  meas tran drawn avg i($source) from=5.8u to=6u
+  if drawn = 1
+    let failed = 1
+  end
+  let idc[j] = -drawn*1e9
+  let j = j + 1
+end
 
 * SETTLING AND LEAKAGE FIGURES
 if failed = 0
@@ -66,24 +87,34 @@ if failed = 0
   echo "hold_settle_from_low_ns = $&s1"
   let worst = vecmax(settle)
   echo "hold_settle_ns = $&worst"
-  echo "leak_at_1v3_na = $&leak"
+  let i0 = idc[0]
+  let i1 = idc[1]
+  let i2 = idc[2]
+  let i3 = idc[3]
+  let i4 = idc[4]
+  echo "filter_current_0v5_na = $&i0"
+  echo "filter_current_0v7_na = $&i1"
+  echo "filter_current_0v9_na = $&i2"
+  echo "filter_current_1v1_na = $&i3"
+  echo "filter_current_1v3_na = $&i4"
+  let largest = vecmax(abs(idc))
+  echo "filter_current_max_na = $&largest"
 else
   echo "loop_filter bench: a measure failed, so no figure is printed"
 end
 
 * FILTER CAPACITANCE OVER VCTRL
-* The leakage filter's vctrl is ramped by 1 V in 100 us, so its current is the capacitance at
-* vctrl times 10 kV/s, and the zero node lags by only 16 mV. An ac run would need an operating
-* point with the held filter floating, which a Newton step can throw far enough to overflow
-* the varactor model.
-alter @vleak[pwl] = [ 0 0.4 100u 1.4 ]
+* The ramped filter's vctrl moves by 1 V in 100 us, so its current is the capacitance at vctrl
+* times 10 kV/s, and the zero node lags by a few millivolts. An ac run would need an operating
+* point with the held filter floating.
+alter @vramp[pwl] = [ 0 0.4 100u 1.4 ]
 tran 100n 100u 0 100n
 let ctotal = vector(5)*0
 let j = 0
 foreach volts 0.5 0.7 0.9 1.1 1.3
   let when = ($volts - 0.4)*100u
   let ramp_current = -1
-  meas tran ramp_current find i(vleak) at=$&when
+  meas tran ramp_current find i(vramp) at=$&when
   let ctotal[j] = abs(ramp_current)/1e4*1e12
   let j = j + 1
 end
