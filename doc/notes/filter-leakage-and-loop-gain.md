@@ -129,6 +129,11 @@ and 0.88 it is 0.058, 0.050 and 0.049 (model, same sweep), over the specificatio
 the new pump's gain at the null comes out above about 0.9, R must come down in proportion, which
 moves the margin and the lock time little.
 
+Until the benches and the RTL move to code 3, the loop runs this filter at code 1. With the measured
+gains that gives a highest ratio of 0.025, 0.025 and 0.031, a lowest bandwidth of 1.21, 0.96 and
+1.47 MHz and a lowest margin of 64.9, 65.6 and 62.7 degrees at tt, ss_hot and ff_cold, and at 50 MHz
+a lock in 18.97, 18.99 and 17.59 us (model, same files).
+
 ### Supply pushing
 
 `signoff sim signoff/pll.toml supply --corner tt --samples 0` (schematic) gives 1.58 % for the
