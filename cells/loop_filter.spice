@@ -5,7 +5,7 @@ xr vctrl zero vss sky130_fd_pr__res_high_po w=1.41 l=7.28 $ 1.95 kOhm, same poly
 * C1 AND C2, MIM TO VDD
 * The loads see vdd minus vctrl, so C1 and C2 hold vctrl against vdd and a supply step moves
 * vctrl with it. Every plate has its bottom plate on vdd. C1 is MIM alone, because a varactor's
-* well leaks about 57 pA for each pF of varactor into the zero node at 125 C, against about 1 nA
+* well leaks about 57 pA for each pF of varactor into the zero node at 125 C, against the 0.5 nA
 * that the filter may draw in lock.
 xc1m0 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates, 246 pF in all, zero near 0.33 MHz with R
 xc1m1 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1

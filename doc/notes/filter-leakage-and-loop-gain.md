@@ -34,8 +34,8 @@ combined models) has no ps2nw model, and the instance stops every run with "unkn
 ### Cause
 
 The junction's reverse current scales with the well's area, so it scales with the varactor
-capacitance, about 57 pA for each pF at 125 C. The 1 nA or so that the filter may draw in lock
-would allow under 20 pF of varactor.
+capacitance, about 57 pA for each pF at 125 C. The 0.5 nA that the filter may draw in lock would
+allow under 10 pF of varactor, with the hold switches' leakage on top.
 
 ### Fix
 
