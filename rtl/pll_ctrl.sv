@@ -201,7 +201,7 @@ module pll_ctrl (
             pd   <= 1'b1;
             hold <= 1'b1;
             band <= 3'd4;
-            icp  <= 2'd1;
+            icp  <= 2'd3;
             code <= 6'd32;
             lock <= 1'b0;
         end else begin

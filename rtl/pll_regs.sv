@@ -46,7 +46,7 @@ module pll_regs #(
             auto_duty     <= 1'b1;
             relock        <= 1'b0;
             band_override <= 3'd4;
-            icp           <= 2'd1;
+            icp           <= 2'd3;
             duty_override <= 6'd32;
             lost_lock     <= 1'b0;
         end else begin

@@ -587,7 +587,7 @@ async def registers(dut):
 
     expect("CTRL after reset", await bench.read(CTRL), CTRL_RESET)
     expect("BAND override after reset", await bench.read(BAND), 4, 0x7)
-    expect("ICP after reset", await bench.read(ICP), 1)
+    expect("ICP after reset", await bench.read(ICP), 3)
     expect("DUTY override after reset", await bench.read(DUTY), 32, 0x3F)
     expect("COUNT after reset", await bench.read(COUNT), 0)
 

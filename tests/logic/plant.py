@@ -15,7 +15,7 @@ class LoopPlant:
     present control voltages. Bands change only with hold asserted, where the loop is open.
     """
 
-    def __init__(self, parameters, f_ref, vctrl=None, band=4, icp_code=1):
+    def __init__(self, parameters, f_ref, vctrl=None, band=4, icp_code=3):
         self.parameters = parameters
         self.f_ref = f_ref
         start = parameters.vdd if vctrl is None else vctrl
