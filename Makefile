@@ -3,17 +3,35 @@ CORNER := tt
 PYTHON := python3
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all deps loop test pytest signoff vco pump duty divider plots crossings model-params clean
+.PHONY: all deps loop noise test pytest signoff vco pump duty divider plots crossings model-params clean
 
 all: loop
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
+# WATCHED BENCH RUNS
+# signoff shows a command bench's output only when the run ends, so the bench's own progress log is
+# followed while it runs. signoff's rows are printed whatever they read and make test judges them,
+# so the target fails only where the bench did not finish.
+define watched
+	@mkdir -p build doc/img; rm -f $(2)/progress.log; \
+	$(SIM) $(1) --corner $(CORNER) > build/$(1)_$(CORNER).txt 2>&1 & sim=$$!; \
+	tail -n +1 -F --pid=$$sim $(2)/progress.log 2>/dev/null; \
+	wait $$sim; cat build/$(1)_$(CORNER).txt; \
+	if [ -f $(2)/$(3) ]; then cp $(2)/$(3) doc/img/$(3) && echo "plot copied to doc/img/$(3)"; fi; \
+	grep -qx finished $(2)/progress.log 2>/dev/null || { echo "$(1): the run did not finish, see $(2)"; exit 1; }
+endef
+
 # CLOSED LOOP AT TYPICAL
+LOOP_RUN = build/signoff/pll.sim.loop/spec/loop/$(CORNER)
 loop: deps
-	$(SIM) loop --corner $(CORNER)
-	cp build/signoff/pll.sim.loop/spec/loop/$(CORNER)/lock_transient.png doc/img/lock_transient.png
+	$(call watched,loop,$(LOOP_RUN),lock_transient.png)
+
+# PHASE NOISE BY SOURCE
+NOISE_RUN = build/signoff/pll.sim.noise/spec/noise/$(CORNER)
+noise: deps
+	$(call watched,noise,$(NOISE_RUN),phase_noise.png)
 
 # TESTS AND SIGN-OFF
 test: deps pytest signoff

@@ -5,23 +5,17 @@ import re
 import resource
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from bench import measure
+from bench.spice import (DIVIDE, F_OUT, F_REF, FAILURE, FINISHED, ICP_CODE, REF_EDGE, ROOT, Corner, SimulationError,
+                         band_controls, deck, duty_controls, kit_buffer, logic_levels, output_loads, printed_value,
+                         pump_controls, run_ngspice, supplies)
 from model.loop import COUNT_CYCLES, curves, lock_point, pick_band
 
-ROOT = Path(__file__).resolve().parent.parent
-
 # OPERATING POINT
-F_OUT = 800e6
-F_REF = 100e6
-DIVIDE = 8
 PHASE_STEP = 500e-12
-REF_EDGE = 100e-12
-ICP_CODE = 1                 # 40 uA
-DUTY_CODE = 32               # untrimmed
 CMP_DIVIDE = 8               # comparator clock is the reference over 8
 
 # RUN LENGTHS, BY COUNT
@@ -46,10 +40,6 @@ SETTLED_LOOKS = 3
 MODEL_CYCLES = 50
 MAX_STEP_PS = 20
 
-LEAVES = ("bias", "pfd", "charge_pump", "loop_filter", "replica_bias", "delay_cell", "d2s",
-          "dcc", "duty_detector", "comparator", "tspc_div2", "retimer")
-LEVELS = ("ring", "divider", "pll_core")
-
 # Nets preset before the first step: vctrl and the filter's inner node, and a kick for the ring.
 # Every divider stage starts high, so fb_clk first rises on the eighth ring cycle and not at once.
 FILTER_INNER = "zero"        # the node between the filter's R and C1
@@ -70,78 +60,24 @@ EDGE_PROBES = ("v(ref)", "v(fb_clk)")
 # A paused transient prints these, and only these may pass as normal
 PAUSE_LINES = re.compile(r"(?i)^\s*(doAnalyses: pause requested|(run )?simulation interrupted)\s*$")
 BREAKPOINT = re.compile(r"condition met: stop\s+when time >")
-FAILURE = re.compile(r"(?im)^\s*(error|simulation interrupted|doAnalyses:|tran simulation\(s\) aborted)")
 
 
-class SimulationError(RuntimeError):
-    pass
+# PRESETS
+
+def behavioural_ic(corner, ring):
+    # The stand-in ring integrates its phase on a capacitor, which has no DC solution unless held.
+    return f" v({ring}.phase)=0" if "ring" in corner.behavioural else ""
 
 
-# CORNER
-
-class Corner:
-    def __init__(self, environ):
-        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
-                                     "SIGNOFF_CORNER") if not environ.get(name)]
-        if missing:
-            raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
-        self.name = environ["SIGNOFF_CORNER"]
-        self.folder = Path(environ["SIGNOFF_DIR"])
-        self.header = Path(environ["SIGNOFF_HEADER"])
-        self.vdd = float(environ["SIGNOFF_VDD"])
-        self.behavioural = [name for name in environ.get("LOOP_BEHAVIOURAL", "").split(",") if name]
-        unknown = set(self.behavioural) - set(LEAVES) - set(LEVELS)
-        if unknown:
-            raise SimulationError(f"no behavioural stand-in named {', '.join(sorted(unknown))}")
-        self.netlist = self.folder / "loop_cells.spice"
-        self.netlist.write_text(strip_subcircuits(Path(environ["SIGNOFF_NETLIST"]).read_text(),
-                                                  self.behavioural))
-        (self.folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-
-    def behavioural_ic(self, ring):
-        # The stand-in ring integrates its phase on a capacitor, which has no DC solution unless held.
-        return f" v({ring}.phase)=0" if "ring" in self.behavioural else ""
-
-    def preset_states(self, vdd):
-        high, low = [], []
-        if "divider" not in self.behavioural:
-            high += DIVIDER_HIGH
-            low += DIVIDER_STATE_LOW
-        if "pfd" not in self.behavioural:
-            high += PFD_IDLE_HIGH
-            low += PFD_IDLE_LOW
-        return "".join(f" v({node})={vdd}" for node in high) + "".join(f" v({node})=0" for node in low)
-
-    def includes(self, levels):
-        lines = [f".include {self.header}", f".include {self.netlist}"]
-        for name in self.behavioural:
-            if name in LEAVES:
-                lines.append(f".include {ROOT / 'bench' / 'behavioural' / (name + '.spice')}")
-        for name in levels:
-            folder = ROOT / "bench" / "behavioural" if name in self.behavioural else ROOT / "cells"
-            lines.append(f".include {folder / (name + '.spice')}")
-        return "\n".join(lines)
-
-
-def strip_subcircuits(text, names):
-    for name in names:
-        text = re.sub(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n?", "", text)
-    return text
-
-
-def run_ngspice(corner, name, deck):
-    path = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
-    path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", path.name, "-o", log.name], cwd=corner.folder,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = log.read_text(errors="replace") if log.exists() else ""
-    failed = FAILURE.search(text)
-    if result.returncode != 0 or failed:
-        raise SimulationError(f"{name}: ngspice failed, see {log}")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+def preset_states(corner, vdd):
+    high, low = [], []
+    if "divider" not in corner.behavioural:
+        high += DIVIDER_HIGH
+        low += DIVIDER_STATE_LOW
+    if "pfd" not in corner.behavioural:
+        high += PFD_IDLE_HIGH
+        low += PFD_IDLE_LOW
+    return "".join(f" v({node})={vdd}" for node in high) + "".join(f" v({node})=0" for node in low)
 
 
 # PAUSED TRANSIENTS
@@ -264,58 +200,24 @@ def ring_edges(session, probe, level, start, cycles, f_guess):
                           f"expected {cycles + 1}")
 
 
-# LOGIC LEVELS
-
-def kit_buffer(name, net_in, net_out, supply):
-    return f"x{name} {net_in} 0 0 {supply} {supply} {net_out} sky130_fd_sc_hd__buf_2"
-
-
-def logic_levels(vdd, controls):
-    # Static controls share one low and one high kit buffer, to keep the runs short.
-    lines = [
-        "vlow low_in 0 0",
-        f"vhigh high_in 0 {vdd}",
-        kit_buffer("blow", "low_in", "logic_low", "vdig"),
-        kit_buffer("bhigh", "high_in", "logic_high", "vdig"),
-    ]
-    return lines + [f"r{net} {'logic_high' if level else 'logic_low'} {net} 1" for net, level in controls.items()]
-
-
-def band_controls(band):
-    return {f"band{bit}": band >> bit & 1 for bit in range(3)}
-
-
 # HOLD VOLTAGE
 
 def hold_deck(corner):
-    return "\n".join([
-        "* loop filter with hold asserted",
-        corner.includes([]),
-        f"vdd vdd 0 {corner.vdd}",
-        f"vdig vdig 0 {corner.vdd}",
+    body = [
+        *supplies(corner.vdd),
         *logic_levels(corner.vdd, {"hold": 1}),
         "xfilter vdd 0 vctrl hold loop_filter",
         # Started from mid-supply, the operating point needs no gmin stepping, which takes the
         # varactors' models out of range on the way.
         f".nodeset v(vctrl)={corner.vdd / 2} v(xfilter.{FILTER_INNER})={corner.vdd / 2}",
-        ".control",
-        "op",
-        "let held = v(vctrl)",
-        'echo "hold_voltage = $&held"',
-        ".endc",
-        ".end",
-    ])
+    ]
+    return deck("* loop filter with hold asserted", corner, [], body,
+                ["op", "let held = v(vctrl)", 'echo "hold_voltage = $&held"'])
 
 
 def parse_hold(text, vdd):
     """The one hold voltage that the hold deck printed, checked to lie between the rails."""
-    values = re.findall(r"(?m)^hold_voltage = (\S+)\s*$", text)
-    if len(values) != 1:
-        raise measure.MeasureError(f"{len(values)} hold voltages printed, expected 1")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise measure.MeasureError(f"hold voltage {values[0]!r} is not a number") from None
+    value = printed_value(text, "hold_voltage")
     if not 0 < value < vdd:
         raise measure.MeasureError(f"hold voltage {value:g} V lies outside the supply")
     return value
@@ -327,15 +229,6 @@ def hold_voltage(corner):
 
 
 # WHOLE LOOP DECKS
-
-def output_loads():
-    return [
-        "xload_main clk_out 0 0 vdig vdig load_main sky130_fd_sc_hd__clkbuf_16",
-        "xload_tap clk90_out 0 0 vdig vdig load_tap sky130_fd_sc_hd__clkbuf_16",
-        "cwire_main clk_out 0 50f",
-        "cwire_tap clk90_out 0 50f",
-    ]
-
 
 def open_core(folder):
     # pll_core with the pump driving a second loop filter, so the ring holds its preset vctrl while
@@ -378,9 +271,8 @@ def core_deck(corner, band, vctrl, ref_delay, stop, probes, opened=False, hold=F
         f"vcmp cmp_in 0 pulse(0 {vdd} {ref_delay + period} {REF_EDGE} {REF_EDGE} {cmp_period / 2 - REF_EDGE} {cmp_period})",
         kit_buffer("bcmp", "cmp_in", "cmp_clk", "vdig"),
     ]
-    controls = {"pd": 0, "hold": int(hold), "cmp_swap": 0, **band_controls(band)}
-    controls.update({f"icp{bit}": ICP_CODE >> bit & 1 for bit in range(2)})
-    controls.update({f"code{bit}": DUTY_CODE >> bit & 1 for bit in range(6)})
+    controls = {"pd": 0, "hold": int(hold), "cmp_swap": 0, **band_controls(band), **pump_controls(),
+                **duty_controls()}
     lines += logic_levels(vdd, controls)
     lines += [
         "xcore vip 0 pd ref hold band2 band1 band0 icp1 icp0 code5 code4 code3 code2 code1 code0",
@@ -389,8 +281,8 @@ def core_deck(corner, band, vctrl, ref_delay, stop, probes, opened=False, hold=F
         *output_loads(),
 
         ".ic " + " ".join(f"v({node})={vctrl}" for node in presets)
-        + f" v({RING_KICK[0]})={vdd} v({RING_KICK[1]})={vctrl}" + corner.preset_states(vdd)
-        + corner.behavioural_ic("xcore.xring"),
+        + f" v({RING_KICK[0]})={vdd} v({RING_KICK[1]})={vctrl}" + preset_states(corner, vdd)
+        + behavioural_ic(corner, "xcore.xring"),
         ".save " + " ".join(probes),
         ".option method=trap klu",
         f".tran 5p {stop} 0 {MAX_STEP_PS}p",
@@ -434,6 +326,7 @@ def choose_band(corner, vhold):
                                               RING_SETTLE_CYCLES, RING_COUNT_CYCLES, hold=True)
         cpu += used
         counts[band] = band_count(at_vhold[band], F_REF)
+        corner.progress(f"band {band} at the hold voltage: {at_vhold[band] / 1e6:.1f} MHz, count {counts[band]}")
         if counts[band] < COUNT_CYCLES:
             break
         f_guess = at_vhold[band] / BAND_STEP_MAX
@@ -453,6 +346,7 @@ def vctrl_for(corner, band, vhold, f_vhold):
                                      OPEN_SETTLE_CYCLES, OPEN_COUNT_CYCLES, opened=True)
         cpu += used
         points.append((vctrl, f_out))
+        corner.progress(f"loop opened after the pump: vctrl {vctrl:.4f} V, {f_out / 1e6:.3f} MHz")
         (v1, f1), (v2, f2) = points[-2], points[-1]
         slope = (np.log(f2) - np.log(f1)) / (v2 - v1)
         if slope >= 0:
@@ -549,6 +443,7 @@ def closed_loop(corner, band, vctrl, ref_delay, tag):
             errors = measure.edge_errors(reference, feedback)
             if len(reference) != cycles:
                 raise SimulationError(f"{len(reference)} reference edges by {cycles} periods")
+            corner.progress(f"closed loop: {cycles} reference cycles, error {errors[-1] * 1e12:.2f} ps")
             if settled(errors):
                 break
         wave = session.read(list(LOOP_PROBES))
@@ -604,7 +499,7 @@ def model_error_pct(transistor, model, cycles=MODEL_CYCLES):
 
 def compare_model(corner, band, vctrl_preset, vctrl_start, vzero_start, errors):
     # Both names belong to the model's own scripts.
-    from bench.model import measure_parameters
+    from bench.parameters import measure_parameters
     from model.loop import correction_sequence
 
     parameters = measure_parameters(corner)
@@ -647,6 +542,7 @@ def main():
     cpu = {}
 
     vhold, cpu["hold"] = hold_voltage(corner)
+    corner.progress(f"hold voltage {vhold:.4f} V")
     band, counts, at_vhold, cpu["bands"] = choose_band(corner, vhold)
     measure.figure("vhold_v", vhold)
     for code, f_band in at_vhold.items():
@@ -660,6 +556,7 @@ def main():
     # comes at the same time and the reference leads it by the phase step.
     ref_delay = first_fb_edge - PHASE_STEP - ref_lag
 
+    corner.progress(f"closed loop in band {band} from vctrl {vctrl:.4f} V, a {PHASE_STEP * 1e12:.0f} ps step")
     wave, cpu["loop"] = closed_loop(corner, band, vctrl, ref_delay, "main")
     reference, errors, phase_error, drift, power = lock_figures(wave, corner.vdd)
     vctrl_start, vzero_start = start_state(wave, reference)
@@ -691,6 +588,7 @@ def main():
         raise SimulationError(f"behavioural stand-ins in use ({', '.join(corner.behavioural)}): "
                               "a debugging run, not a transistor result")
 
+    corner.progress("model against transistors: block runs for the model's parameters")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     model_band, shift, error_pct = compare_model(corner, band, vctrl, vctrl_start, vzero_start, errors)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -699,6 +597,7 @@ def main():
     measure.figure("model_lock_shift_mv", shift * 1e3)
     measure.figure("model_error_pct", error_pct)
     measure.figure("total_cpu_min", sum(cpu.values()) / 60)
+    corner.progress(FINISHED)
 
 
 if __name__ == "__main__":

@@ -1,22 +1,17 @@
 import json
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from bench import measure
-from bench.loop import (F_REF, REF_EDGE, SimulationError, Corner, band_controls, kit_buffer, logic_levels,
-                        output_loads, run_ngspice)
-
-ROOT = Path(__file__).resolve().parent.parent
-
-# OPERATING POINT
-F_OUT = 800e6
-ICP_CODE = 1
-DUTY_CODE = 32
+from bench.parameters import measure_parameters
+from bench.spice import (DUTY_PINS, F_OUT, F_REF, FINISHED, ICP_CODE, REF_EDGE, Corner, SimulationError,
+                         band_controls, cpu_seconds, deck, duty_controls, kit_buffer, logic_levels, printed_value,
+                         pump_controls, ring_with_loads, run_ngspice, supplies)
+from model.loop import lock_point
 
 # RING RUNS, BY COUNT
 STEPS_PER_CYCLE = 200
@@ -40,8 +35,7 @@ EDGE_NOISE_START = 1e4
 EDGE_NOISE_STOP = 1e11
 PUMP_CYCLES = 4
 
-# CODES AND PRESETS
-CODE_BITS = 6
+# PRESETS
 DIVIDER_STAGES = 3
 DIVIDER_HIGH = ("xdivider.half", "xdivider.quarter", "fb_clk")
 DIVIDER_STATE_LOW = ("xdivider.xhalf.state", "xdivider.xquarter.state", "xdivider.xeighth.state")
@@ -50,54 +44,25 @@ DIVIDER_STATE_LOW = ("xdivider.xhalf.state", "xdivider.xquarter.state", "xdivide
 # RING WITH ITS LOADS
 
 def ring_deck(corner, band, vctrl, stop, step, data, probes, kicks=(), extra=()):
-    """The ring as in pll_core: every stage drives a converter, the main and tap converters drive
-    their correctors and output loads, the stage-2 converter drives the divider."""
     vdd = corner.vdd
-    controls = {"pd": 0, **band_controls(band)}
-    controls.update({f"code{bit}": DUTY_CODE >> bit & 1 for bit in range(CODE_BITS)})
-    codes = " ".join(f"code{bit}" for bit in reversed(range(CODE_BITS)))
-    lines = [
-        "* ring with its loads",
-        corner.includes(["ring", "divider"]),
-        f"vdd vdd 0 {vdd}",
-        f"vdig vdig 0 {vdd}",
-        f"vctrl vctrl 0 {vctrl}",
-        *logic_levels(vdd, controls),
-        "xring vdd 0 pd vctrl band2 band1 band0 o1p o1n o2p o2n o3p o3n o4p o4n ring",
-        "xd2s_main vdd 0 o1p o1n clk_main d2s",
-        "xd2s_div vdd 0 o2p o2n clk_div d2s",
-        "xd2s_tap vdd 0 o3p o3n clk_tap d2s",
-        "xd2s_dummy vdd 0 o4p o4n clk_dummy d2s",
-        "xdivider vdd 0 clk_div fb_clk fb_quad divider",
-        f"xdcc_main vdd 0 clk_main {codes} clk_out dcc",
-        f"xdcc_tap vdd 0 clk_tap {codes} clk90_out dcc",
-        "xdetector vdd 0 clk_out avg ref_half duty_detector",
-        *output_loads(),
-        *[f"cw_{net} {net} 0 5f" for net in ("clk_main", "clk_div", "clk_tap", "clk_dummy", "fb_clk", "fb_quad")],
-    ]
+    body = [*supplies(vdd), *ring_with_loads(vdd, vctrl, band)]
     if kicks:
         # Each kick is a triangle of current into o1p, so its charge is exactly known.
         points = ["0 0"]
         for at, charge in kicks:
             peak = charge / KICK_HALF_WIDTH
             points += [f"{at - KICK_HALF_WIDTH:.6e} 0", f"{at:.6e} {peak:.6e}", f"{at + KICK_HALF_WIDTH:.6e} 0"]
-        lines.append(f"ikick 0 o1p pwl({' '.join(points)})")
-    lines += list(extra)
-    lines += [
+        body.append(f"ikick 0 o1p pwl({' '.join(points)})")
+    body += [
+        *extra,
         f".ic v(o1p)={vdd} v(o1n)={vctrl}"
         + "".join(f" v({node})={vdd}" for node in DIVIDER_HIGH)
         + "".join(f" v({node})=0" for node in DIVIDER_STATE_LOW),
         ".option method=trap klu",
         f".tran {step / 4:.4e} {stop:.6e} 0 {step:.4e}",
-        ".control",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {data} {' '.join(probes)}",
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines)
+    return deck("* ring with its loads", corner, ["ring", "divider"], body,
+                ["run", f"wrdata {data} {' '.join(probes)}"])
 
 
 RING_PROBES = ("v(o1p)", "v(o1n)", "v(o4p)", "v(o4n)", "v(clk_main)", "v(clk_out)")
@@ -289,12 +254,8 @@ def cell_noise_deck(corner, band, vctrl, bias):
     """One delay cell with every pin held at the ring's voltages at each bias point, the replica
     bias making vbn, and the noise current into each held output read through a current sensor."""
     vdd = corner.vdd
-    points = len(bias["outp"])
-    lines = [
-        "* delay cell noise across the cycle",
-        corner.includes([]),
-        f"vdd vdd 0 {vdd}",
-        f"vdig vdig 0 {vdd}",
+    body = [
+        *supplies(vdd),
         f"vctrl vctrl 0 {vctrl} ac 1",
         *logic_levels(vdd, {"pd": 0, **band_controls(band)}),
         "xbias vdd 0 pd vctrl vbn replica_bias",
@@ -307,17 +268,15 @@ def cell_noise_deck(corner, band, vctrl, bias):
         "hsense_p sense_p 0 voutp 1",
         "hsense_n sense_n 0 voutn 1",
         "esense_d sense_d 0 sense_p sense_n 1",
-        ".control",
-        "set filetype=ascii",
     ]
+    control = ["set filetype=ascii"]
     plot = 1
-    for k in range(points):
-        lines += [f"alter v{pin} dc = {bias[pin][k]:.6f}" for pin in ("inp", "inn", "outp", "outn")]
+    for k in range(len(bias["outp"])):
+        control += [f"alter v{pin} dc = {bias[pin][k]:.6f}" for pin in ("inp", "inn", "outp", "outn")]
         for output in CELL_OUTPUTS:
-            lines += noise_command(f"sense_{output}", "vctrl", f"cell_{k}_{output}.raw", plot)
+            control += noise_command(f"sense_{output}", "vctrl", f"cell_{k}_{output}.raw", plot)
             plot += 2
-    lines += [".endc", ".end"]
-    return "\n".join(lines)
+    return deck("* delay cell noise across the cycle", corner, [], body, control)
 
 
 def read_raw(path):
@@ -412,39 +371,29 @@ def cell_sources(corner, band, vctrl, wave, edges):
 
 
 def read_value(path, name):
-    """A value that ngspice printed as 'name = value'."""
+    """A value that ngspice printed into a file as 'name = value'."""
     path = Path(path)
     if not path.is_file():
         raise measure.MeasureError(f"{path}: no such file")
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", path.read_text())
-    if len(found) != 1:
-        raise measure.MeasureError(f"{path}: {len(found)} values of {name}")
     try:
-        value = float(found[0])
-    except ValueError:
-        raise measure.MeasureError(f"{path}: {name} = {found[0]} is not a number") from None
-    if not math.isfinite(value):
-        raise measure.MeasureError(f"{path}: {name} is not finite")
-    return value
+        return printed_value(path.read_text(), name)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
 
 
 # PUMP AND FILTER
 
 def pump_noise_deck(corner, vctrl):
     vdd = corner.vdd
-    controls = {"pd": 0, "hold": 0, **{f"icp{bit}": ICP_CODE >> bit & 1 for bit in range(2)}}
-    lines = [
-        "* pump and filter noise at lock",
-        corner.includes([]),
-        f"vdd vdd 0 {vdd}",
-        f"vdig vdig 0 {vdd}",
-        *logic_levels(vdd, controls),
+    body = [
+        *supplies(vdd),
+        *logic_levels(vdd, {"pd": 0, "hold": 0, **pump_controls()}),
         "xbias vdd 0 pd ib_cp bias",
         "cw_ib_cp ib_cp 0 5f",
     ]
     for net, level in (("up", vdd), ("up_b", 0), ("dn", vdd), ("dn_b", 0)):
-        lines += [f"v{net}_in {net}_in 0 {level}", kit_buffer(f"b{net}", f"{net}_in", net, "vdig"), f"cw_{net} {net} 0 5f"]
-    lines += [
+        body += [f"v{net}_in {net}_in 0 {level}", kit_buffer(f"b{net}", f"{net}_in", net, "vdig"), f"cw_{net} {net} 0 5f"]
+    body += [
         "xpump vdd 0 ib_cp up up_b dn dn_b icp1 icp0 hold pout charge_pump",
         f"vpout pout 0 {vctrl} ac 1",
         "hpump spump 0 vpout 1",
@@ -454,7 +403,8 @@ def pump_noise_deck(corner, vctrl):
         "ldc fnode fsource 1e6",
         f".nodeset v(fnode)={vctrl} v(xfilter.zero)={vctrl}",
         f"vfsource fsource 0 {vctrl} ac 1",
-        ".control",
+    ]
+    control = [
         "set filetype=ascii",
         "op",
         "let up_current = @m.xpump.xm6.msky130_fd_pr__pfet_01v8[id]",
@@ -466,24 +416,18 @@ def pump_noise_deck(corner, vctrl):
         f"alter vdn_b_in dc = {vdd}",
         *noise_command("spump", "vpout", "pump_off.raw", 3, LOOP_NOISE_PER_DECADE),
         *noise_command("fnode", "vfsource", "filter.raw", 5, LOOP_NOISE_PER_DECADE),
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines)
+    return deck("* pump and filter noise at lock", corner, [], body, control)
 
 
 def pump_on_time_deck(corner, vctrl, stop, data, probes):
     """PFD and pump in lock: both inputs through the kit buffer with the same edge."""
     vdd = corner.vdd
     period = 1 / F_REF
-    controls = {"pd": 0, "hold": 0, **{f"icp{bit}": ICP_CODE >> bit & 1 for bit in range(2)}}
     pulse = f"pulse(0 {vdd} {period / 4} {REF_EDGE} {REF_EDGE} {period / 2 - REF_EDGE} {period})"
-    lines = [
-        "* pump on-time in lock",
-        corner.includes([]),
-        f"vdd vdd 0 {vdd}",
-        f"vdig vdig 0 {vdd}",
-        *logic_levels(vdd, controls),
+    body = [
+        *supplies(vdd),
+        *logic_levels(vdd, {"pd": 0, "hold": 0, **pump_controls()}),
         f"vref ref_src 0 {pulse}",
         "xbref ref_src 0 0 vdig vdig ref sky130_fd_sc_hd__buf_4",
         f"vfb fb_src 0 {pulse}",
@@ -496,15 +440,8 @@ def pump_on_time_deck(corner, vctrl, stop, data, probes):
         ".save all @m.xpump.xm6.msky130_fd_pr__pfet_01v8[id] @m.xpump.xm7.msky130_fd_pr__nfet_01v8[id]",
         ".option method=trap",
         f".tran 1p {stop:.6e} 0 5p",
-        ".control",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {data} {' '.join(probes)}",
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines)
+    return deck("* pump on-time in lock", corner, [], body, ["run", f"wrdata {data} {' '.join(probes)}"])
 
 
 PUMP_PROBES = ("@m.xpump.xm6.msky130_fd_pr__pfet_01v8[id]", "v(ref)", "v(xpfd.refi)")
@@ -571,20 +508,15 @@ WANDER_TOP = 1e8
 
 def edge_deck(corner, common_mode):
     vdd = corner.vdd
-    codes = " ".join(f"code{bit}" for bit in reversed(range(CODE_BITS)))
-    controls = {f"code{bit}": DUTY_CODE >> bit & 1 for bit in range(CODE_BITS)}
-    lines = [
-        "* edge paths at their switching points",
-        corner.includes([]),
-        f"vdd vdd 0 {vdd}",
-        f"vdig vdig 0 {vdd}",
+    body = [
+        *supplies(vdd),
         f"vhalf half 0 {vdd / 2}",
-        *logic_levels(vdd, controls),
+        *logic_levels(vdd, duty_controls()),
         f"vd2s_ref d2s_inn 0 {common_mode}",
         "xd2s vdd 0 d2s_inp d2s_inn d2s_out d2s",
-        f"xdcc_load vdd 0 d2s_out {codes} load_out dcc",
+        f"xdcc_load vdd 0 d2s_out {DUTY_PINS} load_out dcc",
         "cw_d2s_out d2s_out 0 5f",
-        f"xdcc vdd 0 dcc_in {codes} dcc_out dcc",
+        f"xdcc vdd 0 dcc_in {DUTY_PINS} dcc_out dcc",
         "xload_main dcc_out 0 0 vdig vdig load_main sky130_fd_sc_hd__clkbuf_16",
         "cwire_main dcc_out 0 50f",
         "xdetector vdd 0 dcc_out avg ref_half duty_detector",
@@ -595,7 +527,7 @@ def edge_deck(corner, common_mode):
     ]
     for name, (pin, node) in EDGE_BLOCKS.items():
         start = common_mode if name == "d2s" else vdd / 2
-        lines += [
+        body += [
             f"eerr_{name} err_{name} 0 half {node} {SERVO_GAIN}",
             f"rlp_{name} err_{name} lp_{name} 1e9 noisy=0",
             f"clp_{name} lp_{name} 0 1",
@@ -603,15 +535,14 @@ def edge_deck(corner, common_mode):
             f"v{name} {pin} servo_{name} 0 ac 1",
             f".nodeset v(lp_{name})=0",
         ]
-    lines += [".control", "set filetype=ascii", "op",
-              f"print {' '.join(f'v({node})' for _, node in EDGE_BLOCKS.values())} > edge_levels.txt"]
+    control = ["set filetype=ascii", "op",
+               f"print {' '.join(f'v({node})' for _, node in EDGE_BLOCKS.values())} > edge_levels.txt"]
     plot = 1
     for name, (pin, node) in EDGE_BLOCKS.items():
-        lines += [f"noise v({node}) v{name} dec 10 {EDGE_NOISE_START:g} {EDGE_NOISE_STOP:g}",
-                  f"setplot noise{plot}", f"write edge_{name}.raw"]
+        control += [f"noise v({node}) v{name} dec 10 {EDGE_NOISE_START:g} {EDGE_NOISE_STOP:g}",
+                    f"setplot noise{plot}", f"write edge_{name}.raw"]
         plot += 2
-    lines += [".endc", ".end"]
-    return "\n".join(lines)
+    return deck("* edge paths at their switching points", corner, [], body, control)
 
 
 def white_level(frequency, density, band=WHITE_BAND):
@@ -706,11 +637,20 @@ def measure_sources(corner, band, vctrl):
     }
 
 
-def report(corner, parameters, f_ref, band, vctrl):
-    """Noise runs at the lock point, jitter by source through the model, and the plot."""
+# MAIN
+
+def main():
     import model.noise
     from bench import plot_noise
 
+    corner = Corner(os.environ)
+    p = measure_parameters(corner)
+    p.save(corner.folder / "model_parameters.json")
+    band, vctrl = lock_point(p, F_REF)
+    if vctrl is None:
+        raise SimulationError(f"band {band} cannot reach {F_OUT / 1e6:.0f} MHz from {F_REF / 1e6:.0f} MHz")
+
+    corner.progress(f"noise runs at band {band}, vctrl {vctrl:.4f} V")
     sources = measure_sources(corner, band, vctrl)
     (corner.folder / "noise_sources.json").write_text(json.dumps(sources, indent=1) + "\n")
     measure.figure("isf_rms_ps_per_fc", sources["isf"]["rms_s_per_coulomb"] * 1e-3)
@@ -718,13 +658,24 @@ def report(corner, parameters, f_ref, band, vctrl):
     for name, value in sources["edges"]["jitter_s"].items():
         measure.figure(f"{name}_edge_jitter_ps", value * 1e12)
 
-    result = model.noise.jitter(parameters, f_ref, band, vctrl, sources)
+    result = model.noise.jitter(p, F_REF, band, vctrl, sources, icp_code=ICP_CODE)
     plot_noise.plot(corner.folder / "phase_noise.png", result,
-                    plot_noise.title(parameters, sources, band, vctrl, "the block runs of the model bench"))
+                    plot_noise.title(p, sources, band, vctrl, "the block runs of the noise bench"))
     measure.figure("jitter_rms_ps", result["jitter_rms_ps"])
     for name, value in result["rms_ps"].items():
         measure.figure(f"{name}_jitter_ps", value)
     measure.figure("ring_flicker_share", result["ring_flicker_share"])
     measure.figure("free_ring_dbc_hz_1mhz", result["free_ring_dbc_hz_1mhz"])
-    measure.figure("noise_cpu_s", sum(sources["cpu_s"].values()))
-    return result
+
+    for name, seconds in {**p.notes["cpu_s"], "noise": sum(sources["cpu_s"].values())}.items():
+        measure.figure(f"{name}_cpu_s", seconds)
+    measure.figure("total_cpu_min", cpu_seconds() / 60)
+    corner.progress(FINISHED)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError, ValueError, OSError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        sys.exit(1)

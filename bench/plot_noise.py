@@ -5,9 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
+from bench.spice import F_REF, ICP_CODE
 from model import loop, noise
 
-F_REF = 100e6
 LABELS = {
     "ring": "ring", "pump": "pump", "filter": "filter resistor", "reference_buffer": "reference buffer",
     "pfd": "PFD", "divider": "divider", "d2s_feedback": "D2S to divider", "d2s": "D2S, main",
@@ -57,7 +57,7 @@ def main(argv=None):
     band, vctrl = loop.lock_point(p, F_REF)
     if vctrl is None:
         sys.exit(f"band {band} cannot reach 800 MHz")
-    result = noise.jitter(p, F_REF, band, vctrl, sources)
+    result = noise.jitter(p, F_REF, band, vctrl, sources, icp_code=ICP_CODE)
     plot(args.output, result, title(p, sources, band, vctrl, Path(args.parameters).name))
     for name, value in sorted(result["rms_ps"].items(), key=lambda item: -item[1]):
         print(f"{name} = {value:.3f} ps")

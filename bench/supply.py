@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from bench import measure
-from bench.loop import Corner, SimulationError, run_ngspice
+from bench.spice import Corner, SimulationError, run_ngspice
 from model.loop import COUNT_CYCLES, pick_band
 
 # OPERATING POINT

@@ -3,8 +3,10 @@ import pytest
 
 from bench import measure
 from bench import model as bench_model
-from bench.model import (at_vctrl, fit_filter, interpolate, null_and_gain, pole_frequency, pulse_delay,
-                         quarter_source, read_table, ring_frequency, sweep_references, worst_rows)
+from bench import parameters as bench_parameters
+from bench.model import at_vctrl, sweep_references, worst_rows
+from bench.parameters import (fit_filter, interpolate, null_and_gain, pole_frequency, pulse_delay, quarter_source,
+                              read_table, ring_frequency)
 from tests.test_model_loop import parameters
 
 
@@ -122,10 +124,10 @@ def test_quarter_clock_edges_follow_the_skews():
     times = values[0::2]
     assert all(later >= earlier for earlier, later in zip(times, times[1:]))
     rises = [t for t, v, before in zip(times[1:], values[3::2], values[1::2]) if v > 0.9 and before < 0.9]
-    first = bench_model.FIRST_EDGE
-    assert rises[0] == pytest.approx(first - 1e-9 + bench_model.QUARTER_EDGE)
-    assert rises[2] == pytest.approx(first + bench_model.CYCLE + bench_model.QUARTER_EDGE)
-    assert rises[4] == pytest.approx(first + 2 * bench_model.CYCLE + 1e-9 + bench_model.QUARTER_EDGE)
+    first = bench_parameters.FIRST_EDGE
+    assert rises[0] == pytest.approx(first - 1e-9 + bench_parameters.QUARTER_EDGE)
+    assert rises[2] == pytest.approx(first + bench_parameters.CYCLE + bench_parameters.QUARTER_EDGE)
+    assert rises[4] == pytest.approx(first + 2 * bench_parameters.CYCLE + 1e-9 + bench_parameters.QUARTER_EDGE)
 
 
 # LOCK POINTS AND FIGURES

@@ -76,11 +76,23 @@ The closed loop at typical, with its lock plot in `doc/img/lock_transient.png`:
 
     make loop
 
+The run takes about 20 CPU minutes. While it runs, the target prints the bench's progress: the hold
+voltage, each band's count at that voltage, each run of the loop opened after the pump, and the
+reference cycles and phase error at every look at the closed loop. At the end it prints the rows
+that signoff read from the bench, whether or not they are met, and copies the plot. The target fails
+only when the run does not finish. A row that misses is judged by `make test`.
+
+The phase noise by source at typical, in `doc/img/phase_noise.png`, from the noise bench:
+
+    make noise
+
 The tests, then `signoff run` on every configuration in `signoff/`, then the pending list:
 
     make test
 
-One bench at one corner while designing: `make vco CORNER=ss_hot` (also `pump`, `duty`, `divider`).
+One bench at one corner while designing: `make vco CORNER=ss_hot` (also `pump`, `duty`, `divider`,
+`loop` and `noise`). `make model-params` runs the model bench at the three corners and copies the
+loop parameters that it measured into `tests/cases` for the logic bench.
 
 ## Layout of the repository
 
