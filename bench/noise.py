@@ -406,9 +406,22 @@ def pump_noise_deck(corner, vctrl):
     ]
     control = [
         "set filetype=ascii",
+
+        # each half's DC current at the output, the other half idle
+        "alter vdn_in dc = 0",
+        f"alter vdn_b_in dc = {vdd}",
         "op",
-        "let up_current = @m.xpump.xm6.msky130_fd_pr__pfet_01v8[id]",
-        "print up_current > pump_on_current.txt",
+        "let up_current = i(vpout)",
+        f"alter vdn_in dc = {vdd}",
+        "alter vdn_b_in dc = 0",
+        "alter vup_in dc = 0",
+        f"alter vup_b_in dc = {vdd}",
+        "op",
+        "let down_current = i(vpout)",
+        "print up_current down_current > pump_on_current.txt",
+
+        f"alter vup_in dc = {vdd}",
+        "alter vup_b_in dc = 0",
         *noise_command("spump", "vpout", "pump_on.raw", 1, LOOP_NOISE_PER_DECADE),
         "alter vup_in dc = 0",
         f"alter vup_b_in dc = {vdd}",
@@ -421,43 +434,61 @@ def pump_noise_deck(corner, vctrl):
 
 
 def pump_on_time_deck(corner, vctrl, stop, data, probes):
-    """PFD and pump in lock: both inputs through the kit buffer with the same edge."""
+    """PFD in lock, both inputs through the kit buffer with the same edge. Its up outputs drive one
+    pump and its down outputs another, each with the other half idle and its output held at vctrl
+    through a sense source, so that each output current carries one half's pulses alone."""
     vdd = corner.vdd
     period = 1 / F_REF
     pulse = f"pulse(0 {vdd} {period / 4} {REF_EDGE} {REF_EDGE} {period / 2 - REF_EDGE} {period})"
+    controls = {"pd": 0, "hold": 0, "idle_low": 0, "idle_high": 1, **pump_controls()}
     body = [
         *supplies(vdd),
-        *logic_levels(vdd, {"pd": 0, "hold": 0, **pump_controls()}),
+        *logic_levels(vdd, controls),
         f"vref ref_src 0 {pulse}",
         "xbref ref_src 0 0 vdig vdig ref sky130_fd_sc_hd__buf_4",
         f"vfb fb_src 0 {pulse}",
         "xbfb fb_src 0 0 vdig vdig fb sky130_fd_sc_hd__buf_4",
-        "xbias vdd 0 pd ib_cp bias",
         "xpfd vdd 0 fb ref up up_b dn dn_b pfd",
-        "xpump vdd 0 ib_cp up up_b dn dn_b icp1 icp0 hold pout charge_pump",
-        f"vpout pout 0 {vctrl}",
-        *[f"cw_{net} {net} 0 5f" for net in ("ib_cp", "up", "up_b", "dn", "dn_b", "ref", "fb")],
-        ".save all @m.xpump.xm6.msky130_fd_pr__pfet_01v8[id] @m.xpump.xm7.msky130_fd_pr__nfet_01v8[id]",
+        "xbias_up vdd 0 pd ib_up bias",
+        "xpump_up vdd 0 ib_up up up_b idle_low idle_high icp1 icp0 hold out_up charge_pump",
+        f"vsense_up out_up 0 {vctrl}",
+        "xbias_down vdd 0 pd ib_down bias",
+        "xpump_down vdd 0 ib_down idle_low idle_high dn dn_b icp1 icp0 hold out_down charge_pump",
+        f"vsense_down out_down 0 {vctrl}",
+        *[f"cw_{net} {net} 0 5f" for net in ("ib_up", "ib_down", "up", "up_b", "dn", "dn_b", "ref", "fb")],
         ".option method=trap",
         f".tran 1p {stop:.6e} 0 5p",
     ]
     return deck("* pump on-time in lock", corner, [], body, ["run", f"wrdata {data} {' '.join(probes)}"])
 
 
-PUMP_PROBES = ("@m.xpump.xm6.msky130_fd_pr__pfet_01v8[id]", "v(ref)", "v(xpfd.refi)")
+PUMP_PROBES = ("i(vsense_up)", "i(vsense_down)", "v(ref)", "v(xpfd.refi)")
 
 
 def pulse_charge(time, current, idle_after, period):
-    """Charge of the current pulses above the idle current, per reference cycle."""
+    """Charge of the current pulses above the idle current, per reference cycle, with the pulses
+    taken as positive."""
     window = time >= idle_after
-    time, current = time[window], np.abs(current[window])
+    time, current = time[window], current[window]
     if time[-1] - time[0] < period:
         raise measure.MeasureError("less than one reference cycle to read the on-time from")
     cycles = math.floor((time[-1] - time[0]) / period)
     stop = time[0] + cycles * period
     inside = time <= stop
     idle = np.percentile(current[inside], 10)
-    return np.trapezoid(current[inside] - idle, time[inside]) / cycles
+    charge = np.trapezoid(current[inside] - idle, time[inside]) / cycles
+    if not charge > 0:
+        raise measure.MeasureError("no current pulses of the expected sign")
+    return charge
+
+
+def on_time(time, current, on_current, idle_after, period):
+    """Equivalent on-time of one pump half: its pulses' charge a cycle at the output over its DC
+    current there. Both currents carry the same sign, so a down half reads as an up half."""
+    if not on_current:
+        raise measure.MeasureError("the pump half gives no DC current")
+    oriented = np.asarray(current, dtype=float) * math.copysign(1.0, on_current)
+    return pulse_charge(np.asarray(time, dtype=float), oriented, idle_after, period) / abs(on_current)
 
 
 def pump_sources(corner, vctrl):
@@ -468,9 +499,13 @@ def pump_sources(corner, vctrl):
     wave = measure.read_wrdata(corner.folder / data, PUMP_PROBES)
     cpu += run_ngspice(corner, "noise_pump", pump_noise_deck(corner, vctrl))
 
-    on_current = abs(read_value(corner.folder / "pump_on_current.txt", "up_current"))
-    # The outputs conduct for an equivalent on-time of the up output's charge over its on current.
-    charge = pulse_charge(wave["time"], wave[PUMP_PROBES[0].lower()], period, period)
+    up_current = read_value(corner.folder / "pump_on_current.txt", "up_current")
+    down_current = read_value(corner.folder / "pump_on_current.txt", "down_current")
+    if not (up_current > 0 > down_current):
+        raise measure.MeasureError(f"pump currents {up_current:.3g} A up and {down_current:.3g} A down "
+                                   "do not flow out and in")
+    times = [on_time(wave["time"], wave["i(vsense_up)"], up_current, period, period),
+             on_time(wave["time"], wave["i(vsense_down)"], down_current, period, period)]
     states = {}
     for state in ("on", "off"):
         vectors = read_raw(corner.folder / f"pump_{state}.raw")
@@ -482,7 +517,8 @@ def pump_sources(corner, vctrl):
     frequencies = filter_vectors["frequency"].tolist()
     edges = {"reference_buffer": edge_rate(wave["time"], wave["v(ref)"], corner.vdd / 2, period),
              "pfd_input": edge_rate(wave["time"], wave["v(xpfd.refi)"], corner.vdd / 2, period)}
-    return ({"freq_hz": frequencies, "on_current_a": on_current, "on_time_s": charge / on_current,
+    return ({"freq_hz": frequencies, "on_currents_a": [up_current, -down_current], "on_times_s": times,
+             "on_time_s": float(np.mean(times)),
              "on": states["on"], "off": states["off"]},
             {"freq_hz": frequencies, "vctrl_noise": filter_vectors["onoise_spectrum"].tolist()},
             edges, cpu)

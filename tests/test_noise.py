@@ -298,6 +298,31 @@ def test_pulse_charge():
     time = np.linspace(0, 4 * period, 40001)
     current = np.where((time % period) < 0.2e-9, 40e-6, 1e-9)
     assert bench_noise.pulse_charge(time, current, period, period) == pytest.approx(40e-6 * 0.2e-9, rel=0.02)
+    with pytest.raises(measure.MeasureError):
+        bench_noise.pulse_charge(time, -current, period, period)
+    with pytest.raises(measure.MeasureError):
+        bench_noise.pulse_charge(time[time < 1.5 * period], current[time < 1.5 * period], period, period)
+
+
+def pump_pulses(width, amps, idle=2e-9, period=10e-9):
+    time = np.linspace(0, 4 * period, 40001)
+    return time, np.where((time % period) < width, amps, idle)
+
+
+def test_on_time_of_each_half():
+    up_time, up = pump_pulses(0.2e-9, 40e-6)
+    down_time, down = pump_pulses(0.3e-9, -50e-6, idle=-2e-9)
+    assert bench_noise.on_time(up_time, up, 40e-6, 10e-9, 10e-9) == pytest.approx(0.2e-9, rel=0.02)
+    assert bench_noise.on_time(down_time, down, -50e-6, 10e-9, 10e-9) == pytest.approx(0.3e-9, rel=0.02)
+    assert bench_noise.on_time(up_time, up, 80e-6, 10e-9, 10e-9) == pytest.approx(0.1e-9, rel=0.02)
+
+
+def test_on_time_refuses_a_swapped_sign_or_no_current():
+    time, up = pump_pulses(0.2e-9, 40e-6)
+    with pytest.raises(measure.MeasureError):
+        bench_noise.on_time(time, up, -40e-6, 10e-9, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        bench_noise.on_time(time, up, 0.0, 10e-9, 10e-9)
 
 
 def test_edge_jitter_known_answer():
