@@ -243,11 +243,13 @@ def steady_sensitivity(corner, band, vctrl, period, settled_after):
 CELL_OUTPUTS = ("p", "n", "d")      # current into outp, into outn, and their difference
 
 
-def noise_command(output, source, name, plot, per_decade=1):
-    """One .noise run from NOISE_FREQS[0] to NOISE_FREQS[-1] with every generator kept, written as
-    an ASCII raw file."""
-    return [f"noise v({output}) {source} dec {per_decade} {NOISE_FREQS[0]:g} {NOISE_FREQS[-1]:g} 1",
-            f"setplot noise{plot}", f"write {name}"]
+def noise_command(output, source, name, per_decade=1, band=(NOISE_FREQS[0], NOISE_FREQS[-1]), by_device=True):
+    """One .noise run, with every device's generators kept if asked, its spectra written as an ASCII
+    raw file."""
+    # A noise run leaves its integrated plot current, with its spectra the plot before. Plot names
+    # are not used, because their numbers count the op runs before them too.
+    sweep = f"noise v({output}) {source} dec {per_decade} {band[0]:g} {band[1]:g}" + " 1" * by_device
+    return [sweep, "setplot previous", f"write {name}"]
 
 
 def cell_noise_deck(corner, band, vctrl, bias):
@@ -270,12 +272,10 @@ def cell_noise_deck(corner, band, vctrl, bias):
         "esense_d sense_d 0 sense_p sense_n 1",
     ]
     control = ["set filetype=ascii"]
-    plot = 1
     for k in range(len(bias["outp"])):
         control += [f"alter v{pin} dc = {bias[pin][k]:.6f}" for pin in ("inp", "inn", "outp", "outn")]
         for output in CELL_OUTPUTS:
-            control += noise_command(f"sense_{output}", "vctrl", f"cell_{k}_{output}.raw", plot)
-            plot += 2
+            control += noise_command(f"sense_{output}", "vctrl", f"cell_{k}_{output}.raw")
     return deck("* delay cell noise across the cycle", corner, [], body, control)
 
 
@@ -412,23 +412,24 @@ def pump_noise_deck(corner, vctrl):
         f"alter vdn_b_in dc = {vdd}",
         "op",
         "let up_current = i(vpout)",
+        "print up_current > pump_up_current.txt",
         f"alter vdn_in dc = {vdd}",
         "alter vdn_b_in dc = 0",
         "alter vup_in dc = 0",
         f"alter vup_b_in dc = {vdd}",
         "op",
         "let down_current = i(vpout)",
-        "print up_current down_current > pump_on_current.txt",
+        "print down_current > pump_down_current.txt",
 
         f"alter vup_in dc = {vdd}",
         "alter vup_b_in dc = 0",
-        *noise_command("spump", "vpout", "pump_on.raw", 1, LOOP_NOISE_PER_DECADE),
+        *noise_command("spump", "vpout", "pump_on.raw", LOOP_NOISE_PER_DECADE),
         "alter vup_in dc = 0",
         f"alter vup_b_in dc = {vdd}",
         "alter vdn_in dc = 0",
         f"alter vdn_b_in dc = {vdd}",
-        *noise_command("spump", "vpout", "pump_off.raw", 3, LOOP_NOISE_PER_DECADE),
-        *noise_command("fnode", "vfsource", "filter.raw", 5, LOOP_NOISE_PER_DECADE),
+        *noise_command("spump", "vpout", "pump_off.raw", LOOP_NOISE_PER_DECADE),
+        *noise_command("fnode", "vfsource", "filter.raw", LOOP_NOISE_PER_DECADE),
     ]
     return deck("* pump and filter noise at lock", corner, [], body, control)
 
@@ -499,8 +500,8 @@ def pump_sources(corner, vctrl):
     wave = measure.read_wrdata(corner.folder / data, PUMP_PROBES)
     cpu += run_ngspice(corner, "noise_pump", pump_noise_deck(corner, vctrl))
 
-    up_current = read_value(corner.folder / "pump_on_current.txt", "up_current")
-    down_current = read_value(corner.folder / "pump_on_current.txt", "down_current")
+    up_current = read_value(corner.folder / "pump_up_current.txt", "up_current")
+    down_current = read_value(corner.folder / "pump_down_current.txt", "down_current")
     if not (up_current > 0 > down_current):
         raise measure.MeasureError(f"pump currents {up_current:.3g} A up and {down_current:.3g} A down "
                                    "do not flow out and in")
@@ -573,11 +574,9 @@ def edge_deck(corner, common_mode):
         ]
     control = ["set filetype=ascii", "op",
                f"print {' '.join(f'v({node})' for _, node in EDGE_BLOCKS.values())} > edge_levels.txt"]
-    plot = 1
     for name, (pin, node) in EDGE_BLOCKS.items():
-        control += [f"noise v({node}) v{name} dec 10 {EDGE_NOISE_START:g} {EDGE_NOISE_STOP:g}",
-                    f"setplot noise{plot}", f"write edge_{name}.raw"]
-        plot += 2
+        control += noise_command(node, f"v{name}", f"edge_{name}.raw", 10, (EDGE_NOISE_START, EDGE_NOISE_STOP),
+                                  by_device=False)
     return deck("* edge paths at their switching points", corner, [], body, control)
 
 
