@@ -14,7 +14,7 @@ F_OUT = 800e6
 F_REF = 100e6
 DIVIDE = 8
 REF_EDGE = 100e-12
-ICP_CODE = 1                 # 40 uA
+ICP_CODE = 3                 # 60 uA
 DUTY_CODE = 32               # untrimmed
 CODE_BITS = 6
 
