@@ -4,14 +4,13 @@ import os
 import re
 import resource
 import subprocess
-import sys
 
 import numpy as np
 
 from bench import measure
 from bench.spice import (DIVIDE, F_OUT, F_REF, FAILURE, FINISHED, ICP_CODE, REF_EDGE, ROOT, Corner, SimulationError,
                          band_controls, deck, duty_controls, kit_buffer, logic_levels, output_loads, printed_value,
-                         pump_controls, run_ngspice, supplies)
+                         pump_controls, run_bench, run_ngspice, supplies)
 from model.loop import COUNT_CYCLES, curves, lock_point, pick_band
 
 # OPERATING POINT
@@ -601,8 +600,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError, OSError, ImportError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("loop", main, ImportError)

@@ -9,7 +9,7 @@ import numpy as np
 
 from bench import measure
 from bench.parameters import interpolate, measure_parameters
-from bench.spice import F_REF, FINISHED, ICP_CODE, ROOT, Corner, SimulationError, cpu_seconds
+from bench.spice import F_REF, FINISHED, ICP_CODE, ROOT, Corner, SimulationError, cpu_seconds, run_bench
 from model.loop import Parameters, loop_figures, lock_point, ref_spur_rejection_db
 
 REFERENCES_HZ = np.arange(50e6, 100e6 + 1, 1e6)
@@ -119,15 +119,15 @@ def write_case(run_file, case_file):
     p.save(case_file)
 
 
+def command():
+    if sys.argv[1:2] == ["case"] and len(sys.argv) == 4:
+        write_case(sys.argv[2], sys.argv[3])
+    elif len(sys.argv) == 1:
+        main()
+    else:
+        print("usage: python3 -m bench.model [case RUN_PARAMETERS CASE_FILE]", file=sys.stderr)
+        sys.exit(2)
+
+
 if __name__ == "__main__":
-    try:
-        if sys.argv[1:2] == ["case"] and len(sys.argv) == 4:
-            write_case(sys.argv[2], sys.argv[3])
-        elif len(sys.argv) == 1:
-            main()
-        else:
-            print("usage: python3 -m bench.model [case RUN_PARAMETERS CASE_FILE]", file=sys.stderr)
-            sys.exit(2)
-    except (SimulationError, measure.MeasureError, ValueError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("model", command, ValueError)

@@ -1,7 +1,6 @@
 import json
 import math
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +9,7 @@ from bench import measure
 from bench.parameters import measure_parameters
 from bench.spice import (DUTY_PINS, F_OUT, F_REF, FINISHED, ICP_CODE, REF_EDGE, Corner, SimulationError,
                          band_controls, cpu_seconds, deck, duty_controls, kit_buffer, logic_levels, printed_value,
-                         pump_controls, ring_with_loads, run_ngspice, supplies)
+                         pump_controls, ring_with_loads, run_bench, run_ngspice, supplies)
 from model.loop import lock_point
 
 # RING RUNS, BY COUNT
@@ -709,8 +708,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError, ValueError, OSError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("noise", main, ValueError)

@@ -69,6 +69,15 @@ class Corner:
             log.write(text + "\n")
 
 
+def run_bench(name, main, *errors):
+    """Run a bench's main and exit non-zero, with its reason on stderr, when a run or a measure fails."""
+    try:
+        main()
+    except (SimulationError, MeasureError, OSError, *errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 def strip_subcircuits(text, names):
     for name in names:
         text = re.sub(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n?", "", text)
