@@ -1,0 +1,47 @@
+# Model bench split
+
+## What failed
+
+The filter-resistor fault fails phase_margin, a row of the model bench, so CI reran the whole model
+bench at three corners with the fault applied. That bench also ran the noise runs and the jitter,
+which no fault row needs, and the fault stage took 15 minutes of wall time.
+
+## Fix
+
+The loop's parameters and the noise now come from two command benches, and their shared code from
+two modules that neither bench owns:
+
+| File | Contents |
+|---|---|
+| `bench/spice.py` | the corner from signoff's environment, the ngspice runner, kit buffers, logic levels, codes, the ring with its loads, shared constants (reference edge, duty code, pump code 3) |
+| `bench/parameters.py` | the block runs that give the loop model its parameters: hold, ring tuning, filter, replica pole, pump |
+| `bench/model.py` | bench `model`: parameters, bandwidth and phase margin over 50 to 100 MHz, spur, lock time |
+| `bench/noise.py` | bench `noise`: parameters, noise runs, jitter by source and the phase noise plot |
+
+The loop bench imports the parameter runs for its model comparison, and no bench script imports
+another. Benches share no results, so the noise bench measures the loop's parameters again.
+
+The figures did not move. The model bench before the split and the two benches after it were run
+at tt (`signoff sim signoff/pll.toml model --corner tt --samples 0 -j 1`, then the same with
+`model noise`, schematic, pump code 1), and all 27 figures that the old bench printed came out
+identical to the last digit, for example phase_margin_min_deg 75.6844, lock_time_us 18.97 and
+jitter_rms_ps 17.9799.
+
+## CPU time at tt
+
+| Bench | Ring tuning | Noise runs | Rest | Total |
+|---|---|---|---|---|
+| model before the split | 397 s | 564 s | 34 s | 16.6 min |
+| model after | 464 s | | 36 s | 8.3 min |
+| noise after | 375 s | 585 s | 28 s | 16.5 min |
+
+The times are the benches' own figures from the runs above, on a machine that carried other runs.
+The ring tuning is 49 transients of the ring with its loads (eight bands at six control voltages
+and a first run), and the same runs gave 375 s and 464 s, so the load moves these times by about
+20 %. Of the noise runs, the kicked ring takes 317 s, the steady-current pair 148 s and the free
+ring 78 s.
+
+The split does not meet the CPU caps of the plan. The fault stage reruns the model bench at three
+corners, about 25 CPU minutes against 10. The model and noise benches together take about 25 CPU
+minutes at tt alone, against 22 for all three corners. Both caps need the ring tuning and the
+kicked ring to be cut, and either cut moves the figures, so neither was made here.
