@@ -45,3 +45,29 @@ The split does not meet the CPU caps of the plan. The fault stage reruns the mod
 corners, about 25 CPU minutes against 10. The model and noise benches together take about 25 CPU
 minutes at tt alone, against 22 for all three corners. Both caps need the ring tuning and the
 kicked ring to be cut, and either cut moves the figures, so neither was made here.
+
+## Pump code 3
+
+The shared module sets the pump code to 3 (60 uA) for every bench of the loop. The two benches and
+the loop bench were then run once at tt on the schematic (`signoff sim signoff/pll.toml model noise
+--corner tt --samples 0 -j 1`, then `make loop`):
+
+| Figure | Code 1 | Code 3 | Source |
+|---|---|---|---|
+| bandwidth_min_mhz | 0.854 | 1.176 | model |
+| bandwidth_ratio_max | 0.0195 | 0.0278 | model |
+| phase_margin_min_deg | 75.7 | 73.5 | model |
+| ref_spur_rejection_db | 82.1 | 78.6 | model |
+| lock_time_us | 18.97 | 18.97 | model with pll_ctrl in Icarus |
+| jitter_rms_ps | 17.98 | 14.52 | model estimate from schematic noise runs |
+| ring_flicker_share | 0.749 | 0.705 | model estimate |
+| phase_error_ps, last ten of 200 cycles | | 31.6 | schematic |
+| model_error_pct | | 32.2 | model against schematic |
+| power_mw | | 5.95 | schematic |
+
+The lock time does not move, because the logic's register resets the pump code to 1 and the lock
+time run takes its code from the logic. The code 1 column comes from the runs of the split above;
+the loop was not run at code 1 here. At code 3 the loop ended 31 ps early after 200 cycles and still
+drifted by 0.4 ps over the last ten. At tt the model bench took 8.4 CPU minutes, the noise bench
+19.0 (674 s of noise runs) and the loop bench 39.9 (27.8 in the closed loop, 8 in the model's block
+runs).
