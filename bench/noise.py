@@ -1,22 +1,16 @@
 import json
 import math
 import os
-import re
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from bench import measure
-from bench.loop import (F_REF, REF_EDGE, SimulationError, Corner, band_controls, kit_buffer, logic_levels,
-                        output_loads, run_ngspice)
-
-ROOT = Path(__file__).resolve().parent.parent
-
-# OPERATING POINT
-F_OUT = 800e6
-ICP_CODE = 1
-DUTY_CODE = 32
+from bench.parameters import measure_parameters
+from bench.spice import (DUTY_PINS, F_OUT, F_REF, FINISHED, ICP_CODE, REF_EDGE, Corner, SimulationError,
+                         band_controls, cpu_seconds, deck, duty_controls, kit_buffer, logic_levels, printed_value,
+                         pump_controls, ring_with_loads, run_bench, run_ngspice, supplies)
+from model.loop import lock_point
 
 # RING RUNS, BY COUNT
 STEPS_PER_CYCLE = 200
@@ -40,8 +34,7 @@ EDGE_NOISE_START = 1e4
 EDGE_NOISE_STOP = 1e11
 PUMP_CYCLES = 4
 
-# CODES AND PRESETS
-CODE_BITS = 6
+# PRESETS
 DIVIDER_STAGES = 3
 DIVIDER_HIGH = ("xdivider.half", "xdivider.quarter", "fb_clk")
 DIVIDER_STATE_LOW = ("xdivider.xhalf.state", "xdivider.xquarter.state", "xdivider.xeighth.state")
@@ -50,54 +43,25 @@ DIVIDER_STATE_LOW = ("xdivider.xhalf.state", "xdivider.xquarter.state", "xdivide
 # RING WITH ITS LOADS
 
 def ring_deck(corner, band, vctrl, stop, step, data, probes, kicks=(), extra=()):
-    """The ring as in pll_core: every stage drives a converter, the main and tap converters drive
-    their correctors and output loads, the stage-2 converter drives the divider."""
     vdd = corner.vdd
-    controls = {"pd": 0, **band_controls(band)}
-    controls.update({f"code{bit}": DUTY_CODE >> bit & 1 for bit in range(CODE_BITS)})
-    codes = " ".join(f"code{bit}" for bit in reversed(range(CODE_BITS)))
-    lines = [
-        "* ring with its loads",
-        corner.includes(["ring", "divider"]),
-        f"vdd vdd 0 {vdd}",
-        f"vdig vdig 0 {vdd}",
-        f"vctrl vctrl 0 {vctrl}",
-        *logic_levels(vdd, controls),
-        "xring vdd 0 pd vctrl band2 band1 band0 o1p o1n o2p o2n o3p o3n o4p o4n ring",
-        "xd2s_main vdd 0 o1p o1n clk_main d2s",
-        "xd2s_div vdd 0 o2p o2n clk_div d2s",
-        "xd2s_tap vdd 0 o3p o3n clk_tap d2s",
-        "xd2s_dummy vdd 0 o4p o4n clk_dummy d2s",
-        "xdivider vdd 0 clk_div fb_clk fb_quad divider",
-        f"xdcc_main vdd 0 clk_main {codes} clk_out dcc",
-        f"xdcc_tap vdd 0 clk_tap {codes} clk90_out dcc",
-        "xdetector vdd 0 clk_out avg ref_half duty_detector",
-        *output_loads(),
-        *[f"cw_{net} {net} 0 5f" for net in ("clk_main", "clk_div", "clk_tap", "clk_dummy", "fb_clk", "fb_quad")],
-    ]
+    body = [*supplies(vdd), *ring_with_loads(vdd, vctrl, band)]
     if kicks:
         # Each kick is a triangle of current into o1p, so its charge is exactly known.
         points = ["0 0"]
         for at, charge in kicks:
             peak = charge / KICK_HALF_WIDTH
             points += [f"{at - KICK_HALF_WIDTH:.6e} 0", f"{at:.6e} {peak:.6e}", f"{at + KICK_HALF_WIDTH:.6e} 0"]
-        lines.append(f"ikick 0 o1p pwl({' '.join(points)})")
-    lines += list(extra)
-    lines += [
+        body.append(f"ikick 0 o1p pwl({' '.join(points)})")
+    body += [
+        *extra,
         f".ic v(o1p)={vdd} v(o1n)={vctrl}"
         + "".join(f" v({node})={vdd}" for node in DIVIDER_HIGH)
         + "".join(f" v({node})=0" for node in DIVIDER_STATE_LOW),
         ".option method=trap klu",
         f".tran {step / 4:.4e} {stop:.6e} 0 {step:.4e}",
-        ".control",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {data} {' '.join(probes)}",
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines)
+    return deck("* ring with its loads", corner, ["ring", "divider"], body,
+                ["run", f"wrdata {data} {' '.join(probes)}"])
 
 
 RING_PROBES = ("v(o1p)", "v(o1n)", "v(o4p)", "v(o4n)", "v(clk_main)", "v(clk_out)")
@@ -278,23 +242,21 @@ def steady_sensitivity(corner, band, vctrl, period, settled_after):
 CELL_OUTPUTS = ("p", "n", "d")      # current into outp, into outn, and their difference
 
 
-def noise_command(output, source, name, plot, per_decade=1):
-    """One .noise run from NOISE_FREQS[0] to NOISE_FREQS[-1] with every generator kept, written as
-    an ASCII raw file."""
-    return [f"noise v({output}) {source} dec {per_decade} {NOISE_FREQS[0]:g} {NOISE_FREQS[-1]:g} 1",
-            f"setplot noise{plot}", f"write {name}"]
+def noise_command(output, source, name, per_decade=1, band=(NOISE_FREQS[0], NOISE_FREQS[-1]), by_device=True):
+    """One .noise run, with every device's generators kept if asked, its spectra written as an ASCII
+    raw file."""
+    # A noise run leaves its integrated plot current, with its spectra the plot before. Plot names
+    # are not used, because their numbers count the op runs before them too.
+    sweep = f"noise v({output}) {source} dec {per_decade} {band[0]:g} {band[1]:g}" + " 1" * by_device
+    return [sweep, "setplot previous", f"write {name}"]
 
 
 def cell_noise_deck(corner, band, vctrl, bias):
     """One delay cell with every pin held at the ring's voltages at each bias point, the replica
     bias making vbn, and the noise current into each held output read through a current sensor."""
     vdd = corner.vdd
-    points = len(bias["outp"])
-    lines = [
-        "* delay cell noise across the cycle",
-        corner.includes([]),
-        f"vdd vdd 0 {vdd}",
-        f"vdig vdig 0 {vdd}",
+    body = [
+        *supplies(vdd),
         f"vctrl vctrl 0 {vctrl} ac 1",
         *logic_levels(vdd, {"pd": 0, **band_controls(band)}),
         "xbias vdd 0 pd vctrl vbn replica_bias",
@@ -307,17 +269,13 @@ def cell_noise_deck(corner, band, vctrl, bias):
         "hsense_p sense_p 0 voutp 1",
         "hsense_n sense_n 0 voutn 1",
         "esense_d sense_d 0 sense_p sense_n 1",
-        ".control",
-        "set filetype=ascii",
     ]
-    plot = 1
-    for k in range(points):
-        lines += [f"alter v{pin} dc = {bias[pin][k]:.6f}" for pin in ("inp", "inn", "outp", "outn")]
+    control = ["set filetype=ascii"]
+    for k in range(len(bias["outp"])):
+        control += [f"alter v{pin} dc = {bias[pin][k]:.6f}" for pin in ("inp", "inn", "outp", "outn")]
         for output in CELL_OUTPUTS:
-            lines += noise_command(f"sense_{output}", "vctrl", f"cell_{k}_{output}.raw", plot)
-            plot += 2
-    lines += [".endc", ".end"]
-    return "\n".join(lines)
+            control += noise_command(f"sense_{output}", "vctrl", f"cell_{k}_{output}.raw")
+    return deck("* delay cell noise across the cycle", corner, [], body, control)
 
 
 def read_raw(path):
@@ -412,39 +370,29 @@ def cell_sources(corner, band, vctrl, wave, edges):
 
 
 def read_value(path, name):
-    """A value that ngspice printed as 'name = value'."""
+    """A value that ngspice printed into a file as 'name = value'."""
     path = Path(path)
     if not path.is_file():
         raise measure.MeasureError(f"{path}: no such file")
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", path.read_text())
-    if len(found) != 1:
-        raise measure.MeasureError(f"{path}: {len(found)} values of {name}")
     try:
-        value = float(found[0])
-    except ValueError:
-        raise measure.MeasureError(f"{path}: {name} = {found[0]} is not a number") from None
-    if not math.isfinite(value):
-        raise measure.MeasureError(f"{path}: {name} is not finite")
-    return value
+        return printed_value(path.read_text(), name)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
 
 
 # PUMP AND FILTER
 
 def pump_noise_deck(corner, vctrl):
     vdd = corner.vdd
-    controls = {"pd": 0, "hold": 0, **{f"icp{bit}": ICP_CODE >> bit & 1 for bit in range(2)}}
-    lines = [
-        "* pump and filter noise at lock",
-        corner.includes([]),
-        f"vdd vdd 0 {vdd}",
-        f"vdig vdig 0 {vdd}",
-        *logic_levels(vdd, controls),
+    body = [
+        *supplies(vdd),
+        *logic_levels(vdd, {"pd": 0, "hold": 0, **pump_controls()}),
         "xbias vdd 0 pd ib_cp bias",
         "cw_ib_cp ib_cp 0 5f",
     ]
     for net, level in (("up", vdd), ("up_b", 0), ("dn", vdd), ("dn_b", 0)):
-        lines += [f"v{net}_in {net}_in 0 {level}", kit_buffer(f"b{net}", f"{net}_in", net, "vdig"), f"cw_{net} {net} 0 5f"]
-    lines += [
+        body += [f"v{net}_in {net}_in 0 {level}", kit_buffer(f"b{net}", f"{net}_in", net, "vdig"), f"cw_{net} {net} 0 5f"]
+    body += [
         "xpump vdd 0 ib_cp up up_b dn dn_b icp1 icp0 hold pout charge_pump",
         f"vpout pout 0 {vctrl} ac 1",
         "hpump spump 0 vpout 1",
@@ -454,73 +402,93 @@ def pump_noise_deck(corner, vctrl):
         "ldc fnode fsource 1e6",
         f".nodeset v(fnode)={vctrl} v(xfilter.zero)={vctrl}",
         f"vfsource fsource 0 {vctrl} ac 1",
-        ".control",
+    ]
+    control = [
         "set filetype=ascii",
+
+        # each half's DC current at the output, the other half idle
+        "alter vdn_in dc = 0",
+        f"alter vdn_b_in dc = {vdd}",
         "op",
-        "let up_current = @m.xpump.xm6.msky130_fd_pr__pfet_01v8[id]",
-        "print up_current > pump_on_current.txt",
-        *noise_command("spump", "vpout", "pump_on.raw", 1, LOOP_NOISE_PER_DECADE),
+        "let up_current = i(vpout)",
+        "print up_current > pump_up_current.txt",
+        f"alter vdn_in dc = {vdd}",
+        "alter vdn_b_in dc = 0",
+        "alter vup_in dc = 0",
+        f"alter vup_b_in dc = {vdd}",
+        "op",
+        "let down_current = i(vpout)",
+        "print down_current > pump_down_current.txt",
+
+        f"alter vup_in dc = {vdd}",
+        "alter vup_b_in dc = 0",
+        *noise_command("spump", "vpout", "pump_on.raw", LOOP_NOISE_PER_DECADE),
         "alter vup_in dc = 0",
         f"alter vup_b_in dc = {vdd}",
         "alter vdn_in dc = 0",
         f"alter vdn_b_in dc = {vdd}",
-        *noise_command("spump", "vpout", "pump_off.raw", 3, LOOP_NOISE_PER_DECADE),
-        *noise_command("fnode", "vfsource", "filter.raw", 5, LOOP_NOISE_PER_DECADE),
-        ".endc",
-        ".end",
+        *noise_command("spump", "vpout", "pump_off.raw", LOOP_NOISE_PER_DECADE),
+        *noise_command("fnode", "vfsource", "filter.raw", LOOP_NOISE_PER_DECADE),
     ]
-    return "\n".join(lines)
+    return deck("* pump and filter noise at lock", corner, [], body, control)
 
 
 def pump_on_time_deck(corner, vctrl, stop, data, probes):
-    """PFD and pump in lock: both inputs through the kit buffer with the same edge."""
+    """PFD in lock, both inputs through the kit buffer with the same edge. Its up outputs drive one
+    pump and its down outputs another, each with the other half idle and its output held at vctrl
+    through a sense source, so that each output current carries one half's pulses alone."""
     vdd = corner.vdd
     period = 1 / F_REF
-    controls = {"pd": 0, "hold": 0, **{f"icp{bit}": ICP_CODE >> bit & 1 for bit in range(2)}}
     pulse = f"pulse(0 {vdd} {period / 4} {REF_EDGE} {REF_EDGE} {period / 2 - REF_EDGE} {period})"
-    lines = [
-        "* pump on-time in lock",
-        corner.includes([]),
-        f"vdd vdd 0 {vdd}",
-        f"vdig vdig 0 {vdd}",
+    controls = {"pd": 0, "hold": 0, "idle_low": 0, "idle_high": 1, **pump_controls()}
+    body = [
+        *supplies(vdd),
         *logic_levels(vdd, controls),
         f"vref ref_src 0 {pulse}",
         "xbref ref_src 0 0 vdig vdig ref sky130_fd_sc_hd__buf_4",
         f"vfb fb_src 0 {pulse}",
         "xbfb fb_src 0 0 vdig vdig fb sky130_fd_sc_hd__buf_4",
-        "xbias vdd 0 pd ib_cp bias",
         "xpfd vdd 0 fb ref up up_b dn dn_b pfd",
-        "xpump vdd 0 ib_cp up up_b dn dn_b icp1 icp0 hold pout charge_pump",
-        f"vpout pout 0 {vctrl}",
-        *[f"cw_{net} {net} 0 5f" for net in ("ib_cp", "up", "up_b", "dn", "dn_b", "ref", "fb")],
-        ".save all @m.xpump.xm6.msky130_fd_pr__pfet_01v8[id] @m.xpump.xm7.msky130_fd_pr__nfet_01v8[id]",
+        "xbias_up vdd 0 pd ib_up bias",
+        "xpump_up vdd 0 ib_up up up_b idle_low idle_high icp1 icp0 hold out_up charge_pump",
+        f"vsense_up out_up 0 {vctrl}",
+        "xbias_down vdd 0 pd ib_down bias",
+        "xpump_down vdd 0 ib_down idle_low idle_high dn dn_b icp1 icp0 hold out_down charge_pump",
+        f"vsense_down out_down 0 {vctrl}",
+        *[f"cw_{net} {net} 0 5f" for net in ("ib_up", "ib_down", "up", "up_b", "dn", "dn_b", "ref", "fb")],
         ".option method=trap",
         f".tran 1p {stop:.6e} 0 5p",
-        ".control",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {data} {' '.join(probes)}",
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines)
+    return deck("* pump on-time in lock", corner, [], body, ["run", f"wrdata {data} {' '.join(probes)}"])
 
 
-PUMP_PROBES = ("@m.xpump.xm6.msky130_fd_pr__pfet_01v8[id]", "v(ref)", "v(xpfd.refi)")
+PUMP_PROBES = ("i(vsense_up)", "i(vsense_down)", "v(ref)", "v(xpfd.refi)")
 
 
 def pulse_charge(time, current, idle_after, period):
-    """Charge of the current pulses above the idle current, per reference cycle."""
+    """Charge of the current pulses above the idle current, per reference cycle, with the pulses
+    taken as positive."""
     window = time >= idle_after
-    time, current = time[window], np.abs(current[window])
+    time, current = time[window], current[window]
     if time[-1] - time[0] < period:
         raise measure.MeasureError("less than one reference cycle to read the on-time from")
     cycles = math.floor((time[-1] - time[0]) / period)
     stop = time[0] + cycles * period
     inside = time <= stop
     idle = np.percentile(current[inside], 10)
-    return np.trapezoid(current[inside] - idle, time[inside]) / cycles
+    charge = np.trapezoid(current[inside] - idle, time[inside]) / cycles
+    if not charge > 0:
+        raise measure.MeasureError("no current pulses of the expected sign")
+    return charge
+
+
+def on_time(time, current, on_current, idle_after, period):
+    """Equivalent on-time of one pump half: its pulses' charge a cycle at the output over its DC
+    current there. Both currents carry the same sign, so a down half reads as an up half."""
+    if not on_current:
+        raise measure.MeasureError("the pump half gives no DC current")
+    oriented = np.asarray(current, dtype=float) * math.copysign(1.0, on_current)
+    return pulse_charge(np.asarray(time, dtype=float), oriented, idle_after, period) / abs(on_current)
 
 
 def pump_sources(corner, vctrl):
@@ -531,9 +499,13 @@ def pump_sources(corner, vctrl):
     wave = measure.read_wrdata(corner.folder / data, PUMP_PROBES)
     cpu += run_ngspice(corner, "noise_pump", pump_noise_deck(corner, vctrl))
 
-    on_current = abs(read_value(corner.folder / "pump_on_current.txt", "up_current"))
-    # The outputs conduct for an equivalent on-time of the up output's charge over its on current.
-    charge = pulse_charge(wave["time"], wave[PUMP_PROBES[0].lower()], period, period)
+    up_current = read_value(corner.folder / "pump_up_current.txt", "up_current")
+    down_current = read_value(corner.folder / "pump_down_current.txt", "down_current")
+    if not (up_current > 0 > down_current):
+        raise measure.MeasureError(f"pump currents {up_current:.3g} A up and {down_current:.3g} A down "
+                                   "do not flow out and in")
+    times = [on_time(wave["time"], wave["i(vsense_up)"], up_current, period, period),
+             on_time(wave["time"], wave["i(vsense_down)"], down_current, period, period)]
     states = {}
     for state in ("on", "off"):
         vectors = read_raw(corner.folder / f"pump_{state}.raw")
@@ -545,7 +517,8 @@ def pump_sources(corner, vctrl):
     frequencies = filter_vectors["frequency"].tolist()
     edges = {"reference_buffer": edge_rate(wave["time"], wave["v(ref)"], corner.vdd / 2, period),
              "pfd_input": edge_rate(wave["time"], wave["v(xpfd.refi)"], corner.vdd / 2, period)}
-    return ({"freq_hz": frequencies, "on_current_a": on_current, "on_time_s": charge / on_current,
+    return ({"freq_hz": frequencies, "on_currents_a": [up_current, -down_current], "on_times_s": times,
+             "on_time_s": float(np.mean(times)),
              "on": states["on"], "off": states["off"]},
             {"freq_hz": frequencies, "vctrl_noise": filter_vectors["onoise_spectrum"].tolist()},
             edges, cpu)
@@ -571,20 +544,15 @@ WANDER_TOP = 1e8
 
 def edge_deck(corner, common_mode):
     vdd = corner.vdd
-    codes = " ".join(f"code{bit}" for bit in reversed(range(CODE_BITS)))
-    controls = {f"code{bit}": DUTY_CODE >> bit & 1 for bit in range(CODE_BITS)}
-    lines = [
-        "* edge paths at their switching points",
-        corner.includes([]),
-        f"vdd vdd 0 {vdd}",
-        f"vdig vdig 0 {vdd}",
+    body = [
+        *supplies(vdd),
         f"vhalf half 0 {vdd / 2}",
-        *logic_levels(vdd, controls),
+        *logic_levels(vdd, duty_controls()),
         f"vd2s_ref d2s_inn 0 {common_mode}",
         "xd2s vdd 0 d2s_inp d2s_inn d2s_out d2s",
-        f"xdcc_load vdd 0 d2s_out {codes} load_out dcc",
+        f"xdcc_load vdd 0 d2s_out {DUTY_PINS} load_out dcc",
         "cw_d2s_out d2s_out 0 5f",
-        f"xdcc vdd 0 dcc_in {codes} dcc_out dcc",
+        f"xdcc vdd 0 dcc_in {DUTY_PINS} dcc_out dcc",
         "xload_main dcc_out 0 0 vdig vdig load_main sky130_fd_sc_hd__clkbuf_16",
         "cwire_main dcc_out 0 50f",
         "xdetector vdd 0 dcc_out avg ref_half duty_detector",
@@ -595,7 +563,7 @@ def edge_deck(corner, common_mode):
     ]
     for name, (pin, node) in EDGE_BLOCKS.items():
         start = common_mode if name == "d2s" else vdd / 2
-        lines += [
+        body += [
             f"eerr_{name} err_{name} 0 half {node} {SERVO_GAIN}",
             f"rlp_{name} err_{name} lp_{name} 1e9 noisy=0",
             f"clp_{name} lp_{name} 0 1",
@@ -603,15 +571,12 @@ def edge_deck(corner, common_mode):
             f"v{name} {pin} servo_{name} 0 ac 1",
             f".nodeset v(lp_{name})=0",
         ]
-    lines += [".control", "set filetype=ascii", "op",
-              f"print {' '.join(f'v({node})' for _, node in EDGE_BLOCKS.values())} > edge_levels.txt"]
-    plot = 1
+    control = ["set filetype=ascii", "op",
+               f"print {' '.join(f'v({node})' for _, node in EDGE_BLOCKS.values())} > edge_levels.txt"]
     for name, (pin, node) in EDGE_BLOCKS.items():
-        lines += [f"noise v({node}) v{name} dec 10 {EDGE_NOISE_START:g} {EDGE_NOISE_STOP:g}",
-                  f"setplot noise{plot}", f"write edge_{name}.raw"]
-        plot += 2
-    lines += [".endc", ".end"]
-    return "\n".join(lines)
+        control += noise_command(node, f"v{name}", f"edge_{name}.raw", 10, (EDGE_NOISE_START, EDGE_NOISE_STOP),
+                                  by_device=False)
+    return deck("* edge paths at their switching points", corner, [], body, control)
 
 
 def white_level(frequency, density, band=WHITE_BAND):
@@ -706,11 +671,20 @@ def measure_sources(corner, band, vctrl):
     }
 
 
-def report(corner, parameters, f_ref, band, vctrl):
-    """Noise runs at the lock point, jitter by source through the model, and the plot."""
+# MAIN
+
+def main():
     import model.noise
     from bench import plot_noise
 
+    corner = Corner(os.environ)
+    p = measure_parameters(corner)
+    p.save(corner.folder / "model_parameters.json")
+    band, vctrl = lock_point(p, F_REF)
+    if vctrl is None:
+        raise SimulationError(f"band {band} cannot reach {F_OUT / 1e6:.0f} MHz from {F_REF / 1e6:.0f} MHz")
+
+    corner.progress(f"noise runs at band {band}, vctrl {vctrl:.4f} V")
     sources = measure_sources(corner, band, vctrl)
     (corner.folder / "noise_sources.json").write_text(json.dumps(sources, indent=1) + "\n")
     measure.figure("isf_rms_ps_per_fc", sources["isf"]["rms_s_per_coulomb"] * 1e-3)
@@ -718,13 +692,20 @@ def report(corner, parameters, f_ref, band, vctrl):
     for name, value in sources["edges"]["jitter_s"].items():
         measure.figure(f"{name}_edge_jitter_ps", value * 1e12)
 
-    result = model.noise.jitter(parameters, f_ref, band, vctrl, sources)
+    result = model.noise.jitter(p, F_REF, band, vctrl, sources, icp_code=ICP_CODE)
     plot_noise.plot(corner.folder / "phase_noise.png", result,
-                    plot_noise.title(parameters, sources, band, vctrl, "the block runs of the model bench"))
+                    plot_noise.title(p, sources, band, vctrl, "the block runs of the noise bench"))
     measure.figure("jitter_rms_ps", result["jitter_rms_ps"])
     for name, value in result["rms_ps"].items():
         measure.figure(f"{name}_jitter_ps", value)
     measure.figure("ring_flicker_share", result["ring_flicker_share"])
     measure.figure("free_ring_dbc_hz_1mhz", result["free_ring_dbc_hz_1mhz"])
-    measure.figure("noise_cpu_s", sum(sources["cpu_s"].values()))
-    return result
+
+    for name, seconds in {**p.notes["cpu_s"], "noise": sum(sources["cpu_s"].values())}.items():
+        measure.figure(f"{name}_cpu_s", seconds)
+    measure.figure("total_cpu_min", cpu_seconds() / 60)
+    corner.progress(FINISHED)
+
+
+if __name__ == "__main__":
+    run_bench("noise", main, ValueError)
