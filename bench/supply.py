@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from bench import measure
-from bench.spice import Corner, SimulationError, run_ngspice
+from bench.spice import Corner, SimulationError, pump_controls, run_ngspice
 from model.loop import COUNT_CYCLES, pick_band
 
 # OPERATING POINT
@@ -137,7 +137,8 @@ def pushing_deck(corner, start, other, band, vctrl, steps, stop, data):
         corner.includes(["ring"]),
         f"vdd vdd 0 pwl({wave})",
         f"vdig vdig 0 {start}",
-        *levels(high + ["icp0"], low + ["pd", "hold", "icp1"], start),
+        *levels(high + [pin for pin, bit in pump_controls().items() if bit],
+                low + ["pd", "hold"] + [pin for pin, bit in pump_controls().items() if not bit], start),
         "vidle_high idle_high_src 0 pwl(" + wave + ")",
         "xbup_b idle_high_src 0 0 vdd vdd up_b sky130_fd_sc_hd__buf_4",
         "xbdn_b idle_high_src 0 0 vdd vdd dn_b sky130_fd_sc_hd__buf_4",
