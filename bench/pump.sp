@@ -1,41 +1,54 @@
-pump bench: static phase error of PFD, charge pump, bias and loop filter at 100 MHz
+pump bench: static phase error of PFD, charge pump, bias and loop filter
 
-.param vc=0.9 sb=0 sc=0 tedge=100p
+.param vc=0.9 sb=0 sc=0 tedge=100p period=10n
+.param drive=0 upon=0 downon=0 start={drive ? 1.2n : 1}
+.param widthup=300p widthupb=300p lagup=0 widthdown=300p widthdownb=300p lagdown=0
 .option method=trap reltol=1e-4 klu
 
 * SUPPLIES, ONE A BLOCK FOR THE CURRENT FIGURES
+* The PFD and divider are switched off while the bench drives the pump, because their floating
+* dynamic nodes cost the operating point three times the iterations.
 vvdd vdd 0 {vdd}
-vdd_pfd vdd_pfd 0 {vdd}
+vdd_pfd vdd_pfd 0 {drive ? 0 : vdd}
 vdd_cp vdd_cp 0 {vdd}
 vdd_bias vdd_bias 0 {vdd}
 vdd_lf vdd_lf 0 {vdd}
-vdd_div vdd_div 0 {vdd}
+vdd_div vdd_div 0 {drive ? 0 : vdd}
 
 * REFERENCE THROUGH A KIT BUFFER
-vref_src ref_src 0 pulse(0 {vdd} 1n {tedge} {tedge} 4.9n 10n)
+vref_src ref_src 0 pulse(0 {vdd} {drive ? 1 : 1n} {tedge} {tedge} {period/2-tedge} {period})
 xbuf_ref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4
 
 * FEEDBACK THROUGH THE DIVIDER'S LAST TWO STAGES
 * As in the loop, fb is the q of the /8 toggle, clocked by the /4 toggle and loaded by the retimer
-* and the PFD. The /4 toggle's clock (the /2 output) rises every 2.5 ns; its edges in feedback
-* cycles 0 and 1 are skewed by sb, those in cycles 2 and 3 by sc.
+* and the PFD. The /4 toggle's clock (the /2 output) rises every quarter period; its edges in
+* feedback cycles 0 and 1 are skewed by sb, those in cycles 2 and 3 by sc.
 vhalf_src half_src 0 pwl(0 0
-+ {0.9n+sb} 0 {0.9n+sb+tedge} {vdd} {2.15n+sb} {vdd} {2.15n+sb+tedge} 0 {3.4n+sb} 0 {3.4n+sb+tedge} {vdd} {4.65n+sb} {vdd} {4.65n+sb+tedge} 0
-+ {5.9n+sb} 0 {5.9n+sb+tedge} {vdd} {7.15n+sb} {vdd} {7.15n+sb+tedge} 0 {8.4n+sb} 0 {8.4n+sb+tedge} {vdd} {9.65n+sb} {vdd} {9.65n+sb+tedge} 0
-+ {10.9n+sb} 0 {10.9n+sb+tedge} {vdd} {12.15n+sb} {vdd} {12.15n+sb+tedge} 0 {13.4n+sb} 0 {13.4n+sb+tedge} {vdd} {14.65n+sb} {vdd} {14.65n+sb+tedge} 0
-+ {15.9n+sb} 0 {15.9n+sb+tedge} {vdd} {17.15n+sb} {vdd} {17.15n+sb+tedge} 0 {18.4n+sb} 0 {18.4n+sb+tedge} {vdd} {19.65n+sb} {vdd} {19.65n+sb+tedge} 0
-+ {20.9n+sc} 0 {20.9n+sc+tedge} {vdd} {22.15n+sc} {vdd} {22.15n+sc+tedge} 0 {23.4n+sc} 0 {23.4n+sc+tedge} {vdd} {24.65n+sc} {vdd} {24.65n+sc+tedge} 0
-+ {25.9n+sc} 0 {25.9n+sc+tedge} {vdd} {27.15n+sc} {vdd} {27.15n+sc+tedge} 0 {28.4n+sc} 0 {28.4n+sc+tedge} {vdd} {29.65n+sc} {vdd} {29.65n+sc+tedge} 0
-+ {30.9n+sc} 0 {30.9n+sc+tedge} {vdd} {32.15n+sc} {vdd} {32.15n+sc+tedge} 0 {33.4n+sc} 0 {33.4n+sc+tedge} {vdd} {34.65n+sc} {vdd} {34.65n+sc+tedge} 0
-+ {35.9n+sc} 0 {35.9n+sc+tedge} {vdd} {37.15n+sc} {vdd} {37.15n+sc+tedge} 0 {38.4n+sc} 0 {38.4n+sc+tedge} {vdd} {39.65n+sc} {vdd} {39.65n+sc+tedge} 0)
++ {0.9n+sb} 0 {0.9n+sb+tedge} {vdd} {0.9n+1*period/8+sb} {vdd} {0.9n+1*period/8+sb+tedge} 0
++ {0.9n+1*period/4+sb} 0 {0.9n+1*period/4+sb+tedge} {vdd} {0.9n+3*period/8+sb} {vdd} {0.9n+3*period/8+sb+tedge} 0
++ {0.9n+2*period/4+sb} 0 {0.9n+2*period/4+sb+tedge} {vdd} {0.9n+5*period/8+sb} {vdd} {0.9n+5*period/8+sb+tedge} 0
++ {0.9n+3*period/4+sb} 0 {0.9n+3*period/4+sb+tedge} {vdd} {0.9n+7*period/8+sb} {vdd} {0.9n+7*period/8+sb+tedge} 0
++ {0.9n+4*period/4+sb} 0 {0.9n+4*period/4+sb+tedge} {vdd} {0.9n+9*period/8+sb} {vdd} {0.9n+9*period/8+sb+tedge} 0
++ {0.9n+5*period/4+sb} 0 {0.9n+5*period/4+sb+tedge} {vdd} {0.9n+11*period/8+sb} {vdd} {0.9n+11*period/8+sb+tedge} 0
++ {0.9n+6*period/4+sb} 0 {0.9n+6*period/4+sb+tedge} {vdd} {0.9n+13*period/8+sb} {vdd} {0.9n+13*period/8+sb+tedge} 0
++ {0.9n+7*period/4+sb} 0 {0.9n+7*period/4+sb+tedge} {vdd} {0.9n+15*period/8+sb} {vdd} {0.9n+15*period/8+sb+tedge} 0
++ {0.9n+8*period/4+sc} 0 {0.9n+8*period/4+sc+tedge} {vdd} {0.9n+17*period/8+sc} {vdd} {0.9n+17*period/8+sc+tedge} 0
++ {0.9n+9*period/4+sc} 0 {0.9n+9*period/4+sc+tedge} {vdd} {0.9n+19*period/8+sc} {vdd} {0.9n+19*period/8+sc+tedge} 0
++ {0.9n+10*period/4+sc} 0 {0.9n+10*period/4+sc+tedge} {vdd} {0.9n+21*period/8+sc} {vdd} {0.9n+21*period/8+sc+tedge} 0
++ {0.9n+11*period/4+sc} 0 {0.9n+11*period/4+sc+tedge} {vdd} {0.9n+23*period/8+sc} {vdd} {0.9n+23*period/8+sc+tedge} 0
++ {0.9n+12*period/4+sc} 0 {0.9n+12*period/4+sc+tedge} {vdd} {0.9n+25*period/8+sc} {vdd} {0.9n+25*period/8+sc+tedge} 0
++ {0.9n+13*period/4+sc} 0 {0.9n+13*period/4+sc+tedge} {vdd} {0.9n+27*period/8+sc} {vdd} {0.9n+27*period/8+sc+tedge} 0
++ {0.9n+14*period/4+sc} 0 {0.9n+14*period/4+sc+tedge} {vdd} {0.9n+29*period/8+sc} {vdd} {0.9n+29*period/8+sc+tedge} 0
++ {0.9n+15*period/4+sc} 0 {0.9n+15*period/4+sc+tedge} {vdd} {0.9n+31*period/8+sc} {vdd} {0.9n+31*period/8+sc+tedge} 0)
++ td={drive ? 1 : 0}
 xbuf_half half_src 0 0 vdd_div vdd_div half sky130_fd_sc_hd__buf_2
 xquarter vdd_div 0 half quarter quarter_b tspc_div2
 xeighth vdd_div 0 quarter fb fb_b tspc_div2
 xretime vdd_div 0 quarter fb fb_quad retimer
 
-* STATIC CONTROLS THROUGH KIT BUFFERS
+* STATIC CONTROLS THROUGH KIT BUFFERS, PUMP CODE 3
 vicp0_src icp0_src 0 {vdd}
-vicp1_src icp1_src 0 0
+vicp1_src icp1_src 0 {vdd}
 vhold_src hold_src 0 0
 vpd_src pd_src 0 0
 xbuf_icp0 icp0_src 0 0 vdd vdd icp0 sky130_fd_sc_hd__buf_4
@@ -46,10 +59,53 @@ xbuf_pd pd_src 0 0 vdd vdd pd sky130_fd_sc_hd__buf_4
 * DEVICE UNDER TEST
 * The PFD is wired as in pll_core: the ring slows as vctrl rises, so fb takes the PFD's ref side.
 xpfd vdd_pfd 0 fb ref up up_b dn dn_b pfd
-xcp vdd_cp 0 ib up up_b dn dn_b icp1 icp0 hold cp_out charge_pump
+xcp vdd_cp 0 ib cp_up cp_up_b cp_dn cp_dn_b icp1 icp0 hold cp_out charge_pump
 xbias vdd_bias 0 pd ib bias
 vsense cp_out vctrl 0
 xlf vdd_lf 0 vctrl hold loop_filter
+
+* PUMP INPUTS, FROM THE PFD OR FROM BENCH DRIVERS
+* The pulse trains and DC runs that price the null must see the same mismatch draw as the null
+* runs, and a second pump would be another draw. So both paths stay in the one netlist and the
+* control section alters their resistors between runs, 1 mOhm closed and 1 TOhm open.
+rpfd_up up cp_up {drive ? 1T : 1m}
+rpfd_up_b up_b cp_up_b {drive ? 1T : 1m}
+rpfd_dn dn cp_dn {drive ? 1T : 1m}
+rpfd_dn_b dn_b cp_dn_b {drive ? 1T : 1m}
+rdrive_up drive_up cp_up {drive ? 1m : 1T}
+rdrive_up_b drive_up_b cp_up_b {drive ? 1m : 1T}
+rdrive_dn drive_dn cp_dn {drive ? 1m : 1T}
+rdrive_dn_b drive_dn_b cp_dn_b {drive ? 1m : 1T}
+
+* BENCH DRIVERS
+* The dc values set the DC runs. In a transient each input pulses twice with the edges of the null,
+* up in cycles 0 and 1 and down in cycles 2 and 3, and each complement starts its pulse after a lag.
+* Between trains the pulses start after any run ends, so they add no time steps.
+vdrive_up drive_up_src 0 dc {vdd*upon} pwl(0 0
++ {start} 0 {start+tedge} {vdd} {start+widthup} {vdd} {start+widthup+tedge} 0
++ {start+period} 0 {start+period+tedge} {vdd} {start+period+widthup} {vdd} {start+period+widthup+tedge} 0)
+vdrive_up_b drive_up_b_src 0 dc {vdd*(1-upon)} pwl(0 {vdd}
++ {start+lagup} {vdd} {start+lagup+tedge} 0 {start+lagup+widthupb} 0 {start+lagup+widthupb+tedge} {vdd}
++ {start+lagup+period} {vdd} {start+lagup+period+tedge} 0 {start+lagup+period+widthupb} 0
++ {start+lagup+period+widthupb+tedge} {vdd})
+vdrive_dn drive_dn_src 0 dc {vdd*downon} pwl(0 0
++ {start+2*period} 0 {start+2*period+tedge} {vdd} {start+2*period+widthdown} {vdd}
++ {start+2*period+widthdown+tedge} 0
++ {start+3*period} 0 {start+3*period+tedge} {vdd} {start+3*period+widthdown} {vdd}
++ {start+3*period+widthdown+tedge} 0)
+vdrive_dn_b drive_dn_b_src 0 dc {vdd*(1-downon)} pwl(0 {vdd}
++ {start+lagdown+2*period} {vdd} {start+lagdown+2*period+tedge} 0 {start+lagdown+2*period+widthdownb} 0
++ {start+lagdown+2*period+widthdownb+tedge} {vdd}
++ {start+lagdown+3*period} {vdd} {start+lagdown+3*period+tedge} 0 {start+lagdown+3*period+widthdownb} 0
++ {start+lagdown+3*period+widthdownb+tedge} {vdd})
+xbuf_drive_up drive_up_src 0 0 vdd vdd drive_up sky130_fd_sc_hd__buf_4
+xbuf_drive_up_b drive_up_b_src 0 0 vdd vdd drive_up_b sky130_fd_sc_hd__buf_4
+xbuf_drive_dn drive_dn_src 0 0 vdd vdd drive_dn sky130_fd_sc_hd__buf_4
+xbuf_drive_dn_b drive_dn_b_src 0 0 vdd vdd drive_dn_b sky130_fd_sc_hd__buf_4
+
+* OUTPUT HOLD FOR THE DC RUNS AND TRAINS
+vhold_out hold_out 0 {vc}
+rhold_out hold_out vctrl {drive ? 1m : 1T}
 
 * WIRE LOADS BETWEEN BLOCKS
 cw_ref ref 0 5f
@@ -57,10 +113,10 @@ cw_fb fb 0 5f
 cw_half half 0 5f
 cw_quarter quarter 0 5f
 cw_fb_quad fb_quad 0 5f
-cw_up up 0 5f
-cw_up_b up_b 0 5f
-cw_dn dn 0 5f
-cw_dn_b dn_b 0 5f
+cw_up cp_up 0 5f
+cw_up_b cp_up_b 0 5f
+cw_dn cp_dn 0 5f
+cw_dn_b cp_dn_b 0 5f
 cw_ib ib 0 5f
 cw_icp0 icp0 0 5f
 cw_icp1 icp1 0 5f
@@ -70,7 +126,9 @@ cw_cp_out cp_out 0 5f
 cw_vctrl vctrl 0 20f
 
 * Both filter nodes start at the control voltage under test, so the filter still loads the pump.
+* The DC runs start from the same voltages, since the turned varactors overflow from a cold guess.
 .ic v(vctrl)={vc} v(xlf.zero)={vc}
+.nodeset v(vctrl)={vc} v(xlf.zero)={vc}
 
 * Both toggles start low, so the first skewed clock edge raises quarter and then fb.
 .ic v(quarter)=0 v(xquarter.state)={vdd} v(fb)=0 v(xeighth.state)={vdd}
@@ -78,156 +136,294 @@ cw_vctrl vctrl 0 20f
 .control
 set num_threads=1
 
-* SEARCH STATE, KEPT IN THE CONSTANT PLOT ACROSS RUNS
-let nulls = vector(5)*0
-let gains = vector(5)*0
+* CYCLE AND SEARCH STATE, KEPT IN THE CONSTANT PLOT ACROSS RUNS
+let period = 10e-9
 let failed = 0
-let k = 0
 let vcnow = 0
 let guess = 0
-let bracket = 40e-12
-let plo = 0
-let phi = 0
+let step = 20e-12
 let slope = 0
-let estimate = 0
-let pcheck = 0
+let centre = 0
+let offset = 0
+let tries = 0
+let skew1 = 0
+let skew3 = 0
+let from = 0
+let weight = 0
+let null = 0
+let gain = 0
+let idle = 0
+let leak = 0
+let iup = 0
+let idown = 0
+let onup = 0
+let onupb = 0
+let lagu = 0
+let ondown = 0
+let ondownb = 0
+let lagd = 0
+let trimwu = 0
+let trimwub = 0
+let trimlu = 0
+let trimwd = 0
+let trimwdb = 0
+let trimld = 0
+let source = 0
+let errors = vector(6)
+let miss = 0
+let attempt = 0
+let share = 0
+let supply = 0
+let level = 0
+let stop1 = 2*period - 1e-9
+let stop2 = 4*period - 1e-9
+let from1 = period - 1e-9
+let to1 = 2*period - 1e-9
+let from3 = 3*period - 1e-9
+let to3 = 4*period - 1e-9
 let ua_pfd = 0
 let ua_cp = 0
 let ua_bias = 0
 let ua_lf = 0
+alterparam period = $&period
+echo mv vdd period null_s gain_a idle_a filter_a up_a down_a on_up_s on_down_s > pump_points.txt
 
-* STEERING NODE CURRENTS
-* The channel currents of the devices on nu and nd exclude their capacitive parts, so their sum is
-* the current that charges each steering node. A p-type device's id is positive out of its drain.
-set up_units = ( 0 1 2 3 4 5 )
-set down_units = ( 0 1 2 3 4 5 )
-set pch = msky130_fd_pr__pfet_01v8
-set nch = msky130_fd_pr__nfet_01v8
-set steering = ( @m.xcp.xm6.{$pch}[id] @m.xcp.xm2.{$pch}[id] @m.xcp.xm7.{$nch}[id] @m.xcp.xm3.{$nch}[id] )
-foreach u $up_units
-  set steering = ( $steering @m.xcp.xm5_{$u}.{$pch}[id] )
-end
-foreach u $down_units
-  set steering = ( $steering @m.xcp.xm8_{$u}.{$nch}[id] )
-end
-
-* NULL SEARCH AT EACH CONTROL VOLTAGE
-* The first run measures cycle 1 at the guess less the bracket and cycle 3 at the
-* guess plus the bracket, each after a cycle at the same skew. The second run settles
-* for two cycles at the secant estimate and measures the third.
 foreach mv 500 700 900 1100 1300
   let vcnow = $mv/1000
   alterparam vc = $&vcnow
-  let plo = guess - bracket
-  let phi = guess + bracket
-  alterparam sb = $&plo
-  alterparam sc = $&phi
-  reset
-  tran 5p 39n 0 50p
-  let vsup = 0
-  meas tran vsup avg v(vdd) from=0.5n to=1n
-  let midlevel = vsup/2
-  let tr2 = -1
-  let tf2 = -1
-  let tr3 = -1
-  let tf3 = -1
-  let q2 = 1
-  let q3 = 1
-  meas tran tr2 when v(ref)=$&midlevel rise=2
-  meas tran tf2 when v(fb)=$&midlevel rise=2
-  meas tran tr3 when v(ref)=$&midlevel rise=4
-  meas tran tf3 when v(fb)=$&midlevel rise=4
-  meas tran q2 integ i(vsense) from=9n to=19n
-  meas tran q3 integ i(vsense) from=29n to=39n
-  if tr2 < 0 | tf2 < 0 | tr3 < 0 | tf3 < 0 | abs(q2) > 1e-9 | abs(q3) > 1e-9
-    let failed = 1
-  end
-  let slope = (q3 - q2)/((tf3 - tr3) - (tf2 - tr2))
-  let estimate = (tf2 - tr2) - q2/slope
-  let pcheck = plo + estimate - (tf2 - tr2)
 
-  alterparam sb = $&pcheck
-  alterparam sc = $&pcheck
+  * DC RUNS: UP ON, DOWN ON, OUTPUT HELD
+  * The filter's own current at this vctrl is the hold current less the pump's.
+  alterparam drive = 1
+  alterparam upon = 1
   reset
-  save all $steering
-  tran 5p 29n 0 50p
+  op
+  let iup = i(vsense)
+  let leak = i(vhold_out) - i(vsense)
+  alterparam upon = 0
+  alterparam downon = 1
+  reset
+  op
+  let idown = i(vsense)
+  alterparam downon = 0
+  alterparam drive = 0
+
+  * FIRST ESTIMATE, WIRED AS PLL_CORE
+  * Cycle 1 at the guess, after a cycle at the same skew, stepped by the last point's slope or, at
+  * the first point, by the pump's DC current. The null is where the net charge into the filter
+  * node over a cycle, the filter's own current included, is zero.
+  if slope = 0
+    let slope = (idown - iup)/2
+  end
+  alterparam sb = $&guess
+  alterparam sc = $&guess
+  reset
+  tran 5p $&stop1 0 50p
   let vsup = 0
   meas tran vsup avg v(vdd) from=0.5n to=1n
   let midlevel = vsup/2
-  let tr2 = -1
-  let tf2 = -1
-  let q2 = 1
-  meas tran tr2 when v(ref)=$&midlevel rise=3
-  meas tran tf2 when v(fb)=$&midlevel rise=3
-  meas tran q2 integ i(vsense) from=19n to=29n
-  if tr2 < 0 | tf2 < 0 | abs(q2) > 1e-9
+  let tr1 = -1
+  let tf1 = -1
+  let q1 = 1
+  meas tran tr1 when v(ref)=$&midlevel rise=2
+  meas tran tf1 when v(fb)=$&midlevel rise=2
+  meas tran q1 integ i(vsense) from=$&from1 to=$&to1
+  if tr1 < 0 | tf1 < 0 | abs(q1) > 1e-9
     let failed = 1
   end
-  let inu = 0*time
-  foreach u $up_units
-    let inu = inu + @m.xcp.xm5_{$u}.{$pch}[id]
+  let q1 = q1 + leak*period
+  let offset = (tf1 - tr1) - guess
+  let centre = guess - q1/slope
+
+  * NULL AND GAIN FROM A PAIR OF SKEWS ABOUT THE ESTIMATE
+  * Cycle 1 at the centre less the step and cycle 3 at the centre plus the step, each after a
+  * cycle at the same skew. The pair is run again about its own null while that falls outside it.
+  let tries = 0
+  let null = centre + offset + 2*step
+  while abs(null - centre - offset) > step & tries < 3 & failed = 0
+    let tries = tries + 1
+    let skew1 = centre - step
+    let skew3 = centre + step
+    alterparam sb = $&skew1
+    alterparam sc = $&skew3
+    reset
+    tran 5p $&stop2 0 50p
+    let vsup = 0
+    meas tran vsup avg v(vdd) from=0.5n to=1n
+    let midlevel = vsup/2
+    let tr1 = -1
+    let tf1 = -1
+    let tr3 = -1
+    let tf3 = -1
+    let q1 = 1
+    let q3 = 1
+    meas tran tr1 when v(ref)=$&midlevel rise=2
+    meas tran tf1 when v(fb)=$&midlevel rise=2
+    meas tran tr3 when v(ref)=$&midlevel rise=4
+    meas tran tf3 when v(fb)=$&midlevel rise=4
+    meas tran q1 integ i(vsense) from=$&from1 to=$&to1
+    meas tran q3 integ i(vsense) from=$&from3 to=$&to3
+    if tr1 < 0 | tf1 < 0 | tr3 < 0 | tf3 < 0 | abs(q1) > 1e-9 | abs(q3) > 1e-9
+      let failed = 1
+    end
+    let q1 = q1 + leak*period
+    let q3 = q3 + leak*period
+    let slope = (q3 - q1)/((tf3 - tr3) - (tf1 - tr1))
+    let null = (tf1 - tr1) - q1/slope
+    let offset = (tf1 - tr1) - skew1
+    let centre = null - offset
   end
-  let inu = inu - @m.xcp.xm6.{$pch}[id] - @m.xcp.xm2.{$pch}[id]
-  let ind = 0*time
-  foreach u $down_units
-    let ind = ind + @m.xcp.xm8_{$u}.{$nch}[id]
+  if slope >= 0 | abs(null - centre - offset) > step
+    let failed = 1
   end
-  let ind = ind - @m.xcp.xm7.{$nch}[id] - @m.xcp.xm3.{$nch}[id]
-  set wr_singlescale
-  set wr_vecnames
-  wrdata pump_{$mv}mv.txt inu ind
-  let nulls[k] = ((tf2 - tr2) - q2/slope)*1e12
-  let gains[k] = abs(slope)*1e6
-  let guess = pcheck - q2/slope
-  if k = 2
+  let gain = -slope
+  let guess = centre
+  let supply = vsup
+  let level = vsup/2
+
+  * EDGES AT THE PUMP'S INPUTS, THE WIDTHS INTERPOLATED TO THE NULL
+  let share = (null - (tf1 - tr1))/((tf3 - tr3) - (tf1 - tr1))
+  let onup = 0
+  let onupb = 0
+  let lagu = 0
+  let ondown = 0
+  let ondownb = 0
+  let lagd = 0
+  foreach cycle 1 3
+    if $cycle = 1
+      let from = from1
+      let weight = 1 - share
+    else
+      let from = from3
+      let weight = share
+    end
+    let uprise = -1
+    let upfall = -1
+    let upbfall = -1
+    let upbrise = -1
+    let dnrise = -1
+    let dnfall = -1
+    let dnbfall = -1
+    let dnbrise = -1
+    meas tran uprise when v(cp_up)=$&midlevel rise=1 td=$&from
+    meas tran upfall when v(cp_up)=$&midlevel fall=1 td=$&from
+    meas tran upbfall when v(cp_up_b)=$&midlevel fall=1 td=$&from
+    meas tran upbrise when v(cp_up_b)=$&midlevel rise=1 td=$&from
+    meas tran dnrise when v(cp_dn)=$&midlevel rise=1 td=$&from
+    meas tran dnfall when v(cp_dn)=$&midlevel fall=1 td=$&from
+    meas tran dnbfall when v(cp_dn_b)=$&midlevel fall=1 td=$&from
+    meas tran dnbrise when v(cp_dn_b)=$&midlevel rise=1 td=$&from
+    if uprise < from | upfall < uprise | upbfall < from | upbrise < upbfall
+      let failed = 1
+    end
+    if dnrise < from | dnfall < dnrise | dnbfall < from | dnbrise < dnbfall
+      let failed = 1
+    end
+    let onup = onup + weight*(upfall - uprise)
+    let onupb = onupb + weight*(upbrise - upbfall)
+    let lagu = lagu + (upbfall - uprise)/2
+    let ondown = ondown + weight*(dnfall - dnrise)
+    let ondownb = ondownb + weight*(dnbrise - dnbfall)
+    let lagd = lagd + (dnbfall - dnrise)/2
+  end
+
+  if $mv = 900
     let ipfd = 1
     let icp = 1
     let ibias = 1
     let ilf = 1
-    meas tran ipfd avg i(vdd_pfd) from=19n to=29n
-    meas tran icp avg i(vdd_cp) from=19n to=29n
-    meas tran ibias avg i(vdd_bias) from=19n to=29n
-    meas tran ilf avg i(vdd_lf) from=19n to=29n
+    meas tran ipfd avg i(vdd_pfd) from=$&from3 to=$&to3
+    meas tran icp avg i(vdd_cp) from=$&from3 to=$&to3
+    meas tran ibias avg i(vdd_bias) from=$&from3 to=$&to3
+    meas tran ilf avg i(vdd_lf) from=$&from3 to=$&to3
     let ua_pfd = -ipfd*1e6
     let ua_cp = -icp*1e6
     let ua_bias = -ibias*1e6
     let ua_lf = -ilf*1e6
   end
-  let k = k + 1
+
+  * PULSE TRAINS WITH THE NULL'S EDGES, OUTPUT HELD
+  * The clocks stop with the PFD and divider, so they cost no time steps. The drivers' rising and falling
+  * delays differ, so each source edge is trimmed until the edges at the pump's inputs match the
+  * null's within 3 ps; the trims carry over to the next point. The operating point at the start
+  * of the run has the pump idle and gives its idle current.
+  alterparam drive = 1
+  let attempt = 0
+  let miss = 1
+  while miss > 3e-12 & attempt < 4 & failed = 0
+    let attempt = attempt + 1
+    let source = onup + trimwu
+    alterparam widthup = $&source
+    let source = onupb + trimwub
+    alterparam widthupb = $&source
+    let source = lagu + trimlu
+    alterparam lagup = $&source
+    let source = ondown + trimwd
+    alterparam widthdown = $&source
+    let source = ondownb + trimwdb
+    alterparam widthdownb = $&source
+    let source = lagd + trimld
+    alterparam lagdown = $&source
+    reset
+    tran 5p $&stop2 0 50p
+    let uprise = -1
+    let upfall = -1
+    let upbfall = -1
+    let upbrise = -1
+    let dnrise = -1
+    let dnfall = -1
+    let dnbfall = -1
+    let dnbrise = -1
+    meas tran uprise when v(cp_up)=$&level rise=1 td=$&from1
+    meas tran upfall when v(cp_up)=$&level fall=1 td=$&from1
+    meas tran upbfall when v(cp_up_b)=$&level fall=1 td=$&from1
+    meas tran upbrise when v(cp_up_b)=$&level rise=1 td=$&from1
+    meas tran dnrise when v(cp_dn)=$&level rise=1 td=$&from3
+    meas tran dnfall when v(cp_dn)=$&level fall=1 td=$&from3
+    meas tran dnbfall when v(cp_dn_b)=$&level fall=1 td=$&from3
+    meas tran dnbrise when v(cp_dn_b)=$&level rise=1 td=$&from3
+    if uprise < from1 | upfall < uprise | upbfall < from1 | upbrise < upbfall
+      let failed = 1
+    end
+    if dnrise < from3 | dnfall < dnrise | dnbfall < from3 | dnbrise < dnbfall
+      let failed = 1
+    end
+    let errors[0] = upfall - uprise - onup
+    let errors[1] = upbrise - upbfall - onupb
+    let errors[2] = upbfall - uprise - lagu
+    let errors[3] = dnfall - dnrise - ondown
+    let errors[4] = dnbrise - dnbfall - ondownb
+    let errors[5] = dnbfall - dnrise - lagd
+    let trimwu = trimwu - errors[0]
+    let trimwub = trimwub - errors[1]
+    let trimlu = trimlu - errors[2]
+    let trimwd = trimwd - errors[3]
+    let trimwdb = trimwdb - errors[4]
+    let trimld = trimld - errors[5]
+    let miss = vecmax(abs(errors))
+  end
+  if miss > 3e-12
+    let failed = 1
+  end
+  let idle = i(vsense)[0]
+  set wr_singlescale
+  set wr_vecnames
+  wrdata pump_{$mv}mv.txt i(vsense) v(cp_up) v(cp_dn)
+  alterparam drive = 0
+
+  echo $mv $&supply $&period $&null $&gain $&idle $&leak $&iup $&idown $&onup $&ondown >> pump_points.txt
 end
 
-* FIGURES
+* FIGURES OF THE SUPPLIES
+* The pump's own figures come from the post script, from pump_points.txt and the trains.
 if failed = 0
-  let worst = vecmax(abs(nulls))
-  let lowgain = vecmin(gains)
-  let n050 = nulls[0]
-  let n070 = nulls[1]
-  let n090 = nulls[2]
-  let n110 = nulls[3]
-  let n130 = nulls[4]
-  let g050 = gains[0]
-  let g070 = gains[1]
-  let g090 = gains[2]
-  let g110 = gains[3]
-  let g130 = gains[4]
-  echo "null_ps_v050 = $&n050"
-  echo "null_ps_v070 = $&n070"
-  echo "null_ps_v090 = $&n090"
-  echo "null_ps_v110 = $&n110"
-  echo "null_ps_v130 = $&n130"
-  echo "gain_ua_v050 = $&g050"
-  echo "gain_ua_v070 = $&g070"
-  echo "gain_ua_v090 = $&g090"
-  echo "gain_ua_v110 = $&g110"
-  echo "gain_ua_v130 = $&g130"
-  echo "static_phase_error_ps = $&worst"
-  echo "pump_gain_ua = $&lowgain"
   echo "pfd_current_ua = $&ua_pfd"
   echo "pump_current_ua = $&ua_cp"
   echo "bias_current_ua = $&ua_bias"
   echo "filter_current_ua = $&ua_lf"
 else
   echo "pump bench: a measure or the null search failed, so no figure is printed"
+  echo failed > pump_failed.txt
 end
 .endc
 .end
