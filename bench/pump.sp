@@ -22,7 +22,7 @@ xbuf_ref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4
 * FEEDBACK THROUGH THE DIVIDER'S LAST TWO STAGES
 * As in the loop, fb is the q of the /8 toggle, clocked by the /4 toggle and loaded by the retimer
 * and the PFD. The /4 toggle's clock (the /2 output) rises every quarter period; its edges in
-* feedback cycles 0 and 1 are skewed by sb, those in cycles 2 and 3 by sc.
+* feedback cycles 0 to 2 are skewed by sb, those in cycles 3 to 5 by sc.
 vhalf_src half_src 0 pwl(0 0
 + {0.9n+sb} 0 {0.9n+sb+tedge} {vdd} {0.9n+1*period/8+sb} {vdd} {0.9n+1*period/8+sb+tedge} 0
 + {0.9n+1*period/4+sb} 0 {0.9n+1*period/4+sb+tedge} {vdd} {0.9n+3*period/8+sb} {vdd} {0.9n+3*period/8+sb+tedge} 0
@@ -32,14 +32,22 @@ vhalf_src half_src 0 pwl(0 0
 + {0.9n+5*period/4+sb} 0 {0.9n+5*period/4+sb+tedge} {vdd} {0.9n+11*period/8+sb} {vdd} {0.9n+11*period/8+sb+tedge} 0
 + {0.9n+6*period/4+sb} 0 {0.9n+6*period/4+sb+tedge} {vdd} {0.9n+13*period/8+sb} {vdd} {0.9n+13*period/8+sb+tedge} 0
 + {0.9n+7*period/4+sb} 0 {0.9n+7*period/4+sb+tedge} {vdd} {0.9n+15*period/8+sb} {vdd} {0.9n+15*period/8+sb+tedge} 0
-+ {0.9n+8*period/4+sc} 0 {0.9n+8*period/4+sc+tedge} {vdd} {0.9n+17*period/8+sc} {vdd} {0.9n+17*period/8+sc+tedge} 0
-+ {0.9n+9*period/4+sc} 0 {0.9n+9*period/4+sc+tedge} {vdd} {0.9n+19*period/8+sc} {vdd} {0.9n+19*period/8+sc+tedge} 0
-+ {0.9n+10*period/4+sc} 0 {0.9n+10*period/4+sc+tedge} {vdd} {0.9n+21*period/8+sc} {vdd} {0.9n+21*period/8+sc+tedge} 0
-+ {0.9n+11*period/4+sc} 0 {0.9n+11*period/4+sc+tedge} {vdd} {0.9n+23*period/8+sc} {vdd} {0.9n+23*period/8+sc+tedge} 0
++ {0.9n+8*period/4+sb} 0 {0.9n+8*period/4+sb+tedge} {vdd} {0.9n+17*period/8+sb} {vdd} {0.9n+17*period/8+sb+tedge} 0
++ {0.9n+9*period/4+sb} 0 {0.9n+9*period/4+sb+tedge} {vdd} {0.9n+19*period/8+sb} {vdd} {0.9n+19*period/8+sb+tedge} 0
++ {0.9n+10*period/4+sb} 0 {0.9n+10*period/4+sb+tedge} {vdd} {0.9n+21*period/8+sb} {vdd} {0.9n+21*period/8+sb+tedge} 0
++ {0.9n+11*period/4+sb} 0 {0.9n+11*period/4+sb+tedge} {vdd} {0.9n+23*period/8+sb} {vdd} {0.9n+23*period/8+sb+tedge} 0
 + {0.9n+12*period/4+sc} 0 {0.9n+12*period/4+sc+tedge} {vdd} {0.9n+25*period/8+sc} {vdd} {0.9n+25*period/8+sc+tedge} 0
 + {0.9n+13*period/4+sc} 0 {0.9n+13*period/4+sc+tedge} {vdd} {0.9n+27*period/8+sc} {vdd} {0.9n+27*period/8+sc+tedge} 0
 + {0.9n+14*period/4+sc} 0 {0.9n+14*period/4+sc+tedge} {vdd} {0.9n+29*period/8+sc} {vdd} {0.9n+29*period/8+sc+tedge} 0
-+ {0.9n+15*period/4+sc} 0 {0.9n+15*period/4+sc+tedge} {vdd} {0.9n+31*period/8+sc} {vdd} {0.9n+31*period/8+sc+tedge} 0)
++ {0.9n+15*period/4+sc} 0 {0.9n+15*period/4+sc+tedge} {vdd} {0.9n+31*period/8+sc} {vdd} {0.9n+31*period/8+sc+tedge} 0
++ {0.9n+16*period/4+sc} 0 {0.9n+16*period/4+sc+tedge} {vdd} {0.9n+33*period/8+sc} {vdd} {0.9n+33*period/8+sc+tedge} 0
++ {0.9n+17*period/4+sc} 0 {0.9n+17*period/4+sc+tedge} {vdd} {0.9n+35*period/8+sc} {vdd} {0.9n+35*period/8+sc+tedge} 0
++ {0.9n+18*period/4+sc} 0 {0.9n+18*period/4+sc+tedge} {vdd} {0.9n+37*period/8+sc} {vdd} {0.9n+37*period/8+sc+tedge} 0
++ {0.9n+19*period/4+sc} 0 {0.9n+19*period/4+sc+tedge} {vdd} {0.9n+39*period/8+sc} {vdd} {0.9n+39*period/8+sc+tedge} 0
++ {0.9n+20*period/4+sc} 0 {0.9n+20*period/4+sc+tedge} {vdd} {0.9n+41*period/8+sc} {vdd} {0.9n+41*period/8+sc+tedge} 0
++ {0.9n+21*period/4+sc} 0 {0.9n+21*period/4+sc+tedge} {vdd} {0.9n+43*period/8+sc} {vdd} {0.9n+43*period/8+sc+tedge} 0
++ {0.9n+22*period/4+sc} 0 {0.9n+22*period/4+sc+tedge} {vdd} {0.9n+45*period/8+sc} {vdd} {0.9n+45*period/8+sc+tedge} 0
++ {0.9n+23*period/4+sc} 0 {0.9n+23*period/4+sc+tedge} {vdd} {0.9n+47*period/8+sc} {vdd} {0.9n+47*period/8+sc+tedge} 0)
 + td={drive ? 1 : 0}
 xbuf_half half_src 0 0 vdd_div vdd_div half sky130_fd_sc_hd__buf_2
 xquarter vdd_div 0 half quarter quarter_b tspc_div2
@@ -144,12 +152,10 @@ let guess = 0
 let step = 20e-12
 let slope = 0
 let centre = 0
-let offset = 0
 let tries = 0
 let skew1 = 0
-let skew3 = 0
-let from = 0
-let weight = 0
+let skew2 = 0
+let inside = 0
 let null = 0
 let gain = 0
 let idle = 0
@@ -162,12 +168,14 @@ let lagu = 0
 let ondown = 0
 let ondownb = 0
 let lagd = 0
-let trimwu = 0
-let trimwub = 0
-let trimlu = 0
-let trimwd = 0
-let trimwdb = 0
-let trimld = 0
+* The drivers' outputs fall about 28 ps later than they rise at tt, which starts the trims.
+let drivers = 28e-12
+let trimwu = -drivers
+let trimwub = drivers
+let trimlu = -drivers
+let trimwd = -drivers
+let trimwdb = drivers
+let trimld = -drivers
 let source = 0
 let errors = vector(6)
 let miss = 0
@@ -175,12 +183,17 @@ let attempt = 0
 let share = 0
 let supply = 0
 let level = 0
-let stop1 = 2*period - 1e-9
-let stop2 = 4*period - 1e-9
+let endestimate = 2*period - 1e-9
+let endpair = 6*period - 1e-9
+let endnull = 3*period - 1e-9
+let endtrain = 4*period - 1e-9
 let from1 = period - 1e-9
 let to1 = 2*period - 1e-9
+let from2 = 2*period - 1e-9
+let to2 = 3*period - 1e-9
 let from3 = 3*period - 1e-9
-let to3 = 4*period - 1e-9
+let from5 = 5*period - 1e-9
+let to5 = 6*period - 1e-9
 let ua_pfd = 0
 let ua_cp = 0
 let ua_bias = 0
@@ -209,133 +222,142 @@ foreach mv 500 700 900 1100 1300
   alterparam drive = 0
 
   * FIRST ESTIMATE, WIRED AS PLL_CORE
-  * Cycle 1 at the guess, after a cycle at the same skew, stepped by the last point's slope or, at
-  * the first point, by the pump's DC current. The null is where the net charge into the filter
-  * node over a cycle, the filter's own current included, is zero.
+  * Only the first point needs one: cycle 1 at the guess, after a cycle at the same skew, stepped
+  * by the pump's DC current. Later points start from the null of the point before.
   if slope = 0
     let slope = (idown - iup)/2
+    alterparam sb = $&guess
+    alterparam sc = $&guess
+    reset
+    tran 5p $&endestimate 0 50p
+    let vsup = 0
+    meas tran vsup avg v(vdd) from=0.5n to=1n
+    let midlevel = vsup/2
+    let tr1 = -1
+    let tf1 = -1
+    let q1 = 1
+    meas tran tr1 when v(ref)=$&midlevel rise=2
+    meas tran tf1 when v(fb)=$&midlevel rise=2
+    meas tran q1 integ i(vsense) from=$&from1 to=$&to1
+    if tr1 < 0 | tf1 < 0 | abs(q1) > 1e-9
+      let failed = 1
+    end
+    let q1 = q1 + leak*period
+    let guess = guess - q1/slope
   end
-  alterparam sb = $&guess
-  alterparam sc = $&guess
+
+  * GAIN FROM A PAIR OF SKEWS
+  * Cycle 2 at the centre less the step and cycle 5 at the centre plus the step, each after two
+  * cycles at the same skew, since a cycle remembers the one before and one cycle of settling read
+  * the gain 9 % low. The pair is run again about its null while that lies more than a step outside.
+  let centre = guess
+  let tries = 0
+  let inside = 0
+  while inside = 0 & tries < 3 & failed = 0
+    let tries = tries + 1
+    let skew1 = centre - step
+    let skew2 = centre + step
+    alterparam sb = $&skew1
+    alterparam sc = $&skew2
+    reset
+    tran 5p $&endpair 0 50p
+    let vsup = 0
+    meas tran vsup avg v(vdd) from=0.5n to=1n
+    let midlevel = vsup/2
+    let tr1 = -1
+    let tf1 = -1
+    let tr2 = -1
+    let tf2 = -1
+    let q1 = 1
+    let q2 = 1
+    meas tran tr1 when v(ref)=$&midlevel rise=3
+    meas tran tf1 when v(fb)=$&midlevel rise=3
+    meas tran tr2 when v(ref)=$&midlevel rise=6
+    meas tran tf2 when v(fb)=$&midlevel rise=6
+    meas tran q1 integ i(vsense) from=$&from2 to=$&to2
+    meas tran q2 integ i(vsense) from=$&from5 to=$&to5
+    if tr1 < 0 | tf1 < 0 | tr2 < 0 | tf2 < 0 | abs(q1) > 1e-9 | abs(q2) > 1e-9
+      let failed = 1
+    end
+    let q1 = q1 + leak*period
+    let q2 = q2 + leak*period
+    let slope = (q2 - q1)/((tf2 - tr2) - (tf1 - tr1))
+    let share = -q1/(q2 - q1)
+    let centre = skew1 + share*(skew2 - skew1)
+    if share >= -0.5 & share <= 1.5
+      let inside = 1
+    end
+  end
+  if slope >= 0 | inside = 0
+    let failed = 1
+  end
+  let gain = -slope
+
+  * NULL
+  * Three cycles at the pair's estimate, the last measured and stepped by the gain. The PFD's
+  * gain changes where the up and down pulses cross, near the null, so the pair alone can miss it
+  * by a few picoseconds.
+  alterparam sb = $&centre
+  alterparam sc = $&centre
   reset
-  tran 5p $&stop1 0 50p
+  tran 5p $&endnull 0 50p
   let vsup = 0
   meas tran vsup avg v(vdd) from=0.5n to=1n
   let midlevel = vsup/2
   let tr1 = -1
   let tf1 = -1
   let q1 = 1
-  meas tran tr1 when v(ref)=$&midlevel rise=2
-  meas tran tf1 when v(fb)=$&midlevel rise=2
-  meas tran q1 integ i(vsense) from=$&from1 to=$&to1
+  meas tran tr1 when v(ref)=$&midlevel rise=3
+  meas tran tf1 when v(fb)=$&midlevel rise=3
+  meas tran q1 integ i(vsense) from=$&from2 to=$&to2
   if tr1 < 0 | tf1 < 0 | abs(q1) > 1e-9
     let failed = 1
   end
   let q1 = q1 + leak*period
-  let offset = (tf1 - tr1) - guess
-  let centre = guess - q1/slope
-
-  * NULL AND GAIN FROM A PAIR OF SKEWS ABOUT THE ESTIMATE
-  * Cycle 1 at the centre less the step and cycle 3 at the centre plus the step, each after a
-  * cycle at the same skew. The pair is run again about its own null while that falls outside it.
-  let tries = 0
-  let null = centre + offset + 2*step
-  while abs(null - centre - offset) > step & tries < 3 & failed = 0
-    let tries = tries + 1
-    let skew1 = centre - step
-    let skew3 = centre + step
-    alterparam sb = $&skew1
-    alterparam sc = $&skew3
-    reset
-    tran 5p $&stop2 0 50p
-    let vsup = 0
-    meas tran vsup avg v(vdd) from=0.5n to=1n
-    let midlevel = vsup/2
-    let tr1 = -1
-    let tf1 = -1
-    let tr3 = -1
-    let tf3 = -1
-    let q1 = 1
-    let q3 = 1
-    meas tran tr1 when v(ref)=$&midlevel rise=2
-    meas tran tf1 when v(fb)=$&midlevel rise=2
-    meas tran tr3 when v(ref)=$&midlevel rise=4
-    meas tran tf3 when v(fb)=$&midlevel rise=4
-    meas tran q1 integ i(vsense) from=$&from1 to=$&to1
-    meas tran q3 integ i(vsense) from=$&from3 to=$&to3
-    if tr1 < 0 | tf1 < 0 | tr3 < 0 | tf3 < 0 | abs(q1) > 1e-9 | abs(q3) > 1e-9
-      let failed = 1
-    end
-    let q1 = q1 + leak*period
-    let q3 = q3 + leak*period
-    let slope = (q3 - q1)/((tf3 - tr3) - (tf1 - tr1))
-    let null = (tf1 - tr1) - q1/slope
-    let offset = (tf1 - tr1) - skew1
-    let centre = null - offset
-  end
-  if slope >= 0 | abs(null - centre - offset) > step
-    let failed = 1
-  end
-  let gain = -slope
-  let guess = centre
+  let null = (tf1 - tr1) - q1/slope
+  let guess = centre - q1/slope
   let supply = vsup
   let level = vsup/2
 
-  * EDGES AT THE PUMP'S INPUTS, THE WIDTHS INTERPOLATED TO THE NULL
-  let share = (null - (tf1 - tr1))/((tf3 - tr3) - (tf1 - tr1))
-  let onup = 0
-  let onupb = 0
-  let lagu = 0
-  let ondown = 0
-  let ondownb = 0
-  let lagd = 0
-  foreach cycle 1 3
-    if $cycle = 1
-      let from = from1
-      let weight = 1 - share
-    else
-      let from = from3
-      let weight = share
-    end
-    let uprise = -1
-    let upfall = -1
-    let upbfall = -1
-    let upbrise = -1
-    let dnrise = -1
-    let dnfall = -1
-    let dnbfall = -1
-    let dnbrise = -1
-    meas tran uprise when v(cp_up)=$&midlevel rise=1 td=$&from
-    meas tran upfall when v(cp_up)=$&midlevel fall=1 td=$&from
-    meas tran upbfall when v(cp_up_b)=$&midlevel fall=1 td=$&from
-    meas tran upbrise when v(cp_up_b)=$&midlevel rise=1 td=$&from
-    meas tran dnrise when v(cp_dn)=$&midlevel rise=1 td=$&from
-    meas tran dnfall when v(cp_dn)=$&midlevel fall=1 td=$&from
-    meas tran dnbfall when v(cp_dn_b)=$&midlevel fall=1 td=$&from
-    meas tran dnbrise when v(cp_dn_b)=$&midlevel rise=1 td=$&from
-    if uprise < from | upfall < uprise | upbfall < from | upbrise < upbfall
-      let failed = 1
-    end
-    if dnrise < from | dnfall < dnrise | dnbfall < from | dnbrise < dnbfall
-      let failed = 1
-    end
-    let onup = onup + weight*(upfall - uprise)
-    let onupb = onupb + weight*(upbrise - upbfall)
-    let lagu = lagu + (upbfall - uprise)/2
-    let ondown = ondown + weight*(dnfall - dnrise)
-    let ondownb = ondownb + weight*(dnbrise - dnbfall)
-    let lagd = lagd + (dnbfall - dnrise)/2
+  * EDGES AT THE PUMP'S INPUTS IN THE MEASURED CYCLE
+  let uprise = -1
+  let upfall = -1
+  let upbfall = -1
+  let upbrise = -1
+  let dnrise = -1
+  let dnfall = -1
+  let dnbfall = -1
+  let dnbrise = -1
+  meas tran uprise when v(cp_up)=$&midlevel rise=1 td=$&from2
+  meas tran upfall when v(cp_up)=$&midlevel fall=1 td=$&from2
+  meas tran upbfall when v(cp_up_b)=$&midlevel fall=1 td=$&from2
+  meas tran upbrise when v(cp_up_b)=$&midlevel rise=1 td=$&from2
+  meas tran dnrise when v(cp_dn)=$&midlevel rise=1 td=$&from2
+  meas tran dnfall when v(cp_dn)=$&midlevel fall=1 td=$&from2
+  meas tran dnbfall when v(cp_dn_b)=$&midlevel fall=1 td=$&from2
+  meas tran dnbrise when v(cp_dn_b)=$&midlevel rise=1 td=$&from2
+  if uprise < from2 | upfall < uprise | upbfall < from2 | upbrise < upbfall
+    let failed = 1
   end
+  if dnrise < from2 | dnfall < dnrise | dnbfall < from2 | dnbrise < dnbfall
+    let failed = 1
+  end
+  let onup = upfall - uprise
+  let onupb = upbrise - upbfall
+  let lagu = upbfall - uprise
+  let ondown = dnfall - dnrise
+  let ondownb = dnbrise - dnbfall
+  let lagd = dnbfall - dnrise
 
   if $mv = 900
     let ipfd = 1
     let icp = 1
     let ibias = 1
     let ilf = 1
-    meas tran ipfd avg i(vdd_pfd) from=$&from3 to=$&to3
-    meas tran icp avg i(vdd_cp) from=$&from3 to=$&to3
-    meas tran ibias avg i(vdd_bias) from=$&from3 to=$&to3
-    meas tran ilf avg i(vdd_lf) from=$&from3 to=$&to3
+    meas tran ipfd avg i(vdd_pfd) from=$&from2 to=$&to2
+    meas tran icp avg i(vdd_cp) from=$&from2 to=$&to2
+    meas tran ibias avg i(vdd_bias) from=$&from2 to=$&to2
+    meas tran ilf avg i(vdd_lf) from=$&from2 to=$&to2
     let ua_pfd = -ipfd*1e6
     let ua_cp = -icp*1e6
     let ua_bias = -ibias*1e6
@@ -365,7 +387,7 @@ foreach mv 500 700 900 1100 1300
     let source = lagd + trimld
     alterparam lagdown = $&source
     reset
-    tran 5p $&stop2 0 50p
+    tran 5p $&endtrain 0 50p
     let uprise = -1
     let upfall = -1
     let upbfall = -1
