@@ -3,7 +3,7 @@ CORNER := tt
 PYTHON := python3
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all deps loop test pytest signoff vco pump duty divider plots crossings model-params clean
+.PHONY: all deps loop test pytest signoff vco pump duty divider plots crossings model-params pump-renamed clean
 
 all: loop
 
@@ -51,6 +51,21 @@ model-params: deps
 		$(SIM) model --corner $$corner; \
 		$(PYTHON) -m bench.model case $(MODEL_RUN)/$$corner/model_parameters.json tests/cases/loop_$$corner.json || exit 1; \
 	done
+
+# RENAMED DEVICES, OUTSIDE CI
+# An extraction renumbers devices, so each bench must give the same figures on copies of the cells
+# whose every device is renamed. Add a bench to RENAMED_BENCHES once it reads ports and nets only.
+RENAMED := build/renamed
+RENAMED_CELLS := charge_pump loop_filter
+RENAMED_BENCHES := pump
+pump-renamed: deps
+	rm -rf $(RENAMED)
+	$(PYTHON) -m bench.pump rename $(RENAMED) $(RENAMED_CELLS)
+	@for bench in $(RENAMED_BENCHES); do \
+		$(SIM) $$bench --corner tt --samples 0 --out $(RENAMED)/schematic/$$bench || exit 1; \
+		signoff sim $(RENAMED)/pll.toml $$bench --corner tt --samples 0 --out $(RENAMED)/renamed/$$bench || exit 1; \
+	done
+	$(PYTHON) -m bench.pump compare $(RENAMED)/schematic $(RENAMED)/renamed
 
 clean:
 	rm -rf build
