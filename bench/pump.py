@@ -124,24 +124,21 @@ def train_path(folder, millivolts):
 
 
 def read_train(folder, point):
-    """Charge lost by the up pulse of cycle 1 and the down pulse of cycle 3 of the trains, with the
-    widths of those pulses."""
+    """Charges lost by the up pulse of cycle 1 and the down pulse of cycle 3 of the trains."""
     wave = measure.read_wrdata(train_path(folder, point.millivolts), ["i(vsense)", "v(cp_up)", "v(cp_dn)"])
     time, current = wave["time"], wave["i(vsense)"]
-    level = point.vdd / 2
-    results = []
-    for cycle, voltage, dc_current, null_width in ((1, wave["v(cp_up)"], point.up, point.on_up),
-                                                  (3, wave["v(cp_dn)"], point.down, point.on_down)):
+    lost = []
+    for cycle, voltage, dc_current, on_time in ((1, wave["v(cp_up)"], point.up, point.on_up),
+                                               (3, wave["v(cp_dn)"], point.down, point.on_down)):
         start = cycle * point.period - WINDOW_LEAD
         stop = start + point.period
-        width = pulse_width(time, voltage, level, start, stop)
-        if abs(width - null_width) > WIDTH_TOLERANCE:
+        width = pulse_width(time, voltage, point.vdd / 2, start, stop)
+        if abs(width - on_time) > WIDTH_TOLERANCE:
             raise measure.MeasureError(f"{point.millivolts} mV: a train pulse of {width * 1e12:.1f} ps against "
-                                       f"{null_width * 1e12:.1f} ps at the null")
+                                       f"{on_time * 1e12:.1f} ps at the null")
         charge = window_charge(time, current, start, stop)
-        results.append((charge_lost(dc_current, width, charge, point.idle, point.period), width))
-    (lost_up, width_up), (lost_down, width_down) = results
-    return lost_up, lost_down
+        lost.append(charge_lost(dc_current, width, charge, point.idle, point.period))
+    return tuple(lost)
 
 
 # PRICING AT THE WORST REFERENCE

@@ -74,8 +74,9 @@ xlf vdd_lf 0 vctrl hold loop_filter
 
 * PUMP INPUTS, FROM THE PFD OR FROM BENCH DRIVERS
 * The pulse trains and DC runs that price the null must see the same mismatch draw as the null
-* runs, and a second pump would be another draw. So both paths stay in the one netlist and the
-* control section alters their resistors between runs, 1 mOhm closed and 1 TOhm open.
+* runs, and a second pump would be another draw. So both paths stay in the one netlist and drive
+* switches them between runs through 1 mOhm and 1 TOhm. With drive low the netlist is wired as
+* pll_core, and the open path moved the nulls by less than 0.001 ps.
 rpfd_up up cp_up {drive ? 1T : 1m}
 rpfd_up_b up_b cp_up_b {drive ? 1T : 1m}
 rpfd_dn dn cp_dn {drive ? 1T : 1m}
@@ -365,10 +366,10 @@ foreach mv 500 700 900 1100 1300
   end
 
   * PULSE TRAINS WITH THE NULL'S EDGES, OUTPUT HELD
-  * The clocks stop with the PFD and divider, so they cost no time steps. The drivers' rising and falling
-  * delays differ, so each source edge is trimmed until the edges at the pump's inputs match the
-  * null's within 3 ps; the trims carry over to the next point. The operating point at the start
-  * of the run has the pump idle and gives its idle current.
+  * The clocks stop with the PFD and divider, so they cost no time steps. The drivers' rising and
+  * falling delays differ, so each source edge is trimmed until the edges at the pump's inputs
+  * match the null's within 3 ps, and the trims carry over to the next point. The operating point
+  * at the start of the run has the pump idle and gives its idle current.
   alterparam drive = 1
   let attempt = 0
   let miss = 1
