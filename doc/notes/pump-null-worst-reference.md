@@ -54,10 +54,26 @@ its place. An exponential fitted to the last 5 ns of each train's cycle puts 2.4
 the tt differences in the tails. At ss_hot the same fit leaves up to 22 ps unexplained, and these
 runs do not show where the rest comes from.
 
+## Series-switch pump
+
+The same check at tt on the series-switch pump and the filter with the kit's well diode, as they
+stood on their own branches (scratch copies of the cells, otherwise the same commands), puts the
+idle output current below 3 pA and gives:
+
+| vctrl (V) | Priced from 100 MHz (ps) | 50 MHz run (ps) | Difference (ps) |
+|---|---|---|---|
+| 0.5 | -0.4 | -1.0 | -0.6 |
+| 0.7 | +1.6 | +2.4 | +0.7 |
+| 0.9 | +4.9 | +5.9 | +1.0 |
+| 1.1 | +9.2 | +8.9 | -0.3 |
+| 1.3 | +6.1 | +3.1 | -3.0 |
+
+It agrees within 2 ps except at 1.3 V. The search itself moves a null by about 0.5 ps when it
+starts from another estimate, so these differences are near its resolution.
+
 ## Status
 
 Not mended in the bench. The figure that the bench prints follows the pricing above and stands
-as the specification's static_phase_error, with the differences in the table as its known error
-for this pump. A pump whose output settles within a few nanoseconds of each pulse makes the two
-agree, and the check must be run again on the series-switch pump. The alternative, a null run at
-50 MHz itself, doubles the length of every null run.
+as the specification's static_phase_error, with the differences in the tables as its known error.
+A pump whose output settles within a few nanoseconds of each pulse makes the two agree. The
+alternative, a null run at 50 MHz itself, doubles the length of every null run.
