@@ -56,20 +56,28 @@ runs do not show where the rest comes from.
 
 ## Series-switch pump
 
-The same check at tt on the series-switch pump and the filter with the kit's well diode, as they
-stood on their own branches (scratch copies of the cells, otherwise the same commands), puts the
-idle output current below 3 pA and gives:
+The same check on the series-switch pump and the filter with the kit's well diode, as they stood
+on their own branches (scratch copies of the cells, otherwise the same commands), puts the idle
+output current below 3 pA at tt and 0.09 nA at ss_hot, and the filter's own current at 0.14 to
+0.15 nA at ss_hot:
 
-| vctrl (V) | Priced from 100 MHz (ps) | 50 MHz run (ps) | Difference (ps) |
-|---|---|---|---|
-| 0.5 | -0.4 | -1.0 | -0.6 |
-| 0.7 | +1.6 | +2.4 | +0.7 |
-| 0.9 | +4.9 | +5.9 | +1.0 |
-| 1.1 | +9.2 | +8.9 | -0.3 |
-| 1.3 | +6.1 | +3.1 | -3.0 |
+| Corner | vctrl (V) | Priced from 100 MHz (ps) | 50 MHz run (ps) | Difference (ps) |
+|---|---|---|---|---|
+| tt | 0.5 | -0.4 | -1.0 | -0.6 |
+| tt | 0.7 | +1.6 | +2.4 | +0.7 |
+| tt | 0.9 | +4.9 | +5.9 | +1.0 |
+| tt | 1.1 | +9.2 | +8.9 | -0.3 |
+| tt | 1.3 | +6.1 | +3.1 | -3.0 |
+| ss_hot | 0.5 | -13.5 | -9.1 | +4.4 |
+| ss_hot | 0.7 | -11.8 | -11.7 | +0.0 |
+| ss_hot | 0.9 | -7.4 | -8.1 | -0.7 |
+| ss_hot | 1.1 | -1.9 | -5.5 | -3.5 |
+| ss_hot | 1.3 | -25.0 | -29.0 | -4.0 |
 
-It agrees within 2 ps except at 1.3 V. The search itself moves a null by about 0.5 ps when it
-starts from another estimate, so these differences are near its resolution.
+The idle and filter currents now move the priced figure by less than 0.1 ps, so the differences
+are what the null search itself gives at the two periods. It agrees within 2 ps at six of the ten
+points. The search moves a null by about 0.5 ps at tt when it starts from another estimate, and
+the rest has not been traced.
 
 ## Status
 
