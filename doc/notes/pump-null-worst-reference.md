@@ -85,3 +85,14 @@ Not mended in the bench. The figure that the bench prints follows the pricing ab
 as the specification's static_phase_error, with the differences in the tables as its known error.
 A pump whose output settles within a few nanoseconds of each pulse makes the two agree. The
 alternative, a null run at 50 MHz itself, doubles the length of every null run.
+
+## Run time
+
+Each control voltage now takes two DC runs, a settled pair of skews (six cycles), a settled null
+run (three cycles) and a four-cycle train with the clocks stopped, where the bench took a
+four-cycle bracket and a three-cycle null run before. Run side by side on the same machine, the
+previous deck took 121 s of CPU at tt and this one 248 s. `signoff sim signoff/pll.toml pump
+--corner tt --samples 8 -j 2` took 33.9 CPU minutes, about 4.2 minutes a sample, on a machine
+shared with other runs. The bench is over its 22-minute share of CI by about a factor of two to
+three. The cheapest levers are clocking the /8 stage from a buffer, as the model bench does, which
+moved the nulls by less than 0.6 ps when it was last tried, and fewer control voltages.
