@@ -1,4 +1,4 @@
-pfd block bench: reset pulse and up/dn widths for leading and lagging feedback
+pfd block bench: reset pulse, up/dn widths for leading and lagging feedback, pump turn-on at code 3
 
 .param skew=0 tedge=100p
 .option method=trap reltol=1e-4
@@ -12,12 +12,13 @@ xbuf_ref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4
 xbuf_fb fb_src 0 0 vdd vdd fb sky130_fd_sc_hd__buf_4
 
 * PFD LOADED BY THE PUMP, ITS BIAS AND THE FILTER
-vicp0_src icp0_src 0 {vdd}
+vicp_src icp_src 0 {vdd}
 vlow_src low_src 0 0
-xbuf_icp0 icp0_src 0 0 vdd vdd icp0 sky130_fd_sc_hd__buf_4
+xbuf_icp icp_src 0 0 vdd vdd icp sky130_fd_sc_hd__buf_4
 xbuf_low low_src 0 0 vdd vdd low sky130_fd_sc_hd__buf_4
 xpfd vdd 0 ref fb up up_b dn dn_b pfd
-xcp vdd 0 ib up up_b dn dn_b low icp0 low vctrl charge_pump
+xcp vdd 0 ib up up_b dn dn_b icp icp low cp_out charge_pump
+vsense cp_out vctrl 0
 xbias vdd 0 low ib bias
 xlf vdd 0 vctrl low loop_filter
 
@@ -29,6 +30,7 @@ cw_up_b up_b 0 5f
 cw_dn dn 0 5f
 cw_dn_b dn_b 0 5f
 cw_ib ib 0 5f
+cw_cp_out cp_out 0 5f
 cw_vctrl vctrl 0 20f
 
 .ic v(vctrl)=0.9 v(xlf.zero)=0.9
@@ -59,24 +61,34 @@ foreach s 0 1n -1n
   end
   let widths[k] = (uf - ur)*1e12
   let widths[k+1] = (df - dr)*1e12
-  if k = 0
-    let nlo = 1
-    let nhi = 1
-    let t10 = -1
-    let t90 = -1
-    meas tran nlo find v(xcp.nu) at=20.9n
-    meas tran nhi max v(xcp.nu) from=21n to=22n
-    let v10 = nlo + 0.1*(nhi - nlo)
-    let v90 = nlo + 0.9*(nhi - nlo)
-    meas tran t10 when v(xcp.nu)=$&v10 rise=1 td=21n
-    meas tran t90 when v(xcp.nu)=$&v90 rise=1 td=21n
-    if t10 < 0 | t90 < 0
-      let failed = 1
-    end
-    let slew = (t90 - t10)*1e12
-  end
   let k = k + 2
 end
+
+* PUMP TURN-ON
+* With the feedback 4 ns late the up side runs alone, and its current 3.3 ns after the up edge
+* stands for the DC current. The slew runs from the up edge at the pump's input until the
+* output current reaches 90 % of that, so it holds the level shifter, the series switch and
+* the charging of the cascode source.
+alterparam skew = 4n
+reset
+tran 5p 29n 0 50p
+let half = v(vdd)[0]/2
+let ton = -1
+let iup_dc = 0
+let t90 = -1
+meas tran ton when v(up)=$&half rise=3
+if ton < 0
+  let failed = 1
+else
+  let tdc = ton + 3.3n
+  meas tran iup_dc find i(vsense) at=$&tdc
+  let i90 = 0.9*iup_dc
+  meas tran t90 when i(vsense)=$&i90 rise=1 td=$&ton
+  if t90 < 0 | iup_dc < 1e-6
+    let failed = 1
+  end
+end
+let slew = (t90 - ton)*1e12
 
 * FIGURES
 if failed = 0
@@ -94,7 +106,9 @@ if failed = 0
   let dn_lead = widths[5]
   echo "reset_pulse_ps = $&reset_width"
   echo "up_dn_width_skew_ps = $&width_skew"
+  let iup_ua = iup_dc*1e6
   echo "steering_slew_ps = $&slew"
+  echo "up_current_ua = $&iup_ua"
   echo "reset_over_slew = $&ratio"
   echo "up_width_zero_ps = $&up_zero"
   echo "dn_width_zero_ps = $&dn_zero"
