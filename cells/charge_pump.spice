@@ -74,7 +74,7 @@ xm5_5 nu pg2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17
 xm6 out vpc nuc vdd sky130_fd_pr__pfet_01v8 w=18 l=0.35 nf=6 ad=3.48 as=2.61 pd=26.32 ps=19.74 $ fixed-gate up cascode, six replicas wide; l=0.35 holds nu within 20 mV over the range
 xm6s nuc gsu nu vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ series switch, on during up; 30 mV at 60 uA, its channel is the largest charge on nu
 xm6d nuc dmu nuc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half-size dummy on the opposite phase, lifts nuc toward its active level as M6s turns on
-xm6e nu gu nu vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ dummy on the M2 gate, returns to nu the charge that M6s and its gate take from it at turn-on
+xm6e nu gu nu vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ dummy on the M2 gate, returns to nu charge that M6s takes at turn-on; 6.5 um centres the nulls
 xm7 out vnc ndc vss sky130_fd_pr__nfet_01v8 w=12 l=0.35 nf=6 ad=2.32 as=1.74 pd=18.32 ps=13.74 $ fixed-gate down cascode, six replicas wide; l=0.35 against the DIBL that lifted nd with out
 xm7s ndc gsd nd vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ series switch, mirror image of M6s
 xm7d ndc dmd ndc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half-size dummy on the opposite phase
@@ -107,16 +107,20 @@ xlsd_k gd hold_b vgh vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as
 xlsd_2 gd dn lsdh vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pulls the M3 gate to vss
 xlsd_h lsdh hold_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ open while hold, so gd stays high
 
+* DUMMY LOADS ON UP
+xdum_pu vdd up vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ same gate load as xlsu_1 and xlsu_8 on up_b; the PFD's up width follows this load
+xdum_nu vss up vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same gate load as xlsu_2 and xlsu_9 on up_b
+
 * UP SERIES SWITCH DRIVE
-* gsu rests at vdd, because nu idles only 0.2 V below vdd. Two inverters put gsu one stage after gu,
-* as gsd follows gd on the down side; with gsu driven straight from up, the up switch opened before
-* its dump switch closed and its window came out 32 ps shorter than the down one.
-xlsu_8 upd1 up vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same gate load on up as xlsu_1 on up_b
-xlsu_9 upd1 up vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same gate load on up as xlsu_2 on up_b
-xlsu_10 upd2 upd1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ delay stage, drives xlsu_3 and xlsu_4
-xlsu_11 upd2 upd1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ delay stage
-xlsu_3 gsu upd2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ returns gsu to vdd
-xlsu_4 gsu upd2 lsuq vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls gsu to vss
+* gsu rests at vdd, because nu idles only 0.2 V below vdd. It follows up_b through two stages, so
+* it moves one stage after gu, as gsd follows gd on the down side. The up window comes out about
+* 50 ps longer than the down one for the same input width, which takes up the later arrival of the
+* feedback edge through the divider's last stage and the PFD; with gsu driven straight from up the
+* nulls sat 30 to 50 ps early.
+xlsu_8 upd up_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ delay stage, half the load of xlsu_1 on up_b
+xlsu_9 upd up_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay stage
+xlsu_3 gsu upd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ returns gsu to vdd
+xlsu_4 gsu upd lsuq vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls gsu to vss
 xlsu_5 lsuq hold_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ open while hold; wide, in series with the pull-down
 xlsu_j gsu hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, only for hold
 xlsu_6 dmu gsu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the nuc dummy
@@ -201,8 +205,7 @@ cw_fna fna vss 1f
 cw_fnb fnb vss 1f
 cw_fpm fpm vss 1f
 cw_lsuq lsuq vss 1f
-cw_upd1 upd1 vss 1f
-cw_upd2 upd2 vss 1f
+cw_upd upd vss 1f
 cw_dmu dmu vss 2f
 cw_dmd dmd vss 2f
 cw_lsdq lsdq vss 1f
