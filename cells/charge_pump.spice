@@ -74,7 +74,7 @@ xm5_5 nu pg2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17
 xm6 out vpc nuc vdd sky130_fd_pr__pfet_01v8 w=18 l=0.35 nf=6 ad=3.48 as=2.61 pd=26.32 ps=19.74 $ fixed-gate up cascode, six replicas wide; l=0.35 holds nu within 20 mV over the range
 xm6s nuc gsu nu vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ series switch, on during up; 30 mV at 60 uA, its channel is the largest charge on nu
 xm6d nuc dmu nuc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half-size dummy on the opposite phase, lifts nuc toward its active level as M6s turns on
-xm6e nu gu nu vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ dummy on the M2 gate, returns to nu charge that M6s takes at turn-on; 6.5 um centres the nulls
+xm6e nu gu nu vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ dummy on the M2 gate, returns to nu charge that M6s takes at turn-on; 6 um centres the worst nulls of the mismatch samples at ss_hot
 xm7 out vnc ndc vss sky130_fd_pr__nfet_01v8 w=12 l=0.35 nf=6 ad=2.32 as=1.74 pd=18.32 ps=13.74 $ fixed-gate down cascode, six replicas wide; l=0.35 against the DIBL that lifted nd with out
 xm7s ndc gsd nd vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ series switch, mirror image of M6s
 xm7d ndc dmd ndc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half-size dummy on the opposite phase

@@ -7,7 +7,9 @@ corner, the logic's sequences, CPU time) and reported only faults that they coul
 simulated in the review itself. The plan was fixed before design work started, and a second reading
 of the plan and the statement of work added cases 9 to 11 later. A review of the first landed design,
 with its CI run and two longer runs of its benches, gave findings 12 to 19, 25 and 26, a review of the
-revised plan gave findings 20 to 24, and a supply step in the locked loop gave finding 27.
+revised plan gave findings 20 to 24, and a supply step in the locked loop gave finding 27. A review
+of the logic, model and corners landing gave findings 28 to 37, and a reading of the plan revised
+from it gave findings 38 to 42.
 
 The table keeps each finding with the run that covers it now. "Not built yet" means the covering
 part does not exist, and the finding stands in ``signoff/pending`` until it does.
@@ -250,3 +252,109 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
      - Rows supply_pushing (supply bench, at most 2 % at every corner), hold_settling and
        hold_settling_cold. At slow devices and -40 C the pushing is 3.82 %, listed in the pending
        list (supply_pushing_cold).
+   * - 28
+     - The up output device could not be cut off at the top of the range. At ss, 125 C, 1.71 V and
+       vctrl 1.3 V it carried 440 nA into the idle output, and the down device's idle channel sank 71
+       to 87 nA at every vctrl, because a fixed-gate cascode on a steering node clamped one swing from
+       its active level cannot turn off.
+     - static_phase_error
+     - A series switch sits between each steering node and the source of its cascode (M6s, M7s, w=8
+       with a half-size dummy on the cascode source), driven from the level shifter of its side and
+       copied in the cascode bias stacks. The idle cascode then has no current path. vpc counts the
+       switch's drop, so M5 keeps 0.2 V at 1.3 V.
+     - Rows pump_idle_current (also at the fast and hot crossing) and idle_term at every corner;
+       static_phase_error with eight samples a corner (pump bench).
+   * - 29
+     - The varactor well of C1 leaked about 40 nA at 125 C, 27 ps at 50 MHz, and no bench saw it.
+     - static_phase_error at 50 MHz
+     - C1 is all MIM (246 pF) with a smaller, faster filter, so there is no well. The kit's well diode
+       model cannot be loaded in the sign-off library, so the varactor was dropped rather than
+       modelled. The pump bench counts the filter's own current at each vctrl and prices the null at 50
+       MHz.
+     - Rows filter_current and filter_current_fast_hot (loop filter block bench, at most 0.5 nA); the
+       pump bench's null includes the filter's current.
+   * - 30
+     - The model comparison started while the ring still crept from its start-up kick, about a third of
+       the first cycle's gap.
+     - model_agreement
+     - The loop bench starts at the null and steps the reference at edge 8, once the ring has settled,
+       and the model starts from the transistors' state at the step. The model takes the pump's
+       measured charge against error.
+     - Row model_agreement at every corner (loop bench).
+   * - 31
+     - The model bench's pump deck disagreed with the pump bench's in null and gain.
+     - bandwidth_low, jitter, model_agreement
+     - The model bench takes its pump figures from the pump bench's circuit, with a pair of skews about
+       the null.
+     - Model bench at every corner; design note on the model's first cycles gives the comparison run.
+   * - 32
+     - Jitter is set by the ring's flicker, and the loop bandwidth left most of it in.
+     - jitter
+     - The loop gain is raised (pump code 3 from reset, R 1.95 kOhm, C1 246 pF, C2 5.4 pF). The ring's
+       own noise is not changed yet.
+     - Row jitter_estimate (noise bench); the ring's part is not built yet and the row stands in the
+       pending list.
+   * - 33
+     - lock_time has one lock window of margin, and a hold preset 20 mV low breaks it.
+     - lock_time margin
+     - Not built yet (lock window restarted at a phase miss, hold sized to the measured settling).
+     - Not built yet.
+   * - 34
+     - Leaving SEARCH does not stop the band search, which can set cal_fail on a good part.
+     - false cal_fail
+     - Not built yet (every sub-search aborted when its state is left).
+     - Not built yet.
+   * - 35
+     - A manual band out of reach leaves the loop in CLOSE with no status.
+     - silent failure
+     - Not built yet (the lock time-out also runs in manual mode).
+     - Not built yet.
+   * - 36
+     - The filter-resistor fault reran the whole model bench, noise runs included.
+     - CI time
+     - The model bench is split: bandwidth, phase margin, spur and lock time in the short model bench,
+       the noise runs and the jitter in the noise bench.
+     - The fault tests/faults/filter_resistor_length.patch reruns the short model bench only.
+   * - 37
+     - The crossings stop the ring in band 7 at slow and cold, the converter at fast and cold, the
+       pump's reference start at slow devices, and supply pushing exceeds 2 % at slow and cold.
+     - start-up and range
+     - Not built yet.
+     - Not built yet (pending rows crossing_runs and supply_pushing_cold).
+   * - 38
+     - The pump and noise benches probed devices by schematic name, which an extraction renumbers.
+     - every pump-derived row after layout
+     - Every pump figure comes from ports and named nets. The steering charge is the charge lost per
+       pulse from up-only and down-only trains at the null's on-time, and the noise bench reads the on-
+       time from the output current.
+     - make pump-renamed runs the pump, model and noise benches at tt on a copy of the pump and filter
+       with every device renamed and compares every figure.
+   * - 39
+     - CI would reach about 320 CPU minutes.
+     - CI limit
+     - Each bench has a CPU cap. The pump's null is read at 100 MHz with the measured idle and filter
+       currents added over the 50 MHz cycle, and the model bench is split.
+     - The closing note of each landing checks the CI run against the caps; the 50 MHz check of the
+       pump bench is in the design note on the null at the worst reference.
+   * - 40
+     - The static-error budget priced charge at a gain the pump never reaches, and the series switch
+       adds charge to every pulse.
+     - static_phase_error at ss_hot
+     - The budget terms are priced at the gain at the null that the pump bench prints. The PFD bench
+       measures the turn-on as the time until the output current reaches 90 % of Icp.
+     - Rows pump_gain_at_null, steering_term, idle_term and steering_charge at every corner with eight
+       samples (pump bench).
+   * - 41
+     - Raising vpc took M5's headroom, and the down current fell near 0.45 V at ff_cold.
+     - static_phase_error at the range ends
+     - vpc is lowered by a larger M5 drain drop in the vpc stack (0.21 V), and M6 is wider.
+     - Rows pump_current_match_low and pump_current_match_high at every corner, and
+       pump_down_current_cold at slow devices and -40 C (charge pump block bench).
+   * - 42
+     - A lock-time row over references would be judged on stale parameters, and 50 MHz is not the worst
+       reference.
+     - lock within 20 us
+     - The loop filter was chosen with the model on the measured parameters for a lock time within 18
+       us at ss_hot from 58 to 62 MHz, and make model-params refreshes the case files. The lock-time
+       sweep row is not built yet.
+     - Row lock_time (model bench); the sweep over references is not built yet.
