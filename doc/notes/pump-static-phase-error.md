@@ -2,43 +2,52 @@
 
 ## Design as built
 
-The pump steers each current between a fixed-gate output device and a dump switch, following "Design of a Charge-Pump PLL for LVDS SerDes", section II.A. The up current comes from six 10 uA pfet legs (M5, each two fingers of w=4 l=1) whose common drain is the steering node nu. From nu the current leaves either through M6 to the output, with its gate held at vpc, or through the switch M2 to the dump node. The down side mirrors this with M8 (w=4 l=1 legs), nd, M7 (gate vnc) and M3. The leg count is 3 + icp0 + 2 icp1, so codes 0 to 3 give 30 to 60 uA at a 10 uA reference.
+The pump steers each current between a fixed-gate output device and a dump switch, following "Design of a Charge-Pump PLL for LVDS SerDes", section II.A. The up current comes from six 10 uA pfet legs (M5, w=16 l=1) whose common drain is the steering node nu. From nu the current leaves either through the series switch M6s and the cascode M6 (gate at vpc) to the output, or through the dump switch M2 to the dump node, which a rail-to-rail follower holds at vctrl. The down side mirrors this with M8, nd, M7s, M7 (gate at vnc) and M3. The leg count is 3 + icp0 + 2 icp1, so codes 0 to 3 give 30 to 60 uA, and code 3 is the default.
 
-- vpc and vnc come from replica stacks, so M5 and M8 sit at a set drain drop whatever the corner, and M6 with M5 (M7 with M8) form the wide-swing cascode mirror. Every pfet copy of the reference (xpref, xpvnc, xpvglb, the follower tail) is a whole M5 leg.
-- Each switch gate is driven by a level shifter whose dump-side rail (vgl, vgh) is made by a full-size copy of the switch on a poly resistor. The steering node then sits one designed swing away from its active level in the idle state. The other rail is a source-follower clamp, so the gate swing is about 0.9 V rather than rail to rail.
-- The dump node is held at the output by a rail-to-rail follower: an nfet-input and a pfet-input pair, each with mirrors of gain 8 into the dump node, and 1 pF of MIM on the node. The dump and vgl capacitors return to vdd, like the filter.
-- nu, nd, gu, gd and dump carry wire loads from a floorplan sketch of the matched arrays (nu 5 fF, nd 3 fF). nd carries a 2.6 um by 2.6 um MIM pad, which evens the charge that the two steering nodes take per pulse near the lock voltage at typical.
-- The bias sets the unit current with 2/9 of vdd across a res_high_po resistor of the filter's width, so Icp times R is a ratio of resistors times vdd. It sources 9.8 uA into the pump's ib pin at typical.
+- The series switch leaves the idle cascode's source (nuc, ndc) without a path, so the idle output devices carry no current at any vctrl. Charge left on that node at the end of a pulse drains into the output.
+- vpc and vnc come from replica stacks that include a copy of the series switch, and the vpc stack drops 0.21 V across a poly resistor, so M5 keeps 0.2 V at 1.3 V, 1.71 V and ss_hot.
+- The dump switches turn off at the rails and turn on to a contracted rail made by a copy of the switch at its current density, which sets the steering node's idle level at its active one.
+- gsu follows up_b through two stages, so M6s moves one stage after M2, as M7s does after M3. A half-size dummy on the opposite phase sits on each cascode source, and a dummy on the M2 gate (xm6e, 6 um) returns to nu the charge that M6s takes at turn-on. Its width sets where the nulls sit.
+
+The failures on the way to this topology are in the note "Pump series switches: failures on the way".
 
 ## Results
 
-Pump bench, icp code 1, null of the net charge over a reference cycle at each control voltage, with the bench wired as in pll_core (see the note on the pump bench's wiring). A negative null means the feedback edge leads. Nominal runs are `signoff sim signoff/pll.toml pump --corner C --samples 0`, schematic. The charges are those that nu and nd take per pulse at the null, printed by the bench.
+Pump bench, icp code 3, nulls at 50 MHz in ps (a negative null means the feedback edge leads), schematic:
 
-| Corner | 0.5 V | 0.7 V | 0.9 V | 1.1 V | 1.3 V | Gain at the null (uA) | nu and nd charge, worst difference |
+| Corner | 0.5 V | 0.7 V | 0.9 V | 1.1 V | 1.3 V | Steering term | Gain at the null over DC current |
 |---|---|---|---|---|---|---|---|
-| tt | -0.3 | +20.9 | +5.5 | -6.3 | +63.0 | 28 to 33 | 8.6 to 11.4 fC against 11.4 to 12.8 fC, 3.8 fC |
-| ss_hot | -4.1 | +34.8 | +12.6 | +30.6 | +309.2 | 19 to 25 | 6.6 to 12.7 fC against 11.9 to 14.2 fC, 7.5 fC |
-| ff_cold | -31.8 | -16.8 | -28.3 | -37.2 | -30.5 | 38 to 44 | 9.9 to 10.9 fC against 10.4 to 11.6 fC, 1.1 fC |
+| tt | +0.3 | +3.2 | +6.6 | +9.7 | +6.5 | 47.7 ps | 0.972 |
+| ss_hot | -0.7 | +0.5 | +5.3 | +7.1 | -11.6 | 45.2 ps | 0.968 |
+| ff_cold | -6.3 | -4.0 | -0.2 | +1.5 | +5.4 | 38.5 ps | 0.993 |
 
-Under mismatch, `signoff sim signoff/pll.toml pump --corner tt,ss_hot,ff_cold` (8 samples a corner, schematic) gave:
+The nominal runs are `signoff sim signoff/pll.toml pump --corner tt,ss_hot,ff_cold --samples 0` on a scratch copy of the cells with the pump as built. Under mismatch, `signoff sim signoff/pll.toml pump -j 4` (8 samples at each of the three corners, schematic) gave:
 
-| Corner | static_phase_error, worst of each sample | steering_charge | Samples within 40 ps |
-|---|---|---|---|
-| tt | 28.1 to 135.1 ps | 2.5 to 5.2 fC | 2 of 8 |
-| ss_hot | 246.7 to 455.9 ps | 6.0 to 9.0 fC | 0 of 8 |
-| ff_cold | 14.4 to 73.2 ps | 0.7 to 2.4 fC | 4 of 8 |
-
-Mismatch moves a sample's nulls from the nominal ones by -43 to +72 ps at tt, -63 to +147 ps at ss_hot and -36 to +44 ps at ff_cold, mostly by the same amount at every control voltage. The largest moves are at 1.3 V at ss_hot, where the leak depends on thresholds.
-
-The pad was sized for the lock voltage rather than for the worst null. With the 2 um pad of attempt 11 the worst nominal null at tt is 44 ps instead of 63 ps, but the nulls near the lock voltage sit 25 to 55 ps early at every corner. With the pad as built the loop bench (`signoff sim signoff/pll.toml loop`, 80 reference cycles, schematic) meets lock_typical and lock_corners at all three corners:
-
-| Corner | Lock voltage | Peak error over the last ten cycles | Final error, drift | CPU |
+| Corner | static_phase_error, worst of each sample | steering_charge | steering_term | pump_gain_at_null |
 |---|---|---|---|---|
-| tt | 0.823 V, band 1 | 8.1 ps | -5.8 ps, +2.4 ps | 6.4 min |
-| ss_hot | 0.925 V, band 0 | 31.4 ps | -29.3 ps, +2.0 ps | 6.7 min |
-| ff_cold | 0.865 V, band 2 | 44.3 ps | -42.7 ps, +1.4 ps | 7.8 min |
+| tt | 5.1 to 34.5 ps | 1.86 to 4.30 fC | 30.3 to 67.6 ps | 0.894 or more |
+| ss_hot | 14.7 to 37.1 ps | 0.93 to 3.27 fC | 19.8 to 68.6 ps | 0.852 or more |
+| ff_cold | 8.3 to 25.5 ps | 1.99 to 4.27 fC | 26.0 to 55.0 ps | 0.937 or more |
 
-Neither static_phase_error (40 ps) nor steering_charge (0.5 fC) is met at any corner. The pump bench takes 62 s of CPU a sample on average (1487 s of user time for the 24 sampled runs), and 48 to 66 s for a nominal run.
+static_phase_error is met at every sample, with 2.9 ps to spare at ss_hot sample 1. The idle term is at most 0.042 ps. Mismatch moves a sample's nulls from the nominal ones by about the same amount at every control voltage, -26 to +29 ps. Most of that move is a timing skew between the PFD's two outputs, not the pump. At the null each sample's change in the up and down on-times at the pump's inputs matches its change in current and lost charge, and the rest of the null's move, -46 to +36 ps at tt, lies in front of the pump's inputs.
+
+The gain at the null is read from a pair of skews 40 ps apart, and it moves by up to 8 % between neighbouring control voltages of one sample. That is mostly the resolution of the charge difference of about 2 fC at the bench's time step, so the 0.852 at ss_hot sample 4 is close to the row's 0.85 by the bench's reading rather than by the circuit.
+
+## Steering term
+
+The steering and idle terms are the budget's split of the null. The up and down pulses reach the pump about 50 ps apart in width at the null, because the PFD reads the divider's slower edge late and its own outputs are 22 ps apart at zero skew (PFD block bench). The pump's up window is longer than its input pulse by about the same amount, from the two stages on gsu and the nu dummy, so the two cancel in the null. The steering term counts the pump's half of that cancellation as charge, 0.05 ns times 60 uA, about 3 fC. Meeting the 12 ps of the budget needs the skew to be taken out where it arises, in the PFD's input stages, with the pump's windows made equal. That was not done here, so steering_term and steering_charge stay in the pending list.
+
+| Attempt | Change | Steering term, nominal (tt, ss_hot, ff_cold) | Static error, nominal |
+|---|---|---|---|
+| 17 | Series switches, gsu from up through three stages, nu dummy 8 um | 20.4, 24.2 ps, no operating point at ff_cold | 9.2, 25.0 ps |
+| 18 | gsu from up_b through two stages, nu dummy 6.5 um | 51.5, 49.9, 42.9 ps | 13.5, 11.5, 8.2 ps; 7.6 to 43.3 ps under mismatch |
+| 19 | nu dummy 6 um (as built) | 47.7, 45.2, 38.5 ps | 9.7, 11.6, 6.3 ps; 5.1 to 37.1 ps under mismatch |
+
+Attempt 17 is the pump of the first series-switch commit, run with the pump bench of the ports-only rewrite. The nu dummy also moves the nulls, by about -9 ps at tt for 1 um narrower (7.5, 7.0, 6.5, 6.0 and 5.5 um were run at tt and ss_hot, the last two also at ff_cold). At 5.5 um the worst nominal null at ss_hot is -17.6 ps at 1.3 V, which with the samples' spread would exceed 40 ps, so 6 um was kept.
+
+## Earlier fixed-gate pump
+
+The sections below are about the pump before the series switches, at icp code 1. Its nulls were 14 to 457 ps over 24 samples, because the idle up device conducted at the top of the range (see "Why it missed").
 
 ## Bench check against the loop
 
@@ -74,7 +83,7 @@ Figures are nominal nulls in ps at 0.5, 0.7, 0.9, 1.1 and 1.3 V. Attempts 1 to 4
 
 Under mismatch, attempt 8 at tt (4 samples) gave a worst null of 50 to 110 ps, and attempt 9 of 75 to 132 ps, with the same seeds. Attempt 11 with 8 samples a corner (`signoff sim signoff/pll.toml pump --corner tt,ss_hot,ff_cold`) gave 40.4 to 96.1 ps at tt, 201.9 to 398.7 ps at ss_hot and 34.9 to 102.7 ps at ff_cold, and a steering-charge difference of 1.3 to 3.5, 4.3 to 7.0 and 1.3 to 2.9 fC. Mismatch moves a sample's nulls from the nominal ones by -44 to +69 ps at tt, -61 to +136 ps at ss_hot (most of it at 1.3 V, where the leak depends on thresholds) and -34 to +43 ps at ff_cold. Attempts 1 and 2 were run without the simulator's hsa mode, and attempts 1 to 3 were read from the bench before it was wired as in the loop, so their figures are indicative only.
 
-## Why it misses
+## Why it missed
 
 - At vctrl 1.3 V and 1.71 V only 0.41 V is left above the output. DC sweeps at ss and 125 C show that a 10 uA pfet leg at l=1 needs w=16 to come within 3.5 % of saturation at 0.2 V (w=8 needs 0.25 V), and M6 at 40 uA needs another 0.15 to 0.2 V. There is then no room for an idle swing that turns M6 off. M2 clamps nu 40 mV above the dump node, and the idle M6, its gate still 0.69 V below nu, carries 0.55 to 0.85 uA into the output over the whole cycle (pump of attempt 4; attempt 11 is alike). That is the +245 to +310 ps at ss_hot and 1.3 V. Holding M6 off would need its source about 0.4 V (3.5 decades at 125 C) below its active level. A wider, shorter M2 halves the clamp drop and the leak (attempts 12 and 14), but adds charge on nu.
 - Every step that the matching and headroom ask for adds charge on nu: the l=1 legs 2.9 fC, a wide M6 about 4 fC of channel charge, a wider M2 1 to 3 fC. The n-type devices on nd are smaller, so the imbalance grows. A pad evens it at one corner and control voltage only, because nu's swing halves where it is clamped. Without mismatch, steering_charge misses by 0.6 to 7.0 fC.
