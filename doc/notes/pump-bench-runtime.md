@@ -15,3 +15,39 @@ The bench takes 80 to 110 s of CPU a sample, still over the budget. A gain taken
 ## Scratch runs against the bench
 
 `signoff sim` runs ngspice with `ngbehavior=hsa`, which picks model bins by finger width. Our scratch decks did not set it at first, and their nulls differed from the bench by 20 ps at typical and by up to 240 ps at ss_hot, 1.3 V. Scratch runs now use the same spinit.
+
+## CPU share in CI
+
+CI runs this bench 27 times (tt, ss_hot and ff_cold, each nominal and 8 samples) within a share of 22 CPU minutes, about 0.8 CPU minute a run. We looked for a cut that keeps every figure of pump_figures.json within 0.5 ps (nulls, on-times, static_phase_error and the terms), 1 % (gains, currents) and 0.1 fC (charges) of the deck as it stands. We found none, and the deck is unchanged.
+
+### Where the time goes
+
+The search already runs the fewest transients it can. In every run below each control voltage took one pair, one null run and one train, and only the first point's train needed a second try. The runs are `signoff sim signoff/pll.toml pump --corner C -j 1` on the schematics, on a machine shared with other runs (load 4 to 9 on 8 cores), so CPU times vary by about 10 %.
+
+| Corner | Samples | CPU per run | Time points in the pair, null and train runs |
+|---|---|---|---|
+| tt | 0 | 122 s and 129 s | 2630 to 2660, 1310 to 1320, 1070 to 1080 |
+| ss_hot | 0 | 112 s | 2380 to 2410, 1180 to 1190, 1045 to 1055 |
+| ff_cold | 0 | 153 s | 2745 to 2760, 1350 to 1360, 1080 to 1100 |
+| tt | 2 | 138 s | 2655 to 2680, 1310 to 1330, 1070 to 1090 |
+
+A copy of the tt deck with a time stamp after each command spent 12 to 15 s on each pair, 6.4 to 7.4 s on each null run, 3.9 s on each train, 0.3 s on each reset and 0.2 to 0.5 s on each operating point. The pair and null runs hold 73 % of the time points, so a run of 0.8 minute needs them cut by about two thirds. Their steps are set mostly by the edges of the half clock, divider, PFD and pump. With a 200 ps step limit in place of 50 ps everywhere, a pair still took 2250 points against 2640, and the tt run as a whole took 23 % fewer points.
+
+### Numerical spread of the figures
+
+The figures move by more than the tolerances above whenever the time steps of their runs change, even slightly. Each row below is a copy of the deck that `signoff sim` wrote for the corner, run by ngspice with the same start-up file and netlists (schematic, nominal) and one setting changed, against the deck as it stands.
+
+| Change | Corner | Null | Gain | On-time | Charge lost per pulse |
+|---|---|---|---|---|---|
+| Estimate, pair and null step limit 49 ps | tt | 1.01 ps | 1.5 % | 0.58 ps | 0.03 fC |
+| Estimate, pair and null step limit 49 ps | ss_hot | 1.79 ps | 5.1 % | 1.04 ps | 0.06 fC |
+| Estimate, pair and null step limit 49 ps | ff_cold | 1.17 ps | 4.5 % | 0.80 ps | 0.08 fC |
+| Every step limit 25 ps | tt | 0.51 ps | 2.4 % | 1.13 ps | 0.09 fC |
+| Every step limit 200 ps | tt | 1.33 ps | 3.7 % | 1.28 ps | 0.08 fC |
+| Train step limit 100 ps | tt | none | none | none | 0.07 fC |
+| Train step limit 100 ps | ss_hot | none | none | none | 0.08 fC |
+| Train step limit 500 ps | tt | none | none | none | 0.41 fC |
+
+The largest move over the five control voltages is given. The charges move less than 0.1 fC in most rows, but steering_term_ps divides their difference by the gain, so 0.03 fC is already 0.5 ps. It moved by 1.46 ps at tt and 1.66 ps at ss_hot with the trains alone at 100 ps. The search's starting point does the same. At tt the 0.9 V null came out 0.63 ps larger when that point followed 0.5 V in place of 0.7 V.
+
+A faster deck can meet the tolerances only where its pair, null and train runs stay exactly those of the present deck, and those runs take nearly all of its time. The one change of that kind we tried takes the down-side DC run from the up-side solution by altering the drivers' DC values, without a reset. It gave the same figures at tt to every printed digit and 129.8 s of CPU against 128.7 s for the present deck run beside it, so it was not kept.
