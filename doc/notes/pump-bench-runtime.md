@@ -31,7 +31,7 @@ The search already runs the fewest transients it can. In every run below each co
 | ff_cold | 0 | 153 s | 2745 to 2760, 1350 to 1360, 1080 to 1100 |
 | tt | 2 | 138 s | 2655 to 2680, 1310 to 1330, 1070 to 1090 |
 
-A copy of the tt deck with a time stamp after each command spent 12 to 15 s on each pair, 6.4 to 7.4 s on each null run, 3.9 s on each train, 0.3 s on each reset and 0.2 to 0.5 s on each operating point. The pair and null runs hold 73 % of the time points, so a run of 0.8 minute needs them cut by about two thirds. Their steps are set mostly by the edges of the half clock, divider, PFD and pump. With a 200 ps step limit in place of 50 ps everywhere, a pair still took 2250 points against 2640, and the tt run as a whole took 23 % fewer points.
+A copy of the tt deck with a time stamp after each command spent, by the wall clock, 12 to 15 s on each pair, 6.4 to 7.4 s on each null run, 3.9 s on each train, 0.3 s on each reset and 0.2 to 0.5 s on each operating point. The pair and null runs hold 73 % of the time points, so a run of 0.8 minute needs them cut by about two thirds. Their steps are set mostly by the edges of the half clock, divider, PFD and pump. With a 200 ps step limit in place of 50 ps everywhere, a pair still took 2250 points against 2640, and the tt run as a whole took 23 % fewer points.
 
 ### Numerical spread of the figures
 
@@ -51,3 +51,27 @@ The figures move by more than the tolerances above whenever the time steps of th
 The largest move over the five control voltages is given. The charges move less than 0.1 fC in most rows, but steering_term_ps divides their difference by the gain, so 0.03 fC is already 0.5 ps. It moved by 1.46 ps at tt and 1.66 ps at ss_hot with the trains alone at 100 ps. The search's starting point does the same. At tt the 0.9 V null came out 0.63 ps larger when that point followed 0.5 V in place of 0.7 V.
 
 A faster deck can meet the tolerances only where its pair, null and train runs stay exactly those of the present deck, and those runs take nearly all of its time. The one change of that kind we tried takes the down-side DC run from the up-side solution by altering the drivers' DC values, without a reset. It gave the same figures at tt to every printed digit and 129.8 s of CPU against 128.7 s for the present deck run beside it, so it was not kept.
+
+The spread comes from the truncation-error control, not from the step limit or the Newton tolerance. Copies of the tt deck run at 0.5 and 0.9 V only (0.9 V following 0.5 V) gave these figures:
+
+| Options | Step limit | Null at 0.5 / 0.9 V | Gain at 0.5 / 0.9 V | Points in a pair | CPU |
+|---|---|---|---|---|---|
+| reltol=1e-4 (the deck) | 50 ps | 5.84 / 10.42 ps | 61.2 / 62.0 uA | 2630 | 66 s |
+| reltol=1e-5 trtol=70 | 50 ps | 4.85 / 9.74 ps | 61.3 / 61.5 uA | 2630 | 66 s |
+| reltol=1e-5 trtol=70 | 49 ps | 4.88 / 10.30 ps | 60.0 / 60.9 uA | 2650 | 66 s |
+| reltol=1e-5 | 50 ps | 5.96 / 11.73 ps | 57.5 / 58.6 uA | 5290 | 112 s |
+| reltol=1e-5 | 49 ps | 5.95 / 11.62 ps | 57.6 / 58.7 uA | 5310 | 117 s |
+
+With trtol raised ten times the truncation tolerance is that of the deck while each Newton solution is ten times tighter, and the spread stays. With reltol=1e-5 alone the figures hold within 0.11 ps, 0.2 % and 0.005 fC under the same change of step limit, and they differ from the deck's by 1.3 ps in the 0.9 V null, 6 % in the gain and 0.16 fC in the charge lost per down pulse. The deck's own figures are therefore good to about 1 to 2 ps in the nulls and 5 % in the gain, and a finer truncation tolerance costs twice the time points.
+
+The whole sweep with reltol=1e-5, run the same way at each corner, moves the row figures as below (the deck's figure, then the reference's). Pointwise, the nulls moved by up to 1.9 ps at tt, 2.8 ps at ss_hot and 1.5 ps at ff_cold, the gains by up to 6.2 %, 4.3 % and 1.7 %, and the charge lost per down pulse by up to 0.18, 0.12 and 0.26 fC.
+
+| Corner | static_phase_error_ps | pump_gain_ua | gain_ratio_min | steering_charge_diff_fc | steering_term_ps | CPU |
+|---|---|---|---|---|---|---|
+| tt | 13.51, 15.05 | 61.24, 57.47 | 1.044, 0.980 | 3.15, 3.27 | 51.5, 55.5 | 257 s |
+| ss_hot | 11.55, 14.36 | 43.42, 44.34 | 0.934, 0.954 | 2.27, 2.32 | 49.9, 51.0 | 228 s |
+| ff_cold | 8.17, 8.49 | 75.51, 75.63 | 1.024, 1.026 | 3.29, 3.46 | 42.9, 45.3 | 318 s |
+
+### What a cut needs
+
+A deck at 0.8 CPU minute a run must do less work on each point (fewer cycles in the pair and null runs, or fewer runs), drive fewer edges (the /8 stage clocked from a buffer) or sweep fewer control voltages. Each of these moves the figures, so it has to be judged against a reference run with reltol=1e-5 rather than against the present deck, whose figures differ from that reference by more than the tolerances used here.
