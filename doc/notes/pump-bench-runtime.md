@@ -62,7 +62,7 @@ The spread comes from the truncation-error control, not from the step limit or t
 | reltol=1e-5 | 50 ps | 5.96 / 11.73 ps | 57.5 / 58.6 uA | 5290 | 112 s |
 | reltol=1e-5 | 49 ps | 5.95 / 11.62 ps | 57.6 / 58.7 uA | 5310 | 117 s |
 
-With trtol raised ten times the truncation tolerance is that of the deck while each Newton solution is ten times tighter, and the spread stays. With reltol=1e-5 alone the figures hold within 0.11 ps, 0.2 % and 0.005 fC under the same change of step limit, and they differ from the deck's by 1.3 ps in the 0.9 V null, 6 % in the gain and 0.16 fC in the charge lost per down pulse. The deck's own figures are therefore good to about 1 to 2 ps in the nulls and 5 % in the gain, and a finer truncation tolerance costs twice the time points.
+With trtol raised ten times the truncation tolerance is about that of the deck while each Newton solution is ten times tighter, and the spread stays. With reltol=1e-5 alone the figures hold within 0.11 ps, 0.2 % and 0.005 fC under the same change of step limit, and they differ from the deck's by 1.3 ps in the 0.9 V null, 6 % in the gain and 0.16 fC in the charge lost per down pulse. The deck's own figures are therefore good to about 1 to 2 ps in the nulls and 5 % in the gain, and a finer truncation tolerance costs twice the time points.
 
 The whole sweep with reltol=1e-5, run the same way at each corner, moves the row figures as below (the deck's figure, then the reference's). Pointwise, the nulls moved by up to 1.9 ps at tt, 2.8 ps at ss_hot and 1.5 ps at ff_cold, the gains by up to 6.2 %, 4.3 % and 1.7 %, and the charge lost per down pulse by up to 0.18, 0.12 and 0.26 fC.
 
@@ -74,4 +74,4 @@ The whole sweep with reltol=1e-5, run the same way at each corner, moves the row
 
 ### What a cut needs
 
-A deck at 0.8 CPU minute a run must do less work on each point (fewer cycles in the pair and null runs, or fewer runs), drive fewer edges (the /8 stage clocked from a buffer) or sweep fewer control voltages. Each of these moves the figures, so it has to be judged against a reference run with reltol=1e-5 rather than against the present deck, whose figures differ from that reference by more than the tolerances used here.
+A deck at 0.8 CPU minute a run must do less work on each point (fewer cycles in the pair and null runs, or fewer runs), drive fewer edges (the /8 stage clocked from a buffer) or sweep fewer control voltages. Each of these moves the figures, so it has to be judged against a reference run with reltol=1e-5 rather than against the present deck, whose figures differ from that reference by more than the tolerances used here. The reference itself took 228 to 318 s of CPU a run, about twice the deck, so a bench whose figures hold to 0.5 ps and 1 % needs more than the present share of CI, not less.
