@@ -74,4 +74,4 @@ The whole sweep with reltol=1e-5, run the same way at each corner, moves the row
 
 ### What a cut needs
 
-A deck at 0.8 CPU minute a run must do less work on each point (fewer cycles in the pair and null runs, or fewer runs), drive fewer edges (the /8 stage clocked from a buffer) or sweep fewer control voltages. Each of these moves the figures, so it has to be judged against a reference run with reltol=1e-5 rather than against the present deck, whose figures differ from that reference by more than the tolerances used here. The reference itself took 228 to 318 s of CPU a run, about twice the deck, so a bench whose figures hold to 0.5 ps and 1 % needs more than the present share of CI, not less.
+A deck at 0.8 CPU minute a run must do less work on each point (fewer cycles in the pair and null runs, or fewer runs), drive fewer edges (the /8 stage clocked from a buffer) or sweep fewer control voltages. Each of these moves the figures, so it has to be judged against a reference run with reltol=1e-5 rather than against the present deck, whose figures differ from that reference by more than the tolerances used here. The reference itself took 228 to 318 s of CPU a run, about twice the deck, so with the present search a bench whose figures hold to 0.5 ps and 1 % needs more than the present share of CI, not less.
