@@ -72,6 +72,8 @@ The whole sweep with reltol=1e-5, run the same way at each corner, moves the row
 | ss_hot | 11.55, 14.36 | 43.42, 44.34 | 0.934, 0.954 | 2.27, 2.32 | 49.9, 51.0 | 228 s |
 | ff_cold | 8.17, 8.49 | 75.51, 75.63 | 1.024, 1.026 | 3.29, 3.46 | 42.9, 45.3 | 318 s |
 
+The reference is not free of the spread either. With the estimate, pair and null at a 49 ps step limit it moved the nulls by up to 0.41 ps and the gains by up to 1.1 % at ss_hot, and by 0.03 ps and 0.2 % at ff_cold, against 1.79 ps and 5.1 %, and 1.17 ps and 4.5 %, for the deck.
+
 ### What a cut needs
 
 A deck at 0.8 CPU minute a run must do less work on each point (fewer cycles in the pair and null runs, or fewer runs), drive fewer edges (the /8 stage clocked from a buffer) or sweep fewer control voltages. Each of these moves the figures, so it has to be judged against a reference run with reltol=1e-5 rather than against the present deck, whose figures differ from that reference by more than the tolerances used here. The reference itself took 228 to 318 s of CPU a run, about twice the deck, so with the present search a bench whose figures hold to 0.5 ps and 1 % needs more than the present share of CI, not less.
