@@ -1,39 +1,52 @@
 .subckt loop_filter vdd vss vctrl hold
 
-xr vctrl zero vss sky130_fd_pr__res_high_po w=1.41 l=7.28 $ 1.95 kOhm, same poly and width as the bias resistor
+xr vctrl zero vss sky130_fd_pr__res_high_po w=1.41 l=4.31 $ 1.27 kOhm, same poly and width as the bias resistor
 
 * C1 AND C2, MIM TO VDD
 * The loads see vdd minus vctrl, so C1 and C2 hold vctrl against vdd and a supply step moves
 * vctrl with it. Every plate has its bottom plate on vdd. C1 is MIM alone, because a varactor's
 * well leaks about 57 pA for each pF of varactor into the zero node at 125 C, against the 0.5 nA
 * that the filter may draw in lock.
-xc1m0 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates, 246 pF in all, zero near 0.33 MHz with R
-xc1m1 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
-xc1m2 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
-xc1m3 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
-xc1m4 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
-xc1m5 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
-xc1m6 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
-xc1m7 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
-xc1m8 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
-xc1m9 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
-xc1m10 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
-xc1m11 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
-xc1m12 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
-xc1m13 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
-xc1m14 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
-xc1m15 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
-xc1m16 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
-xc1m17 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
-xc1m18 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
-xc1m19 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
-xc1m20 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
-xc1m21 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
-xc1m22 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
-xc1m23 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
-xc1m24 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 25 plates of C1
-xc2m0 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7 $ one of two plates, 5.4 pF in all, pole near 15 MHz with R
-xc2m1 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7 $ one of two plates of C2
+xc1m0 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates, 374 pF in all, zero near 0.33 MHz with R
+xc1m1 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m2 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m3 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m4 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m5 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m6 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m7 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m8 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m9 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m10 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m11 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m12 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m13 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m14 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m15 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m16 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m17 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m18 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m19 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m20 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m21 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m22 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m23 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m24 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m25 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m26 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m27 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m28 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m29 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m30 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m31 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m32 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m33 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m34 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m35 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m36 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc1m37 zero vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ one of 38 plates of C1
+xc2m0 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=45.5 l=45.5 $ one of two plates, 8.3 pF in all, pole near 15 MHz with R
+xc2m1 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=45.5 l=45.5 $ one of two plates of C2
 
 * HOLD COMPLEMENT
 xphold hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, hold is slow
@@ -75,7 +88,7 @@ xpoffm pmir hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as
 * the regular nfets leak into the filter. The wide pair charges C1 on the zero node directly, and
 * the narrow pair ties vctrl, so R is shorted while hold.
 xnhz zero hold preset vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ regular threshold and no wider than the settling needs, since its leakage is most of the filter's at 125 C
-xphz zero hold_b preset vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ about 400 Ohm with xnhz, 0.1 us on C1
+xphz zero hold_b preset vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ about 400 Ohm with xnhz, 0.15 us on C1
 xnhv vctrl hold preset vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one tenth of xnhz, C2 is small
 xphv vctrl hold_b preset vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xphz, one tenth
 xnclamp preset hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the preset node at vss while hold is low

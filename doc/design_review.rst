@@ -267,7 +267,7 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
    * - 29
      - The varactor well of C1 leaked about 40 nA at 125 C, 27 ps at 50 MHz, and no bench saw it.
      - static_phase_error at 50 MHz
-     - C1 is all MIM (246 pF) with a smaller, faster filter, so there is no well. The kit's well diode
+     - C1 is all MIM (374 pF), so there is no well. The kit's well diode
        model cannot be loaded in the sign-off library, so the varactor was dropped rather than
        modelled. The pump bench counts the filter's own current at each vctrl and prices the null at 50
        MHz.
@@ -290,7 +290,7 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
    * - 32
      - Jitter is set by the ring's flicker, and the loop bandwidth left most of it in.
      - jitter
-     - The loop gain is raised (pump code 3 from reset, R 1.95 kOhm, C1 246 pF, C2 5.4 pF). The ring's
+     - The loop gain is raised (pump code 3 from reset, R 1.27 kOhm, C1 374 pF, C2 8.3 pF, chosen on the model with the pump gain of the pump bench). The ring's
        own noise is not changed yet.
      - Row jitter_estimate (noise bench); the ring's part is not built yet and the row stands in the
        pending list.

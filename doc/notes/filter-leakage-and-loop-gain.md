@@ -139,3 +139,23 @@ a lock in 18.97, 18.99 and 17.59 us (model, same files).
 `signoff sim signoff/pll.toml supply --corner tt --samples 0` (schematic) gives 1.58 % for the
 100 mV step (1.85 to 1.75 V and back), against the 1.78 % recorded in the note "Supply pushing at
 the limit" with the varactor well, whose 8.3 pF held the zero node to vss.
+
+### Gain at the null from the pump bench
+
+Once the model bench took its pump figures from the pump bench's circuit, the gain at the null read
+0.97 to 1.0 of the DC current instead of 0.66 to 0.76, as the sensitivity above foresaw. With the
+filter above, the highest ratio came out 0.0585, 0.0597 and 0.0646 at tt, ss_hot and ff_cold, over
+the specification's 0.05 (model bench, schematic). R was brought down by 0.65 and C1 and C2 raised
+by the same factor, so the zero and the C2 pole stay where they were while the crossover falls:
+
+| Filter | R | C1 | C2 | Highest ratio | Lowest margin | Lowest bandwidth |
+|---|---|---|---|---|---|---|
+| before | 1.95 kOhm | 246 pF | 5.4 pF | 0.0585 to 0.0646 | 66.0 deg | 1.97 MHz |
+| as built | 1.27 kOhm (l=4.31) | 374 pF (38 plates) | 8.3 pF | 0.0359 to 0.0409 | 66.2 deg | 1.32 MHz |
+
+The second row is `signoff sim signoff/pll.toml model --corner tt,ss_hot,ff_cold --samples 0` on
+the schematic with the model bench that reads the pump bench's circuit. With its parameters the
+RTL locks at ss_hot in 16.35 to 16.98 us from 58 to 62 MHz, and in 19.01 us at 50 MHz, where the
+hold and the band counts set the time (pll_ctrl in Icarus against the model). The hold settles in
+471 to 978 ns and the filter draws at most 0.31 nA at the fast and hot crossing (loop filter block
+bench at the three corners).
