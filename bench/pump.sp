@@ -135,7 +135,7 @@ cw_cp_out cp_out 0 5f
 cw_vctrl vctrl 0 20f
 
 * Both filter nodes start at the control voltage under test, so the filter still loads the pump.
-* The DC runs start from the same voltages, since the turned varactors overflow from a cold guess.
+* The DC runs start from the same voltages, because the filter's zero node has no DC path of its own.
 .ic v(vctrl)={vc} v(xlf.zero)={vc}
 .nodeset v(vctrl)={vc} v(xlf.zero)={vc}
 

@@ -65,7 +65,7 @@ set wr_vecnames
 
 * PRESET, FROM VDD AS AT A COLD START
 * This run comes first and has no operating point of its own, because an operating point with the
-* filter idle and its nodes floating can throw them far enough to overflow the varactor model.
+* filter idle leaves its nodes floating, with no DC path to set them.
 tran 5n 3u 0 5n
 let supply_value = v(vdd_logic)[0]
 set supply = $&supply_value

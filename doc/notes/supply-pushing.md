@@ -16,6 +16,8 @@ We split the change at ff_cold by replacing parts of the deck in scratch runs.
 
 The twelve varactors share one well of about 1000 x 120 um, whose junction is about 8.3 pF at 0.8 V reverse bias. The bench then reads 1.78 % at tt, 1.66 % at ss_hot and 1.60 % at ff_cold. The ring's own 1.4 % is left as it is, so the row keeps little margin; a smaller share of vss-referenced capacitance at the ring's outputs is the next lever.
 
+C1 has since become MIM alone, with no well (note "Filter leakage and loop gain"), and the supply bench at tt then read 1.58 %.
+
 ## Slow devices at -40 C
 
 At the crossing of slow devices, -40 C and 1.71 V (`signoff sim signoff/pll.toml supply --corner ss_hot --at temp=-40`, schematic) the bench reads 3.82 % (1.71 to 1.81 V and back, band 0, vctrl 0.745 V). Its first search run there was sized for a ring at 800 MHz and counted too few edges, so every search run is now sized for a ring 1.5 times slower.
