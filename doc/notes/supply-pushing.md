@@ -16,7 +16,7 @@ We split the change at ff_cold by replacing parts of the deck in scratch runs.
 
 The twelve varactors share one well of about 1000 x 120 um, whose junction is about 8.3 pF at 0.8 V reverse bias. The bench then reads 1.78 % at tt, 1.66 % at ss_hot and 1.60 % at ff_cold. The ring's own 1.4 % is left as it is, so the row keeps little margin; a smaller share of vss-referenced capacitance at the ring's outputs is the next lever.
 
-C1 has since become MIM alone, with no well (note "Filter leakage and loop gain"), and the supply bench at tt then read 1.58 %.
+C1 has since become MIM alone, with no well (note "Filter leakage and loop gain"). With the filter as built (R 1.27 kOhm, C1 374 pF) the supply bench reads 1.42 to 1.58 % over tt, ss_hot and ff_cold, 1.58 % at tt (`signoff sim signoff/pll.toml supply --corner tt,ss_hot,ff_cold --samples 0`, schematic).
 
 ## Slow devices at -40 C
 
