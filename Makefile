@@ -75,7 +75,7 @@ model-params: deps
 # whose every device is renamed. Add a bench to RENAMED_BENCHES once it reads ports and nets only.
 RENAMED := build/renamed
 RENAMED_CELLS := charge_pump loop_filter
-RENAMED_BENCHES := pump
+RENAMED_BENCHES := pump model noise
 pump-renamed: deps
 	rm -rf $(RENAMED)
 	$(PYTHON) -m bench.pump rename $(RENAMED) $(RENAMED_CELLS)
@@ -83,7 +83,7 @@ pump-renamed: deps
 		$(SIM) $$bench --corner tt --samples 0 --out $(RENAMED)/schematic/$$bench || exit 1; \
 		signoff sim $(RENAMED)/pll.toml $$bench --corner tt --samples 0 --out $(RENAMED)/renamed/$$bench || exit 1; \
 	done
-	$(PYTHON) -m bench.pump compare $(RENAMED)/schematic $(RENAMED)/renamed
+	$(PYTHON) -m bench.pump compare $(RENAMED)/schematic $(RENAMED)/renamed $(RENAMED_BENCHES)
 
 clean:
 	rm -rf build

@@ -6,11 +6,10 @@ from pathlib import Path
 import numpy as np
 
 from bench import measure
-from bench.parameters import measure_parameters
-from bench.spice import (DUTY_PINS, F_OUT, F_REF, FINISHED, ICP_CODE, REF_EDGE, Corner, SimulationError,
+from bench.parameters import measure_lock
+from bench.spice import (DUTY_PINS, F_OUT, F_REF, FINISHED, ICP_CODE, REF_EDGE, Corner,
                          band_controls, cpu_seconds, deck, duty_controls, kit_buffer, logic_levels, printed_value,
                          pump_controls, ring_with_loads, run_bench, run_ngspice, supplies)
-from model.loop import lock_point
 
 # RING RUNS, BY COUNT
 STEPS_PER_CYCLE = 200
@@ -678,11 +677,9 @@ def main():
     from bench import plot_noise
 
     corner = Corner(os.environ)
-    p = measure_parameters(corner)
-    p.save(corner.folder / "model_parameters.json")
-    band, vctrl = lock_point(p, F_REF)
-    if vctrl is None:
-        raise SimulationError(f"band {band} cannot reach {F_OUT / 1e6:.0f} MHz from {F_REF / 1e6:.0f} MHz")
+    lock = measure_lock(corner, F_REF)
+    lock.save(corner.folder / "lock_parameters.json")
+    band, vctrl = lock.lock_band, lock.lock_vctrl
 
     corner.progress(f"noise runs at band {band}, vctrl {vctrl:.4f} V")
     sources = measure_sources(corner, band, vctrl)
@@ -692,16 +689,17 @@ def main():
     for name, value in sources["edges"]["jitter_s"].items():
         measure.figure(f"{name}_edge_jitter_ps", value * 1e12)
 
-    result = model.noise.jitter(p, F_REF, band, vctrl, sources, icp_code=ICP_CODE)
+    # The lock parameters hold the kept band's curve alone, as band 0.
+    result = model.noise.jitter(lock, F_REF, 0, vctrl, sources, icp_code=ICP_CODE)
     plot_noise.plot(corner.folder / "phase_noise.png", result,
-                    plot_noise.title(p, sources, band, vctrl, "the block runs of the noise bench"))
+                    plot_noise.title(lock, sources, band, vctrl, "the block runs of the noise bench"))
     measure.figure("jitter_rms_ps", result["jitter_rms_ps"])
     for name, value in result["rms_ps"].items():
         measure.figure(f"{name}_jitter_ps", value)
     measure.figure("ring_flicker_share", result["ring_flicker_share"])
     measure.figure("free_ring_dbc_hz_1mhz", result["free_ring_dbc_hz_1mhz"])
 
-    for name, seconds in {**p.notes["cpu_s"], "noise": sum(sources["cpu_s"].values())}.items():
+    for name, seconds in {**lock.notes["cpu_s"], "noise": sum(sources["cpu_s"].values())}.items():
         measure.figure(f"{name}_cpu_s", seconds)
     measure.figure("total_cpu_min", cpu_seconds() / 60)
     corner.progress(FINISHED)

@@ -1,12 +1,13 @@
 import math
+from dataclasses import dataclass, fields
 from pathlib import Path
 
 import numpy as np
 
-from bench import measure
-from bench.spice import (F_REF, ICP_CODE, REF_EDGE, ROOT, SimulationError, band_controls, deck, logic_levels,
-                         pump_controls, ring_with_loads, run_ngspice, supplies)
-from model.loop import BANDS, ICP_CODES, Parameters, pick_lock
+from bench import measure, pump
+from bench.spice import (DIVIDE, F_REF, ICP_CODE, ROOT, SimulationError, band_controls, deck, logic_levels, printed_value,
+                         ring_with_loads, run_ngspice, supplies)
+from model.loop import BANDS, COUNT_CYCLES, ICP_CODES, Curve, Parameters, pick_band, pick_lock
 
 # OPERATING POINTS
 TUNING_V = (0.5, 0.7, 0.9, 1.0, 1.3)     # with the hold voltage added; locks fall near 0.65 to 1.0 V
@@ -21,6 +22,7 @@ COUNT_MIN = 4                 # fewest whole periods counted after settling
 STEPS_PER_PERIOD = 40
 BAND0_START_HZ = 1.5e9        # band 0 at 0.5 V, below its value at every corner
 BAND0_SHAPE = {0.5: 1.0, 0.7: 0.79, 0.8: 0.67, 0.9: 0.55, 1.0: 0.44, 1.3: 0.165}   # f(v) / f(0.5 V)
+SLOW_SHAPE = {0.5: 1.0, 0.7: 0.78, 0.8: 0.645, 0.9: 0.52, 1.0: 0.405, 1.3: 0.10}   # the slowest band's at tt
 BAND_STEP_MAX = 2.0           # largest frequency ratio between adjacent bands
 GUESS_MARGIN = 0.92           # a guessed frequency is lowered by this much before sizing a run
 
@@ -32,12 +34,8 @@ FILTER_FIT_RESIDUAL = 0.05    # largest relative misfit of the filter's admittan
 DC_PATH_HENRY = 1e6           # sets the floating filter's operating point for the ac runs
 
 # PUMP RUNS
-DELAY_SKEW = 1e-9             # long pulses, for the delay from an edge to the current
-BRACKET = (-150e-12, 50e-12)  # first bracket of the null, in source skew
-LOCAL_STEP = 20e-12           # half-width of the pair of runs around the null
-CYCLE = 10e-9
-FIRST_EDGE = 1e-9
-QUARTER_EDGE = 100e-12
+LONG_SKEW = 0.8e-9            # the deck's first half-clock edge comes 0.9 ns after the start
+LOCAL_STEP = 20e-12           # half-width of the pair of skews about the null, as in the pump bench
 
 
 # TABLES AND ARITHMETIC
@@ -122,16 +120,6 @@ def pole_frequency(freqs, transfer):
     return math.exp(f0 + (-10 * math.log10(2) - v0) / (v1 - v0) * (f1 - f0))
 
 
-def null_and_gain(error_low, charge_low, error_high, charge_high):
-    """Error at which the net charge a cycle is zero, and the charge's slope there (A)."""
-    if not error_high > error_low:
-        raise measure.MeasureError("the two pump runs need different errors, the later one larger")
-    slope = (charge_high - charge_low) / (error_high - error_low)
-    if not slope < 0:
-        raise measure.MeasureError(f"net charge does not fall as feedback gets later ({slope:.3g} A)")
-    return error_low - charge_low / slope, -slope
-
-
 def interpolate(points, v):
     """Linear in vctrl between table points, held flat past the ends."""
     volts = sorted(points)
@@ -205,7 +193,7 @@ def ring_body(corner, band, vctrl):
     ]
 
 
-def ring_control(points, band):
+def ring_control(points, band, tag):
     lines = []
     for i, (vctrl, guess) in enumerate(points):
         period = 1 / (guess * GUESS_MARGIN)
@@ -214,23 +202,23 @@ def ring_control(points, band):
         lines += [f"alter vctrl dc = {vctrl}",
                   f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
                   "let swing = v(o1p) - v(o1n)",
-                  f"wrdata {ring_file(band, i)} swing",
+                  f"wrdata {ring_file(band, i, tag)} swing",
                   "destroy all"]
     return lines
 
 
-def ring_file(band, i):
-    return f"ring_band{band}_point{i}.txt"
+def ring_file(band, i, tag):
+    return f"ring_band{band}{tag}_point{i}.txt"
 
 
 def run_ring_points(runs, band, points, tag):
     corner = runs.corner
     text = deck(f"* ring with its loads, band {band}", corner, ["ring", "divider"],
-                ring_body(corner, band, points[0][0]), ring_control(points, band))
+                ring_body(corner, band, points[0][0]), ring_control(points, band, tag))
     runs.run("ring", f"model_ring_band{band}{tag}", text)
     frequencies = []
     for i, _ in enumerate(points):
-        wave = measure.read_wrdata(runs.path(ring_file(band, i)), ["swing"])
+        wave = measure.read_wrdata(runs.path(ring_file(band, i, tag)), ["swing"])
         try:
             frequencies.append(ring_frequency(wave["time"], wave["swing"]))
         except measure.MeasureError:
@@ -259,18 +247,49 @@ def measure_tuning(runs, vhold):
     measured = {}
     for band in range(BANDS):
         points = list(zip(voltages, guesses(band, measured, voltages, start)))
-        found = run_ring_points(runs, band, points, "")
-
-        # A point whose run held too few periods runs again for twice as long.
-        retry = [(v, guess * 0.5) for (v, guess), f in zip(points, found) if f is None]
-        if retry:
-            again = iter(run_ring_points(runs, band, retry, "_again"))
-            found = [f if f is not None else next(again) for f in found]
-        missing = [v for v, f in zip(voltages, found) if f is None]
-        if missing:
-            raise SimulationError(f"band {band}: too few ring periods at vctrl {missing} V")
-        measured[band] = dict(zip(voltages, found))
+        measured[band] = dict(zip(voltages, measure_points(runs, band, points)))
     return [{"vctrl": voltages, "freq_hz": [measured[band][v] for v in voltages]} for band in range(BANDS)]
+
+
+def measure_points(runs, band, points, tag=""):
+    """Frequencies of one band at (vctrl, guess) points, each point that held too few periods run
+    again for twice as long."""
+    found = run_ring_points(runs, band, points, tag)
+    retry = [(v, guess * 0.5) for (v, guess), f in zip(points, found) if f is None]
+    if retry:
+        again = iter(run_ring_points(runs, band, retry, f"{tag}_again"))
+        found = [f if f is not None else next(again) for f in found]
+    missing = [v for (v, _), f in zip(points, found) if f is None]
+    if missing:
+        raise SimulationError(f"band {band}: too few ring periods at vctrl {missing} V")
+    return found
+
+
+def measure_lock_band(runs, vhold, f_ref):
+    """The band that the band rule keeps for one reference, from every band's frequency at the
+    hold preset, and that band's whole tuning curve.
+
+    The hold preset's point of each band has the guess of the whole tuning run, so it reads the
+    same frequency. The kept band's other points are guessed from its own frequency at the preset
+    and the slowest band's shape.
+    """
+    vhold = round(vhold, 4)
+    start = run_ring_points(runs, 0, [(TUNING_V[0], BAND0_START_HZ)], "_start")[0]
+    if start is None:
+        raise SimulationError(f"band 0: too few ring periods at vctrl {TUNING_V[0]} V")
+    at_hold = {}
+    for band in range(BANDS):
+        guess = guesses(band, {b: {vhold: f} for b, f in at_hold.items()}, [vhold], start)[0]
+        at_hold[band] = measure_points(runs, band, [(vhold, guess)], "_hold")[0]
+
+    counts = {band: math.floor(COUNT_CYCLES * f / (DIVIDE * f_ref)) for band, f in at_hold.items()}
+    band = pick_band(counts)
+    shape = {v: float(np.interp(v, list(SLOW_SHAPE), list(SLOW_SHAPE.values()))) for v in TUNING_V + (vhold,)}
+    points = [(v, at_hold[band] * shape[v] / shape[vhold]) for v in TUNING_V if v != vhold]
+    curve = dict(zip([v for v, _ in points], measure_points(runs, band, points)))
+    curve[vhold] = at_hold[band]
+    voltages = sorted(curve)
+    return band, counts, {"vctrl": voltages, "freq_hz": [curve[v] for v in voltages]}
 
 
 # FILTER SMALL SIGNAL
@@ -325,103 +344,149 @@ def measure_replica(runs):
 
 
 # PUMP
+# The pump bench's own circuit, wired as pll_core, runs at the lock voltage with a search of its own:
+# DC currents by code with the output held, long pulses for the delay and pulse currents and a first
+# estimate of the null, then the pump bench's settled pair of skews and settled null run.
 
-def pump_static_body(corner, vctrl):
-    vdd = corner.vdd
-    sources = ("up", "up_b", "dn", "dn_b", "icp0", "icp1")
-    return [
-        *supplies(vdd),
-        *[f"v{net}_src {net}_src 0 0" for net in sources],
-        *[f"xb{net} {net}_src 0 0 vdig vdig {net} sky130_fd_sc_hd__buf_4" for net in sources],
-        *logic_levels(vdd, {"pd": 0, "hold": 0}),
-        "xbias vdd 0 pd ib bias",
-        "xpump vdd 0 ib up up_b dn dn_b icp1 icp0 hold out charge_pump",
-        f"vout out 0 {vctrl}",
-        ".option klu",
+def pump_control(vctrl, vdd, period):
+    codes = [code for code in range(ICP_CODES) if code != ICP_CODE] + [ICP_CODE]
+    lines = [
+        f"let period = {period:.6g}",
+        "let failed = 0",
+        f"let step = {LOCAL_STEP:.6g}",
+        "let leak = 0",
+        "let slope = 0",
+        "let centre = 0",
+        "let tries = 0",
+        "let inside = 0",
+        "let skew1 = 0",
+        "let skew2 = 0",
+        "let share = 0",
+        "let null = 0",
+        "let gain = 0",
+        "let supply = 0",
+        *[f"let {side}{code} = 0" for side in ("up", "down") for code in range(ICP_CODES)],
+        "let endlong = 5*period - 1e-9",
+        "let endpair = 6*period - 1e-9",
+        "let endnull = 3*period - 1e-9",
+        *[f"let from{k} = {k}*period - 1e-9" for k in (1, 2, 4, 5)],
+        *[f"let to{k} = {k + 1}*period - 1e-9" for k in (1, 2, 4, 5)],
+        "alterparam period = $&period",
+        f"alterparam vc = {vctrl:.6g}",
+        "",
     ]
 
+    # DC currents by code, the filter's own current at the running code
+    for side, flag in (("up", "upon"), ("down", "downon")):
+        lines += ["alterparam drive = 1", f"alterparam {flag} = 1", "reset"]
+        for code in codes:
+            lines += [f"alter vicp{bit}_src dc = {vdd if code >> bit & 1 else 0}" for bit in range(2)]
+            lines += ["op", f"let {side}{code} = i(vsense)"]
+            if side == "up" and code == ICP_CODE:
+                lines.append("let leak = i(vhold_out) - i(vsense)")
+        lines += [f"alterparam {flag} = 0", "alterparam drive = 0", ""]
 
-def measure_pump_currents(runs, vctrl):
-    corner = runs.corner
-    vdd = corner.vdd
-    sweep = f"dc vicp0_src 0 {vdd} {vdd} vicp1_src 0 {vdd} {vdd}"
-    control = [
-        f"alter vup_src dc = {vdd}", "alter vdn_b_src dc = 0", f"alter vdn_src dc = 0",
-        "alter vup_b_src dc = 0", f"alter vdn_b_src dc = {vdd}",
-        sweep, "let current = i(vout)", "wrdata pump_up.txt current", "destroy all",
-        "alter vup_src dc = 0", f"alter vup_b_src dc = {vdd}",
-        f"alter vdn_src dc = {vdd}", "alter vdn_b_src dc = 0",
-        sweep, "let current = i(vout)", "wrdata pump_down.txt current", "destroy all",
+    lines += [
+        # Long pulses: up in cycles 0 to 2 and down from cycle 3, each measured after a cycle at the
+        # same skew. Each side's DC current turns its pulse's charge into a distance from the null,
+        # and the mean of the two is the first estimate, because the charges that the two pulses
+        # lose largely cancel in it. At tt it fell 4 ps from the null, where a secant through the
+        # two missed by 48 ps.
+        f"let skew1 = {-LONG_SKEW:.6g}",
+        f"let skew2 = {LONG_SKEW:.6g}",
+        "alterparam sb = $&skew1",
+        "alterparam sc = $&skew2",
+        "reset",
+        "tran 5p $&endlong 0 50p",
+        "wrdata pump_long.txt v(ref) v(fb) i(vsense)",
+        *cycle_measures(1, 4),
+        f"let centre = (skew1 + q1/up{ICP_CODE} + skew2 - q2/down{ICP_CODE})/2",
+        "",
+
+        # Gain from a pair of skews about the null, as the pump bench settles it
+        "while inside = 0 & tries < 3 & failed = 0",
+        "  let tries = tries + 1",
+        "  let skew1 = centre - step",
+        "  let skew2 = centre + step",
+        "  alterparam sb = $&skew1",
+        "  alterparam sc = $&skew2",
+        "  reset",
+        "  tran 5p $&endpair 0 50p",
+        *[f"  {line}" for line in cycle_measures(2, 5)],
+        "  let slope = (q2 - q1)/((tf2 - tr2) - (tf1 - tr1))",
+        "  let share = -q1/(q2 - q1)",
+        "  let centre = skew1 + share*(skew2 - skew1)",
+        "  if share >= -0.5 & share <= 1.5",
+        "    let inside = 1",
+        "  end",
+        "end",
+        "if slope >= 0 | inside = 0",
+        "  let failed = 1",
+        "end",
+        "let gain = -slope",
+        "",
+
+        # Null from a settled run at the pair's estimate
+        "alterparam sb = $&centre",
+        "alterparam sc = $&centre",
+        "reset",
+        "tran 5p $&endnull 0 50p",
+        *cycle_measures(2),
+        "let null = (tf1 - tr1) - q1/slope",
+        "let supply = vsup",
+        "",
+        "echo failed = $&failed > pump_model.txt",
     ]
-    runs.run("pump", "model_pump_static", deck("* pump current by code", corner, [], pump_static_body(corner, vctrl),
-                                               control))
-    up = read_table(runs.path("pump_up.txt"), 2)[:, 1]
-    down = read_table(runs.path("pump_down.txt"), 2)[:, 1]
-    if len(up) != ICP_CODES or len(down) != ICP_CODES:
-        raise measure.MeasureError(f"expected {ICP_CODES} codes in the pump's current runs")
-    if not (np.all(up > 0) and np.all(down < 0)):
-        raise measure.MeasureError("the pump's up current must flow out and its down current in")
-    return [float(u - d) / 2 for u, d in zip(up, down)], up.tolist(), (-down).tolist()
+    names = {"null_s": "null", "gain_a": "gain", "leak_a": "leak", "supply_v": "supply", "tries": "tries",
+             **{f"{side}{code}_a": f"{side}{code}" for side in ("up", "down") for code in range(ICP_CODES)}}
+    lines += [f"echo {name} = $&{vector} >> pump_model.txt" for name, vector in names.items()]
+    return lines
 
 
-def quarter_source(skews, vdd):
-    """The /4 clock that the divider's last stage divides, each cycle's two rising edges skewed."""
-    points = [(0.0, 0.0)]
-    for k, skew in enumerate(skews):
-        for rise in (0.0, CYCLE / 2):
-            start = FIRST_EDGE + k * CYCLE + rise + skew
-            points += [(start, 0.0), (start + QUARTER_EDGE, vdd),
-                       (start + CYCLE / 4, vdd), (start + CYCLE / 4 + QUARTER_EDGE, 0.0)]
-    return "vquarter_src quarter_src 0 pwl(" + " ".join(f"{t:.5e} {v:g}" for t, v in points) + ")"
+def cycle_measures(*cycles):
+    """Edges and net charge of one or two cycles, the filter's own current added to the charge."""
+    lines = ["let vsup = 0",
+             "meas tran vsup avg v(vdd) from=0.5n to=1n",
+             "let midlevel = vsup/2"]
+    for number, cycle in enumerate(cycles, start=1):
+        lines += [f"let tr{number} = -1",
+                  f"let tf{number} = -1",
+                  f"let q{number} = 1",
+                  f"meas tran tr{number} when v(ref)=$&midlevel rise={cycle + 1}",
+                  f"meas tran tf{number} when v(fb)=$&midlevel rise={cycle + 1}",
+                  f"meas tran q{number} integ i(vsense) from=$&from{cycle} to=$&to{cycle}",
+                  f"if tr{number} < 0 | tf{number} < 0 | abs(q{number}) > 1e-9",
+                  "  let failed = 1",
+                  "end",
+                  f"let q{number} = q{number} + leak*period"]
+    return lines
 
 
-def pump_dynamic_deck(corner, vctrl, skews, data):
-    vdd = corner.vdd
-    stop = FIRST_EDGE + len(skews) * CYCLE - 2e-9
-    body = [
-        *supplies(vdd),
-        f"vref_src ref_src 0 pulse(0 {vdd} {FIRST_EDGE} {REF_EDGE} {REF_EDGE} {CYCLE / 2 - REF_EDGE} {CYCLE})",
-        "xbref ref_src 0 0 vdig vdig ref sky130_fd_sc_hd__buf_4",
-
-        # feedback from the divider's last stage, loaded as in pll_core
-        quarter_source(skews, vdd),
-        "xbquarter quarter_src 0 0 vdd vdd quarter sky130_fd_sc_hd__buf_2",
-        "xeighth vdd 0 quarter fb fb_b tspc_div2",
-        "xretime vdd 0 quarter fb fb_quad retimer",
-
-        *logic_levels(vdd, {"pd": 0, "hold": 0, **pump_controls()}),
-
-        # wired as in pll_core: fb_clk on the PFD's ref side
-        "xbias vdd 0 pd ib bias",
-        "xpfd vdd 0 fb ref up up_b dn dn_b pfd",
-        "xpump vdd 0 ib up up_b dn dn_b icp1 icp0 hold out charge_pump",
-        "vsense out vctrl 0",
-        "xfilter vdd 0 vctrl hold loop_filter",
-        *[f"cw_{net} {net} 0 5f" for net in ("ref", "fb", "quarter", "fb_quad", "up", "up_b", "dn", "dn_b",
-                                             "ib", "out")],
-        "cw_vctrl vctrl 0 20f",
-        f".ic v(vctrl)={vctrl} v(xfilter.zero)={vctrl} v(fb)=0 v(xeighth.state)={vdd}",
-        ".option method=trap klu",
-    ]
-    control = [f"tran 5p {stop:.4g} 0 50p", f"wrdata {data} v(ref) v(fb) i(vsense)"]
-    return deck("* PFD and pump as pll_core wires them", corner, [], body, control)
+def pump_deck(corner, vctrl, period=1 / F_REF):
+    body = pump.netlist().splitlines()
+    return deck("* pump bench circuit at the lock voltage", corner, [], body, pump_control(vctrl, corner.vdd, period))
 
 
-def cycle_figures(wave, vdd, cycles):
-    """Feedback-minus-reference error and net charge of each cycle."""
-    time = wave["time"]
-    reference = measure.crossings(time, wave["v(ref)"], vdd / 2, "rise")
-    feedback = measure.crossings(time, wave["v(fb)"], vdd / 2, "rise")
-    if len(reference) < cycles or len(feedback) < cycles:
-        raise measure.MeasureError(f"{len(reference)} reference and {len(feedback)} feedback edges, "
-                                   f"expected {cycles}")
-    errors, charges = [], []
-    for k in range(cycles):
-        start = FIRST_EDGE + k * CYCLE - 0.3 * CYCLE
-        window = (time >= start) & (time <= start + CYCLE)
-        charges.append(float(np.trapezoid(wave["i(vsense)"][window], time[window])))
-        errors.append(float(feedback[k] - reference[k]))
-    return reference[:cycles], feedback[:cycles], errors, charges
+def read_pump(path):
+    """The figures that the pump deck echoed, each once, after a search that did not fail."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such file")
+    text = path.read_text()
+    if printed_value(text, "failed") != 0:
+        raise measure.MeasureError(f"{path}: a measure or the null search failed")
+    names = ["null_s", "gain_a", "leak_a", "supply_v", "tries",
+             *[f"{side}{code}_a" for side in ("up", "down") for code in range(ICP_CODES)]]
+    values = {name: printed_value(text, name) for name in names}
+    up = [values[f"up{code}_a"] for code in range(ICP_CODES)]
+    down = [values[f"down{code}_a"] for code in range(ICP_CODES)]
+    if not (all(u > 0 for u in up) and all(d < 0 for d in down)):
+        raise measure.MeasureError(f"{path}: the up current must flow out of the pump and the down current in")
+    if not values["gain_a"] > 0:
+        raise measure.MeasureError(f"{path}: the gain at the null is not positive")
+    return {"null_s": values["null_s"], "gain_amps": values["gain_a"], "leak_amps": values["leak_a"],
+            "supply_v": values["supply_v"], "pair_runs": int(values["tries"]), "up_amps": up, "down_amps": [-d for d in down],
+            "icp_amps": [(u - d) / 2 for u, d in zip(up, down)]}
 
 
 def pulse_delay(time, current, start_edge, stop_edge, sign):
@@ -440,30 +505,27 @@ def pulse_delay(time, current, start_edge, stop_edge, sign):
     return rises[0] - start_edge, falls[0] - stop_edge, plateau
 
 
-def measure_pump_dynamics(runs, vctrl):
+def long_pulses(wave, vdd):
+    """Delays and plateau currents of the up pulse of cycle 1 and the down pulse of cycle 4."""
+    time = wave["time"]
+    reference = measure.crossings(time, wave["v(ref)"], vdd / 2, "rise")
+    feedback = measure.crossings(time, wave["v(fb)"], vdd / 2, "rise")
+    if len(reference) < 5 or len(feedback) < 5:
+        raise measure.MeasureError(f"{len(reference)} reference and {len(feedback)} feedback edges, expected 5")
+    if not (feedback[1] < reference[1] and reference[4] < feedback[4]):
+        raise measure.MeasureError("the long pulses need feedback first in cycle 1 and last in cycle 4")
+    up_on, up_off, up_current = pulse_delay(time, wave["i(vsense)"], feedback[1], reference[1], 1)
+    down_on, down_off, down_current = pulse_delay(time, wave["i(vsense)"], reference[4], feedback[4], -1)
+    return [up_on, up_off, down_on, down_off], [up_current, down_current]
+
+
+def measure_pump(runs, vctrl):
     corner = runs.corner
-    vdd = corner.vdd
-
-    # long pulses up then down, then a bracket of the null
-    skews = [-DELAY_SKEW] * 2 + [DELAY_SKEW] * 2 + [BRACKET[0]] * 2 + [BRACKET[1]] * 2
-    runs.run("pump", "model_pump_bracket", pump_dynamic_deck(corner, vctrl, skews, "pump_bracket.txt"))
-    wave = measure.read_wrdata(runs.path("pump_bracket.txt"), ["v(ref)", "v(fb)", "i(vsense)"])
-    reference, feedback, errors, charges = cycle_figures(wave, vdd, len(skews))
-    up_on, up_off, up_current = pulse_delay(wave["time"], wave["i(vsense)"], feedback[1], reference[1], 1)
-    down_on, down_off, down_current = pulse_delay(wave["time"], wave["i(vsense)"], reference[3], feedback[3], -1)
-    delay = (up_on + up_off + down_on + down_off) / 4
-    null, gain = null_and_gain(errors[5], charges[5], errors[7], charges[7])
-
-    # a pair of cycles either side of that null, for the gain at the null
-    path = (skews[5] - errors[5] + skews[7] - errors[7]) / 2       # source skew less the error it gave
-    centre = null + path
-    skews = [centre - LOCAL_STEP] * 2 + [centre + LOCAL_STEP] * 2
-    runs.run("pump", "model_pump_null", pump_dynamic_deck(corner, vctrl, skews, "pump_null.txt"))
-    wave = measure.read_wrdata(runs.path("pump_null.txt"), ["v(ref)", "v(fb)", "i(vsense)"])
-    _, _, errors, charges = cycle_figures(wave, vdd, len(skews))
-    null, gain = null_and_gain(errors[1], charges[1], errors[3], charges[3])
-    return {"null_s": null, "gain_amps": gain, "delay_s": delay,
-            "delays_s": [up_on, up_off, down_on, down_off], "pulse_amps": [up_current, down_current]}
+    runs.run("pump", "model_pump", pump_deck(corner, vctrl))
+    figures = read_pump(runs.path("pump_model.txt"))
+    wave = measure.read_wrdata(runs.path("pump_long.txt"), ["v(ref)", "v(fb)", "i(vsense)"])
+    delays, currents = long_pulses(wave, figures["supply_v"])
+    return {**figures, "delay_s": float(np.mean(delays)), "delays_s": delays, "pulse_amps": currents}
 
 
 # PARAMETERS
@@ -490,17 +552,16 @@ def measure_parameters(corner):
     filters = measure_filter(runs)
     hold_ohm = hold_tau / (interpolate({v: f[1] + f[2] for v, f in filters.items()}, vhold))
     poles = measure_replica(runs)
-    icp, up, down = measure_pump_currents(runs, vlock)
-    pump = measure_pump_dynamics(runs, vlock)
+    pump = measure_pump(runs, vlock)
 
     notes = {
         "lock_band": band, "lock_vctrl": vlock,
         "filter_by_vctrl": {f"{v:.2f}": {"r_ohm": r, "c1_farad": c1, "c2_farad": c2}
                             for v, (r, c1, c2) in filters.items()},
         "replica_pole_by_vctrl_hz": {f"{v:.2f}": pole for v, pole in poles.items()},
-        "pump_up_amps": up, "pump_down_amps": down,
+        "pump_up_amps": pump["up_amps"], "pump_down_amps": pump["down_amps"],
         "pump_pulse_amps": pump["pulse_amps"], "pump_delays_s": pump["delays_s"],
-        "pump_gain_amps": pump["gain_amps"],
+        "pump_gain_amps": pump["gain_amps"], "filter_current_amps": pump["leak_amps"],
         "cpu_s": runs.cpu,
     }
     return Parameters(
@@ -511,14 +572,77 @@ def measure_parameters(corner):
         vhold=vhold,
         hold_ohm=hold_ohm,
         bands=bands,
-        icp_amps=icp,
+        icp_amps=pump["icp_amps"],
         pump_offset_s=pump["null_s"],
         r_ohm=interpolate({v: f[0] for v, f in filters.items()}, vlock),
         c1_farad=interpolate({v: f[1] for v, f in filters.items()}, vlock),
         c2_farad=interpolate({v: f[2] for v, f in filters.items()}, vlock),
         replica_pole_hz=interpolate(poles, vlock),
         delay_s=pump["delay_s"],
-        pump_gain=pump["gain_amps"] / icp[ICP_CODE],
+        pump_gain=pump["gain_amps"] / pump["icp_amps"][ICP_CODE],
         notes=notes,
     )
 
+
+
+# LOCK POINT ALONE
+
+@dataclass
+class LockParameters(Parameters):
+    """The loop's parameters at the lock point of one reference. bands holds the kept band's curve
+    alone, so the model takes it as band 0."""
+    lock_band: int = 0
+    lock_vctrl: float = 0.0
+
+    def __post_init__(self):
+        if len(self.bands) != 1:
+            raise ValueError(f"{len(self.bands)} bands, expected the kept band alone")
+        if not 0 <= self.lock_band < BANDS:
+            raise ValueError(f"no band {self.lock_band}")
+        values = {item.name: getattr(self, item.name) for item in fields(Parameters)}
+        Parameters(**{**values, "bands": self.bands * BANDS})
+
+
+def measure_lock(corner, f_ref=F_REF):
+    """The parameters that the model needs at the lock point of one reference: the band rule from
+    each band's frequency at the hold preset, the kept band's curve for its gain, and the filter,
+    replica pole and pump at the lock voltage. The filter and replica tables are cheap and kept whole."""
+    if corner.behavioural:
+        raise SimulationError("behavioural stand-ins are not measured for the model")
+    runs = Runs(corner)
+
+    corner.progress("lock parameters: hold preset")
+    vhold, hold_tau = measure_hold(runs)
+    corner.progress(f"lock parameters: each band at the hold preset {vhold:.4f} V, then the kept band")
+    band, counts, curve = measure_lock_band(runs, vhold, f_ref)
+    vlock = Curve(curve["vctrl"], curve["freq_hz"]).vctrl_for(DIVIDE * f_ref)
+    if vlock is None:
+        raise SimulationError(f"band {band} cannot reach {DIVIDE * f_ref / 1e6:.0f} MHz at the corner")
+
+    corner.progress(f"lock parameters: filter, replica and pump at band {band}, vctrl {vlock:.4f} V")
+    filters = measure_filter(runs)
+    hold_ohm = hold_tau / (interpolate({v: f[1] + f[2] for v, f in filters.items()}, vhold))
+    poles = measure_replica(runs)
+    pump = measure_pump(runs, vlock)
+    return LockParameters(
+        corner=corner.name,
+        source=(f"bench/parameters.py measure_lock at {corner.name} for a {f_ref / 1e6:g} MHz reference: block "
+                f"runs of the schematic in {run_folder(corner)}"),
+        vdd=corner.vdd,
+        vhold=vhold,
+        hold_ohm=hold_ohm,
+        bands=[curve],
+        icp_amps=pump["icp_amps"],
+        pump_offset_s=pump["null_s"],
+        r_ohm=interpolate({v: f[0] for v, f in filters.items()}, vlock),
+        c1_farad=interpolate({v: f[1] for v, f in filters.items()}, vlock),
+        c2_farad=interpolate({v: f[2] for v, f in filters.items()}, vlock),
+        replica_pole_hz=interpolate(poles, vlock),
+        delay_s=pump["delay_s"],
+        pump_gain=pump["gain_amps"] / pump["icp_amps"][ICP_CODE],
+        notes={"counts_at_hold": counts, "pump_up_amps": pump["up_amps"], "pump_down_amps": pump["down_amps"],
+               "pump_pulse_amps": pump["pulse_amps"], "pump_delays_s": pump["delays_s"],
+               "pump_gain_amps": pump["gain_amps"], "filter_current_amps": pump["leak_amps"], "cpu_s": runs.cpu},
+        lock_band=band,
+        lock_vctrl=vlock,
+    )

@@ -230,6 +230,8 @@ def main():
 
 DEVICE_LINE = re.compile(r"^([a-z])\w*(\s.*)$", re.IGNORECASE)
 FIGURE_LINE = re.compile(r"^\s*([a-z]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.IGNORECASE)
+FIGURE_LOGS = ("run.log", "post.log", "command.log")
+MACHINE_FIGURE = re.compile(r"cpu", re.IGNORECASE)
 
 
 def rename_devices(text):
@@ -272,13 +274,26 @@ def write_renamed(cells, folder, config=Path("signoff/pll.toml"), cell_folder=Pa
 
 
 def read_logged_figures(folder):
-    """Every "name = number" line that a bench's runs logged under a folder."""
+    """Every "name = number" line that the benches under a folder printed, keyed by the run's folder.
+
+    A deck prints its figures in run.log and its post script's in post.log, and a command bench
+    prints them in command.log. CPU times measure the machine, not the circuit, so they are left
+    out. A command bench whose progress log does not end at "finished" did not finish, and fails.
+    """
+    folder = Path(folder)
     found = {}
-    for path in sorted(Path(folder).rglob("*.log")):
+    for path in sorted(folder.rglob("*.log")):
+        where = path.parent.relative_to(folder).as_posix()
+        if path.name == "progress.log":
+            lines = path.read_text(errors="replace").split()
+            if not lines or lines[-1] != "finished":
+                raise measure.MeasureError(f"{path}: the bench did not finish")
+        if path.name not in FIGURE_LOGS:
+            continue
         for line in path.read_text(errors="replace").splitlines():
-            if match := FIGURE_LINE.match(line):
+            if (match := FIGURE_LINE.match(line)) and not MACHINE_FIGURE.search(match.group(1)):
                 try:
-                    found[f"{path.parent.name}/{match.group(1)}"] = float(match.group(2))
+                    found[f"{where}/{match.group(1)}"] = float(match.group(2))
                 except ValueError:
                     continue
     if not found:
@@ -286,21 +301,32 @@ def read_logged_figures(folder):
     return found
 
 
+def bench_of(name):
+    return name.split("/")[0]
+
+
 def agree(first, second, relative=1e-3, absolute=1e-2):
     return abs(first - second) <= relative * max(abs(first), abs(second)) + absolute
 
 
-def compare(schematic_folder, renamed_folder):
+def compare(schematic_folder, renamed_folder, benches=()):
+    """Figures of the same benches run on the schematic and on the renamed copies, side by side.
+    Every bench named must have printed figures on both sides."""
     schematic = read_logged_figures(schematic_folder)
     renamed = read_logged_figures(renamed_folder)
+    for side, found in (("schematic", schematic), ("renamed", renamed)):
+        silent = [bench for bench in benches if bench not in {bench_of(name) for name in found}]
+        if silent:
+            raise measure.MeasureError(f"no figures of {', '.join(silent)} on the {side} side")
     names = sorted(set(schematic) | set(renamed))
     differ = 0
-    print(f"{'figure':40s} {'schematic':>14s} {'renamed':>14s}")
+    width = max(len(name) for name in names)
+    print(f"{'figure':{width}s} {'schematic':>14s} {'renamed':>14s}")
     for name in names:
         first, second = schematic.get(name), renamed.get(name)
         same = first is not None and second is not None and agree(first, second)
         differ += not same
-        print(f"{name:40s} {first if first is not None else '-':>14} {second if second is not None else '-':>14}"
+        print(f"{name:{width}s} {first if first is not None else '-':>14} {second if second is not None else '-':>14}"
               f"{'' if same else '  differs'}")
     print(f"{len(names) - differ} of {len(names)} figures agree")
     return differ == 0
@@ -315,12 +341,13 @@ def command_line():
     check = commands.add_parser("compare", help="compare the figures of two runs of the same benches")
     check.add_argument("schematic", type=Path)
     check.add_argument("renamed", type=Path)
+    check.add_argument("benches", nargs="*", help="benches that must have printed figures on both sides")
     arguments = parser.parse_args()
     try:
         if arguments.command == "rename":
             write_renamed(arguments.cells, arguments.folder)
             return 0
-        return 0 if compare(arguments.schematic, arguments.renamed) else 1
+        return 0 if compare(arguments.schematic, arguments.renamed, arguments.benches) else 1
     except measure.MeasureError as error:
         print(error, file=sys.stderr)
         return 1

@@ -1,3 +1,7 @@
+import json
+import math
+from dataclasses import fields
+
 import numpy as np
 import pytest
 
@@ -5,8 +9,9 @@ from bench import measure
 from bench import model as bench_model
 from bench import parameters as bench_parameters
 from bench.model import at_vctrl, sweep_references, worst_rows
-from bench.parameters import (fit_filter, interpolate, null_and_gain, pole_frequency, pulse_delay, quarter_source,
-                              read_table, ring_frequency)
+from bench.parameters import (LockParameters, fit_filter, interpolate, long_pulses, pole_frequency, pulse_delay, pump_control,
+                              read_pump, read_table, ring_frequency)
+from bench.spice import SimulationError
 from tests.test_model_loop import parameters
 
 
@@ -42,6 +47,86 @@ def test_ring_frequency_needs_its_periods():
     time = np.linspace(0, 8e-9, 8001)
     with pytest.raises(measure.MeasureError):
         ring_frequency(time, np.sin(2 * np.pi * 1e9 * time))
+
+
+def ring(band, v):
+    """Bands 1.25 apart, each falling by e per volt from 1.2 GHz in band 0 at 0.8 V."""
+    return 1.2e9 / 1.25 ** band * math.exp(-(v - 0.8))
+
+
+class FakeRing:
+    """Stands in for the ring runs: known frequencies, with the guesses and runs recorded."""
+
+    def __init__(self, short=()):
+        self.runs = []
+        self.short = set(short)          # (band, vctrl) whose first run holds too few periods
+
+    def __call__(self, runs, band, points, tag):
+        self.runs.append((band, [point for point in points], tag))
+        found = []
+        for v, guess in points:
+            first = (band, v) in self.short and not tag.endswith("_again")
+            found.append(None if first else ring(band, v))
+        return found
+
+
+def test_lock_band_keeps_the_band_that_the_rule_picks(monkeypatch):
+    fake = FakeRing()
+    monkeypatch.setattr(bench_parameters, "run_ring_points", fake)
+    # At 0.8 V band 1 counts 76 and band 2 counts 61, nearer 64 and not under 56, so band 2 is kept.
+    band, counts, curve = bench_parameters.measure_lock_band(None, 0.8, 100e6)
+    assert counts[1] == 76 and counts[2] == 61
+    assert band == 2
+    assert curve["vctrl"] == [0.5, 0.7, 0.8, 0.9, 1.0, 1.3]
+    assert curve["freq_hz"] == pytest.approx([ring(2, v) for v in curve["vctrl"]])
+    assert [run[0] for run in fake.runs] == [0, *range(8), 2]
+
+    # From 110 MHz band 2 counts 55, under 56, so the faster band 1 (69) is kept.
+    band, counts, curve = bench_parameters.measure_lock_band(None, 0.8, 110e6)
+    assert counts[1] == 69 and counts[2] == 55
+    assert band == 1
+    assert curve["freq_hz"] == pytest.approx([ring(1, v) for v in curve["vctrl"]])
+
+
+def test_lock_band_guesses_the_preset_as_the_whole_tuning_does(monkeypatch):
+    fake = FakeRing()
+    monkeypatch.setattr(bench_parameters, "run_ring_points", fake)
+    bench_parameters.measure_lock_band(None, 0.8, 100e6)
+    at_hold = {band: points[0][1] for band, points, tag in fake.runs if tag == "_hold"}
+
+    whole = FakeRing()
+    monkeypatch.setattr(bench_parameters, "run_ring_points", whole)
+    bench_parameters.measure_tuning(None, 0.8)
+    for band, points, tag in whole.runs[1:]:
+        assert dict(points)[0.8] == pytest.approx(at_hold[band])
+
+
+def test_lock_band_runs_a_short_point_again_and_fails_without_periods(monkeypatch):
+    fake = FakeRing(short=[(2, 1.3)])
+    monkeypatch.setattr(bench_parameters, "run_ring_points", fake)
+    band, _, curve = bench_parameters.measure_lock_band(None, 0.8, 100e6)
+    assert curve["freq_hz"][-1] == pytest.approx(ring(2, 1.3))
+    first, again = fake.runs[-2], fake.runs[-1]
+    assert again[2] == "_again" and again[1] == [(1.3, dict(first[1])[1.3] / 2)]
+
+    monkeypatch.setattr(bench_parameters, "run_ring_points", lambda runs, band, points, tag: [None] * len(points))
+    with pytest.raises(SimulationError):
+        bench_parameters.measure_lock_band(None, 0.8, 100e6)
+
+
+def test_lock_parameters_hold_the_kept_band_alone(tmp_path):
+    full = parameters()
+    values = {item.name: getattr(full, item.name) for item in fields(full)}
+    lock = LockParameters(**{**values, "bands": full.bands[2:3]}, lock_band=2, lock_vctrl=0.85)
+    lock.save(tmp_path / "lock.json")
+    assert json.loads((tmp_path / "lock.json").read_text())["lock_band"] == 2
+    with pytest.raises(ValueError):
+        LockParameters(**values, lock_band=2, lock_vctrl=0.85)
+    with pytest.raises(ValueError):
+        LockParameters(**{**values, "bands": full.bands[2:3]}, lock_band=8, lock_vctrl=0.85)
+    rising = {"vctrl": [0.5, 1.3], "freq_hz": [4e8, 8e8]}
+    with pytest.raises(ValueError):
+        LockParameters(**{**values, "bands": [rising]}, lock_band=2, lock_vctrl=0.85)
 
 
 # FILTER
@@ -84,19 +169,66 @@ def test_pole_outside_the_sweep_fails():
 
 # PUMP
 
-def test_null_and_gain_of_a_straight_line():
-    def charge(error):
-        return -40e-6 * (error - (-20e-12))
-    null, gain = null_and_gain(-50e-12, charge(-50e-12), 30e-12, charge(30e-12))
-    assert null == pytest.approx(-20e-12)
-    assert gain == pytest.approx(40e-6)
+PUMP_ECHO = """failed = 0
+null_s = -3.55239E-11
+gain_a = 4.18336E-05
+leak_a = -9.96074E-13
+supply_v = 1.8
+tries = 1
+up0_a = 3.03604E-05
+up1_a = 3.8359E-05
+up2_a = 4.52982E-05
+up3_a = 5.13217E-05
+down0_a = -2.90583E-05
+down1_a = -3.82507E-05
+down2_a = -4.71502E-05
+down3_a = -5.57148E-05
+"""
 
 
-def test_null_needs_ordered_runs_and_a_falling_charge():
+def test_pump_figures_as_echoed(tmp_path):
+    (tmp_path / "pump.txt").write_text(PUMP_ECHO)
+    figures = read_pump(tmp_path / "pump.txt")
+    assert figures["null_s"] == pytest.approx(-35.5239e-12)
+    assert figures["gain_amps"] == pytest.approx(41.8336e-6)
+    assert figures["up_amps"][3] == pytest.approx(51.3217e-6)
+    assert figures["down_amps"][0] == pytest.approx(29.0583e-6)
+    assert figures["icp_amps"][3] == pytest.approx((51.3217e-6 + 55.7148e-6) / 2)
+    assert figures["icp_amps"][0] == pytest.approx((30.3604e-6 + 29.0583e-6) / 2)
+
+
+@pytest.mark.parametrize("change", [
+    ("failed = 0", "failed = 1"),
+    ("gain_a = 4.18336E-05\n", ""),
+    ("null_s = -3.55239E-11", "null_s = nan"),
+    ("null_s = -3.55239E-11", "null_s = x"),
+    ("gain_a = 4.18336E-05", "gain_a = -4.18336E-05"),
+    ("up2_a = 4.52982E-05", "up2_a = -4.52982E-05"),
+    ("down1_a = -3.82507E-05", "down1_a = 3.82507E-05"),
+    ("leak_a = -9.96074E-13\n", "leak_a = -9.96074E-13\nleak_a = 0\n"),
+])
+def test_garbled_pump_figures_fail(tmp_path, change):
+    (tmp_path / "pump.txt").write_text(PUMP_ECHO.replace(*change))
     with pytest.raises(measure.MeasureError):
-        null_and_gain(30e-12, -1e-15, -50e-12, 2e-15)
+        read_pump(tmp_path / "pump.txt")
+
+
+def test_missing_pump_figures_fail(tmp_path):
     with pytest.raises(measure.MeasureError):
-        null_and_gain(-50e-12, -2e-15, 30e-12, 1e-15)
+        read_pump(tmp_path / "none.txt")
+
+
+def test_pump_deck_is_the_pump_bench_circuit_with_a_search_of_its_own():
+    control = pump_control(0.82, 1.8, 10e-9)
+    text = "\n".join(control)
+    assert "alterparam vc = 0.82" in text
+    assert "alter vicp0_src dc = 0" in text and "alter vicp1_src dc = 1.8" in text
+    assert "let q1 = q1 + leak*period" in text
+    assert text.count("reset") == 5
+    # the running code comes last in each DC block, so its leak and the deck's own code stand
+    ups = [line for line in control if line.startswith("let up")]
+    assert ups[-1] == "let up3 = i(vsense)"
+    assert not any("@" in line for line in control)
 
 
 def pulse(time, start, stop, level, edge=50e-12):
@@ -118,16 +250,42 @@ def test_pulse_delays_from_each_edge():
         pulse_delay(time, -current, 1.0e-9, 2.0e-9, 1)
 
 
-def test_quarter_clock_edges_follow_the_skews():
-    text = quarter_source([-1e-9, 0.0, 1e-9], 1.8)
-    values = [float(field) for field in text.split("pwl(")[1].rstrip(")").split()]
-    times = values[0::2]
-    assert all(later >= earlier for earlier, later in zip(times, times[1:]))
-    rises = [t for t, v, before in zip(times[1:], values[3::2], values[1::2]) if v > 0.9 and before < 0.9]
-    first = bench_parameters.FIRST_EDGE
-    assert rises[0] == pytest.approx(first - 1e-9 + bench_parameters.QUARTER_EDGE)
-    assert rises[2] == pytest.approx(first + bench_parameters.CYCLE + bench_parameters.QUARTER_EDGE)
-    assert rises[4] == pytest.approx(first + 2 * bench_parameters.CYCLE + 1e-9 + bench_parameters.QUARTER_EDGE)
+def long_pulse_wave(up_lead=0.6e-9, down_lag=1.0e-9, on=0.3e-9, off=0.2e-9, period=10e-9):
+    """Reference and feedback edges of five cycles, the feedback leading in cycles 0 to 2 and
+    lagging after, with the net current of each pulse starting on after its first edge and ending off
+    after its second."""
+    time = np.linspace(0, 5 * period, 50001)
+    reference = [1e-9 + k * period for k in range(5)]
+    feedback = [edge - up_lead if k < 3 else edge + down_lag for k, edge in enumerate(reference)]
+    half = 25e-12                      # a 50 ps edge crosses its middle half an edge after it starts
+    ref = sum(pulse(time, edge - half, edge + period / 2, 1.8) for edge in reference)
+    fb = sum(pulse(time, edge - half, edge + period / 2, 1.8) for edge in feedback)
+    current = sum(pulse(time, min(r, f) + on - half, max(r, f) + off - half, 50e-6 if f < r else -60e-6)
+                  for r, f in zip(reference, feedback))
+    return {"time": time, "v(ref)": ref, "v(fb)": fb, "i(vsense)": current}
+
+
+def test_long_pulses_give_each_delay_and_current():
+    delays, currents = long_pulses(long_pulse_wave(), 1.8)
+    assert delays == pytest.approx([0.3e-9, 0.2e-9, 0.3e-9, 0.2e-9], abs=3e-12)
+    assert currents == pytest.approx([50e-6, 60e-6])
+    delays, _ = long_pulses(long_pulse_wave(on=0.15e-9, off=0.45e-9), 1.8)
+    assert delays == pytest.approx([0.15e-9, 0.45e-9, 0.15e-9, 0.45e-9], abs=3e-12)
+
+
+def test_long_pulses_need_the_feedback_first_then_last():
+    with pytest.raises(measure.MeasureError):
+        long_pulses(long_pulse_wave(up_lead=-0.6e-9), 1.8)
+    wave = long_pulse_wave()
+    with pytest.raises(measure.MeasureError):
+        long_pulses({**wave, "v(ref)": wave["v(fb)"], "v(fb)": wave["v(ref)"]}, 1.8)
+
+
+def test_long_pulses_need_five_cycles():
+    wave = long_pulse_wave()
+    keep = wave["time"] < 35e-9
+    with pytest.raises(measure.MeasureError):
+        long_pulses({name: values[keep] for name, values in wave.items()}, 1.8)
 
 
 # LOCK POINTS AND FIGURES

@@ -326,6 +326,44 @@ def test_compare_without_figures_fails(tmp_path):
         pump.compare(tmp_path / "a", tmp_path / "a")
 
 
+def bench_runs(folder, model_figure="1.60082", cpu="500", progress="finished"):
+    run = folder / "model" / "spec" / "model" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text(f"model parameters: hold preset\nbandwidth_min_mhz = {model_figure}\n"
+                                     f"ring_cpu_s = {cpu}\ntotal_cpu_min = 9.7\n")
+    (run / "progress.log").write_text(f"model parameters: hold preset\n{progress}\n")
+    (run / "model_pump.log").write_text("tr1 = 1.1e-08\n")
+    deck = folder / "pump" / "spec" / "pump" / "tt"
+    deck.mkdir(parents=True)
+    (deck / "post.log").write_text("bandwidth_min_mhz = 7\nnull_ps_v090 = -35.61\n")
+
+
+def test_compare_reads_command_benches_apart_and_leaves_out_cpu_times(tmp_path):
+    bench_runs(tmp_path / "schematic")
+    bench_runs(tmp_path / "renamed", cpu="700")
+    found = pump.read_logged_figures(tmp_path / "schematic")
+    assert found == {"model/spec/model/tt/bandwidth_min_mhz": 1.60082,
+                     "pump/spec/pump/tt/bandwidth_min_mhz": 7.0, "pump/spec/pump/tt/null_ps_v090": -35.61}
+    assert pump.compare(tmp_path / "schematic", tmp_path / "renamed", ["pump", "model"])
+
+
+def test_compare_finds_a_command_bench_that_differs(tmp_path, capsys):
+    bench_runs(tmp_path / "schematic")
+    bench_runs(tmp_path / "renamed", model_figure="1.7")
+    assert not pump.compare(tmp_path / "schematic", tmp_path / "renamed", ["pump", "model"])
+    assert "model/spec/model/tt/bandwidth_min_mhz" in capsys.readouterr().out
+
+
+def test_compare_fails_on_an_unfinished_or_silent_bench(tmp_path):
+    bench_runs(tmp_path / "schematic")
+    bench_runs(tmp_path / "renamed", progress="noise runs at band 1")
+    with pytest.raises(measure.MeasureError):
+        pump.compare(tmp_path / "schematic", tmp_path / "renamed")
+    bench_runs(tmp_path / "other")
+    with pytest.raises(measure.MeasureError):
+        pump.compare(tmp_path / "schematic", tmp_path / "other", ["pump", "model", "noise"])
+
+
 # NO DEVICE PROBES OF THE PUMP OR FILTER
 # An extracted netlist renumbers devices, so any @m probe of the pump or the filter would void
 # every bench that reads it once the layout is in.
