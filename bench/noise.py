@@ -15,8 +15,8 @@ from bench.spice import (DUTY_PINS, F_OUT, F_REF, FINISHED, ICP_CODE, REF_EDGE, 
 STEPS_PER_CYCLE = 200
 SETTLE_CYCLES = 40               # the period still creeps by 5e-4 over the first 40 cycles
 FREE_CYCLES = 12
+FREE_END = (SETTLE_CYCLES + FREE_CYCLES) / F_OUT
 KICK_PHASES = 32
-CHECK_KICKS = 8                  # repeated at twice the charge, for linearity
 KICK_SPACING = 5                 # cycles from one kick to the next
 KICK_CHARGE = 0.3e-15            # about 1 % of the charge swing on a ring node
 KICK_HALF_WIDTH = 10e-12
@@ -66,18 +66,6 @@ def ring_deck(corner, band, vctrl, stop, step, data, probes, kicks=(), extra=())
 RING_PROBES = ("v(o1p)", "v(o1n)", "v(o4p)", "v(o4n)", "v(clk_main)", "v(clk_out)")
 
 
-def free_ring(corner, band, vctrl):
-    """The ring run free, for its period, one cycle of the first stage's nodes and the edge rates
-    after it."""
-    period = 1 / F_OUT
-    stop = (SETTLE_CYCLES + FREE_CYCLES) * period
-    data = "noise_ring_free.txt"
-    deck = ring_deck(corner, band, vctrl, stop, period / STEPS_PER_CYCLE, data, RING_PROBES)
-    cpu = run_ngspice(corner, "noise_ring_free", deck)
-    wave = measure.read_wrdata(corner.folder / data, RING_PROBES)
-    return wave, cpu
-
-
 def ring_edges(wave):
     """Rising zero crossings of the first stage's differential output."""
     return measure.crossings(wave["time"], wave["v(o1p)"] - wave["v(o1n)"], 0.0, "rise")
@@ -115,17 +103,11 @@ def edge_rate(time, value, level, after):
 # IMPULSE SENSITIVITY
 
 def kick_plan(first_edge, period):
-    """Kick times and charges: KICK_PHASES phases across the cycle, then CHECK_KICKS of them again
-    at twice the charge."""
-    phases = [j / KICK_PHASES for j in range(KICK_PHASES)]
-    charges = [KICK_CHARGE] * KICK_PHASES
-    for j in range(CHECK_KICKS):
-        phases.append(phases[j * KICK_PHASES // CHECK_KICKS])
-        charges.append(2 * KICK_CHARGE)
+    """Kick times and charges, KICK_PHASES phases across the cycle after the first edge."""
     kicks = []
-    for j, (phase, charge) in enumerate(zip(phases, charges)):
+    for j in range(KICK_PHASES):
         cycle = BEFORE_EDGES + 1 + j * KICK_SPACING
-        kicks.append((first_edge + (cycle + phase) * period, charge))
+        kicks.append((first_edge + (cycle + j / KICK_PHASES) * period, KICK_CHARGE))
     return kicks
 
 
@@ -192,48 +174,67 @@ def periodic_interp(phases, values, at):
 
 
 def isf_from_kicks(shifts):
-    """ISF in seconds of delay per coulomb into o1p, and the check at twice the charge."""
-    single = [(phase, shift / charge) for phase, shift, charge in shifts if charge == KICK_CHARGE]
-    double = [(phase, shift / charge) for phase, shift, charge in shifts if charge != KICK_CHARGE]
-    if len(single) < MIN_KICKS:
-        raise measure.MeasureError(f"{len(single)} kicks, need {MIN_KICKS}")
-    phases, sensitivity = (np.array(column) for column in zip(*single))
-    check = [(phase, float(periodic_interp(phases, sensitivity, phase)), value) for phase, value in double]
+    """ISF in seconds of delay per coulomb into o1p."""
+    if len(shifts) < MIN_KICKS:
+        raise measure.MeasureError(f"{len(shifts)} kicks, need {MIN_KICKS}")
+    phases, sensitivity = (np.array(column) for column in zip(*[(phase, shift / charge)
+                                                                 for phase, shift, charge in shifts]))
     uniform = periodic_interp(phases, sensitivity, np.arange(1000) / 1000)
     return {"phase": phases.tolist(), "s_per_coulomb": sensitivity.tolist(),
             "kick_mean_s_per_coulomb": float(np.mean(uniform)),
-            "rms_s_per_coulomb": float(np.sqrt(np.mean(uniform ** 2))),
-            "linearity": check}
+            "rms_s_per_coulomb": float(np.sqrt(np.mean(uniform ** 2)))}
 
 
-def kicked_ring(corner, band, vctrl, period, first_edge):
-    kicks = kick_plan(first_edge, period)
-    stop = kicks[-1][0] + (AFTER_SKIP + 3) * period
-    data = "noise_ring_kicks.txt"
-    probes = ("v(o1p)", "v(o1n)")
-    deck = ring_deck(corner, band, vctrl, stop, period / STEPS_PER_CYCLE, data, probes, kicks)
-    cpu = run_ngspice(corner, "noise_ring_kicks", deck)
-    wave = measure.read_wrdata(corner.folder / data, probes)
-    return kick_shifts(ring_edges(wave), period, kicks), cpu
+def steady_runs(corner, band, vctrl):
+    """The ring with a steady current into o1p either way: its rising edges and settled period."""
+    runs = {}
+    cpu = 0.0
+    for sign, tag in ((1, "up"), (-1, "down")):
+        data = f"noise_ring_{tag}.txt"
+        deck = ring_deck(corner, band, vctrl, FREE_END, 1 / (F_OUT * STEPS_PER_CYCLE),
+                         data, ("v(o1p)", "v(o1n)"), extra=[f"isteady 0 o1p dc {sign * STEADY_CURRENT}"])
+        cpu += run_ngspice(corner, f"noise_ring_{tag}", deck)
+        edges = ring_edges(measure.read_wrdata(corner.folder / data, ("v(o1p)", "v(o1n)")))
+        runs[sign] = (settled_period(edges, (SETTLE_CYCLES - 2) / F_OUT)[0], edges)
+    return runs, cpu
 
 
-def steady_sensitivity(corner, band, vctrl, period, settled_after):
+def steady_sensitivity(periods, period):
     """Mean of the ISF, from the period with a steady current into o1p either way.
 
     The kicks resolve the ISF's sharp steps too coarsely to give its small mean, which sets the
     flicker noise that the ring turns into phase noise. A current either way cancels the even
     order of the period's response; at tt, 5 uA read the same slope as 20 uA.
     """
-    periods = {}
-    cpu = 0.0
-    for sign, tag in ((1, "up"), (-1, "down")):
-        data = f"noise_ring_{tag}.txt"
-        deck = ring_deck(corner, band, vctrl, (SETTLE_CYCLES + FREE_CYCLES) / F_OUT, period / STEPS_PER_CYCLE,
-                         data, ("v(o1p)", "v(o1n)"), extra=[f"isteady 0 o1p dc {sign * STEADY_CURRENT}"])
-        cpu += run_ngspice(corner, f"noise_ring_{tag}", deck)
-        wave = measure.read_wrdata(corner.folder / data, ("v(o1p)", "v(o1n)"))
-        periods[sign], _ = settled_period(ring_edges(wave), settled_after)
-    return (periods[1] - periods[-1]) / (2 * STEADY_CURRENT * period), cpu
+    return (periods[1] - periods[-1]) / (2 * STEADY_CURRENT * period)
+
+
+def kick_start(steady, free_end=FREE_END):
+    """Period and first edge for the kick plan, from the two steady runs, whose mean edges are the
+    free ring's to first order. The first kick comes BEFORE_EDGES + 1 periods after that edge, so
+    the edge is the first that puts it after the free ring's window."""
+    count = min(len(edges) for _, edges in steady.values())
+    edges = (steady[1][1][:count] + steady[-1][1][:count]) / 2
+    period = (steady[1][0] + steady[-1][0]) / 2
+    later = edges[edges + (BEFORE_EDGES + 1) * period >= free_end]
+    if len(later) == 0:
+        raise measure.MeasureError("no steady-run edge near the end of the free ring's window")
+    return period, float(later[0])
+
+
+def kicked_ring(corner, band, vctrl, period, first_edge):
+    """The ring run free and then kicked. Its start is the free run, since a kick source adds
+    nothing before its first kick."""
+    kicks = kick_plan(first_edge, period)
+    stop = kicks[-1][0] + (AFTER_SKIP + 3) * period
+    data = "noise_ring_kicks.txt"
+    deck = ring_deck(corner, band, vctrl, stop, period / STEPS_PER_CYCLE, data, RING_PROBES, kicks)
+    cpu = run_ngspice(corner, "noise_ring_kicks", deck)
+    return measure.read_wrdata(corner.folder / data, RING_PROBES), kicks, cpu
+
+
+def before(wave, time):
+    return {name: values[wave["time"] < time] for name, values in wave.items()}
 
 
 # DEVICE NOISE OF A DELAY CELL ACROSS THE CYCLE
@@ -622,13 +623,13 @@ def edge_jitter(density, slope_in, slope_out, vdd):
 def measure_sources(corner, band, vctrl):
     """Noise sources of the loop at one band and control voltage, from block runs at the corner."""
     cpu = {}
-    wave, cpu["ring_free"] = free_ring(corner, band, vctrl)
+    steady, cpu["ring_steady"] = steady_runs(corner, band, vctrl)
+    kicked, kicks, cpu["ring_kicks"] = kicked_ring(corner, band, vctrl, *kick_start(steady))
+    wave = before(kicked, FREE_END)
     edges = ring_edges(wave)
     period, settled = settled_period(edges, (SETTLE_CYCLES - 2) / F_OUT)
-    shifts, cpu["ring_kicks"] = kicked_ring(corner, band, vctrl, period, settled[0])
-    isf = isf_from_kicks(shifts)
-    isf["dc_s_per_coulomb"], cpu["ring_steady"] = steady_sensitivity(corner, band, vctrl, period,
-                                                                    (SETTLE_CYCLES - 2) / F_OUT)
+    isf = isf_from_kicks(kick_shifts(ring_edges(kicked), period, kicks))
+    isf["dc_s_per_coulomb"] = steady_sensitivity({sign: run[0] for sign, run in steady.items()}, period)
     cell, cpu["cell"] = cell_sources(corner, band, vctrl, wave, edges)
     pump, loop_filter, pump_edges, cpu["pump"] = pump_sources(corner, vctrl)
 

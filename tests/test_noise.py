@@ -216,16 +216,52 @@ def test_kick_shifts_need_edges_between_kicks():
         bench_noise.kick_shifts(edge_train(period, 20, []), period, plan)
 
 
-def test_isf_from_kicks_and_its_check():
+def test_isf_from_kicks():
     phases = np.arange(32) / 32
     shifts = [(phase, 3e-16 * 5e3 * math.sin(2 * math.pi * phase), bench_noise.KICK_CHARGE) for phase in phases]
-    shifts.append((0.25, 6e-16 * 5e3 * 0.9, 2 * bench_noise.KICK_CHARGE))
     isf = bench_noise.isf_from_kicks(shifts)
     assert isf["rms_s_per_coulomb"] == pytest.approx(5e3 / math.sqrt(2), rel=0.01)
     assert isf["kick_mean_s_per_coulomb"] == pytest.approx(0, abs=1e-6)
-    assert isf["linearity"][0][1:] == pytest.approx((5e3, 4.5e3))
+    assert isf["s_per_coulomb"][8] == pytest.approx(5e3)
+    doubled = [(phase, 2 * shift, 2 * charge) for phase, shift, charge in shifts]
+    assert bench_noise.isf_from_kicks(doubled)["rms_s_per_coulomb"] == pytest.approx(5e3 / math.sqrt(2), rel=0.01)
     with pytest.raises(measure.MeasureError):
         bench_noise.isf_from_kicks(shifts[:10])
+
+
+def test_kick_plan_spans_one_cycle_after_the_first_edge():
+    kicks = bench_noise.kick_plan(10e-9, 1.25e-9)
+    assert len(kicks) == bench_noise.KICK_PHASES
+    assert kicks[0] == (10e-9 + 4 * 1.25e-9, bench_noise.KICK_CHARGE)
+    assert kicks[8][0] == pytest.approx(10e-9 + (4 + 40 + 0.25) * 1.25e-9)
+
+
+def test_kick_start_from_the_mean_of_the_steady_runs():
+    index = np.arange(60)
+    up = (1.2410e-9, 0.3e-9 + 1.2410e-9 * index)
+    down = (1.2384e-9, 0.2e-9 + 1.2384e-9 * index)
+    period, first = bench_noise.kick_start({1: up, -1: down}, free_end=60e-9)
+    assert period == pytest.approx(1.2397e-9)
+    mean = 0.25e-9 + 1.2397e-9 * index
+    assert first == pytest.approx(mean[mean + 4 * 1.2397e-9 >= 60e-9][0])
+    assert first + 4 * period >= 60e-9 > first + 3 * period
+    period, first = bench_noise.kick_start({1: down, -1: up}, free_end=60e-9)
+    assert period == pytest.approx(1.2397e-9)
+    with pytest.raises(measure.MeasureError):
+        bench_noise.kick_start({1: up, -1: down}, free_end=200e-9)
+
+
+def test_free_window_is_the_start_of_the_kicked_run():
+    wave = {"time": np.array([0.0, 1.0, 2.0, 3.0]), "v(o1p)": np.array([4.0, 5.0, 6.0, 7.0])}
+    start = bench_noise.before(wave, 2.0)
+    assert start["time"].tolist() == [0.0, 1.0] and start["v(o1p)"].tolist() == [4.0, 5.0]
+
+
+def test_steady_sensitivity_sign_and_scale():
+    period = 1.25e-9
+    faster_down = {1: period * (1 + 1e-3), -1: period * (1 - 1e-3)}
+    assert bench_noise.steady_sensitivity(faster_down, period) == pytest.approx(2e-3 / (2 * 5e-6))
+    assert bench_noise.steady_sensitivity({1: faster_down[-1], -1: faster_down[1]}, period) == pytest.approx(-200.0)
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
