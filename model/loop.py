@@ -33,6 +33,7 @@ class Parameters:
     delay_s: float              # PFD edge to pump current
     divide: int = 8
     pump_gain: float = 1.0      # pump gain at the null over icp_amps
+    charge_table: dict = None   # net charge a reference cycle against the PFD's error, see PumpCharge
     notes: dict = None          # measured extras, never read by the model
 
     def __post_init__(self):
@@ -54,6 +55,8 @@ class Parameters:
                 raise ValueError(f"{name} must be positive")
         if self.delay_s < 0 or self.pump_gain <= 0:
             raise ValueError("delay_s must not be negative and pump_gain must be positive")
+        if self.charge_table is not None:
+            PumpCharge(self.charge_table, self.icp_amps)
 
     @classmethod
     def load(cls, path):
@@ -72,6 +75,69 @@ class Parameters:
 
     def icp(self, code):
         return self.icp_amps[code] * self.pump_gain
+
+
+# PUMP CHARGE
+
+class PumpCharge:
+    """Net charge of one reference cycle against the error at the PFD's inputs, from a pump run.
+
+    The table holds the measured points, feedback-minus-reference error_s (rising) and charge_c into
+    vctrl, at one icp code. Between points the charge is linear. Past the ends it follows the last
+    segment, whose slope is the current of a long pulse on that side. Another code scales the charge
+    by the ratio of the DC currents.
+    """
+
+    def __init__(self, table, icp_amps):
+        try:
+            code = int(table["icp_code"])
+            errors = np.asarray(table["error_s"], dtype=float)
+            charges = np.asarray(table["charge_c"], dtype=float)
+        except (KeyError, TypeError, ValueError):
+            raise ValueError("charge_table needs icp_code, error_s and charge_c") from None
+        if not 0 <= code < len(icp_amps):
+            raise ValueError(f"charge_table: no icp code {code}")
+        if errors.ndim != 1 or len(errors) < 3 or len(errors) != len(charges):
+            raise ValueError("charge_table: need three or more matched points")
+        if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+            raise ValueError("charge_table: a point is not finite")
+        if np.any(np.diff(errors) <= 0):
+            raise ValueError("charge_table: errors must rise")
+        if np.any(np.diff(charges) >= 0):
+            raise ValueError("charge_table: charge must fall as the feedback gets later")
+        if not charges[0] > 0 > charges[-1]:
+            raise ValueError("charge_table: the points must hold the null")
+        self.code = code
+        self.icp_amps = icp_amps
+        self.errors = errors
+        self.charges = charges
+
+    def scale(self, icp_code):
+        return self.icp_amps[icp_code] / self.icp_amps[self.code]
+
+    def charge(self, error_s, icp_code):
+        e, q = self.errors, self.charges
+        if error_s <= e[0]:
+            value = q[0] + (error_s - e[0]) * (q[1] - q[0]) / (e[1] - e[0])
+        elif error_s >= e[-1]:
+            value = q[-1] + (error_s - e[-1]) * (q[-1] - q[-2]) / (e[-1] - e[-2])
+        else:
+            value = float(np.interp(error_s, e, q))
+        return value * self.scale(icp_code)
+
+    def current(self, state, icp_code):
+        """Current of a long pulse, up (state +1) or down (state -1), signed as it flows into vctrl."""
+        e, q = self.errors, self.charges
+        if state == 0:
+            return 0.0
+        if state > 0:
+            slope = (q[1] - q[0]) / (e[1] - e[0])
+        else:
+            slope = (q[-1] - q[-2]) / (e[-1] - e[-2])
+        return -slope * self.scale(icp_code) * state
+
+    def null(self):
+        return float(np.interp(0.0, self.charges[::-1], self.errors[::-1]))
 
 
 # TUNING CURVES
@@ -194,6 +260,7 @@ class Loop:
         self.period = 1 / f_ref
         self.band = band
         self.icp_code = icp_code
+        self.table = None if p.charge_table is None else PumpCharge(p.charge_table, p.icp_amps)
         self.curve = curves(p)[band]
         self.vctrl = float(vctrl)
         self.vzero = float(vctrl if vzero is None else vzero)
@@ -208,6 +275,8 @@ class Loop:
         self.pfd = 0                             # +1 up (raises vctrl), -1 down
         self.pump = 0                            # the PFD state as the pump sees it, after the delay
         self.pending = []                        # (time from the next reference edge, pump state)
+        self.packets = []                        # (time from the next reference edge, charge)
+        self.pulse_start = None                  # PFD edge that opened the pulse now on
         self.last_edge = None                    # last feedback edge, from the next reference edge
         if phase_s >= 0:
             self.phase = 1.0 - phase_s * fb_rate
@@ -215,10 +284,11 @@ class Loop:
             self.phase = -phase_s * fb_rate
             self.last_edge = phase_s
             self.pfd = 1
+            self.pulse_start = phase_s
             start = phase_s + p.delay_s
             if start < 0:
                 self.pump = 1
-                self._inject(p.icp(icp_code) * -start)
+                self._inject(self._pump_current() * -start)
             else:
                 self.pending.append((start, 1))
         if not 0 <= self.phase <= 1:
@@ -229,6 +299,11 @@ class Loop:
 
     def feedback_period(self):
         return self.p.divide / self.frequency()
+
+    def _pump_current(self):
+        if self.table is None:
+            return self.pump * self.p.icp(self.icp_code)
+        return self.table.current(self.pump, self.icp_code)
 
     def _inject(self, charge):
         # a short pulse lands on C2 first
@@ -255,6 +330,7 @@ class Loop:
         return dt * (f_before + self.frequency()) / 2 / p.divide
 
     def _pfd_event(self, source, at):
+        before = self.pfd
         if source == "ref":
             self.pfd = 0 if self.pfd == 1 else -1
         else:
@@ -262,24 +338,36 @@ class Loop:
         self.pending.append((at + self.p.delay_s, self.pfd))
         self.pending.sort()
 
+        # With a measured charge table the pulse runs at the table's long-pulse current, and its
+        # end trues the cycle's charge up to the table's, which also carries the pump's null.
+        if before == 0 and self.pfd != 0:
+            self.pulse_start = at
+        elif before != 0 and self.pfd == 0 and self.table is not None and not self.hold:
+            width = at - self.pulse_start
+            error = width if before < 0 else -width
+            delivered = self.table.current(before, self.icp_code) * width
+            self.packets.append((at + self.p.delay_s, self.table.charge(error, self.icp_code) - delivered))
+            self.packets.sort()
+
     def cycle(self, reference=True):
         p = self.p
         period = self.period
-        icp = p.icp(self.icp_code)
         edges = []
 
         if reference:
             self._pfd_event("ref", 0.0)
-            if not self.hold:
-                self._inject(icp * p.pump_offset_s)
+            if not self.hold and self.table is None:
+                self._inject(p.icp(self.icp_code) * p.pump_offset_s)
 
         t = 0.0
         while t < period:
             while self.pending and self.pending[0][0] <= t:
                 self.pump = self.pending.pop(0)[1]
-            stop = min(period, self.pending[0][0]) if self.pending else period
+            while self.packets and self.packets[0][0] <= t:
+                self._inject(self.packets.pop(0)[1])
+            stop = min([period] + [events[0][0] for events in (self.pending, self.packets) if events])
             dt = min(stop - t, period / SUBSTEPS)
-            current = 0.0 if self.hold else self.pump * icp
+            current = 0.0 if self.hold else self._pump_current()
             saved = (self.vctrl, self.vzero, self.vring)
             gained = self._advance(dt, current)
             if self.phase + gained >= 1.0:
@@ -305,6 +393,9 @@ class Loop:
         elif self.last_edge is not None:
             self.last_edge -= period
         self.pending = [(at - period, state) for at, state in self.pending]
+        self.packets = [(at - period, charge) for at, charge in self.packets]
+        if self.pulse_start is not None:
+            self.pulse_start -= period
         self.time += period
         return edges
 

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from model.loop import (Curve, Loop, Parameters, band_counts, continuous_loop, correction_sequence, lock_point,
-                        loop_figures, open_loop, pick_band, pick_lock, ref_spur_rejection_db)
+from model.loop import (Curve, Loop, Parameters, PumpCharge, band_counts, continuous_loop, correction_sequence,
+                        lock_point, loop_figures, open_loop, pick_band, pick_lock, ref_spur_rejection_db)
 
 
 def parameters(**changes):
@@ -91,7 +91,7 @@ def test_filter_keeps_charge_and_settles_to_its_share():
     loop = Loop(p, 100e6, 1, 0.8)
     loop._advance(1e-9, 40e-6)
     total = p.c1_farad + p.c2_farad
-    assert p.c1_farad * (loop.vzero - 0.8) + p.c2_farad * (loop.vctrl - 0.8) == pytest.approx(40e-15)
+    assert (p.c1_farad * (loop.vzero - 0.8) + p.c2_farad * (loop.vctrl - 0.8)) * 1e15 == pytest.approx(40.0)
     for _ in range(200):
         loop._advance(1e-7, 0.0)
     assert loop.vctrl == pytest.approx(0.8 + 40e-15 / total, abs=1e-9)
@@ -257,3 +257,92 @@ def test_correction_sequence_starts_at_the_models_own_lock():
 def test_lock_from_curves_matches_lock_point():
     p = parameters()
     assert pick_lock(p.bands, p.vhold, 77e6) == lock_point(p, 77e6)
+
+
+# MEASURED PUMP CHARGE
+
+def table(up_amps, down_amps, null_s=0.0, code=1):
+    """A pump whose charge is up_amps or down_amps times the error's distance from the null."""
+    errors = [-300e-12, -100e-12, null_s, 100e-12, 300e-12, 600e-12]
+    charges = [(null_s - e) * (up_amps if e < null_s else down_amps) for e in errors]
+    return {"icp_code": code, "error_s": errors, "charge_c": charges}
+
+
+def test_charge_table_reads_and_extends_its_points():
+    pump = PumpCharge(table(30e-6, 40e-6, null_s=10e-12), [30e-6, 40e-6, 50e-6, 60e-6])
+    femto = 1e15
+    assert pump.charge(10e-12, 1) * femto == pytest.approx(0.0, abs=1e-6)
+    assert pump.charge(210e-12, 1) * femto == pytest.approx(-8.0)
+    assert pump.charge(-90e-12, 1) * femto == pytest.approx(3.0)
+    assert pump.charge(1010e-12, 1) * femto == pytest.approx(-40.0)
+    assert pump.charge(-1000e-12, 1) * femto == pytest.approx(30.3)
+    assert pump.current(1, 1) * 1e6 == pytest.approx(30.0)
+    assert pump.current(-1, 1) * 1e6 == pytest.approx(-40.0)
+    assert pump.current(0, 1) == 0.0
+    assert pump.null() * 1e12 == pytest.approx(10.0)
+
+
+def test_charge_table_scales_with_the_codes_current():
+    pump = PumpCharge(table(30e-6, 40e-6), [30e-6, 40e-6, 50e-6, 60e-6])
+    assert pump.charge(200e-12, 3) * 1e15 == pytest.approx(1.5 * pump.charge(200e-12, 1) * 1e15)
+    assert pump.current(-1, 0) * 1e6 == pytest.approx(-30.0)
+
+
+@pytest.mark.parametrize("change", [
+    {"icp_code": 4},
+    {"error_s": [0.0, 1e-10]},
+    {"error_s": [-3e-10, -1e-10, 0.0, 1e-10, 1e-10, 6e-10]},
+    {"charge_c": [1e-15, 2e-15, 0.0, -1e-15, -2e-15, -3e-15]},
+    {"charge_c": [3e-15, 2e-15, 1e-15, 0.5e-15, 0.2e-15, 0.1e-15]},
+    {"charge_c": [3e-15, 2e-15, float("nan"), -1e-15, -2e-15, -3e-15]},
+    {"charge_c": "none"},
+])
+def test_garbled_charge_table_fails(change):
+    garbled = {**table(30e-6, 40e-6), **change}
+    with pytest.raises(ValueError):
+        parameters(charge_table=garbled)
+    with pytest.raises(ValueError):
+        parameters(charge_table={"error_s": [0.0, 1e-10, 2e-10]})
+
+
+def test_linear_table_gives_the_plain_pump():
+    p = parameters(pump_offset_s=-20e-12, pump_gain=0.9)
+    band, vctrl = lock_point(p, 100e6)
+    amps = p.icp(1)
+    measured = parameters(pump_offset_s=-20e-12, pump_gain=0.9, charge_table=table(amps, amps, null_s=-20e-12))
+    plain = correction_sequence(p, 100e6, band, vctrl, 500e-12, cycles=50)
+    tabled = correction_sequence(measured, 100e6, band, vctrl, 500e-12, cycles=50)
+    # The plain pump puts its offset charge down at the reference edge, the table at the pulse's end.
+    assert tabled == pytest.approx(plain, abs=0.2e-12)
+
+
+def test_each_side_of_the_table_drives_its_own_step():
+    # Feedback late pumps down, so a late step follows the down current and an early one the up.
+    p = parameters()
+    band, vctrl = lock_point(p, 100e6)
+    measured = parameters(charge_table=table(20e-6, 40e-6))
+    for error_s, amps in ((500e-12, 40e-6), (-500e-12, 20e-6)):
+        tabled = correction_sequence(measured, 100e6, band, vctrl, error_s, cycles=3)
+        plain = correction_sequence(parameters(pump_gain=amps / p.icp_amps[1]), 100e6, band, vctrl, error_s, cycles=3)
+        assert tabled == pytest.approx(plain, abs=0.05e-12)
+    late = correction_sequence(measured, 100e6, band, vctrl, 500e-12, cycles=2)
+    early = correction_sequence(measured, 100e6, band, vctrl, -500e-12, cycles=2)
+    assert (late[0] - late[1]) == pytest.approx(-2 * (early[0] - early[1]), rel=0.1)
+
+
+def test_a_cycle_delivers_the_tables_charge():
+    p = parameters(charge_table=table(30e-6, 40e-6, null_s=15e-12), delay_s=0.4e-9)
+    band, vctrl = lock_point(p, 100e6)
+    loop = Loop(p, 100e6, band, vctrl, phase_s=200e-12)
+    before = p.c1_farad * loop.vzero + p.c2_farad * loop.vctrl
+    loop.cycle()
+    after = p.c1_farad * loop.vzero + p.c2_farad * loop.vctrl
+    assert (after - before) * 1e15 == pytest.approx(-40e-6 * (loop.error_s - 15e-12) * 1e15, rel=1e-3)
+
+
+def test_hold_drops_the_tables_charge():
+    p = parameters(charge_table=table(30e-6, 40e-6, null_s=15e-12))
+    loop = Loop(p, 100e6, 1, 0.9, phase_s=200e-12)
+    loop.hold = True
+    loop.cycle()
+    assert loop.packets == []
