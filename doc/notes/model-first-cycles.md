@@ -98,16 +98,18 @@ model_error_pct over the first 50 cycles after the step at edge 8, computed in P
 transistor runs' errors and the model with bench/model.py's block-run parameters at the same
 corner, with and without the table measured at a 10 ps step:
 
-| Corner | Transistor run | Without table | With table | With table, lock point from the settled ring |
+| Corner | Transistor run | Without table | With table | With table, lock point from the longer search |
 |---|---|---|---|---|
 | tt | patched loop bench, 268 cycles | 31.7 % | 4.3 % | |
-| ss_hot | scratch step run, 60 cycles | 26.6 % | 12.0 % | 6.1 % |
+| ss_hot | scratch step run, 60 cycles | 26.6 % | 12.0 % | 6.7 % |
 | ff_cold | scratch step run, 60 cycles | 22.8 % | 7.6 % | |
 
 The first corrections, transistors against the model with the table, are 19.2 against 19.5 ps at
-tt, 15.5 against 12.2 ps at ss_hot (15.8 ps from the settled lock point) and 31.5 against 29.9 ps at
-ff_cold. The last column moves the model's lock point by the ring's settled offset of 0.037 %
-(0.18 mV), which the longer count of the vctrl search gives the bench itself. The transistors'
+tt, 15.5 against 12.2 ps at ss_hot and 31.5 against 29.9 ps at ff_cold. The ss_hot run started from
+the preset that the 24-period count gave. The patched search, counting after 64 periods, moved that
+preset by 0.149 mV (800.048 MHz, 368 s of CPU), and the last column moves the model's lock point by
+the same amount, which stands for a transistor run that starts on frequency. The ring's settled
+offset of 0.037 % is 0.18 mV and reads 6.1 %. The transistors'
 corrections carry a ripple of about 1 ps at the comparator clock's eight cycles, which sets most of
 the rest.
 
