@@ -25,6 +25,9 @@ def test_round_trip(tmp_path):
     p = parameters(pump_offset_s=-20e-12)
     p.save(tmp_path / "p.json")
     assert Parameters.load(tmp_path / "p.json") == p
+    tabled = parameters(charge_table=table(30e-6, 40e-6))
+    tabled.save(tmp_path / "t.json")
+    assert Parameters.load(tmp_path / "t.json") == tabled
 
 
 @pytest.mark.parametrize("change", [
