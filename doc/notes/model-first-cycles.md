@@ -10,7 +10,9 @@ cycle's error is put down on C2. The table carries the pump's null, so no separa
 added. Between points the charge is linear, past the ends it follows the end segments, and another
 icp code scales it by the ratio of the DC currents. Without a table the model keeps its single gain
 and offset. The small-signal figures (bandwidth, phase margin, jitter) still use the gain at the
-null.
+null. Charge that drains into the output after a pulse, such as a tail from a node behind the
+output devices, is counted in the table's cycle and put down at the pulse's end, which holds while
+the tail is short against the reference period.
 
 ## What failed
 
