@@ -11,7 +11,7 @@ from bench import measure
 from bench.spice import (DIVIDE, F_OUT, F_REF, FAILURE, FINISHED, ICP_CODE, REF_EDGE, ROOT, Corner, SimulationError,
                          band_controls, deck, duty_controls, kit_buffer, logic_levels, output_loads, printed_value,
                          pump_controls, run_bench, run_ngspice, supplies)
-from model.loop import COUNT_CYCLES, curves, lock_point, pick_band
+from model.loop import COUNT_CYCLES, curves, pick_band
 
 # OPERATING POINT
 PHASE_STEP = 500e-12
@@ -22,7 +22,9 @@ BANDS = 8
 RING_SETTLE_CYCLES = 16      # the ring's period creeps while its amplitude settles
 RING_COUNT_CYCLES = 8
 BAND_STEP_MAX = 2.0          # largest frequency ratio between adjacent bands, for a first guess
-OPEN_SETTLE_CYCLES = 24
+# At ss_hot the ring still runs 0.04 % slow 30 to 60 ns after its kick, a frequency step the
+# model would not see, so the search counts only after 64 periods.
+OPEN_SETTLE_CYCLES = 64
 OPEN_COUNT_CYCLES = 24
 RUN_EXTENSIONS = 4           # times a run may be resumed when its ring runs slower than guessed
 SEARCH_RUNS = 4
@@ -31,7 +33,8 @@ KF_GUESS = 2.0               # relative gain per volt, for the first step
 FREE_RUN_CYCLES = DIVIDE + 4 # ring cycles; fb_clk first rises on the eighth
 FIRST_EDGE_MIN = 2e-9        # earliest first feedback edge that the reference can lead
 CHUNK_CYCLES = 10            # reference cycles between looks at the error
-MIN_CYCLES = 60
+STEP_EDGE = 8                # reference edge that comes early, 80 ns after the ring's kick
+MIN_CYCLES = STEP_EDGE + 50
 MAX_CYCLES = 300
 JUDGED_CYCLES = 10
 SETTLED_DRIFT = 0.5e-12
@@ -244,14 +247,31 @@ def open_core(folder):
     return path
 
 
-def core_deck(corner, band, vctrl, ref_delay, stop, probes, opened=False, hold=False):
+def stepped_reference(vdd, ref_delay, period, stop, step_edge, step):
+    """Reference source whose edges from step_edge on come step early."""
+    points = []
+    edge = 0
+    while True:
+        start = ref_delay + edge * period - (step if edge >= step_edge else 0.0)
+        if start > stop:
+            break
+        points += [(start, 0), (start + REF_EDGE, vdd), (start + period / 2, vdd), (start + period / 2 + REF_EDGE, 0)]
+        edge += 1
+    text = " ".join(f"{time:.12g} {level:g}" for time, level in points)
+    return f"vref ref_src 0 pwl(0 0 {text})"
+
+
+def core_deck(corner, band, vctrl, ref_delay, stop, probes, opened=False, hold=False, step_edge=None):
     """The whole core at one band, preset at vctrl. Each run ends where its session pauses it,
-    and stop only bounds the transient."""
+    and stop only bounds the transient. With step_edge the reference comes PHASE_STEP early from
+    that edge on."""
     vdd = corner.vdd
     period = 1 / F_REF
     cmp_period = period * CMP_DIVIDE
     core = "pll_core_open" if opened else "pll_core"
     presets = FILTER_NODES + (OPEN_FILTER_NODES if opened else ())
+    reference = (f"vref ref_src 0 pulse(0 {vdd} {ref_delay} {REF_EDGE} {REF_EDGE} {period / 2 - REF_EDGE} {period})"
+                 if step_edge is None else stepped_reference(vdd, ref_delay, period, stop, step_edge, PHASE_STEP))
     lines = [
         "* whole loop opened after the pump" if opened else
         "* whole loop with hold asserted" if hold else "* whole loop on transistors",
@@ -261,7 +281,7 @@ def core_deck(corner, band, vctrl, ref_delay, stop, probes, opened=False, hold=F
         f"vdig vdig 0 {vdd}",
 
         # reference through a kit buffer with real edges
-        f"vref ref_src 0 pulse(0 {vdd} {ref_delay} {REF_EDGE} {REF_EDGE} {period / 2 - REF_EDGE} {period})",
+        reference,
         "xbref ref_src 0 0 vdig vdig ref sky130_fd_sc_hd__buf_4",
 
         # codes and controls from the logic's side
@@ -426,16 +446,16 @@ def closed_loop(corner, band, vctrl, ref_delay, tag):
     # its feedback edge. The run ends at the first pause where the error has settled, or at the cap.
     # A pause that fell on a source's corner (the reference's falling edge) twice ended the
     # run with "timestep too small", so pauses keep 2.4 ns clear of every corner, and the first
-    # pause comes early, before the reference starts.
+    # pause comes early, before the reference starts. Every pause falls after the step.
     period = 1 / F_REF
     half = corner.vdd / 2
     stop_bound = ref_delay + (MAX_CYCLES + 1) * period
     session = Session(corner, f"loop_{tag}", core_deck(corner, band, vctrl, ref_delay, stop_bound,
-                                                         list(LOOP_PROBES)))
+                                                         list(LOOP_PROBES), step_edge=STEP_EDGE))
     try:
         session.advance(ref_delay / 2)
         for cycles in stop_cycles():
-            session.advance(ref_delay + (cycles - 0.25) * period)
+            session.advance(ref_delay - PHASE_STEP + (cycles - 0.25) * period)
             wave = session.read(list(EDGE_PROBES))
             reference = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
             feedback = measure.crossings(wave["time"], wave["v(fb_clk)"], half, "rise")
@@ -466,9 +486,9 @@ def lock_figures(wave, vdd):
     return reference, errors, phase_error, drift, current * vdd
 
 
-def start_state(wave, reference):
-    """vctrl and the filter's inner node at the first reference edge, before the pump answers it."""
-    at = reference[0]
+def start_state(wave, reference, edge=0):
+    """vctrl and the filter's inner node at a reference edge, before the pump answers it."""
+    at = reference[edge]
     return (float(np.interp(at, wave["time"], wave["v(vctrl)"])),
             float(np.interp(at, wave["time"], wave[f"v({FILTER_ZERO})"])))
 
@@ -496,24 +516,23 @@ def model_error_pct(transistor, model, cycles=MODEL_CYCLES):
     return float(100 * np.max(np.abs(predicted - corrections)) / scale)
 
 
-def compare_model(corner, band, vctrl_preset, vctrl_start, vzero_start, errors):
-    # Both names belong to the model's own scripts.
-    from bench.parameters import measure_parameters
+def compare_model(parameters, vctrl_preset, vctrl_start, vzero_start, errors):
+    """The model's errors from the transistors' state at the step, and model_error_pct.
+
+    parameters hold the kept band alone, as band 0. A model curve that misses the preset's
+    frequency by 1 % at the same vctrl ramps the error by 100 ps a cycle, which would swamp the
+    loop's own response, so the model starts the same distance from its own lock point as the
+    transistors started from theirs.
+    """
     from model.loop import correction_sequence
 
-    parameters = measure_parameters(corner)
-    model_band = lock_point(parameters, F_REF)[0]
-    model_lock = curves(parameters)[band].vctrl_for(DIVIDE * F_REF)
+    model_lock = curves(parameters)[0].vctrl_for(DIVIDE * F_REF)
     if model_lock is None:
-        raise SimulationError(f"the model's band {band} cannot reach {DIVIDE * F_REF / 1e6:g} MHz")
-
-    # A model curve that misses the preset's frequency by 1 % at the same vctrl ramps the error by
-    # 100 ps a cycle, which would swamp the loop's own response. So the model starts the same
-    # distance from its own lock point as the transistors started from theirs.
+        raise SimulationError(f"the model's band cannot reach {DIVIDE * F_REF / 1e6:g} MHz")
     shift = model_lock - vctrl_preset
-    model = correction_sequence(parameters, F_REF, band, vctrl_start + shift, errors[0],
+    model = correction_sequence(parameters, F_REF, 0, vctrl_start + shift, errors[0],
                                 cycles=MODEL_CYCLES, vzero=vzero_start + shift, icp_code=ICP_CODE)
-    return model_band, shift, model_error_pct(errors, model)
+    return shift, model, model_error_pct(errors, model)
 
 
 # PLOT
@@ -536,7 +555,14 @@ def plot_lock(path, wave, reference, errors):
     plt.close(figure)
 
 
+def cpu_since(before):
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
 def main():
+    from bench.parameters import measure_at_lock
+
     corner = Corner(os.environ)
     cpu = {}
 
@@ -549,53 +575,64 @@ def main():
         measure.figure(f"count_band{code}", counts[code])
     vctrl, f_ring, gain, cpu["search"] = vctrl_for(corner, band, vhold, at_vhold[band])
 
+    # The block runs come first, because the loop starts at the pump's null. Behavioural stand-ins
+    # are not measured, so a debugging run starts at no offset and is not compared.
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    parameters = None if corner.behavioural else measure_at_lock(corner, band, vctrl, f_ring, gain)
+    cpu["model"] = cpu_since(before)
+    null = 0.0
+    if parameters is not None:
+        parameters.save(corner.folder / "model_parameters.json")
+        null = parameters.pump_offset_s
+
     first_fb_edge, ref_lag, cpu["free"] = free_run(corner, band, vctrl, f_ring, "run")
 
     # Until the first reference edge the loop run repeats the free run, so its first feedback edge
-    # comes at the same time and the reference leads it by the phase step.
-    ref_delay = first_fb_edge - PHASE_STEP - ref_lag
+    # comes at the same time and the reference sits at the pump's null. From edge STEP_EDGE on the
+    # reference comes PHASE_STEP early, once the ring has settled from its kick.
+    ref_delay = first_fb_edge - null - ref_lag
 
-    corner.progress(f"closed loop in band {band} from vctrl {vctrl:.4f} V, a {PHASE_STEP * 1e12:.0f} ps step")
+    corner.progress(f"closed loop in band {band} from vctrl {vctrl:.4f} V at the null, {null * 1e12:.1f} ps, "
+                    f"a {PHASE_STEP * 1e12:.0f} ps step at reference edge {STEP_EDGE}")
     wave, cpu["loop"] = closed_loop(corner, band, vctrl, ref_delay, "main")
     reference, errors, phase_error, drift, power = lock_figures(wave, corner.vdd)
-    vctrl_start, vzero_start = start_state(wave, reference)
+    vctrl_step, vzero_step = start_state(wave, reference, STEP_EDGE)
     plot_lock(corner.folder / "lock_transient.png", wave, reference, errors)
+
+    if parameters is None:
+        raise SimulationError(f"behavioural stand-ins in use ({', '.join(corner.behavioural)}): "
+                              "a debugging run, not a transistor result")
+    corner.progress("model against transistors from the state at the step")
+    shift, model, error_pct = compare_model(parameters, vctrl, vctrl_step, vzero_step, errors[STEP_EDGE:])
 
     measure.figure("band", band)
     measure.figure("vctrl_start_v", vctrl)
     measure.figure("f_ring_mhz", f_ring / 1e6)
     measure.figure("kf_per_v", gain)
-    measure.figure("step_ps", errors[0] * 1e12)
+    measure.figure("null_ps", null * 1e12)
+    measure.figure("start_error_ps", errors[0] * 1e12)
+    measure.figure("before_step_error_ps", errors[STEP_EDGE - 1] * 1e12)
+    measure.figure("step_ps", (errors[STEP_EDGE] - errors[STEP_EDGE - 1]) * 1e12)
     measure.figure("cycles_run", len(errors))
     measure.figure("phase_error_ps", phase_error * 1e12)
     measure.figure("final_error_ps", errors[-1] * 1e12)
     measure.figure("drift_ps", drift * 1e12)
     measure.figure("trend_ps", trend(errors) * 1e12)
     measure.figure("power_mw", power * 1e3)
-    measure.figure("loop_cpu_min", cpu["loop"] / 60)
-    summary = {
-        "corner": corner.name, "band": band, "counts": counts, "vhold_v": vhold, "vctrl_start_v": vctrl,
-        "state_at_first_edge": {"error_s": errors[0], "vctrl": vctrl_start, "vzero": vzero_start},
-        "cycles_run": len(errors), "phase_error_ps": phase_error * 1e12, "drift_ps": drift * 1e12,
-        "trend_ps": trend(errors) * 1e12,
-        "power_mw": power * 1e3, "errors_ps": list(errors * 1e12), "cpu_s": cpu,
-        "behavioural": corner.behavioural,
-    }
-    (corner.folder / "loop_summary.json").write_text(json.dumps(summary, indent=1))
-
-    if corner.behavioural:
-        raise SimulationError(f"behavioural stand-ins in use ({', '.join(corner.behavioural)}): "
-                              "a debugging run, not a transistor result")
-
-    corner.progress("model against transistors: block runs for the model's parameters")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    model_band, shift, error_pct = compare_model(corner, band, vctrl, vctrl_start, vzero_start, errors)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu["model"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    measure.figure("model_band", model_band)
     measure.figure("model_lock_shift_mv", shift * 1e3)
     measure.figure("model_error_pct", error_pct)
+    measure.figure("loop_cpu_min", cpu["loop"] / 60)
+    measure.figure("model_cpu_min", cpu["model"] / 60)
     measure.figure("total_cpu_min", sum(cpu.values()) / 60)
+    summary = {
+        "corner": corner.name, "band": band, "counts": counts, "vhold_v": vhold, "vctrl_start_v": vctrl,
+        "null_ps": null * 1e12, "step_edge": STEP_EDGE,
+        "state_at_step": {"error_s": errors[STEP_EDGE], "vctrl": vctrl_step, "vzero": vzero_step},
+        "cycles_run": len(errors), "phase_error_ps": phase_error * 1e12, "drift_ps": drift * 1e12,
+        "trend_ps": trend(errors) * 1e12, "power_mw": power * 1e3, "errors_ps": list(errors * 1e12),
+        "model_errors_ps": list(model * 1e12), "model_error_pct": error_pct, "cpu_s": cpu,
+    }
+    (corner.folder / "loop_summary.json").write_text(json.dumps(summary, indent=1))
     corner.progress(FINISHED)
 
 

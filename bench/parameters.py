@@ -7,7 +7,7 @@ import numpy as np
 from bench import measure, pump
 from bench.spice import (DIVIDE, F_REF, ICP_CODE, ROOT, SimulationError, band_controls, deck, logic_levels, printed_value,
                          ring_with_loads, run_ngspice, supplies)
-from model.loop import BANDS, COUNT_CYCLES, ICP_CODES, Curve, Parameters, pick_band, pick_lock
+from model.loop import BANDS, COUNT_CYCLES, ICP_CODES, Curve, Parameters, PumpCharge, pick_band, pick_lock
 
 # OPERATING POINTS
 TUNING_V = (0.5, 0.7, 0.9, 1.0, 1.3)     # with the hold voltage added; locks fall near 0.65 to 1.0 V
@@ -25,6 +25,7 @@ BAND0_SHAPE = {0.5: 1.0, 0.7: 0.79, 0.8: 0.67, 0.9: 0.55, 1.0: 0.44, 1.3: 0.165}
 SLOW_SHAPE = {0.5: 1.0, 0.7: 0.78, 0.8: 0.645, 0.9: 0.52, 1.0: 0.405, 1.3: 0.10}   # the slowest band's at tt
 BAND_STEP_MAX = 2.0           # largest frequency ratio between adjacent bands
 GUESS_MARGIN = 0.92           # a guessed frequency is lowered by this much before sizing a run
+LOCK_SPAN_V = 0.05            # a 500 ps step moves vctrl by a few millivolts
 
 # FILTER AND HOLD
 HOLD_SETTLE_S = 3e-6            # the preset settles from either rail within 1.9 us at every corner
@@ -36,6 +37,11 @@ DC_PATH_HENRY = 1e6           # sets the floating filter's operating point for t
 # PUMP RUNS
 LONG_SKEW = 0.8e-9            # the deck's first half-clock edge comes 0.9 ns after the start
 LOCAL_STEP = 20e-12           # half-width of the pair of skews about the null, as in the pump bench
+PUMP_MAX_STEP = 20e-12        # as the whole loop's; at 50 ps the charge near the null moves by up to 0.7 fC
+# Errors of the charge table, from the null, two to a run. They cover the loop's 500 ps step and
+# the undershoot after it.
+TABLE_OFFSETS = ((-300e-12, 700e-12), (-150e-12, 550e-12), (-60e-12, 400e-12), (60e-12, 250e-12),
+                 (150e-12, 100e-12))
 
 
 # TABLES AND ARITHMETIC
@@ -348,8 +354,9 @@ def measure_replica(runs):
 # DC currents by code with the output held, long pulses for the delay and pulse currents and a first
 # estimate of the null, then the pump bench's settled pair of skews and settled null run.
 
-def pump_control(vctrl, vdd, period):
+def pump_control(vctrl, vdd, period, table=False, max_step=PUMP_MAX_STEP):
     codes = [code for code in range(ICP_CODES) if code != ICP_CODE] + [ICP_CODE]
+    step = f"{max_step * 1e12:.6g}p"
     lines = [
         f"let period = {period:.6g}",
         "let failed = 0",
@@ -365,6 +372,7 @@ def pump_control(vctrl, vdd, period):
         "let null = 0",
         "let gain = 0",
         "let supply = 0",
+        *[f"let {name} = 0" for name in ("errpair1", "errpair2", "qpair1", "qpair2", "errnull", "qnull", "nullskew")],
         *[f"let {side}{code} = 0" for side in ("up", "down") for code in range(ICP_CODES)],
         "let endlong = 5*period - 1e-9",
         "let endpair = 6*period - 1e-9",
@@ -397,7 +405,7 @@ def pump_control(vctrl, vdd, period):
         "alterparam sb = $&skew1",
         "alterparam sc = $&skew2",
         "reset",
-        "tran 5p $&endlong 0 50p",
+        f"tran 5p $&endlong 0 {step}",
         "wrdata pump_long.txt v(ref) v(fb) i(vsense)",
         *cycle_measures(1, 4),
         f"let centre = (skew1 + q1/up{ICP_CODE} + skew2 - q2/down{ICP_CODE})/2",
@@ -411,9 +419,13 @@ def pump_control(vctrl, vdd, period):
         "  alterparam sb = $&skew1",
         "  alterparam sc = $&skew2",
         "  reset",
-        "  tran 5p $&endpair 0 50p",
+        f"  tran 5p $&endpair 0 {step}",
         *[f"  {line}" for line in cycle_measures(2, 5)],
         "  let slope = (q2 - q1)/((tf2 - tr2) - (tf1 - tr1))",
+        "  let errpair1 = tf1 - tr1",
+        "  let errpair2 = tf2 - tr2",
+        "  let qpair1 = q1",
+        "  let qpair2 = q2",
         "  let share = -q1/(q2 - q1)",
         "  let centre = skew1 + share*(skew2 - skew1)",
         "  if share >= -0.5 & share <= 1.5",
@@ -430,16 +442,44 @@ def pump_control(vctrl, vdd, period):
         "alterparam sb = $&centre",
         "alterparam sc = $&centre",
         "reset",
-        "tran 5p $&endnull 0 50p",
+        f"tran 5p $&endnull 0 {step}",
         *cycle_measures(2),
         "let null = (tf1 - tr1) - q1/slope",
+        "let nullskew = centre - q1/slope",
+        "let errnull = tf1 - tr1",
+        "let qnull = q1",
         "let supply = vsup",
         "",
-        "echo failed = $&failed > pump_model.txt",
     ]
+    if table:
+        lines += table_control(step)
+    lines += ["echo failed = $&failed > pump_model.txt"]
     names = {"null_s": "null", "gain_a": "gain", "leak_a": "leak", "supply_v": "supply", "tries": "tries",
              **{f"{side}{code}_a": f"{side}{code}" for side in ("up", "down") for code in range(ICP_CODES)}}
     lines += [f"echo {name} = $&{vector} >> pump_model.txt" for name, vector in names.items()]
+    return lines
+
+
+def table_control(step):
+    """Net charge of one cycle at errors about the null, each after two cycles at the same skew.
+    The pair's last two points and the null run's point go in too. A skew moves the feedback's
+    clock, so the errors are offset from the skews by the divider's delay and are read back."""
+    lines = ["echo error_s charge_c > pump_table.txt",
+             "echo $&errnull $&qnull >> pump_table.txt",
+             "echo $&errpair1 $&qpair1 >> pump_table.txt",
+             "echo $&errpair2 $&qpair2 >> pump_table.txt"]
+    for first, second in TABLE_OFFSETS:
+        lines += [f"let skew1 = nullskew + {first:.6g}",
+                  f"let skew2 = nullskew + {second:.6g}",
+                  "alterparam sb = $&skew1",
+                  "alterparam sc = $&skew2",
+                  "reset",
+                  f"tran 5p $&endpair 0 {step}",
+                  *cycle_measures(2, 5),
+                  "let err1 = tf1 - tr1",
+                  "let err2 = tf2 - tr2",
+                  "echo $&err1 $&q1 >> pump_table.txt",
+                  "echo $&err2 $&q2 >> pump_table.txt"]
     return lines
 
 
@@ -462,9 +502,25 @@ def cycle_measures(*cycles):
     return lines
 
 
-def pump_deck(corner, vctrl, period=1 / F_REF):
+def pump_deck(corner, vctrl, period=1 / F_REF, table=False):
     body = pump.netlist().splitlines()
-    return deck("* pump bench circuit at the lock voltage", corner, [], body, pump_control(vctrl, corner.vdd, period))
+    return deck("* pump bench circuit at the lock voltage", corner, [], body,
+                pump_control(vctrl, corner.vdd, period, table))
+
+
+def read_charge_table(path):
+    """The charge table that the pump deck wrote, sorted by error, as Parameters takes it."""
+    data = read_table(path, 2)
+    order = np.argsort(data[:, 0])
+    errors, charges = data[order, 0], data[order, 1]
+    if np.any(np.diff(errors) <= 0):
+        raise measure.MeasureError(f"{path}: two points at the same error")
+    table = {"icp_code": ICP_CODE, "error_s": [float(e) for e in errors], "charge_c": [float(q) for q in charges]}
+    try:
+        PumpCharge(table, [1.0] * ICP_CODES)
+    except ValueError as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    return table
 
 
 def read_pump(path):
@@ -519,13 +575,15 @@ def long_pulses(wave, vdd):
     return [up_on, up_off, down_on, down_off], [up_current, down_current]
 
 
-def measure_pump(runs, vctrl):
+def measure_pump(runs, vctrl, table=False):
     corner = runs.corner
-    runs.run("pump", "model_pump", pump_deck(corner, vctrl))
+    runs.run("pump", "model_pump", pump_deck(corner, vctrl, table=table))
     figures = read_pump(runs.path("pump_model.txt"))
     wave = measure.read_wrdata(runs.path("pump_long.txt"), ["v(ref)", "v(fb)", "i(vsense)"])
     delays, currents = long_pulses(wave, figures["supply_v"])
-    return {**figures, "delay_s": float(np.mean(delays)), "delays_s": delays, "pulse_amps": currents}
+    charges = read_charge_table(runs.path("pump_table.txt")) if table else None
+    return {**figures, "delay_s": float(np.mean(delays)), "delays_s": delays, "pulse_amps": currents,
+            "charge_table": charges}
 
 
 # PARAMETERS
@@ -601,6 +659,50 @@ class LockParameters(Parameters):
             raise ValueError(f"no band {self.lock_band}")
         values = {item.name: getattr(self, item.name) for item in fields(Parameters)}
         Parameters(**{**values, "bands": self.bands * BANDS})
+
+
+def measure_at_lock(corner, band, vlock, f_lock, relative_gain, table=True):
+    """The parameters at a band and lock voltage found elsewhere, as the loop bench's whole loop
+    found them: the band's curve at the lock voltage and LOCK_SPAN_V either side, the filter,
+    replica pole and pump at the lock voltage, and the pump's charge table. relative_gain is the
+    ring's fall of log frequency per volt, for the runs' first guesses."""
+    if corner.behavioural:
+        raise SimulationError("behavioural stand-ins are not measured for the model")
+    runs = Runs(corner)
+
+    corner.progress("model parameters: hold preset")
+    vhold, hold_tau = measure_hold(runs)
+    corner.progress(f"model parameters: band {band} about vctrl {vlock:.4f} V, filter, replica and pump")
+    voltages = [round(vlock + offset, 4) for offset in (-LOCK_SPAN_V, 0.0, LOCK_SPAN_V)]
+    points = [(v, f_lock * math.exp(-relative_gain * (v - vlock))) for v in voltages]
+    curve = {"vctrl": voltages, "freq_hz": measure_points(runs, band, points, "_lock")}
+    filters = measure_filter(runs)
+    hold_ohm = hold_tau / (interpolate({v: f[1] + f[2] for v, f in filters.items()}, vhold))
+    poles = measure_replica(runs)
+    pump = measure_pump(runs, vlock, table=table)
+    return LockParameters(
+        corner=corner.name,
+        source=(f"bench/parameters.py measure_at_lock at {corner.name}, band {band} at {vlock:.4f} V: block "
+                f"runs of the schematic in {run_folder(corner)}"),
+        vdd=corner.vdd,
+        vhold=vhold,
+        hold_ohm=hold_ohm,
+        bands=[curve],
+        icp_amps=pump["icp_amps"],
+        pump_offset_s=pump["null_s"],
+        r_ohm=interpolate({v: f[0] for v, f in filters.items()}, vlock),
+        c1_farad=interpolate({v: f[1] for v, f in filters.items()}, vlock),
+        c2_farad=interpolate({v: f[2] for v, f in filters.items()}, vlock),
+        replica_pole_hz=interpolate(poles, vlock),
+        delay_s=pump["delay_s"],
+        pump_gain=pump["gain_amps"] / pump["icp_amps"][ICP_CODE],
+        charge_table=pump["charge_table"],
+        notes={"pump_up_amps": pump["up_amps"], "pump_down_amps": pump["down_amps"],
+               "pump_pulse_amps": pump["pulse_amps"], "pump_delays_s": pump["delays_s"],
+               "pump_gain_amps": pump["gain_amps"], "filter_current_amps": pump["leak_amps"], "cpu_s": runs.cpu},
+        lock_band=band,
+        lock_vctrl=vlock,
+    )
 
 
 def measure_lock(corner, f_ref=F_REF):
