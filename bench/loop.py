@@ -35,7 +35,7 @@ FIRST_EDGE_MIN = 2e-9        # earliest first feedback edge that the reference c
 CHUNK_CYCLES = 10            # reference cycles between looks at the error
 STEP_EDGE = 8                # reference edge that comes early, 80 ns after the ring's kick
 MIN_CYCLES = STEP_EDGE + 50
-MAX_CYCLES = 300
+MAX_CYCLES = 200
 JUDGED_CYCLES = 10
 SETTLED_DRIFT = 0.5e-12
 SETTLED_LOOKS = 3
@@ -257,8 +257,9 @@ def stepped_reference(vdd, ref_delay, period, stop, step_edge, step):
             break
         points += [(start, 0), (start + REF_EDGE, vdd), (start + period / 2, vdd), (start + period / 2 + REF_EDGE, 0)]
         edge += 1
-    text = " ".join(f"{time:.12g} {level:g}" for time, level in points)
-    return f"vref ref_src 0 pwl(0 0 {text})"
+    pairs = [f"{time:.12g} {level:g}" for time, level in points]
+    rows = [" ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
+    return "\n".join([f"vref ref_src 0 pwl(0 0", *[f"+ {row}" for row in rows], "+ )"])
 
 
 def core_deck(corner, band, vctrl, ref_delay, stop, probes, opened=False, hold=False, step_edge=None):

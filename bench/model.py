@@ -74,7 +74,7 @@ def write_sweep(path, rows):
 
 def main():
     corner = Corner(os.environ)
-    p = measure_parameters(corner)
+    p = measure_parameters(corner, REFERENCES_HZ)
     parameters = corner.folder / "model_parameters.json"
     p.save(parameters)
 

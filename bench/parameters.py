@@ -242,19 +242,58 @@ def guesses(band, measured, voltages, start_hz=BAND0_START_HZ):
     return [faster[v] * faster[v] / before[v] for v in voltages]
 
 
-def measure_tuning(runs, vhold):
-    voltages = sorted(set(TUNING_V) | {round(vhold, 4)})
-
-    # Band 0 at the lowest vctrl first, whose frequency then scales the guesses of the rest.
-    start = run_ring_points(runs, 0, [(voltages[0], BAND0_START_HZ)], "_start")[0]
+def measure_at_hold(runs, vhold):
+    """Every band's frequency at the hold preset, band 0 first, and band 0 at the lowest vctrl, whose
+    frequency scales the first guesses."""
+    start = run_ring_points(runs, 0, [(TUNING_V[0], BAND0_START_HZ)], "_start")[0]
     if start is None:
-        raise SimulationError(f"band 0: too few ring periods at vctrl {voltages[0]} V")
+        raise SimulationError(f"band 0: too few ring periods at vctrl {TUNING_V[0]} V")
+    at_hold = {}
+    for band in range(BANDS):
+        guess = guesses(band, {b: {vhold: f} for b, f in at_hold.items()}, [vhold], start)[0]
+        at_hold[band] = measure_points(runs, band, [(vhold, guess)], "_hold")[0]
+    return start, at_hold
+
+
+def kept_bands(at_hold, references_hz):
+    """Bands that the band rule keeps for any of the references, from the counts at the preset."""
+    kept = set()
+    for f_ref in references_hz:
+        counts = {band: math.floor(COUNT_CYCLES * f / (DIVIDE * f_ref)) for band, f in at_hold.items()}
+        kept.add(pick_band(counts))
+    return kept
+
+
+def measure_tuning(runs, vhold, references_hz):
+    """Tuning curves of every band. A band that the band rule keeps for some reference gets every
+    point of TUNING_V. The others serve only the search's counts at the preset and the range's ends,
+    so they get the preset and the two ends."""
+    vhold = round(vhold, 4)
+    voltages = sorted(set(TUNING_V) | {vhold})
+    ends = (voltages[0], voltages[-1])
+    start, at_hold = measure_at_hold(runs, vhold)
+    kept = kept_bands(at_hold, references_hz)
 
     measured = {}
     for band in range(BANDS):
-        points = list(zip(voltages, guesses(band, measured, voltages, start)))
-        measured[band] = dict(zip(voltages, measure_points(runs, band, points)))
-    return [{"vctrl": voltages, "freq_hz": [measured[band][v] for v in voltages]} for band in range(BANDS)]
+        wanted = voltages if band in kept else sorted({*ends, vhold})
+        known = {vhold: at_hold[band], **({voltages[0]: start} if band == 0 else {})}
+        shape = measured.get(band - 1) if band > 0 else None
+        points = []
+        for v in wanted:
+            if v in known:
+                continue
+            if shape is not None and v in shape:
+                ratio = shape[v] / shape[vhold]
+            else:
+                table = BAND0_SHAPE if band == 0 else SLOW_SHAPE
+                ratio = (float(np.interp(v, list(table), list(table.values())))
+                         / float(np.interp(vhold, list(table), list(table.values()))))
+            points.append((v, at_hold[band] * ratio))
+        found = dict(zip([v for v, _ in points], measure_points(runs, band, points))) if points else {}
+        measured[band] = {**known, **found}
+    return [{"vctrl": sorted(measured[band]), "freq_hz": [measured[band][v] for v in sorted(measured[band])]}
+            for band in range(BANDS)], sorted(kept)
 
 
 def measure_points(runs, band, points, tag=""):
@@ -280,13 +319,7 @@ def measure_lock_band(runs, vhold, f_ref):
     and the slowest band's shape.
     """
     vhold = round(vhold, 4)
-    start = run_ring_points(runs, 0, [(TUNING_V[0], BAND0_START_HZ)], "_start")[0]
-    if start is None:
-        raise SimulationError(f"band 0: too few ring periods at vctrl {TUNING_V[0]} V")
-    at_hold = {}
-    for band in range(BANDS):
-        guess = guesses(band, {b: {vhold: f} for b, f in at_hold.items()}, [vhold], start)[0]
-        at_hold[band] = measure_points(runs, band, [(vhold, guess)], "_hold")[0]
+    _, at_hold = measure_at_hold(runs, vhold)
 
     counts = {band: math.floor(COUNT_CYCLES * f / (DIVIDE * f_ref)) for band, f in at_hold.items()}
     band = pick_band(counts)
@@ -593,7 +626,7 @@ def run_folder(corner):
     return folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
 
 
-def measure_parameters(corner):
+def measure_parameters(corner, references_hz=(F_REF,)):
     if corner.behavioural:
         raise SimulationError("behavioural stand-ins are not measured for the model")
     runs = Runs(corner)
@@ -601,7 +634,7 @@ def measure_parameters(corner):
     corner.progress("model parameters: hold preset")
     vhold, hold_tau = measure_hold(runs)
     corner.progress(f"model parameters: ring tuning, hold preset {vhold:.4f} V")
-    bands = measure_tuning(runs, vhold)
+    bands, kept = measure_tuning(runs, vhold, references_hz)
     band, vlock = pick_lock(bands, vhold, F_REF)
     if vlock is None:
         raise SimulationError(f"no band reaches {8 * F_REF / 1e6:.0f} MHz at the corner")
@@ -613,7 +646,7 @@ def measure_parameters(corner):
     pump = measure_pump(runs, vlock)
 
     notes = {
-        "lock_band": band, "lock_vctrl": vlock,
+        "lock_band": band, "lock_vctrl": vlock, "bands_with_every_point": kept,
         "filter_by_vctrl": {f"{v:.2f}": {"r_ohm": r, "c1_farad": c1, "c2_farad": c2}
                             for v, (r, c1, c2) in filters.items()},
         "replica_pole_by_vctrl_hz": {f"{v:.2f}": pole for v, pole in poles.items()},

@@ -96,9 +96,24 @@ def test_lock_band_guesses_the_preset_as_the_whole_tuning_does(monkeypatch):
 
     whole = FakeRing()
     monkeypatch.setattr(bench_parameters, "run_ring_points", whole)
-    bench_parameters.measure_tuning(None, 0.8)
-    for band, points, tag in whole.runs[1:]:
+    bench_parameters.measure_tuning(None, 0.8, [100e6])
+    held = [(band, points) for band, points, tag in whole.runs if tag == "_hold"]
+    assert [band for band, _ in held] == list(range(8))
+    for band, points in held:
         assert dict(points)[0.8] == pytest.approx(at_hold[band])
+
+
+def test_tuning_gives_kept_bands_every_point_and_the_rest_the_ends(monkeypatch):
+    fake = FakeRing()
+    monkeypatch.setattr(bench_parameters, "run_ring_points", fake)
+    # At 0.8 V the rule keeps band 2 from 100 MHz and band 1 from 110 MHz.
+    bands, kept = bench_parameters.measure_tuning(None, 0.8, [100e6, 110e6])
+    assert kept == [1, 2]
+    for band, curve in enumerate(bands):
+        expected = [0.5, 0.7, 0.8, 0.9, 1.0, 1.3] if band in kept else [0.5, 0.8, 1.3]
+        assert curve["vctrl"] == expected
+        assert curve["freq_hz"] == pytest.approx([ring(band, v) for v in expected])
+    assert sum(len(points) for _, points, _ in fake.runs) == 1 + 8 + 1 + 5 * 2 + 2 * 5
 
 
 def test_lock_band_runs_a_short_point_again_and_fails_without_periods(monkeypatch):
