@@ -354,3 +354,48 @@ def test_case_from_a_garbled_run_fails(tmp_path):
     (tmp_path / "run.json").write_text('{"corner": "tt"}')
     with pytest.raises(ValueError):
         bench_model.write_case(tmp_path / "run.json", tmp_path / "case.json")
+
+
+# LOOP BENCH: STEPPED REFERENCE, CHARGE TABLE AND THE MODEL FROM THE STEP
+
+def test_reference_steps_early_at_its_edge():
+    from bench.loop import stepped_reference
+    text = stepped_reference(1.8, 2e-9, 10e-9, 100e-9, 8, 500e-12)
+    values = [float(field) for line in text.splitlines()[1:-1] for field in line[2:].split()]
+    times, levels = values[0::2], values[1::2]
+    assert all(b > a for a, b in zip(times, times[1:]))
+    rises = [t for t, level, before in zip(times[1:], levels[1:], levels) if level > before]
+    starts = [t - 100e-12 for t in rises]
+    assert starts[:8] == pytest.approx([2e-9 + k * 10e-9 for k in range(8)])
+    assert starts[8:] == pytest.approx([2e-9 + k * 10e-9 - 500e-12 for k in range(8, len(starts))])
+
+
+def test_charge_table_is_sorted_and_must_hold_the_null(tmp_path):
+    (tmp_path / "t.txt").write_text("error_s charge_c\n1e-11 -2e-16\n-2e-11 2e-15\n7e-10 -4e-14\n-3e-10 1.7e-14\n")
+    table = bench_parameters.read_charge_table(tmp_path / "t.txt")
+    assert table["error_s"] == pytest.approx([-3e-10, -2e-11, 1e-11, 7e-10])
+    assert table["charge_c"][0] == pytest.approx(1.7e-14)
+    (tmp_path / "u.txt").write_text("error_s charge_c\n1e-11 -2e-16\n2e-11 -3e-16\n7e-10 -4e-14\n")
+    with pytest.raises(measure.MeasureError):
+        bench_parameters.read_charge_table(tmp_path / "u.txt")
+
+
+def test_pump_deck_with_a_table_runs_the_table_about_the_null_skew():
+    text = "\n".join(pump_control(0.82, 1.8, 10e-9, table=True))
+    assert text.count("reset") == 5 + len(bench_parameters.TABLE_OFFSETS)
+    assert "let skew1 = nullskew + -3e-10" in text
+    assert "tran 5p $&endpair 0 20p" in text and "50p" not in text
+
+
+def test_model_follows_the_transistors_from_the_state_at_the_step():
+    from bench.loop import compare_model
+    p = parameters()
+    lock = LockParameters(**{**{item.name: getattr(p, item.name) for item in fields(p)}, "bands": p.bands[1:2]},
+                          lock_band=1, lock_vctrl=0.8)
+    from model.loop import correction_sequence, curves
+    vlock = curves(lock)[0].vctrl_for(800e6)
+    expected = correction_sequence(lock, 100e6, 0, vlock, 500e-12, cycles=50, icp_code=3)
+    shift, model, error = compare_model(lock, vlock, vlock, vlock, expected)
+    assert shift == pytest.approx(0.0, abs=1e-9)
+    assert model == pytest.approx(expected, rel=1e-3)
+    assert error < 1
