@@ -233,7 +233,7 @@ def test_kick_plan_spans_one_cycle_after_the_first_edge():
     kicks = bench_noise.kick_plan(10e-9, 1.25e-9)
     assert len(kicks) == bench_noise.KICK_PHASES
     assert kicks[0] == (10e-9 + 4 * 1.25e-9, bench_noise.KICK_CHARGE)
-    assert kicks[8][0] == pytest.approx(10e-9 + (4 + 40 + 0.25) * 1.25e-9)
+    assert kicks[5][0] == pytest.approx(10e-9 + (4 + 25 + 5 / bench_noise.KICK_PHASES) * 1.25e-9)
 
 
 def test_kick_start_from_the_mean_of_the_steady_runs():
