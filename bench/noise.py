@@ -13,7 +13,8 @@ from bench.spice import (DUTY_PINS, F_OUT, F_REF, FINISHED, ICP_CODE, REF_EDGE, 
 
 # RING RUNS, BY COUNT
 STEPS_PER_CYCLE = 200
-SETTLE_CYCLES = 40               # the period still creeps by 5e-4 over the first 40 cycles
+SETTLE_CYCLES = 20               # the period still creeps by 5e-4 over the first 40 cycles, alike with
+                                 # either steady current, so the pair's difference needs fewer
 FREE_CYCLES = 12
 FREE_END = (SETTLE_CYCLES + FREE_CYCLES) / F_OUT
 KICK_PHASES = 20

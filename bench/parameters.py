@@ -12,6 +12,7 @@ from model.loop import BANDS, COUNT_CYCLES, ICP_CODES, Curve, Parameters, PumpCh
 # OPERATING POINTS
 TUNING_V = (0.5, 0.7, 0.9, 1.0, 1.3)     # with the hold voltage added; locks fall near 0.65 to 1.0 V
 TABLE_V = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3)
+LOCK_TUNING_V = (0.7, 0.9, 1.0)  # the kept band about its lock, for the gain there alone
 
 # RING RUNS, BY COUNT
 # The period still creeps by up to 1 % after the first six, as the bias settles. The error is
@@ -323,8 +324,8 @@ def measure_lock_band(runs, vhold, f_ref):
 
     counts = {band: math.floor(COUNT_CYCLES * f / (DIVIDE * f_ref)) for band, f in at_hold.items()}
     band = pick_band(counts)
-    shape = {v: float(np.interp(v, list(SLOW_SHAPE), list(SLOW_SHAPE.values()))) for v in TUNING_V + (vhold,)}
-    points = [(v, at_hold[band] * shape[v] / shape[vhold]) for v in TUNING_V if v != vhold]
+    shape = {v: float(np.interp(v, list(SLOW_SHAPE), list(SLOW_SHAPE.values()))) for v in LOCK_TUNING_V + (vhold,)}
+    points = [(v, at_hold[band] * shape[v] / shape[vhold]) for v in LOCK_TUNING_V if v != vhold]
     curve = dict(zip([v for v, _ in points], measure_points(runs, band, points)))
     curve[vhold] = at_hold[band]
     voltages = sorted(curve)

@@ -77,7 +77,7 @@ def test_lock_band_keeps_the_band_that_the_rule_picks(monkeypatch):
     band, counts, curve = bench_parameters.measure_lock_band(None, 0.8, 100e6)
     assert counts[1] == 76 and counts[2] == 61
     assert band == 2
-    assert curve["vctrl"] == [0.5, 0.7, 0.8, 0.9, 1.0, 1.3]
+    assert curve["vctrl"] == [0.7, 0.8, 0.9, 1.0]
     assert curve["freq_hz"] == pytest.approx([ring(2, v) for v in curve["vctrl"]])
     assert [run[0] for run in fake.runs] == [0, *range(8), 2]
 
@@ -117,12 +117,12 @@ def test_tuning_gives_kept_bands_every_point_and_the_rest_the_ends(monkeypatch):
 
 
 def test_lock_band_runs_a_short_point_again_and_fails_without_periods(monkeypatch):
-    fake = FakeRing(short=[(2, 1.3)])
+    fake = FakeRing(short=[(2, 1.0)])
     monkeypatch.setattr(bench_parameters, "run_ring_points", fake)
     band, _, curve = bench_parameters.measure_lock_band(None, 0.8, 100e6)
-    assert curve["freq_hz"][-1] == pytest.approx(ring(2, 1.3))
+    assert curve["freq_hz"][-1] == pytest.approx(ring(2, 1.0))
     first, again = fake.runs[-2], fake.runs[-1]
-    assert again[2] == "_again" and again[1] == [(1.3, dict(first[1])[1.3] / 2)]
+    assert again[2] == "_again" and again[1] == [(1.0, dict(first[1])[1.0] / 2)]
 
     monkeypatch.setattr(bench_parameters, "run_ring_points", lambda runs, band, points, tag: [None] * len(points))
     with pytest.raises(SimulationError):

@@ -88,11 +88,12 @@ preset vctrl, counted in 10 ns windows for 200 to 300 ns after the kick.
   +20 ps. The separate four-cycle null run read its first pair in the pump's second cycle, which
   is not yet warm.
 
-The three changes to the benches wait for the move of the shared helpers out of the loop bench.
-With the model bench's change, a run of its pump figures at tt (vctrl 0.820 V) gave 31.6 uA and
-+13.9 ps at the null, against 25.2 uA and +20.3 ps before, and its pump runs took 140 s of CPU
-against 19 s. The higher gain at the null also moves the model's bandwidth, phase margin, lock
-time and jitter, which were not rerun.
+These changes are now in the benches, with the pump of series steering switches: the loop bench
+starts at the null and steps at edge 8, its search counts after 64 periods, and its block runs
+measure the charge table with the pump bench's circuit at a 20 ps step (note "Pump figures of the
+model, from the pump bench's circuit"). The bench's own figures are in the note "Model against
+transistors". With the earlier pump, a run of the model bench's pump figures at tt (vctrl 0.820 V)
+gave 31.6 uA and +13.9 ps at the null, against 25.2 uA and +20.3 ps before.
 
 ## Results
 
