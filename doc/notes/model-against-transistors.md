@@ -17,18 +17,44 @@ At tt the corrections were, in ps:
 
 ## Cause
 
-Not found yet. The transistors' first correction is about half the model's, and the two sequences
-agree from the fifth cycle on, so the transistors answer the step later than the model does. We
-ruled out two candidates:
-
-- The ring follows a 10 mV step of vctrl within one of its own cycles (a transient of the ring with
-  its loads at band 1, tt), so the replica-bias pole of 107 MHz in the model is not too fast.
-- The pump's current at the null and in a long pulse (38 to 40 uA) matches the model's.
-
-In the model alone (no new simulation), a replica pole three times lower reads 14.6 % and 2 ns more
-delay 17.9 %, so a lag of a few nanoseconds between the pump pulse and the ring's answer would
-account for it. It must be found in a block run, not fitted to the loop.
+No lag between the pump and the ring was missing. The note "First cycles of the model comparison"
+found four causes: the step came while the ring still crept from its start-up kick, the vctrl
+search counted the ring during that creep, the model's pump used one gain for a 500 ps pulse and for
+the small errors after it, and the pump runs of the model bench used a 50 ps maximum step.
 
 ## Fix
 
-None yet. The row stays in the pending list with these figures.
+- The loop starts at the pump's null. The bench takes its block runs first (measure_at_lock in
+  bench/parameters.py, at the band and vctrl of its own search), and the reference's first edge
+  comes the null before the free run's first feedback edge.
+- The reference steps 500 ps early at edge 8 (STEP_EDGE), about 80 ns after the ring's kick, and
+  the comparison covers the 50 cycles from that edge.
+- The model starts from the error, vctrl and the filter's inner node at edge 8.
+- The vctrl search counts the ring after 64 periods (80 ns) from its kick.
+- The model follows the pump's charge against error, a table that the block runs measure at a 20 ps
+  maximum step with the pump bench's circuit (note "Pump figures of the model, from the pump
+  bench's circuit").
+- The block runs measure the kept band about the lock voltage alone (three points, 50 mV apart),
+  since the comparison needs only the gain there.
+
+## Results
+
+`signoff sim signoff/pll.toml loop --corner CORNER --samples 0 -j 1` (schematic, model from the
+same bench's block runs, pump of series steering switches, MIM filter). The closed loop stopped at
+the settling rule or at its cap.
+
+| Corner | Run folder | Band | Null, block runs | model_error_pct | First correction, transistors / model | Phase error | Cycles | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | loop1_tt | 1 | 10.6 ps | 3.32 % | 61.3 / 60.7 ps | 8.53 ps | 178 | 18.5 min |
+| ss_hot | loop1_ss_hot | 0 | 7.7 ps | 3.78 % | 46.5 / 46.4 ps | 10.18 ps | 188 | 17.0 min |
+FF_COLD_ROW
+
+At tt the first ten corrections are 61.3, 87.5, 88.6, 78.8, 62.2, 50.8, 35.1, 24.7, 18.2 and 13.6 ps on
+the transistors and 60.7, 87.4, 87.1, 75.8, 61.7, 48.0, 36.3, 26.8, 19.4 and 13.2 ps in the model.
+The row is met at every corner run. Before the step the error still moves while the ring settles
+from its kick (11.2 to 18.7 ps and back to 9.6 ps at tt, 7.7 to 33.0 ps and back to 22.6 ps at
+ss_hot), which the model does not see, and it starts from the state at the step.
+
+After the step the error undershoots to -10 ps at tt and climbs back to the null over about 120
+cycles, at the zero of R and C1 (0.33 MHz). The settling rule stopped at 178 and 188 cycles.
+LOOP2_ROWS

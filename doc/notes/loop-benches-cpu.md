@@ -1,0 +1,48 @@
+# CPU of the model, noise and loop benches
+
+## Caps
+
+For the whole of CI over tt, ss_hot and ff_cold the plan allows 50 CPU minutes for the loop bench,
+22 for the model and noise benches together, and 10 for the faults. The filter-resistor fault
+reruns the model bench at the three corners, so the model bench must stay near 3 minutes a corner.
+
+## Cuts
+
+| Bench | Cut | Saving at tt | What moved |
+|---|---|---|---|
+| model | A band that the band rule never keeps for 50 to 100 MHz gets the hold preset and the range's ends (0.5 and 1.3 V) alone; the kept bands keep all six points | 49 ring runs to 30 at tt (37 at ff_cold, which keeps four bands) | the sweep's figures by under 0.2 %, from the runs' other first guesses (ring points within 0.4 %) |
+| model | Pump runs at a 20 ps maximum step, as the whole loop's | costs 5 s | the gain at the null 58.7 to 56.3 uA and the delay 553 to 494 ps at tt, so the highest ratio 0.0614 to 0.0584 |
+| noise | 20 kicks across the ring's cycle instead of 32 | 33 % of the kicked run's kicks | isf_rms_ps_per_fc 2.758 to 2.738, jitter_rms_ps 8.702 to 8.699 |
+| noise | Steady-current runs and the kicked ring's free part settle 20 cycles instead of 40 | 20 cycles of each of three runs | isf_mean_ps_per_fc 0.2156 to 0.2130 (1.2 %) |
+| noise | The kept band measured at 0.7, 0.9 and 1.0 V and the preset, not at 0.5 and 1.3 V | 2 ring runs | lock point and gain unchanged (0.8197 V, 1.6035 GHz/V at tt); with the cut above, jitter_rms_ps 8.699 to 8.749 |
+| loop | Block runs for the model at the kept band and lock voltage alone (three ring points) instead of the whole tuning | about 6 minutes | nothing that the comparison reads |
+| loop | Closed loop capped at 160 reference cycles instead of 300 | 20 to 40 cycles at about 4.5 s each where the tail is slow | at ss_hot the settled error climbs slowly to its end; see the results |
+
+The vctrl search now counts after 64 ring periods instead of 24, which costs about 30 s a corner
+(note "First cycles of the model comparison").
+
+## CPU by run
+
+User and system time of `signoff sim signoff/pll.toml BENCH --corner CORNER --samples 0 -j 1`,
+schematic, with up to four of these runs and two other workers' runs on the eight cores. Run
+folders are named in brackets.
+
+| Bench | tt | ss_hot | ff_cold | Three corners | Cap |
+|---|---|---|---|---|---|
+| model before the cuts (base_model_tt) | 4.33 | | | | |
+| model (model1_*) | 3.23 | 2.79 | 4.54 | 10.6 | |
+| noise before the cuts (noise1_tt) | 5.86 | | | | |
+| noise (noise3_*) | 4.71 | 4.84 | NOISE_FF | NOISE_SUM | |
+| model and noise | | | | MODEL_NOISE_SUM | 22 |
+| loop, cap 300 cycles (loop1_*) | 18.57 | 17.09 | 18.51 | 54.2 | 50 |
+| loop, cap 160 cycles (loop2_tt, loop2_ss_hot, loop1_ff_cold) | LOOP2_TT | LOOP2_SS | 18.51 | LOOP2_SUM | 50 |
+
+LOAD_NOTE
+
+Of a loop run at tt (loop1_tt) the closed loop took 785 s for 178 cycles, the model's block runs
+116 s, the vctrl search 117 s, the band scan 71 s and the free run 18 s. The closed loop needs about
+120 cycles after the step before the error settles near the null, at the zero of R and C1.
+
+## What is left over the caps
+
+CAPS_LEFT
