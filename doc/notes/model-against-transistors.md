@@ -45,9 +45,12 @@ the settling rule or at its cap.
 
 | Corner | Run folder | Band | Null, block runs | model_error_pct | First correction, transistors / model | Phase error | Cycles | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | loop1_tt | 1 | 10.6 ps | 3.32 % | 61.3 / 60.7 ps | 8.53 ps | 178 | 18.5 min |
-| ss_hot | loop1_ss_hot | 0 | 7.7 ps | 3.78 % | 46.5 / 46.4 ps | 10.18 ps | 188 | 17.0 min |
-FF_COLD_ROW
+| tt | loop2_tt | 1 | 10.6 ps | 3.32 % | 61.3 / 60.7 ps | 8.31 ps | 160 | 19.1 min |
+| ss_hot | loop2_ss_hot | 0 | 7.7 ps | 3.78 % | 46.5 / 46.4 ps | 9.21 ps | 160 | 17.7 min |
+| ff_cold | loop1_ff_cold | 2 | 1.6 ps | 4.49 % | 79.5 / 80.1 ps | 3.41 ps | 148 | 18.6 min |
+
+The ff_cold run had a cap of 200 cycles and settled at 148, so the cap of 160 would not have moved
+it. Power at tt reads 5.94 mW.
 
 At tt the first ten corrections are 61.3, 87.5, 88.6, 78.8, 62.2, 50.8, 35.1, 24.7, 18.2 and 13.6 ps on
 the transistors and 60.7, 87.4, 87.1, 75.8, 61.7, 48.0, 36.3, 26.8, 19.4 and 13.2 ps in the model.
@@ -55,6 +58,10 @@ The row is met at every corner run. Before the step the error still moves while 
 from its kick (11.2 to 18.7 ps and back to 9.6 ps at tt, 7.7 to 33.0 ps and back to 22.6 ps at
 ss_hot), which the model does not see, and it starts from the state at the step.
 
-After the step the error undershoots to -10 ps at tt and climbs back to the null over about 120
-cycles, at the zero of R and C1 (0.33 MHz). The settling rule stopped at 178 and 188 cycles.
-LOOP2_ROWS
+After the step the error undershoots to -32 ps at tt, -33 ps at ss_hot and -44 ps at ff_cold,
+about 15 cycles after the step, and climbs back to the null at the zero of R and C1 (0.33 MHz). With
+a cap of 200 cycles (loop1_tt,
+loop1_ss_hot) the settling rule stopped at 178 cycles at tt with 8.53 ps and at 188 cycles at
+ss_hot with 10.18 ps. The cap of 160 cycles reads 8.31 and 9.21 ps, with a trend of 0.44 and
+0.64 ps over ten cycles still in the print, so at ss_hot the figure stands about 1 ps under the
+value that the error settles to. The lock rows allow 50 ps.
