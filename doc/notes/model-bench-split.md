@@ -44,7 +44,8 @@ ring 78 s.
 The split does not meet the CPU caps of the plan. The fault stage reruns the model bench at three
 corners, about 25 CPU minutes against 10. The model and noise benches together take about 25 CPU
 minutes at tt alone, against 22 for all three corners. Both caps need the ring tuning and the
-kicked ring to be cut, and either cut moves the figures, so neither was made here.
+kicked ring to be cut, and either cut moves the figures, so neither was made here. Both were made
+later, with what they moved, in the note "CPU of the model, noise and loop benches".
 
 ## Pump code 3
 
