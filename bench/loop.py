@@ -11,7 +11,7 @@ from bench import measure
 from bench.spice import (DIVIDE, F_OUT, F_REF, FAILURE, FINISHED, ICP_CODE, REF_EDGE, ROOT, Corner, SimulationError,
                          band_controls, deck, duty_controls, kit_buffer, logic_levels, output_loads, printed_value,
                          pump_controls, run_bench, run_ngspice, supplies)
-from model.loop import COUNT_CYCLES, curves, pick_band
+from model.loop import COUNT_CYCLES, correction_sequence, curves, pick_band
 
 # OPERATING POINT
 PHASE_STEP = 500e-12
@@ -34,12 +34,12 @@ FREE_RUN_CYCLES = DIVIDE + 4 # ring cycles; fb_clk first rises on the eighth
 FIRST_EDGE_MIN = 2e-9        # earliest first feedback edge that the reference can lead
 CHUNK_CYCLES = 10            # reference cycles between looks at the error
 STEP_EDGE = 8                # reference edge that comes early, 80 ns after the ring's kick
-MIN_CYCLES = STEP_EDGE + 50
+MODEL_CYCLES = 50
+MIN_CYCLES = STEP_EDGE + MODEL_CYCLES
 MAX_CYCLES = 160
 JUDGED_CYCLES = 10
 SETTLED_DRIFT = 0.5e-12
 SETTLED_LOOKS = 3
-MODEL_CYCLES = 50
 MAX_STEP_PS = 20
 
 # Nets preset before the first step: vctrl and the filter's inner node, and a kick for the ring.
@@ -259,7 +259,7 @@ def stepped_reference(vdd, ref_delay, period, stop, step_edge, step):
         edge += 1
     pairs = [f"{time:.12g} {level:g}" for time, level in points]
     rows = [" ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
-    return "\n".join([f"vref ref_src 0 pwl(0 0", *[f"+ {row}" for row in rows], "+ )"])
+    return "\n".join(["vref ref_src 0 pwl(0 0", *[f"+ {row}" for row in rows], "+ )"])
 
 
 def core_deck(corner, band, vctrl, ref_delay, stop, probes, opened=False, hold=False, step_edge=None):
@@ -525,8 +525,6 @@ def compare_model(parameters, vctrl_preset, vctrl_start, vzero_start, errors):
     loop's own response, so the model starts the same distance from its own lock point as the
     transistors started from theirs.
     """
-    from model.loop import correction_sequence
-
     model_lock = curves(parameters)[0].vctrl_for(DIVIDE * F_REF)
     if model_lock is None:
         raise SimulationError(f"the model's band cannot reach {DIVIDE * F_REF / 1e6:g} MHz")
