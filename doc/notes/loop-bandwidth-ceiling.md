@@ -22,7 +22,9 @@ The filter was sized for a gain at the null of 0.66 to 0.76 of the DC current, t
 earlier pump (note "Loop filter leakage and loop gain"). The new pump's gain at the null is 0.96 to
 1.06 of its DC current, so the loop runs about 1.4 times faster than planned. That note already
 gives the ratio as about proportional to the pump gain and asks for R to come down in proportion
-above a gain of 0.9.
+above a gain of 0.9. The gain at the null itself reads up to 10 % apart with where its pair of skews
+falls (note "Pump figures of the model, from the pump bench's circuit"), and the ratio moves about
+in proportion.
 
 ## Fix
 
