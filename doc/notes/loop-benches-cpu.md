@@ -11,21 +11,21 @@ reruns the model bench at the three corners, so the model bench must stay near 3
 | Bench | Cut | Saving at tt | What moved |
 |---|---|---|---|
 | model | A band that the band rule never keeps for 50 to 100 MHz gets the hold preset and the range's ends (0.5 and 1.3 V) alone; the kept bands keep all six points | 49 ring runs to 30 at tt (37 at ff_cold, which keeps four bands) | the sweep's figures by under 0.2 %, from the runs' other first guesses (ring points within 0.4 %) |
-| model | Pump runs at a 20 ps maximum step, as the whole loop's | costs 5 s | the gain at the null 58.7 to 56.3 uA and the delay 553 to 494 ps at tt, so the highest ratio 0.0614 to 0.0584 |
+| model | Pump runs at a 20 ps maximum step, as the whole loop's | costs 5 s | the gain at the null 58.7 to 56.3 uA and the delay 553 to 494 ps at tt, so the highest ratio 0.0614 to 0.0585 |
 | noise | 20 kicks across the ring's cycle instead of 32 | 33 % of the kicked run's kicks | isf_rms_ps_per_fc 2.758 to 2.738, jitter_rms_ps 8.702 to 8.699 |
 | noise | Steady-current runs and the kicked ring's free part settle 20 cycles instead of 40 | 20 cycles of each of three runs | isf_mean_ps_per_fc 0.2156 to 0.2130 (1.2 %) |
 | noise | The kept band measured at 0.7, 0.9 and 1.0 V and the preset, not at 0.5 and 1.3 V | 2 ring runs | lock point and gain unchanged (0.8197 V, 1.6035 GHz/V at tt); with the cut above, jitter_rms_ps 8.699 to 8.749 |
 | loop | Block runs for the model at the kept band and lock voltage alone (three ring points) instead of the whole tuning | about 6 minutes | nothing that the comparison reads |
 | loop | Closed loop capped at 160 reference cycles instead of 300 | 18 cycles at tt and 28 at ss_hot, at 4.4 to 4.9 s each | phase_error_ps 8.53 to 8.31 ps at tt and 10.18 to 9.21 ps at ss_hot, where the error still climbs 0.6 ps in ten cycles (note "Model against transistors") |
 
-The vctrl search now counts after 64 ring periods instead of 24, which costs about 30 s a corner
+The vctrl search now counts after 64 ring periods instead of 24, which costs about 40 s a corner
 (note "First cycles of the model comparison").
 
 ## CPU by run
 
 User and system time of `signoff sim signoff/pll.toml BENCH --corner CORNER --samples 0 -j 1`,
 schematic, with up to four of these runs and two other workers' runs on the eight cores. Run
-folders are named in brackets.
+folders are named in parentheses.
 
 | Bench | tt | ss_hot | ff_cold | Three corners | Cap |
 |---|---|---|---|---|---|
