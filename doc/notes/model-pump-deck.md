@@ -57,3 +57,13 @@ The maximum step of the pump bench's deck moves its null too. At 0.9 V the same 
 The model's small-signal figures use the gain of its own pair. A gain 9 % higher (the pump bench's)
 would raise the bandwidth about in proportion. The model comparison of the loop bench does not
 depend on the pair, because its time-domain model follows the charge table.
+
+## Renamed devices
+
+`make pump-renamed` ran the pump, model and noise benches at tt on the schematic and on copies of
+charge_pump and loop_filter with every device renamed. All 105 figures agree (8 of the model bench,
+19 of the noise bench, the rest of the pump bench), for example bandwidth_ratio_max 0.0585135 and
+jitter_rms_ps 8.74917 on both sides, so the three benches read the pump and the filter at ports and
+named nets alone. A row that misses makes `signoff sim` fail, so the target now lets every run
+finish and judges them by the comparison, which fails where a bench did not finish or printed
+nothing.
