@@ -209,8 +209,7 @@ def hold_deck(corner):
         *supplies(corner.vdd),
         *logic_levels(corner.vdd, {"hold": 1}),
         "xfilter vdd 0 vctrl hold loop_filter",
-        # Started from mid-supply, the operating point needs no gmin stepping, which takes the
-        # varactors' models out of range on the way.
+        # Started from mid-supply, the operating point needs no gmin stepping.
         f".nodeset v(vctrl)={corner.vdd / 2} v(xfilter.{FILTER_INNER})={corner.vdd / 2}",
     ]
     return deck("* loop filter with hold asserted", corner, [], body,

@@ -398,8 +398,8 @@ def pump_noise_deck(corner, vctrl):
         f"vpout pout 0 {vctrl} ac 1",
         "hpump spump 0 vpout 1",
         "xfilter vdd 0 fnode hold loop_filter",
-        # The inductor only sets the filter's DC level. A resistor path leaves the turned varactors to
-        # overflow their model in the operating point, and 1 MH is far above the filter's impedance at 10 kHz.
+        # The inductor only sets the filter's DC level, and 1 MH is far above the filter's impedance
+        # at 10 kHz.
         "ldc fnode fsource 1e6",
         f".nodeset v(fnode)={vctrl} v(xfilter.zero)={vctrl}",
         f"vfsource fsource 0 {vctrl} ac 1",

@@ -154,8 +154,8 @@ class Runs:
 def measure_hold(runs):
     """Hold preset and the time constant of the last approach to it, from a cold start at vdd.
 
-    A transient, because the turned varactors overflow their model in a DC solution from a cold
-    start. The hold path slews first, so only the tail between 20 mV and 5 mV from the preset is
+    A transient from a cold start, because the approach's time constant is wanted too. The hold
+    path slews first, so only the tail between 20 mV and 5 mV from the preset is
     fitted.
     """
     corner = runs.corner
