@@ -28,7 +28,7 @@ in proportion.
 
 ## Fix
 
-Not made here, because the filter cell and the logic's reset code lie outside the benches. From
+The filter was changed, at code 3, with R at 0.65 of its value and C1 and C2 at 1/0.65 of theirs, so the zero and the C2 pole stay put (note "Filter leakage and loop gain", section Gain at the null from the pump bench). The model bench then reads a highest ratio of 0.0359 to 0.0409 with at least 66.2 degrees. The study below, made before that change, compared the other levers. From
 the same parameter files (model alone, no new simulation), with the filter and replica pole taken
 at each reference's lock voltage:
 
