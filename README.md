@@ -76,7 +76,7 @@ The closed loop at typical, with its lock plot in `doc/img/lock_transient.png`:
 
     make loop
 
-The run takes about 40 CPU minutes at tt. While it runs, the target prints the bench's progress: the hold
+The run takes about 17 CPU minutes at tt. While it runs, the target prints the bench's progress: the hold
 voltage, each band's count at that voltage, each run of the loop opened after the pump, and the
 reference cycles and phase error at every look at the closed loop. At the end it prints the rows
 that signoff read from the bench, whether or not they are met, and copies the plot. The target fails
