@@ -627,6 +627,26 @@ def run_folder(corner):
     return folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
 
 
+def lock_fields(filters, poles, pump, vlock):
+    """The model's pump, filter and replica figures at the lock voltage."""
+    return {
+        "icp_amps": pump["icp_amps"],
+        "pump_offset_s": pump["null_s"],
+        "r_ohm": interpolate({v: f[0] for v, f in filters.items()}, vlock),
+        "c1_farad": interpolate({v: f[1] for v, f in filters.items()}, vlock),
+        "c2_farad": interpolate({v: f[2] for v, f in filters.items()}, vlock),
+        "replica_pole_hz": interpolate(poles, vlock),
+        "delay_s": pump["delay_s"],
+        "pump_gain": pump["gain_amps"] / pump["icp_amps"][ICP_CODE],
+    }
+
+
+def pump_notes(pump, runs):
+    return {"pump_up_amps": pump["up_amps"], "pump_down_amps": pump["down_amps"],
+            "pump_pulse_amps": pump["pulse_amps"], "pump_delays_s": pump["delays_s"],
+            "pump_gain_amps": pump["gain_amps"], "filter_current_amps": pump["leak_amps"], "cpu_s": runs.cpu}
+
+
 def measure_parameters(corner, references_hz=(F_REF,)):
     if corner.behavioural:
         raise SimulationError("behavioural stand-ins are not measured for the model")
@@ -651,10 +671,7 @@ def measure_parameters(corner, references_hz=(F_REF,)):
         "filter_by_vctrl": {f"{v:.2f}": {"r_ohm": r, "c1_farad": c1, "c2_farad": c2}
                             for v, (r, c1, c2) in filters.items()},
         "replica_pole_by_vctrl_hz": {f"{v:.2f}": pole for v, pole in poles.items()},
-        "pump_up_amps": pump["up_amps"], "pump_down_amps": pump["down_amps"],
-        "pump_pulse_amps": pump["pulse_amps"], "pump_delays_s": pump["delays_s"],
-        "pump_gain_amps": pump["gain_amps"], "filter_current_amps": pump["leak_amps"],
-        "cpu_s": runs.cpu,
+        **pump_notes(pump, runs),
     }
     return Parameters(
         corner=corner.name,
@@ -664,14 +681,7 @@ def measure_parameters(corner, references_hz=(F_REF,)):
         vhold=vhold,
         hold_ohm=hold_ohm,
         bands=bands,
-        icp_amps=pump["icp_amps"],
-        pump_offset_s=pump["null_s"],
-        r_ohm=interpolate({v: f[0] for v, f in filters.items()}, vlock),
-        c1_farad=interpolate({v: f[1] for v, f in filters.items()}, vlock),
-        c2_farad=interpolate({v: f[2] for v, f in filters.items()}, vlock),
-        replica_pole_hz=interpolate(poles, vlock),
-        delay_s=pump["delay_s"],
-        pump_gain=pump["gain_amps"] / pump["icp_amps"][ICP_CODE],
+        **lock_fields(filters, poles, pump, vlock),
         notes=notes,
     )
 
@@ -711,29 +721,29 @@ def measure_at_lock(corner, band, vlock, f_lock, relative_gain, table=True):
     points = [(v, f_lock * math.exp(-relative_gain * (v - vlock))) for v in voltages]
     curve = {"vctrl": voltages, "freq_hz": measure_points(runs, band, points, "_lock")}
     filters = measure_filter(runs)
-    hold_ohm = hold_tau / (interpolate({v: f[1] + f[2] for v, f in filters.items()}, vhold))
     poles = measure_replica(runs)
     pump = measure_pump(runs, vlock, table=table)
+    source = (f"bench/parameters.py measure_at_lock at {corner.name}, band {band} at {vlock:.4f} V: block "
+              f"runs of the schematic in {run_folder(corner)}")
+    return lock_parameters(corner, runs, source, vhold, hold_tau, band, vlock, curve, filters, poles, pump,
+                           charge_table=pump["charge_table"])
+
+
+def lock_parameters(corner, runs, source, vhold, hold_tau, band, vlock, curve, filters, poles, pump,
+                    charge_table=None, notes=None):
+    """The model's parameters at one lock point, from the block runs' results."""
+    hold_ohm = hold_tau / (interpolate({v: f[1] + f[2] for v, f in filters.items()}, vhold))
+    notes = {**(notes or {}), **pump_notes(pump, runs)}
     return LockParameters(
         corner=corner.name,
-        source=(f"bench/parameters.py measure_at_lock at {corner.name}, band {band} at {vlock:.4f} V: block "
-                f"runs of the schematic in {run_folder(corner)}"),
+        source=source,
         vdd=corner.vdd,
         vhold=vhold,
         hold_ohm=hold_ohm,
         bands=[curve],
-        icp_amps=pump["icp_amps"],
-        pump_offset_s=pump["null_s"],
-        r_ohm=interpolate({v: f[0] for v, f in filters.items()}, vlock),
-        c1_farad=interpolate({v: f[1] for v, f in filters.items()}, vlock),
-        c2_farad=interpolate({v: f[2] for v, f in filters.items()}, vlock),
-        replica_pole_hz=interpolate(poles, vlock),
-        delay_s=pump["delay_s"],
-        pump_gain=pump["gain_amps"] / pump["icp_amps"][ICP_CODE],
-        charge_table=pump["charge_table"],
-        notes={"pump_up_amps": pump["up_amps"], "pump_down_amps": pump["down_amps"],
-               "pump_pulse_amps": pump["pulse_amps"], "pump_delays_s": pump["delays_s"],
-               "pump_gain_amps": pump["gain_amps"], "filter_current_amps": pump["leak_amps"], "cpu_s": runs.cpu},
+        **lock_fields(filters, poles, pump, vlock),
+        charge_table=charge_table,
+        notes=notes,
         lock_band=band,
         lock_vctrl=vlock,
     )
@@ -757,28 +767,9 @@ def measure_lock(corner, f_ref=F_REF):
 
     corner.progress(f"lock parameters: filter, replica and pump at band {band}, vctrl {vlock:.4f} V")
     filters = measure_filter(runs)
-    hold_ohm = hold_tau / (interpolate({v: f[1] + f[2] for v, f in filters.items()}, vhold))
     poles = measure_replica(runs)
     pump = measure_pump(runs, vlock)
-    return LockParameters(
-        corner=corner.name,
-        source=(f"bench/parameters.py measure_lock at {corner.name} for a {f_ref / 1e6:g} MHz reference: block "
-                f"runs of the schematic in {run_folder(corner)}"),
-        vdd=corner.vdd,
-        vhold=vhold,
-        hold_ohm=hold_ohm,
-        bands=[curve],
-        icp_amps=pump["icp_amps"],
-        pump_offset_s=pump["null_s"],
-        r_ohm=interpolate({v: f[0] for v, f in filters.items()}, vlock),
-        c1_farad=interpolate({v: f[1] for v, f in filters.items()}, vlock),
-        c2_farad=interpolate({v: f[2] for v, f in filters.items()}, vlock),
-        replica_pole_hz=interpolate(poles, vlock),
-        delay_s=pump["delay_s"],
-        pump_gain=pump["gain_amps"] / pump["icp_amps"][ICP_CODE],
-        notes={"counts_at_hold": counts, "pump_up_amps": pump["up_amps"], "pump_down_amps": pump["down_amps"],
-               "pump_pulse_amps": pump["pulse_amps"], "pump_delays_s": pump["delays_s"],
-               "pump_gain_amps": pump["gain_amps"], "filter_current_amps": pump["leak_amps"], "cpu_s": runs.cpu},
-        lock_band=band,
-        lock_vctrl=vlock,
-    )
+    source = (f"bench/parameters.py measure_lock at {corner.name} for a {f_ref / 1e6:g} MHz reference: block "
+              f"runs of the schematic in {run_folder(corner)}")
+    return lock_parameters(corner, runs, source, vhold, hold_tau, band, vlock, curve, filters, poles, pump,
+                           notes={"counts_at_hold": counts})
