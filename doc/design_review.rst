@@ -292,8 +292,8 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
      - jitter
      - The loop gain is raised (pump code 3 from reset, R 1.27 kOhm, C1 374 pF, C2 8.3 pF, chosen on the model with the pump gain of the pump bench). The ring's
        own noise is not changed yet.
-     - Row jitter_estimate (noise bench); the ring's part is not built yet and the row stands in the
-       pending list.
+     - Row jitter (model bench); the ring's part is not built yet and the row stands in the pending
+       list.
    * - 33
      - lock_time has one lock window of margin, and a hold preset 20 mV low breaks it.
      - lock_time margin
@@ -312,9 +312,12 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
    * - 36
      - The filter-resistor fault reran the whole model bench, noise runs included.
      - CI time
-     - The model bench is split: bandwidth, phase margin, spur and lock time in the short model bench,
-       the noise runs and the jitter in the noise bench.
-     - The fault tests/faults/filter_resistor_length.patch reruns the short model bench only.
+     - The noise runs moved into a module of their own, which the noise bench (make noise, with the
+       phase noise plot) and the model bench share. The specification's jitter row reads the model
+       bench, and a row whose figure is not printed fails rather than stands open, so the model bench
+       still runs the noise sources and prints the jitter.
+     - Not met: the fault tests/faults/filter_resistor_length.patch still reruns the model bench with
+       its noise runs at three corners (pending row ci_cpu_caps).
    * - 37
      - The crossings stop the ring in band 7 at slow and cold, the converter at fast and cold, the
        pump's reference start at slow devices, and supply pushing exceeds 2 % at slow and cold.

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from bench import measure
-from bench import noise as bench_noise
+from bench import noise_runs as bench_noise
 from model import noise
 from model.loop import Parameters, continuous_loop, curves, open_loop
 

@@ -72,3 +72,13 @@ the loop was not run at code 1 here. At code 3 the loop ended 31 ps early after 
 drifted by 0.4 ps over the last ten. At tt the model bench took 8.4 CPU minutes, the noise bench
 19.0 (674 s of noise runs) and the loop bench 39.9 (27.8 in the closed loop, 8 in the model's block
 runs).
+
+## Jitter back in the model bench
+
+The first CI run after the split failed on the specification's jitter row, which reads
+model.jitter_rms_ps. A row whose figure is not printed fails as not measured, and the pending list
+cannot hold it open, so the split broke CI rather than moving the row. The noise runs now live in
+`bench/noise_runs.py`, which both benches import. The model bench runs them at the lock point of the
+band rule and prints jitter_rms_ps with its breakdown by source, and the noise bench keeps its own
+lock point and the phase noise plot for `make noise`. No row reads the noise bench, so CI does not
+run it. The filter-resistor fault again reruns the noise runs, about 5 CPU minutes a corner.
