@@ -24,31 +24,39 @@ clk_out -> two-section RC averager -> clocked comparator against vdd/2 -> duty_h
 | range_top, highest band at 0.5 V (at least 800 MHz) | 2026 MHz | 1453 MHz | 2904 MHz | schematic |
 | band_overlap (at least 10 %) | 85.5 % | 84.8 % | 84.7 % | schematic |
 | band_reach, weakest band from the hold preset to 0.5 V (at least 1.143) | 1.51 | 1.38 | 1.64 | schematic |
-| supply_pushing, 100 mV step in lock (at most 2 %) | 1.78 % | 1.66 % | 1.60 % | schematic |
-| lock_typical and lock_corners, peak error over the last ten reference cycles (at most 50 ps) | 8.3 ps | 5.2 ps | 36.1 ps | schematic |
-| reference cycles run, and drift over the last ten | 270, 0.42 ps | 300, 0.94 ps | 220, 0.32 ps | schematic |
-| power at 800 MHz in lock (at most 20 mW at tt) | 5.91 mW | 4.05 mW | 8.02 mW | schematic |
-| model_agreement (at most 20 %) | 31.3 % | 26.2 % | 22.3 % | model against schematic, not met |
-| bandwidth_low, lowest closed-loop bandwidth, 50 to 100 MHz (at least 0.5 MHz) | 0.85 MHz | 0.71 MHz | 1.01 MHz | model |
-| bandwidth_high, highest bandwidth over the reference (at most 0.05) | 0.019 | 0.021 | 0.022 | model |
-| phase_margin (at least 55 degrees) | 75.7 | 72.6 | 76.7 | model |
-| lock_time from reset release at 50 MHz (at most 20 us) | 18.97 us | 19.01 us | 17.59 us | model with pll_ctrl in Icarus |
-| jitter, 10 kHz to 50 MHz at 800 MHz (at most 10 ps) | 18.0 ps | 24.2 ps | 13.8 ps | model estimate from schematic noise runs, not met |
-| ref_spur (stretch, at least 35 dB) | 82.1 dB | 97.4 dB | 77.3 dB | model |
-| static_phase_error, 8 samples a corner (at most 40 ps) | 14.2 to 457.5 ps over the three corners | | | schematic, not met |
-| steering_charge, 8 samples a corner (at most 0.5 fC) | 0.90 to 8.93 fC over the three corners | | | schematic, not met |
-| duty_cycle after trim, 6 samples a corner (50 +/- 1.5 %) | met at every sample | | | schematic |
-| tap_error, 6 samples a corner (at most 20 ps) | 12.2 to 92.1 ps over the three corners | | | schematic, not met |
-| pump_current_match, divider_range, divider_fast_hot, hold_settling, hold_settling_cold | met | met | met | schematic |
+| supply_pushing, 100 mV step in lock (at most 2 %) | 1.58 % | 1.44 % | 1.42 % | schematic |
+| lock_typical and lock_corners, peak error over the last ten reference cycles (at most 50 ps) | 2.4 ps | 2.8 ps | 6.1 ps | schematic |
+| drift over the last ten of 160 reference cycles after the step | 0.98 ps | 1.17 ps | 0.35 ps | schematic |
+| power at 800 MHz in lock (at most 20 mW at tt) | 5.94 mW | | | schematic |
+| model_agreement (at most 20 %) | 3.9 % | 4.6 % | 6.0 % | model against schematic |
+| bandwidth_low, lowest closed-loop bandwidth, 50 to 100 MHz (at least 0.5 MHz) | 1.64 MHz | 1.32 MHz | 1.91 MHz | model |
+| bandwidth_high, highest bandwidth over the reference (at most 0.05) | 0.036 | 0.037 | 0.041 | model |
+| phase_margin (at least 55 degrees) | 68.4 | 68.7 | 66.2 | model |
+| lock_time from reset release at 50 MHz (at most 20 us) | 18.95 us | 19.01 us | 17.59 us | model with pll_ctrl in Icarus |
+| jitter, 10 kHz to 50 MHz at 800 MHz (at most 10 ps) | 11.3 ps | 16.2 ps | 8.6 ps | model estimate from schematic noise runs, not met |
+| ref_spur (stretch, at least 35 dB) | 82.8 dB | 86.8 dB | 114.3 dB | model |
+| static_phase_error, worst of 8 samples (at most 40 ps) | 34.5 ps | 38.1 ps | 25.4 ps | schematic |
+| pump_gain_at_null, lowest of 8 samples (at least 0.85) | 0.896 | 0.858 | 0.803 | schematic, one point not met |
+| steering_term, 8 samples (at most 12 ps) | 30.7 to 69.3 ps | 19.3 to 71.4 ps | 27.2 to 53.8 ps | schematic, not met |
+| steering_charge, 8 samples (at most 0.5 fC) | 1.88 to 4.38 fC | 0.89 to 3.36 fC | 2.05 to 4.23 fC | schematic, not met |
+| idle_term, 8 samples (at most 3 ps) | 0.001 ps | 0.042 ps | 0.001 ps | schematic |
+| pump_idle_current, output 0.5 to 1.3 V (at most 4.3 nA; 0.94 nA fast and hot) | 0.002 nA | 0.089 nA | 0.002 nA | schematic |
+| pump_current_match at 0.5, 0.9 and 1.3 V (at most 3 %) | 0.63 % | 0.75 % | 0.63 % | schematic |
+| filter_current (at most 0.5 nA; 0.31 nA fast and hot) | | 0.15 nA | | schematic |
+| duty_cycle after trim, 6 samples a corner (50 +/- 1.5 %) | 49.58 to 50.06 % | 49.42 to 50.04 % | 49.72 to 50.04 % | schematic |
+| tap_error, 6 samples a corner (at most 20 ps) | 15.3 to 48.7 ps | 25.9 to 92.1 ps | 12.2 to 35.9 ps | schematic, not met |
+| pump_down_current_cold, divider_range, divider_fast_hot, hold_settling, hold_settling_cold | met | met | met | schematic |
 | logic_bench and logic_reset (failures, unknown outputs) | 0, 0 | | | pll_ctrl in Icarus against the model's measured parameters |
 
 Every figure above comes from one CI run of `.ci/run` on a clean clone (`signoff run
-signoff/pll.toml`), which took 42 min 14 s of wall time and 175.6 CPU minutes on 8 cores. The
-lock rows run the whole transistor loop from a 500 ps phase step until the error's trend over ten
-cycles stays under 0.5 ps, capped at 300 reference cycles. The model takes its parameters from
-block runs of the schematic at the same corner, and the jitter is an estimate from simulated
-sensitivities and `.noise` runs, not a measured random jitter. The crossings of the ranges were run
-once outside CI with `make crossings` (design note "Runs at the crossings").
+signoff/pll.toml`), which took 45 min 19 s of wall time and 200.5 CPU minutes on 8 cores. The
+lock rows run the whole transistor loop from the pump's null, step the reference 500 ps early at
+reference edge 8 once the ring has settled, and run 160 reference cycles. The model takes its
+parameters from block runs of the schematic at the same corner, its pump figures from the pump
+bench's circuit, and the jitter is an estimate from simulated sensitivities and `.noise` runs, not
+a measured random jitter. The pump bench reads every figure at the pump's ports and named nets,
+and prices its null at 50 MHz. The crossings of the ranges were run once outside CI with `make
+crossings` (design note "Runs at the crossings").
 
 Every figure is from schematics with junction areas and estimated wire loads. No layout has been
 drawn yet. Figures that are not met, and every part of the statement of work not built yet, are
