@@ -99,3 +99,22 @@ swap"). With B 75 ns after the swap the same sample ends at code 43 (49.66 %).
 
 With the duty bench at about 40 CPU minutes in place of about 218, CI should come to about 110
 CPU minutes. That is an estimate; no CI run has been made with it yet.
+
+## Landing of the series-switch pump
+
+The CI run of this landing on a clean clone took 200.5 CPU minutes (user and system time of
+`.ci/run`) and 45 min 19 s on 8 cores: spec stage 1870 s, fault stage 830 s. The command benches
+print their own CPU time:
+
+| Bench | tt | ss_hot | ff_cold | Three corners | Cap |
+|---|---|---|---|---|---|
+| loop | 15.8 | 14.6 | 17.0 | 47.5 | 50 |
+| model, with the noise runs | 5.8 | 5.4 | 7.1 | 18.3 | 22 with the noise bench |
+| supply | 0.7 | 0.7 | 0.8 | 2.2 | |
+
+The pump bench's 24 samples take about 2.2 CPU minutes each, about 53 against its 22 (note "Pump
+bench run time and settling"). The fault stage reruns the model bench at three corners under the
+filter-resistor fault, about 18 CPU minutes against 10 for all faults. The noise bench serves
+`make noise` only and is not run in CI. At 200.5 CPU minutes a 2-core machine needs about 100
+minutes of simulation, inside the 120 minutes but with little to spare, so the pump bench and the
+fault stage must come down before the drawn pump's configuration adds its own runs.
