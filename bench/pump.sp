@@ -150,7 +150,7 @@ let period = 10e-9
 let failed = 0
 let vcnow = 0
 let guess = 0
-let step = 20e-12
+let step = 30e-12
 let slope = 0
 let centre = 0
 let tries = 0

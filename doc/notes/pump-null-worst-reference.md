@@ -15,7 +15,7 @@ and prices it at 50 MHz:
   both currents flow into the filter node and a current that raises vctrl makes the feedback late.
   static_phase_error is the largest 50 MHz null over 0.5 to 1.3 V.
 
-The gain at the null comes from a pair of skews 40 ps apart, each settled for two cycles, and the
+The gain at the null comes from a pair of skews 60 ps apart, each settled for two cycles, and the
 null from a settled run at the pair's estimate. With one cycle of settling the pair read the gain
 9 % low at tt and 0.5 V, and a pair alone missed the null by up to 4 ps at 0.9 V because the
 PFD's gain changes where the up and down pulses cross, near the null.

@@ -31,7 +31,15 @@ The nominal runs are `signoff sim signoff/pll.toml pump --corner tt,ss_hot,ff_co
 
 static_phase_error is met at every sample, with 2.9 ps to spare at ss_hot sample 1. These runs had the earlier loop filter (R 1.95 kOhm, C1 246 pF). The CI run with the filter as built gave 5.0 to 34.5 ps at tt, 14.7 to 38.1 ps at ss_hot and 9.0 to 25.4 ps at ff_cold, and read the gain at the null 0.803 at ff_cold sample 7 and 1.3 V, where the same sample reads 1.00 to 1.05 at the other control voltages. The bench's figures are good to about 1 to 3 ps, since they move by that much when the time steps change (note "Pump bench run time and settling"), and a run at reltol=1e-5 read the nominal worst null 1.5 ps higher at tt and 2.8 ps higher at ss_hot. With a 20 ps maximum step in place of 50 ps, as the model bench runs the same circuit, the null at 0.9 V and tt read 5.8 ps against 9.7 ps (note "Pump figures of the model, from the pump bench's circuit"). The margin is therefore within the bench's own accuracy. The idle term is at most 0.042 ps. Mismatch moves a sample's nulls from the nominal ones by about the same amount at every control voltage, -26 to +29 ps. Most of that move is a timing skew between the PFD's two outputs, not the pump. At the null each sample's change in the up and down on-times at the pump's inputs matches its change in current and lost charge, and the rest of the null's move, -46 to +36 ps at tt, lies in front of the pump's inputs.
 
-The gain at the null is read from a pair of skews 40 ps apart, and it moves by up to 8 % between neighbouring control voltages of one sample. That is mostly the resolution of the charge difference of about 2 fC at the bench's time step, so the 0.852 at ss_hot sample 4 is close to the row's 0.85 by the bench's reading rather than by the circuit.
+The gain at the null was first read from a pair of skews 40 ps apart, and it moved by up to 8 % between neighbouring control voltages of one sample. That is mostly the resolution of the charge difference of about 2 fC at the bench's time step. In the first CI run with the filter as built it read 0.803 at ff_cold sample 7 and 1.3 V, against 1.00 to 1.05 at the sample's other control voltages, and missed pump_gain_at_null. The same eight ff_cold samples were run again on scratch copies of the bench (`signoff sim signoff/pll.toml pump --corner ff_cold --samples 8`, schematic):
+
+| Pair | Tolerance | Sample 7 at 1.3 V | Every sample and vctrl |
+|---|---|---|---|
+| 40 ps apart | reltol 1e-4 (CI) | 0.803 | 0.803 to 1.100 |
+| 40 ps apart | reltol 1e-5 | | 0.995 to 1.070 over samples 1 to 4 |
+| 60 ps apart | reltol 1e-4 | 1.035 | 0.914 to 1.077 |
+
+The pair now sits 60 ps apart, which halves the charge resolution's share of the reading for no CPU, since the finer tolerance doubles the pair's time.
 
 ## Steering term
 
