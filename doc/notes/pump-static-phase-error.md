@@ -36,7 +36,7 @@ The gain at the null was first read from a pair of skews 40 ps apart, and it mov
 | Pair | Tolerance | Sample 7 at 1.3 V | Every sample and vctrl |
 |---|---|---|---|
 | 40 ps apart | reltol 1e-4 (CI) | 0.803 | 0.803 to 1.100 |
-| 40 ps apart | reltol 1e-5 | | 0.995 to 1.070 over samples 1 to 4 |
+| 40 ps apart | reltol 1e-5 | not run | 0.995 to 1.070 over samples 1 to 4, the rest not run |
 | 60 ps apart | reltol 1e-4 | 1.035 | 0.914 to 1.077 |
 
 The pair now sits 60 ps apart, which halves the charge resolution's share of the reading for no CPU, since the finer tolerance doubles the pair's time.
