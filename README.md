@@ -35,11 +35,11 @@ clk_out -> two-section RC averager -> clocked comparator against vdd/2 -> duty_h
 | lock_time from reset release at 50 MHz (at most 20 us) | 18.95 us | 19.01 us | 17.59 us | model with pll_ctrl in Icarus |
 | jitter, 10 kHz to 50 MHz at 800 MHz (at most 10 ps) | 11.3 ps | 16.2 ps | 8.6 ps | model estimate from schematic noise runs, not met |
 | ref_spur (stretch, at least 35 dB) | 82.8 dB | 86.8 dB | 114.3 dB | model |
-| static_phase_error, worst of 8 samples (at most 40 ps) | 34.5 ps | 38.1 ps | 25.4 ps | schematic |
-| pump_gain_at_null, lowest of 8 samples (at least 0.85) | 0.896 | 0.858 | 0.803 | schematic, one point not met |
-| steering_term, 8 samples (at most 12 ps) | 30.7 to 69.3 ps | 19.3 to 71.4 ps | 27.2 to 53.8 ps | schematic, not met |
-| steering_charge, 8 samples (at most 0.5 fC) | 1.88 to 4.38 fC | 0.89 to 3.36 fC | 2.05 to 4.23 fC | schematic, not met |
-| idle_term, 8 samples (at most 3 ps) | 0.001 ps | 0.042 ps | 0.001 ps | schematic |
+| static_phase_error, worst of 8 samples (at most 40 ps) | 34.5 ps | 38.2 ps | 24.9 ps | schematic |
+| pump_gain_at_null, lowest of 8 samples (at least 0.85) | 0.964 | 0.925 | 0.914 | schematic |
+| steering_term, 8 samples (at most 12 ps) | 32.1 to 69.2 ps | 21.0 to 70.9 ps | 26.2 to 53.7 ps | schematic, not met |
+| steering_charge, 8 samples (at most 0.5 fC) | 1.90 to 4.36 fC | 0.94 to 3.36 fC | 2.02 to 4.17 fC | schematic, not met |
+| idle_term, 8 samples (at most 3 ps) | 0.001 ps | 0.040 ps | 0.001 ps | schematic |
 | pump_idle_current, output 0.5 to 1.3 V (at most 4.3 nA; 0.94 nA fast and hot) | 0.002 nA | 0.089 nA | 0.002 nA | schematic |
 | pump_current_match at 0.5, 0.9 and 1.3 V (at most 3 %) | 0.63 % | 0.75 % | 0.63 % | schematic |
 | filter_current (at most 0.5 nA; 0.31 nA fast and hot) | | 0.15 nA | | schematic |
@@ -49,7 +49,7 @@ clk_out -> two-section RC averager -> clocked comparator against vdd/2 -> duty_h
 | logic_bench and logic_reset (failures, unknown outputs) | 0, 0 | | | pll_ctrl in Icarus against the model's measured parameters |
 
 Every figure above comes from one CI run of `.ci/run` on a clean clone (`signoff run
-signoff/pll.toml`), which took 45 min 19 s of wall time and 200.5 CPU minutes on 8 cores. The
+signoff/pll.toml`), which took 40 min 53 s of wall time and 194.4 CPU minutes on 8 cores. The
 lock rows run the whole transistor loop from the pump's null, step the reference 500 ps early at
 reference edge 8 once the ring has settled, and run 160 reference cycles. The model takes its
 parameters from block runs of the schematic at the same corner, its pump figures from the pump

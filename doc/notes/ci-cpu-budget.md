@@ -118,3 +118,6 @@ filter-resistor fault, about 18 CPU minutes against 10 for all faults. The noise
 `make noise` only and is not run in CI. At 200.5 CPU minutes a 2-core machine needs about 100
 minutes of simulation, inside the 120 minutes but with little to spare, so the pump bench and the
 fault stage must come down before the drawn pump's configuration adds its own runs.
+
+The run that landed, with the pump bench's pair of skews 60 ps apart, took 194.4 CPU minutes and
+40 min 53 s (spec stage 1793 s, fault stage 645 s), SIGNOFF OPEN.

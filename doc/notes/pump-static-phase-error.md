@@ -39,7 +39,7 @@ The gain at the null was first read from a pair of skews 40 ps apart, and it mov
 | 40 ps apart | reltol 1e-5 | not run | 0.995 to 1.070 over samples 1 to 4, the rest not run |
 | 60 ps apart | reltol 1e-4 | 1.035 | 0.914 to 1.077 |
 
-The pair now sits 60 ps apart, which halves the charge resolution's share of the reading for no CPU, since the finer tolerance doubles the pair's time.
+The pair now sits 60 ps apart, which halves the charge resolution's share of the reading for no CPU, since the finer tolerance doubles the pair's time. The CI run with the 60 ps pair read 0.964, 0.925 and 0.914 at the lowest points of tt, ss_hot and ff_cold, and static_phase_error 5.0 to 34.5 ps at tt, 14.4 to 38.2 ps at ss_hot and 9.4 to 24.9 ps at ff_cold.
 
 ## Steering term
 
