@@ -9,7 +9,7 @@ import numpy as np
 
 import model.noise
 from bench import measure
-from bench.noise_runs import measure_sources
+from bench.noise_runs import measure_sources, print_jitter
 from bench.parameters import interpolate, measure_parameters
 from bench.spice import F_REF, FINISHED, ICP_CODE, ROOT, Corner, SimulationError, cpu_seconds, run_bench
 from model.loop import Parameters, loop_figures, lock_point, ref_spur_rejection_db
@@ -105,10 +105,7 @@ def main():
     corner.progress(f"noise runs at band {band}, vctrl {vctrl:.4f} V")
     sources = measure_sources(corner, band, vctrl)
     result = model.noise.jitter(at_vctrl(p, vctrl), F_REF, band, vctrl, sources, icp_code=ICP_CODE)
-    measure.figure("jitter_rms_ps", result["jitter_rms_ps"])
-    for name, value in result["rms_ps"].items():
-        measure.figure(f"{name}_jitter_ps", value)
-    measure.figure("ring_flicker_share", result["ring_flicker_share"])
+    print_jitter(result)
     p.notes["cpu_s"]["noise"] = sum(sources["cpu_s"].values())
 
     for name, seconds in p.notes["cpu_s"].items():

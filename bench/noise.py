@@ -3,7 +3,7 @@ import os
 
 import model.noise
 from bench import measure, plot_noise
-from bench.noise_runs import measure_sources
+from bench.noise_runs import measure_sources, print_jitter
 from bench.parameters import measure_lock
 from bench.spice import F_REF, FINISHED, ICP_CODE, Corner, cpu_seconds, run_bench
 
@@ -26,10 +26,7 @@ def main():
     result = model.noise.jitter(lock, F_REF, 0, vctrl, sources, icp_code=ICP_CODE)
     plot_noise.plot(corner.folder / "phase_noise.png", result,
                     plot_noise.title(lock, sources, band, vctrl, "the block runs of the noise bench"))
-    measure.figure("jitter_rms_ps", result["jitter_rms_ps"])
-    for name, value in result["rms_ps"].items():
-        measure.figure(f"{name}_jitter_ps", value)
-    measure.figure("ring_flicker_share", result["ring_flicker_share"])
+    print_jitter(result)
     measure.figure("free_ring_dbc_hz_1mhz", result["free_ring_dbc_hz_1mhz"])
 
     for name, seconds in {**lock.notes["cpu_s"], "noise": sum(sources["cpu_s"].values())}.items():

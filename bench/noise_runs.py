@@ -669,3 +669,12 @@ def measure_sources(corner, band, vctrl):
 
 
 # MAIN
+
+
+def print_jitter(result):
+    """The jitter figures of one model.noise.jitter result: the total, each source and the ring's
+    flicker share."""
+    measure.figure("jitter_rms_ps", result["jitter_rms_ps"])
+    for name, value in result["rms_ps"].items():
+        measure.figure(f"{name}_jitter_ps", value)
+    measure.figure("ring_flicker_share", result["ring_flicker_share"])
