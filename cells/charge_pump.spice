@@ -157,62 +157,4 @@ xfpm fpm fpm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4
 xfpmo dump fpm vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ sources eight times the b branch
 xcdump dump vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ holds the dump node through each pulse; on vdd like the filter, so a supply step moves it with vctrl
 
-* STEERING WIRES FROM THE FLOORPLAN SKETCH
-* The six M5 legs (four 4 um fingers each, 14 um pitch with dummies) sit in one row with M6s, M2
-* and M6 at its end, so nu runs about 90 um of met2. The six M8 legs (8 um pitch) make a shorter row
-* to M7s, M3 and M7, about 55 um. Met2 over the arrays is taken at 0.09 fF/um with its vias. nuc and
-* ndc are short straps between each switch and its cascode. gu, gd, gsu and gsd are the gate straps
-* plus about 15 um from each level shifter, and dump joins both switches, the follower outputs and
-* xcdump across about 40 um.
-cw_nu nu vss 8f
-cw_nd nd vss 5f
-cw_nuc nuc vss 1f
-cw_ndc ndc vss 1f
-cw_gsu gsu vss 2f
-cw_gsd gsd vss 2f
-cw_gu gu vss 2f
-cw_gd gd vss 2f
-cw_dump dump vss 4f
-
-* WIRE LOADS
-cw_icp0_b icp0_b vss 1f
-cw_icp1_b icp1_b vss 1f
-cw_hold_b hold_b vss 1f
-cw_nref nref vss 1f
-cw_vnc vnc vss 1f
-cw_vncr vncr vss 1f
-cw_npref npref vss 1f
-cw_vbp vbp vss 1f
-cw_pref pref vss 1f
-cw_vpc vpc vss 1f
-cw_nvpc nvpc vss 1f
-cw_vpcr vpcr vss 1f
-cw_ng1 ng1 vss 1f
-cw_ng2 ng2 vss 1f
-cw_pg1 pg1 vss 1f
-cw_pg2 pg2 vss 1f
-cw_vglr vglr vss 1f
-cw_nwide nwide vss 1f
-cw_vghr vghr vss 1f
-cw_lsuh lsuh vss 1f
-cw_lsdh lsdh vss 1f
-cw_fnt fnt vss 1f
-cw_fpa fpa vss 1f
-cw_fpb fpb vss 1f
-cw_fnm fnm vss 1f
-cw_fpt fpt vss 1f
-cw_fna fna vss 1f
-cw_fnb fnb vss 1f
-cw_fpm fpm vss 1f
-cw_lsuq lsuq vss 1f
-cw_upd upd vss 1f
-cw_dmu dmu vss 2f
-cw_dmd dmd vss 2f
-cw_lsdq lsdq vss 1f
-cw_nrefs nrefs vss 1f
-cw_vncs vncs vss 1f
-cw_nprefs nprefs vss 1f
-cw_prefs prefs vss 1f
-cw_nvpcs nvpcs vss 1f
-cw_vpcs vpcs vss 1f
 .ends charge_pump

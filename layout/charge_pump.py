@@ -1,0 +1,604 @@
+"""Charge pump layout on SKY130, drawn with klayout.db: $PYTHON_EXE layout/charge_pump.py [GDS]."""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# LAYERS
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+POLY_RES = (66, 13)
+NPC = (95, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LVTN = (125, 44)
+RPM = (86, 20)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+BOUNDARY = (235, 4)
+
+# RULES USED MORE THAN ONCE (um)
+SD = 0.29  # source or drain strip between gates: a 0.17 contact and 0.06 to each gate
+CONTACT = 0.17
+TRACK = 0.30  # met2 track, wide enough for a via2 landing
+PITCH = 0.60  # track pitch, a via1 pad and a via2 pad side by side never reach the next track
+RISER = 0.90  # met3 riser pitch
+
+
+def snap(value):
+    """Rounds to the kit's 5 nm grid."""
+    return round(value / 0.005) * 0.005
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.cell = self.top
+        self.index = {}
+        self.positions = {}
+        self.points = {}
+
+    def start(self, name):
+        """Draws into a new cell from here on, for a row whose height is not known yet."""
+        self.cell = self.layout.create_cell(name)
+        return self.cell
+
+    def place(self, cell, y):
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(0, y))))
+        self.cell = self.top
+
+    def layer(self, pair):
+        if pair not in self.index:
+            self.index[pair] = self.layout.layer(*pair)
+        return self.index[pair]
+
+    def box(self, pair, left, bottom, right, top):
+        left, bottom, right, top = (snap(v) for v in (left, bottom, right, top))
+        self.cell.shapes(self.layer(pair)).insert(
+            db.DBox(min(left, right), min(bottom, top), max(left, right), max(bottom, top)))
+
+    def label(self, pair, text, x, y):
+        self.cell.shapes(self.layer(LABEL[pair])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+    def contacts(self, pair, left, bottom, right, top, size, space):
+        """A centred grid of square cuts inside the given box."""
+        columns = max(1, int((right - left + space) // (size + space)))
+        rows = max(1, int((top - bottom + space) // (size + space)))
+        x0 = snap((left + right) / 2 - (columns * size + (columns - 1) * space) / 2)
+        y0 = snap((bottom + top) / 2 - (rows * size + (rows - 1) * space) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x = x0 + column * (size + space)
+                y = y0 + row * (size + space)
+                self.box(pair, x, y, x + size, y + size)
+
+    def via1(self, x, y):
+        x, y = snap(x), snap(y)
+        self.box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        self.box(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        self.box(MET2, x - 0.16, y - 0.15, x + 0.16, y + 0.15)
+
+    def via2(self, x, y):
+        x, y = snap(x), snap(y)
+        self.box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box(MET2, x - 0.185, y - 0.15, x + 0.185, y + 0.15)
+        self.box(MET3, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+    def via3(self, x, y):
+        x, y = snap(x), snap(y)
+        self.box(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box(MET3, x - 0.19, y - 0.16, x + 0.19, y + 0.16)
+        self.box(MET4, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+    def write(self, path):
+        self.top.flatten(-1, True)
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+
+
+class Pin:
+    """A vertical wire from a device to a channel: met1 from a transistor, met3 from a capacitor."""
+
+    def __init__(self, net, x, y, side, layer=MET1):
+        self.net, self.x, self.y, self.side, self.layer = net, x, y, side, layer
+
+
+# TRANSISTOR
+def mos(d, x, yc, kind, w, l, nf, drain, gate, source, sides="ddd", lvt=False):
+    """Draws a transistor with its fingers vertical and its diffusion centred on yc.
+
+    Even strips carry the source and odd strips the drain. sides gives the channel side ('u' or 'd')
+    of the drain, the gate and the source. The gate bar lies on the gate's side, and its contact sits
+    past the right end of the diffusion. Returns the pins and the right edge of the drawing.
+    """
+    finger = round(w / nf, 3)
+    left = x
+    right = x + (nf + 1) * SD + nf * l
+    bottom, top = yc - finger / 2, yc + finger / 2
+    d.box(DIFF, left, bottom, right, top)
+    implant = NSDM if kind == "n" else PSDM
+    d.box(implant, left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
+
+    gate_up = sides[1] == "u"
+    bar_low = top + 0.13 if gate_up else bottom - 0.46
+    bar_high = bar_low + 0.33
+    head = right + 0.5
+    for index in range(nf):
+        gx = left + SD + index * (l + SD)
+        d.box(POLY, gx, min(bottom - 0.13, bar_low), gx + l, max(top + 0.13, bar_high))
+    d.box(POLY, left + SD, bar_low, head + 0.165, bar_high)
+    hy = (bar_low + bar_high) / 2
+    d.box(LICON, head - 0.085, hy - 0.085, head + 0.085, hy + 0.085)
+    d.box(NPC, head - 0.185, hy - 0.185, head + 0.185, hy + 0.185)
+    d.box(LI, head - 0.085, hy - 0.165, head + 0.085, hy + 0.165)
+    d.box(MCON, head - 0.085, hy - 0.085, head + 0.085, hy + 0.085)
+    d.box(MET1, head - 0.115, hy - 0.145, head + 0.115, hy + 0.145)
+    if lvt:
+        d.box(LVTN, left + SD - 0.18, bottom - 0.18, right - SD + 0.18, top + 0.18)
+
+    pins = [Pin(gate, head, hy, sides[1])]
+    count = max(1, int((finger - 0.12 + 0.17) // 0.34))
+    span = count * 0.34 - 0.17
+    for index in range(nf + 1):
+        cx = left + SD / 2 + index * (l + SD)
+        y0 = yc - span / 2
+        for row in range(count):
+            d.box(LICON, cx - 0.085, y0 + row * 0.34, cx + 0.085, y0 + row * 0.34 + 0.17)
+        li_low, li_high = y0 - 0.1, y0 + span + 0.1
+        d.box(LI, cx - 0.085, li_low, cx + 0.085, li_high)
+        d.contacts(MCON, cx - 0.085, li_low, cx + 0.085, li_high, 0.17, 0.19)
+        d.box(MET1, cx - 0.115, li_low - 0.06, cx + 0.115, li_high + 0.06)
+        net, side = (source, sides[2]) if index % 2 == 0 else (drain, sides[0])
+        pins.append(Pin(net, cx, yc, side))
+    return pins, head + 0.165
+
+
+# GUARD RING
+def ring(d, left, bottom, right, top, kind, pin_side, pin_net):
+    """A tap ring with licons and li all round and met1 on its two vertical sides.
+
+    The top and bottom sides carry li only, so the met1 pins of the row cross them. The ring's own
+    pin leaves the left side for an n-well ring and the right side for a substrate ring, so that the
+    two rings of a channel never put their pins at the same x.
+    """
+    width = 0.41
+    implant = NSDM if kind == "n" else PSDM
+    sides = [
+        (left - width, bottom - width, left, top + width),
+        (right, bottom - width, right + width, top + width),
+        (left, bottom - width, right, bottom),
+        (left, top, right, top + width),
+    ]
+    for l, b, r, t in sides:
+        d.box(TAP, l, b, r, t)
+        d.box(implant, l - 0.125, b - 0.125, r + 0.125, t + 0.125)
+    for l, b, r, t in sides[:2]:
+        x = (l + r) / 2
+        d.contacts(LICON, x - 0.085, b + 0.12, x + 0.085, t - 0.12, 0.17, 0.33)
+        d.box(LI, x - 0.085, b + 0.04, x + 0.085, t - 0.04)
+        d.contacts(MCON, x - 0.085, b + 0.12, x + 0.085, t - 0.12, 0.17, 0.33)
+        d.box(MET1, x - 0.115, b + 0.04, x + 0.115, t - 0.04)
+    for l, b, r, t in sides[2:]:
+        y = (b + t) / 2
+        d.contacts(LICON, l + 0.3, y - 0.085, r - 0.3, y + 0.085, 0.17, 0.33)
+        d.box(LI, l - width / 2 - 0.085, y - 0.085, r + width / 2 + 0.085, y + 0.085)
+    if kind == "n":
+        d.box(NWELL, left - width - 0.3, bottom - width - 0.3, right + width + 0.3, top + width + 0.3)
+    x = left - width / 2 if kind == "n" else right + width / 2
+    y = top if pin_side == "u" else bottom
+    return Pin(pin_net, x, y, pin_side)
+
+
+# HIGH-RESISTANCE POLY
+def resistor(d, x, y, bars, length, first, last, inner):
+    """A res_high_po of width 1.41 drawn as bars in series, each with the kit's contact heads.
+
+    The bars alternate so that both ends finish at the top heads when the count is even; with one
+    bar the lower end is brought up beside it. x, y is the lower left of the first body.
+    """
+    pitch = 2.8
+    pins = []
+    for index in range(bars):
+        cx = x + 0.705 + index * pitch
+        d.box(POLY, cx - 0.705, y - 2.08, cx + 0.705, y + length + 2.08)
+        d.box(POLY_RES, cx - 0.705, y, cx + 0.705, y + length)
+        d.box(PSDM, cx - 0.815, y - 2.19, cx + 0.815, y + length + 2.19)
+        d.box(NPC, cx - 0.8, y - 2.175, cx + 0.8, y + length + 2.175)
+        d.box(RPM, cx - 0.905, y - 2.28, cx + 0.905, y + length + 2.28)
+        for end, sign in ((y + length, 1), (y, -1)):
+            near, far = end, end + sign * 2.0
+            for slot in (-0.45, 0.26):
+                d.box(LICON, cx + slot, near, cx + slot + 0.19, far)
+            d.box(LI, cx - 0.705, end - sign * 0.08, cx + 0.705, end + sign * 2.08)
+            d.contacts(MCON, cx - 0.655, min(near, far) + 0.06, cx + 0.655, max(near, far) - 0.06, 0.17, 0.19)
+            d.box(MET1, cx - 0.655, end - sign * 0.055, cx + 0.655, end + sign * 2.05)
+    for index in range(bars - 1):
+        cx = x + 0.705 + index * pitch
+        top_strap = index % 2 == 1
+        sy = y + length + 0.5 if top_strap else y - 1.55
+        d.box(MET1, cx, sy, cx + pitch, sy + 1.0)
+    nets = [first] + [f"{inner}{index}" for index in range(bars - 1)] + [last]
+    top_y = y + length + 2.05
+    pins.append(Pin(first, x + 0.705, top_y, "u"))
+    last_x = x + 0.705 + (bars - 1) * pitch
+    if bars % 2 == 0:
+        pins.append(Pin(last, last_x, top_y, "u"))
+    else:
+        side_x = last_x + 1.2
+        d.box(MET1, last_x, y - 1.55, side_x + 0.115, y - 0.55)
+        d.box(MET1, side_x - 0.115, y - 1.55, side_x + 0.115, top_y)
+        pins.append(Pin(last, side_x, top_y, "u"))
+    return pins, x + (bars - 1) * pitch + 1.41 + (1.6 if bars % 2 else 0)
+
+
+# MIM CAPACITOR
+def capacitor(d, x, y, size, plate, bottom_net):
+    """A cap_mim_m3_1 with its top plate (met4, the first terminal) and met3 bottom plate taken up.
+
+    The bottom plate's own met3 rises at the left. The top plate leaves upward on met4 and drops to
+    met3 1.4 um clear of the bottom plate, the kit's spacing for a bottom plate.
+    """
+    d.box(CAPM, x, y, x + size, y + size)
+    d.box(MET3, x - 0.2, y - 0.2, x + size + 0.2, y + size + 0.2)
+    d.box(MET4, x + 0.2, y + 0.2, x + size - 0.2, y + size - 0.2)
+    step = 1.0
+    count = int((size - 1.0) // step) + 1
+    for column in range(count):
+        for row in range(count):
+            vx = x + 0.5 + column * step
+            vy = y + 0.5 + row * step
+            if vx + 0.2 <= x + size - 0.5 and vy + 0.2 <= y + size - 0.5:
+                d.box(VIA3, vx, vy, vx + 0.2, vy + 0.2)
+    top_x = x + size - 1.0
+    top_y = y + size + 0.2 + 1.6
+    d.box(MET4, top_x - 0.4, y + size - 1.0, top_x + 0.4, top_y + 0.2)
+    d.via3(top_x, top_y)
+    bottom_x = x + 0.2
+    d.box(MET3, bottom_x - 0.4, y + size, bottom_x + 0.4, top_y)
+    return [Pin(plate, top_x, top_y, "u", MET3), Pin(bottom_net, bottom_x, top_y, "u", MET3)], x + size + 0.2
+
+
+# ROWS
+def row(d, name, kind, devices, ring_side, ring_net, align=None):
+    """Draws a row of transistors in its own cell, centred on y = 0, inside a guard ring.
+
+    align maps a device name to the x at which it must start, so that the switch groups of the two
+    middle rows sit one above the other.
+    """
+    cell = d.start(name)
+    pins, x = [], 0.0
+    for device in devices:
+        label, w, l, nf, drain, gate, source, sides = device[:8]
+        lvt = len(device) > 8 and device[8] == "lvt"
+        if align and label in align:
+            x = max(x, align[label])
+        start = x
+        found, right = mos(d, x, 0.0, kind, w, l, nf, drain, gate, source, sides, lvt)
+        pins += found
+        d.positions[label] = start
+        x = right + 0.7
+    box = cell.dbbox()
+    margin = 0.45
+    tap = "n" if kind == "p" else "p"
+    pins.append(ring(d, box.left - margin, box.bottom - margin, box.right + margin, box.top + margin,
+                     tap, ring_side, ring_net))
+    return cell, pins
+
+
+def passives(d, name, parts):
+    """Draws the capacitors and resistors side by side with their bodies' lower edges at y = 0."""
+    cell = d.start(name)
+    pins, x = [], 0.0
+    for part in parts:
+        if part[0] == "cap":
+            found, right = capacitor(d, x, 0.0, part[1], part[2], part[3])
+            x = right + 2.0
+        else:
+            found, right = resistor(d, x + 1.0, 2.3, part[1], part[2], part[3], part[4], part[5])
+            x = right + 2.5
+        pins += found
+    return cell, pins
+
+
+# CHANNELS
+def channels(d, stack, riser_right, order):
+    """Places the rows bottom up and wires their pins on met2 tracks between them.
+
+    Each channel has a lower half for the pins of the row below and an upper half for the pins of
+    the row above, so that met1 pins from the two sides never meet. A net with tracks in both halves
+    of one channel and nowhere else is joined by a met3 jumper near its pins; any other net with
+    more than one track is joined by a met3 riser left of the rows. The channel above the
+    capacitors takes no jumpers, because their plates rise to it on met3.
+    """
+    y = 0.0
+    placed = []
+    for index, (cell, pins) in enumerate(stack):
+        box = cell.dbbox()
+        below = [p for p in pins if p.side == "d"]
+        above = [p for p in stack[index - 1][1] if p.side == "u"] if index else []
+        lower = sorted({p.net for p in above}, key=lambda n: order.get(n, 0))
+        upper = sorted({p.net for p in below}, key=lambda n: order.get(n, 0))
+        tracks = {}
+        if index:
+            y += 0.8
+            for net in lower:
+                tracks[(net, "lower")] = y + TRACK / 2
+                y += PITCH
+            for net in upper:
+                tracks[(net, "upper")] = y + TRACK / 2
+                y += PITCH
+            y += 0.8 - (PITCH - TRACK)
+        offset = y - box.bottom
+        d.place(cell, offset)
+        for p in pins:
+            p.y += offset
+        placed.append((tracks, above, below))
+        y = offset + box.top
+    last = [p for p in stack[-1][1] if p.side == "u"]
+    tracks = {}
+    y += 0.8
+    for net in sorted({p.net for p in last}, key=lambda n: order.get(n, 0)):
+        tracks[(net, "lower")] = y + TRACK / 2
+        y += PITCH
+    placed.append((tracks, last, []))
+
+    spans = {}
+    for number, (tracks, above, below) in enumerate(placed):
+        for half, pins in (("lower", above), ("upper", below)):
+            for p in pins:
+                ty = tracks[(p.net, half)]
+                if p.layer == MET1:
+                    d.box(MET1, p.x - 0.115, min(p.y, ty), p.x + 0.115, max(p.y, ty))
+                    d.via1(p.x, ty)
+                else:
+                    d.box(MET3, p.x - 0.165, min(p.y, ty), p.x + 0.165, max(p.y, ty))
+                    d.via2(p.x, ty)
+                key = (number, p.net, half)
+                low, high = spans.get(key, (p.x, p.x))
+                spans[key] = (min(low, p.x), max(high, p.x))
+
+    by_net = {}
+    for (number, net, half), span in spans.items():
+        by_net.setdefault(net, []).append((number, half, span))
+    riser_x = riser_right
+    jumpers = {}
+    for net in sorted(by_net, key=lambda n: order.get(n, 0)):
+        pieces = by_net[net]
+        numbers = {number for number, _, _ in pieces}
+        ends = {}
+        if len(pieces) > 1 and len(numbers) == 1 and pieces[0][0] != 1:
+            number = pieces[0][0]
+            centre = snap(sum((s[0] + s[1]) / 2 for _, _, s in pieces) / len(pieces))
+            used = jumpers.setdefault(number, [])
+            while any(abs(centre - u) < RISER for u in used):
+                centre += RISER
+            used.append(centre)
+            for _, half, span in pieces:
+                ends[half] = centre
+            ys = [placed[number][0][(net, half)] for _, half, _ in pieces]
+            d.box(MET3, centre - 0.165, min(ys), centre + 0.165, max(ys))
+            for ty in ys:
+                d.via2(centre, ty)
+            for _, half, (low, high) in pieces:
+                ty = placed[number][0][(net, half)]
+                d.box(MET2, min(low, centre) - 0.2, ty - TRACK / 2, max(high, centre) + 0.2, ty + TRACK / 2)
+                d.points.setdefault(net, (low, ty))
+            continue
+        if len(pieces) > 1:
+            ys = []
+            for number, half, (low, high) in pieces:
+                ty = placed[number][0][(net, half)]
+                ys.append(ty)
+                d.box(MET2, riser_x - 0.2, ty - TRACK / 2, high + 0.2, ty + TRACK / 2)
+                d.via2(riser_x, ty)
+                d.points.setdefault(net, (low, ty))
+            d.box(MET3, riser_x - 0.165, min(ys), riser_x + 0.165, max(ys))
+            riser_x -= RISER
+        else:
+            number, half, (low, high) = pieces[0]
+            ty = placed[number][0][(net, half)]
+            d.box(MET2, low - 0.2, ty - TRACK / 2, high + 0.2, ty + TRACK / 2)
+            d.points.setdefault(net, (low, ty))
+    return placed, y
+
+
+
+# PMOS UNIT SOURCES, TOP ROW
+# The six up legs and every copy of vbp share one row of 4 um fingers. The reference and the
+# other copies sit between the legs, so that a gradient across the row moves the legs and the
+# reference together, and a dummy closes each end. Sources face the vdd channel above; drains and
+# gates face the switches below, so nu stays in one channel.
+DUMMY_P = ("dummy_p", 16, 1, 4, "vdd", "vdd", "vdd", "uuu")
+UP_SOURCES = [
+    DUMMY_P,
+    ("xm5_0", 16, 1, 4, "nu", "vbp", "vdd", "ddu"),
+    ("xpvnc", 16, 1, 4, "vnc", "vbp", "vdd", "ddu"),
+    ("xm5_1", 16, 1, 4, "nu", "vbp", "vdd", "ddu"),
+    ("xm5_2", 16, 1, 4, "nu", "vbp", "vdd", "ddu"),
+    ("xpref", 16, 1, 4, "pref", "vbp", "vdd", "ddu"),
+    ("xm5_3", 16, 1, 4, "nu", "pg1", "vdd", "ddu"),
+    ("xm5_4", 16, 1, 4, "nu", "pg2", "vdd", "ddu"),
+    ("xpvglb", 16, 1, 4, "nwide", "vbp", "vdd", "ddu"),
+    ("xm5_5", 16, 1, 4, "nu", "pg2", "vdd", "ddu"),
+    ("xfpt", 16, 1, 4, "fpt", "vbp", "vdd", "ddu"),
+    DUMMY_P,
+    ("xpvgh", 64, 1, 16, "vgh", "vbp", "vdd", "ddu"),
+    DUMMY_P,
+]
+
+# NMOS UNIT SOURCES, BOTTOM ROW
+# The mirror image of the top row: the six down legs with the references between them, gates and
+# drains facing the switches above and sources facing the vss channel below.
+DUMMY_N = ("dummy_n", 8, 1, 2, "vss", "vss", "vss", "ddd")
+DOWN_SOURCES = [
+    DUMMY_N,
+    ("xm8_0", 8, 1, 2, "nd", "ib", "vss", "uud"),
+    ("xnvpc", 8, 1, 2, "nvpc", "ib", "vss", "uud"),
+    ("xm8_1", 8, 1, 2, "nd", "ib", "vss", "uud"),
+    ("xm8_2", 8, 1, 2, "nd", "ib", "vss", "uud"),
+    ("xnref", 8, 1, 2, "nref", "ib", "vss", "uud"),
+    ("xm8_3", 8, 1, 2, "nd", "ng1", "vss", "uud"),
+    ("xm8_4", 8, 1, 2, "nd", "ng2", "vss", "uud"),
+    ("xnpref", 8, 1, 2, "npref", "ib", "vss", "uud"),
+    ("xm8_5", 8, 1, 2, "nd", "ng2", "vss", "uud"),
+    ("xfnt", 8, 1, 2, "fnt", "ib", "vss", "uud"),
+    DUMMY_N,
+    ("xnwide", 16, 1, 4, "nwide", "nwide", "vss", "uud"),
+    ("xnvgl", 64, 1, 16, "vgl", "nwide", "vss", "uud"),
+    DUMMY_N,
+]
+
+# PMOS SWITCHES, LEVEL SHIFTERS AND FOLLOWER
+# The reference stacks and code inverters come first, then the up level shifter beside the up
+# switches. The switch group starts at the same x as its NMOS mirror below. The follower and the
+# down shifter's PMOS follow on the right, away from the steering nodes.
+UPPER_MIDDLE = [
+    ("xprefc", 3, 0.35, 1, "vbp", "vpc", "prefs", "udd"),
+    ("xprefs", 1.33, 0.15, 1, "prefs", "vss", "pref", "ddu"),
+    ("xpvpc", 3, 0.35, 1, "vpc", "vpc", "vpcs", "ddd"),
+    ("xpvpcs", 1.33, 0.15, 1, "vpcs", "vss", "vpcr", "ddd"),
+    ("xpstart", 0.42, 8, 1, "vnc", "vss", "vdd", "ddd"),
+    ("xpicp0", 1, 0.15, 1, "icp0_b", "icp0", "vdd", "ddd"),
+    ("xpicp1", 1, 0.15, 1, "icp1_b", "icp1", "vdd", "ddd"),
+    ("xphold", 1, 0.15, 1, "hold_b", "hold", "vdd", "ddd"),
+    ("xpoff_pg1", 0.5, 0.15, 1, "pg1", "icp0", "vdd", "udd"),
+    ("xpoff_pg2", 0.5, 0.15, 1, "pg2", "icp1", "vdd", "udd"),
+    ("xlsu_h", 8, 0.15, 2, "lsuh", "hold", "vdd", "ddd"),
+    ("xlsu_1", 8, 0.15, 2, "gu", "up_b", "lsuh", "ddd"),
+    ("xlsu_8", 4, 0.15, 1, "upd", "up_b", "vdd", "ddd"),
+    ("xlsu_3", 8, 0.15, 2, "gsu", "upd", "vdd", "ddd"),
+    ("xlsu_j", 0.42, 0.15, 1, "gsu", "hold_b", "vdd", "ddd"),
+    ("xlsu_6", 4, 0.15, 1, "dmu", "gsu", "vdd", "ddd"),
+    ("xdum_pu", 12, 0.15, 2, "vdd", "up", "vdd", "ddd"),
+    ("xpvgl", 8, 0.25, 4, "vgl", "vgl", "vglr", "ddd"),
+    ("xm6", 18, 0.35, 6, "out", "vpc", "nuc", "ddd"),
+    ("xm6d", 4, 0.15, 1, "nuc", "dmu", "nuc", "ddd"),
+    ("xm6s", 8, 0.15, 2, "nuc", "gsu", "nu", "ddu"),
+    ("xm6e", 6, 0.15, 2, "nu", "gu", "nu", "udu"),
+    ("xm2", 12, 0.25, 6, "dump", "gu", "nu", "ddu"),
+    ("xlsd_1", 8, 0.15, 1, "gd", "dn", "vgh", "ddd"),
+    ("xlsd_k", 0.42, 0.15, 1, "gd", "hold_b", "vgh", "ddd"),
+    ("xlsd_4", 8, 0.15, 1, "gsd", "dn_b", "lsdq", "ddd"),
+    ("xlsd_5", 16, 0.15, 4, "lsdq", "hold", "vdd", "ddd"),
+    ("xlsd_6", 4, 0.15, 1, "dmd", "gsd", "vdd", "ddd"),
+    ("xfpia", 8, 0.5, 2, "fna", "out", "fpt", "ddu", "lvt"),
+    ("xfpib", 8, 0.5, 2, "fnb", "dump", "fpt", "ddu", "lvt"),
+    ("xfpa", 2, 0.5, 1, "fpa", "fpa", "vdd", "ddd"),
+    ("xfpb", 2, 0.5, 1, "fpb", "fpb", "vdd", "ddd"),
+    ("xfpao", 16, 0.5, 8, "dump", "fpa", "vdd", "ddd"),
+    ("xfpbm", 2, 0.5, 1, "fnm", "fpb", "vdd", "ddd"),
+    ("xfpm", 2, 0.5, 1, "fpm", "fpm", "vdd", "ddd"),
+    ("xfpmo", 16, 0.5, 8, "dump", "fpm", "vdd", "ddd"),
+]
+
+# NMOS SWITCHES, LEVEL SHIFTERS AND FOLLOWER
+LOWER_MIDDLE = [
+    ("xnrefc", 2, 0.35, 1, "ib", "vnc", "nrefs", "dud"),
+    ("xnrefs", 1.33, 0.15, 1, "nrefs", "vdd", "nref", "dud"),
+    ("xnvnc", 2, 0.35, 1, "vnc", "vnc", "vncs", "uuu"),
+    ("xnvncs", 1.33, 0.15, 1, "vncs", "vdd", "vncr", "uuu"),
+    ("xnprefc", 2, 0.35, 1, "vbp", "vnc", "nprefs", "uud"),
+    ("xnprefs", 1.33, 0.15, 1, "nprefs", "vdd", "npref", "dud"),
+    ("xnvpcc", 2, 0.35, 1, "vpc", "vnc", "nvpcs", "uud"),
+    ("xnvpcs", 1.33, 0.15, 1, "nvpcs", "vdd", "nvpc", "dud"),
+    ("xnicp0", 0.5, 0.15, 1, "icp0_b", "icp0", "vss", "uuu"),
+    ("xnicp1", 0.5, 0.15, 1, "icp1_b", "icp1", "vss", "uuu"),
+    ("xnhold", 0.5, 0.15, 1, "hold_b", "hold", "vss", "uuu"),
+    ("xnpass_ng1", 0.5, 0.15, 1, "ng1", "icp0", "ib", "dud"),
+    ("xnoff_ng1", 0.5, 0.15, 1, "ng1", "icp0_b", "vss", "dud"),
+    ("xnpass_ng2", 0.5, 0.15, 1, "ng2", "icp1", "ib", "dud"),
+    ("xnoff_ng2", 0.5, 0.15, 1, "ng2", "icp1_b", "vss", "dud"),
+    ("xnpass_pg1", 0.5, 0.15, 1, "pg1", "icp0", "vbp", "uuu"),
+    ("xnpass_pg2", 0.5, 0.15, 1, "pg2", "icp1", "vbp", "uuu"),
+    ("xlsu_2", 4, 0.15, 1, "gu", "up_b", "vgl", "uuu"),
+    ("xlsu_k", 0.42, 0.15, 1, "gu", "hold", "vgl", "uuu"),
+    ("xlsu_9", 2, 0.15, 1, "upd", "up_b", "vss", "uuu"),
+    ("xlsu_4", 4, 0.15, 1, "gsu", "upd", "lsuq", "uuu"),
+    ("xlsu_5", 8, 0.15, 2, "lsuq", "hold_b", "vss", "uuu"),
+    ("xlsu_7", 2, 0.15, 1, "dmu", "gsu", "vss", "uuu"),
+    ("xdum_nu", 6, 0.15, 1, "vss", "up", "vss", "uuu"),
+    ("xm7", 12, 0.35, 6, "out", "vnc", "ndc", "uuu"),
+    ("xm7d", 4, 0.15, 1, "ndc", "dmd", "ndc", "uuu"),
+    ("xm7s", 8, 0.15, 2, "ndc", "gsd", "nd", "uud"),
+    ("xm3", 12, 0.25, 6, "dump", "gd", "nd", "uud"),
+    ("xlsd_2", 3, 0.15, 1, "gd", "dn", "lsdh", "uuu"),
+    ("xlsd_h", 3, 0.15, 1, "lsdh", "hold_b", "vss", "uuu"),
+    ("xlsd_3", 3, 0.15, 1, "gsd", "dn_b", "vss", "uuu"),
+    ("xlsd_j", 0.42, 0.15, 1, "gsd", "hold", "vss", "uuu"),
+    ("xlsd_7", 2, 0.15, 1, "dmd", "gsd", "vss", "uuu"),
+    ("xnvgh", 8, 0.25, 4, "vgh", "vgh", "vghr", "uuu"),
+    ("xfna", 4, 0.5, 1, "fpa", "out", "fnt", "uud", "lvt"),
+    ("xfnb", 4, 0.5, 1, "fpb", "dump", "fnt", "uud", "lvt"),
+    ("xfnm", 1, 0.5, 1, "fnm", "fnm", "vss", "uuu"),
+    ("xfnmo", 8, 0.5, 8, "dump", "fnm", "vss", "uuu"),
+    ("xfnla", 1, 0.5, 1, "fna", "fna", "vss", "uuu"),
+    ("xfnlb", 1, 0.5, 1, "fnb", "fnb", "vss", "uuu"),
+    ("xfnao", 8, 0.5, 8, "dump", "fna", "vss", "uuu"),
+    ("xfnbm", 1, 0.5, 1, "fpm", "fnb", "vss", "uuu"),
+]
+
+# DECOUPLING AND RAIL RESISTORS, BELOW THE ARRAYS
+# Each capacitor names its top plate first. The 100 um resistors are four bars of 25 um in series
+# and the 25 um ones two bars of 12.5 um, so that both ends finish at the top.
+PASSIVES = [
+    ("cap", 20, "ib", "vss"),
+    ("cap", 20, "vbp", "vdd"),
+    ("cap", 20, "vnc", "vss"),
+    ("cap", 20, "vpc", "vdd"),
+    ("cap", 15, "vgl", "vdd"),
+    ("cap", 15, "vgh", "vss"),
+    ("cap", 22, "dump", "vdd"),
+    ("res", 4, 25, "vncr", "vss", "rvnc"),
+    ("res", 4, 25, "vdd", "vpcr", "rvpc"),
+    ("res", 2, 12.5, "vdd", "vglr", "rvgl"),
+    ("res", 2, 12.5, "vghr", "vss", "rvgh"),
+]
+
+PORTS = ["vdd", "vss", "ib", "up", "up_b", "dn", "dn_b", "icp1", "icp0", "hold", "out"]
+
+# Tracks nearest their rows first: the steering nodes, then the switch gates.
+ORDER = {"nu": -3, "nd": -3, "nuc": -2, "ndc": -2, "gu": -1, "gd": -1, "gsu": -1, "gsd": -1}
+
+
+def draw():
+    d = Drawing("charge_pump")
+    switches = {"xm6": 0.0, "xm7": 0.0}
+    for attempt in range(2):
+        d = Drawing("charge_pump")
+        top = row(d, "up_sources", "p", UP_SOURCES, "u", "vdd")
+        upper = row(d, "upper_middle", "p", UPPER_MIDDLE, "d", "vdd", switches)
+        lower = row(d, "lower_middle", "n", LOWER_MIDDLE, "u", "vss", switches)
+        bottom = row(d, "down_sources", "n", DOWN_SOURCES, "d", "vss")
+        start = max(d.positions["xm6"], d.positions["xm7"])
+        switches = {"xm6": start, "xm7": start}
+    parts = passives(d, "passives", PASSIVES)
+    left = min(cell.dbbox().left for cell, _ in (top, upper, lower, bottom, parts))
+    stack = [parts, bottom, lower, upper, top]
+    placed, height = channels(d, stack, left - 1.5, ORDER)
+    for net in PORTS:
+        d.label(MET2, net, *d.points[net])
+    return d
+
+
+def main():
+    path = sys.argv[1] if len(sys.argv) > 1 else "build/gds/charge_pump.gds"
+    draw().write(path)
+
+
+if __name__ == "__main__":
+    main()
