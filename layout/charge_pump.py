@@ -320,7 +320,8 @@ def channels(d, stack, riser_right, order):
     """Places the rows bottom up and wires their pins on met2 tracks between them.
 
     Each channel has a lower half for the pins of the row below and an upper half for the pins of
-    the row above, so that met1 pins from the two sides never meet. A net with tracks in both halves
+    the row above, so that met1 pins from the two sides never meet. The nets first in order take
+    the tracks nearest their rows, which keeps the steering nodes' pins short. A net with tracks in both halves
     of one channel and nowhere else is joined by a met3 jumper near its pins; any other net with
     more than one track is joined by a met3 riser left of the rows. The channel above the
     capacitors takes no jumpers, because their plates rise to it on met3.
@@ -331,17 +332,16 @@ def channels(d, stack, riser_right, order):
         box = cell.dbbox()
         below = [p for p in pins if p.side == "d"]
         above = [p for p in stack[index - 1][1] if p.side == "u"] if index else []
-        lower = sorted({p.net for p in above}, key=lambda n: order.get(n, 0))
-        upper = sorted({p.net for p in below}, key=lambda n: order.get(n, 0))
+        lower = sorted({p.net for p in above}, key=lambda n: (order.get(n, 0), n))
+        upper = sorted({p.net for p in below}, key=lambda n: (order.get(n, 0), n), reverse=True)
         tracks = {}
         if index:
             y += 0.8
-            for net in lower:
-                tracks[(net, "lower")] = y + TRACK / 2
-                y += PITCH
-            for net in upper:
-                tracks[(net, "upper")] = y + TRACK / 2
-                y += PITCH
+            for half, nets in (("lower", lower), ("upper", upper)):
+                for net in nets:
+                    gap = PITCH / 2 if net in SPACED else 0.0
+                    tracks[(net, half)] = y + gap + TRACK / 2
+                    y += PITCH + 2 * gap
             y += 0.8 - (PITCH - TRACK)
         offset = y - box.bottom
         d.place(cell, offset)
@@ -352,7 +352,7 @@ def channels(d, stack, riser_right, order):
     last = [p for p in stack[-1][1] if p.side == "u"]
     tracks = {}
     y += 0.8
-    for net in sorted({p.net for p in last}, key=lambda n: order.get(n, 0)):
+    for net in sorted({p.net for p in last}, key=lambda n: (order.get(n, 0), n)):
         tracks[(net, "lower")] = y + TRACK / 2
         y += PITCH
     placed.append((tracks, last, []))
@@ -377,7 +377,7 @@ def channels(d, stack, riser_right, order):
         by_net.setdefault(net, []).append((number, half, span))
     riser_x = riser_right
     jumpers = {}
-    for net in sorted(by_net, key=lambda n: order.get(n, 0)):
+    for net in sorted(by_net, key=lambda n: (order.get(n, 0), n)):
         pieces = by_net[net]
         numbers = {number for number, _, _ in pieces}
         ends = {}
@@ -414,7 +414,13 @@ def channels(d, stack, riser_right, order):
             ty = placed[number][0][(net, half)]
             d.box(MET2, low - 0.2, ty - TRACK / 2, high + 0.2, ty + TRACK / 2)
             d.points.setdefault(net, (low, ty))
+
+    for (number, net, half), (low, high) in spans.items():
+        if net in PADS:
+            ty = placed[number][0][(net, half)]
+            d.box(MET2, high, ty - TRACK / 2, high + PADS[net], ty + TRACK / 2)
     return placed, y
+
 
 
 
@@ -463,21 +469,35 @@ DOWN_SOURCES = [
     DUMMY_N,
 ]
 
-# PMOS SWITCHES, LEVEL SHIFTERS AND FOLLOWER
-# The reference stacks and code inverters come first, then the up level shifter beside the up
-# switches. The switch group starts at the same x as its NMOS mirror below. The follower and the
-# down shifter's PMOS follow on the right, away from the steering nodes.
-UPPER_MIDDLE = [
-    ("xprefc", 3, 0.35, 1, "vbp", "vpc", "prefs", "udd"),
-    ("xprefs", 1.33, 0.15, 1, "prefs", "vss", "pref", "ddu"),
+# PMOS BIAS STACKS, CODE INVERTERS AND FOLLOWER, TOP ROW
+# Everything on the p side that carries no steering charge sits above the unit sources, so that
+# the channel between the switch rows holds only the switch and level-shifter nets.
+PMOS_SUPPORT = [
+    ("xprefc", 3, 0.35, 1, "vbp", "vpc", "prefs", "ddd"),
+    ("xprefs", 1.33, 0.15, 1, "prefs", "vss", "pref", "ddd"),
     ("xpvpc", 3, 0.35, 1, "vpc", "vpc", "vpcs", "ddd"),
     ("xpvpcs", 1.33, 0.15, 1, "vpcs", "vss", "vpcr", "ddd"),
     ("xpstart", 0.42, 8, 1, "vnc", "vss", "vdd", "ddd"),
     ("xpicp0", 1, 0.15, 1, "icp0_b", "icp0", "vdd", "ddd"),
     ("xpicp1", 1, 0.15, 1, "icp1_b", "icp1", "vdd", "ddd"),
     ("xphold", 1, 0.15, 1, "hold_b", "hold", "vdd", "ddd"),
-    ("xpoff_pg1", 0.5, 0.15, 1, "pg1", "icp0", "vdd", "udd"),
-    ("xpoff_pg2", 0.5, 0.15, 1, "pg2", "icp1", "vdd", "udd"),
+    ("xpoff_pg1", 0.5, 0.15, 1, "pg1", "icp0", "vdd", "ddd"),
+    ("xpoff_pg2", 0.5, 0.15, 1, "pg2", "icp1", "vdd", "ddd"),
+    ("xpvgl", 8, 0.25, 4, "vgl", "vgl", "vglr", "ddd"),
+    ("xfpia", 8, 0.5, 2, "fna", "out", "fpt", "ddd", "lvt"),
+    ("xfpib", 8, 0.5, 2, "fnb", "dump", "fpt", "ddd", "lvt"),
+    ("xfpa", 2, 0.5, 1, "fpa", "fpa", "vdd", "ddd"),
+    ("xfpb", 2, 0.5, 1, "fpb", "fpb", "vdd", "ddd"),
+    ("xfpao", 16, 0.5, 8, "dump", "fpa", "vdd", "ddd"),
+    ("xfpbm", 2, 0.5, 1, "fnm", "fpb", "vdd", "ddd"),
+    ("xfpm", 2, 0.5, 1, "fpm", "fpm", "vdd", "ddd"),
+    ("xfpmo", 16, 0.5, 8, "dump", "fpm", "vdd", "ddd"),
+]
+
+# PMOS SWITCHES AND LEVEL SHIFTERS
+# The up level shifter sits left of the up switches and the down shifter's PMOS right of them.
+# The switch group starts at the same x as its NMOS mirror below; only nu leaves upward.
+PMOS_SWITCHES = [
     ("xlsu_h", 8, 0.15, 2, "lsuh", "hold", "vdd", "ddd"),
     ("xlsu_1", 8, 0.15, 2, "gu", "up_b", "lsuh", "ddd"),
     ("xlsu_8", 4, 0.15, 1, "upd", "up_b", "vdd", "ddd"),
@@ -485,7 +505,6 @@ UPPER_MIDDLE = [
     ("xlsu_j", 0.42, 0.15, 1, "gsu", "hold_b", "vdd", "ddd"),
     ("xlsu_6", 4, 0.15, 1, "dmu", "gsu", "vdd", "ddd"),
     ("xdum_pu", 12, 0.15, 2, "vdd", "up", "vdd", "ddd"),
-    ("xpvgl", 8, 0.25, 4, "vgl", "vgl", "vglr", "ddd"),
     ("xm6", 18, 0.35, 6, "out", "vpc", "nuc", "ddd"),
     ("xm6d", 4, 0.15, 1, "nuc", "dmu", "nuc", "ddd"),
     ("xm6s", 8, 0.15, 2, "nuc", "gsu", "nu", "ddu"),
@@ -496,35 +515,10 @@ UPPER_MIDDLE = [
     ("xlsd_4", 8, 0.15, 1, "gsd", "dn_b", "lsdq", "ddd"),
     ("xlsd_5", 16, 0.15, 4, "lsdq", "hold", "vdd", "ddd"),
     ("xlsd_6", 4, 0.15, 1, "dmd", "gsd", "vdd", "ddd"),
-    ("xfpia", 8, 0.5, 2, "fna", "out", "fpt", "ddu", "lvt"),
-    ("xfpib", 8, 0.5, 2, "fnb", "dump", "fpt", "ddu", "lvt"),
-    ("xfpa", 2, 0.5, 1, "fpa", "fpa", "vdd", "ddd"),
-    ("xfpb", 2, 0.5, 1, "fpb", "fpb", "vdd", "ddd"),
-    ("xfpao", 16, 0.5, 8, "dump", "fpa", "vdd", "ddd"),
-    ("xfpbm", 2, 0.5, 1, "fnm", "fpb", "vdd", "ddd"),
-    ("xfpm", 2, 0.5, 1, "fpm", "fpm", "vdd", "ddd"),
-    ("xfpmo", 16, 0.5, 8, "dump", "fpm", "vdd", "ddd"),
 ]
 
-# NMOS SWITCHES, LEVEL SHIFTERS AND FOLLOWER
-LOWER_MIDDLE = [
-    ("xnrefc", 2, 0.35, 1, "ib", "vnc", "nrefs", "dud"),
-    ("xnrefs", 1.33, 0.15, 1, "nrefs", "vdd", "nref", "dud"),
-    ("xnvnc", 2, 0.35, 1, "vnc", "vnc", "vncs", "uuu"),
-    ("xnvncs", 1.33, 0.15, 1, "vncs", "vdd", "vncr", "uuu"),
-    ("xnprefc", 2, 0.35, 1, "vbp", "vnc", "nprefs", "uud"),
-    ("xnprefs", 1.33, 0.15, 1, "nprefs", "vdd", "npref", "dud"),
-    ("xnvpcc", 2, 0.35, 1, "vpc", "vnc", "nvpcs", "uud"),
-    ("xnvpcs", 1.33, 0.15, 1, "nvpcs", "vdd", "nvpc", "dud"),
-    ("xnicp0", 0.5, 0.15, 1, "icp0_b", "icp0", "vss", "uuu"),
-    ("xnicp1", 0.5, 0.15, 1, "icp1_b", "icp1", "vss", "uuu"),
-    ("xnhold", 0.5, 0.15, 1, "hold_b", "hold", "vss", "uuu"),
-    ("xnpass_ng1", 0.5, 0.15, 1, "ng1", "icp0", "ib", "dud"),
-    ("xnoff_ng1", 0.5, 0.15, 1, "ng1", "icp0_b", "vss", "dud"),
-    ("xnpass_ng2", 0.5, 0.15, 1, "ng2", "icp1", "ib", "dud"),
-    ("xnoff_ng2", 0.5, 0.15, 1, "ng2", "icp1_b", "vss", "dud"),
-    ("xnpass_pg1", 0.5, 0.15, 1, "pg1", "icp0", "vbp", "uuu"),
-    ("xnpass_pg2", 0.5, 0.15, 1, "pg2", "icp1", "vbp", "uuu"),
+# NMOS SWITCHES AND LEVEL SHIFTERS
+NMOS_SWITCHES = [
     ("xlsu_2", 4, 0.15, 1, "gu", "up_b", "vgl", "uuu"),
     ("xlsu_k", 0.42, 0.15, 1, "gu", "hold", "vgl", "uuu"),
     ("xlsu_9", 2, 0.15, 1, "upd", "up_b", "vss", "uuu"),
@@ -542,8 +536,29 @@ LOWER_MIDDLE = [
     ("xlsd_j", 0.42, 0.15, 1, "gsd", "hold", "vss", "uuu"),
     ("xlsd_7", 2, 0.15, 1, "dmd", "gsd", "vss", "uuu"),
     ("xnvgh", 8, 0.25, 4, "vgh", "vgh", "vghr", "uuu"),
-    ("xfna", 4, 0.5, 1, "fpa", "out", "fnt", "uud", "lvt"),
-    ("xfnb", 4, 0.5, 1, "fpb", "dump", "fnt", "uud", "lvt"),
+]
+
+# NMOS BIAS STACKS, CODE SWITCHES AND FOLLOWER, BELOW THE UNIT SOURCES
+NMOS_SUPPORT = [
+    ("xnrefc", 2, 0.35, 1, "ib", "vnc", "nrefs", "uuu"),
+    ("xnrefs", 1.33, 0.15, 1, "nrefs", "vdd", "nref", "uuu"),
+    ("xnvnc", 2, 0.35, 1, "vnc", "vnc", "vncs", "uuu"),
+    ("xnvncs", 1.33, 0.15, 1, "vncs", "vdd", "vncr", "uuu"),
+    ("xnprefc", 2, 0.35, 1, "vbp", "vnc", "nprefs", "uuu"),
+    ("xnprefs", 1.33, 0.15, 1, "nprefs", "vdd", "npref", "uuu"),
+    ("xnvpcc", 2, 0.35, 1, "vpc", "vnc", "nvpcs", "uuu"),
+    ("xnvpcs", 1.33, 0.15, 1, "nvpcs", "vdd", "nvpc", "uuu"),
+    ("xnicp0", 0.5, 0.15, 1, "icp0_b", "icp0", "vss", "uuu"),
+    ("xnicp1", 0.5, 0.15, 1, "icp1_b", "icp1", "vss", "uuu"),
+    ("xnhold", 0.5, 0.15, 1, "hold_b", "hold", "vss", "uuu"),
+    ("xnpass_ng1", 0.5, 0.15, 1, "ng1", "icp0", "ib", "uuu"),
+    ("xnoff_ng1", 0.5, 0.15, 1, "ng1", "icp0_b", "vss", "uuu"),
+    ("xnpass_ng2", 0.5, 0.15, 1, "ng2", "icp1", "ib", "uuu"),
+    ("xnoff_ng2", 0.5, 0.15, 1, "ng2", "icp1_b", "vss", "uuu"),
+    ("xnpass_pg1", 0.5, 0.15, 1, "pg1", "icp0", "vbp", "uuu"),
+    ("xnpass_pg2", 0.5, 0.15, 1, "pg2", "icp1", "vbp", "uuu"),
+    ("xfna", 4, 0.5, 1, "fpa", "out", "fnt", "uuu", "lvt"),
+    ("xfnb", 4, 0.5, 1, "fpb", "dump", "fnt", "uuu", "lvt"),
     ("xfnm", 1, 0.5, 1, "fnm", "fnm", "vss", "uuu"),
     ("xfnmo", 8, 0.5, 8, "dump", "fnm", "vss", "uuu"),
     ("xfnla", 1, 0.5, 1, "fna", "fna", "vss", "uuu"),
@@ -571,8 +586,17 @@ PASSIVES = [
 
 PORTS = ["vdd", "vss", "ib", "up", "up_b", "dn", "dn_b", "icp1", "icp0", "hold", "out"]
 
+# The steering nodes and switch gates keep a free half pitch to either side, against coupling.
+SPACED = {"nu", "nd", "nuc", "ndc", "gu", "gd", "gsu", "gsd", "dmu", "dmd"}
+
+# Length of met2 stub (um) past the last pin of each lighter steering net, which brings it up to
+# its mirror's extracted capacitance. The p side is heavier because its unit sources have twice the
+# fingers of the n side's.
+PADS = {"nd": 58.2, "ndc": 11.4, "gd": 28.7, "gsd": 5.7}
+
 # Tracks nearest their rows first: the steering nodes, then the switch gates.
-ORDER = {"nu": -3, "nd": -3, "nuc": -2, "ndc": -2, "gu": -1, "gd": -1, "gsu": -1, "gsd": -1}
+ORDER = {"nu": -6, "nd": -6, "nuc": -5, "ndc": -5, "gsu": -4, "gsd": -4, "gu": -3, "gd": -3,
+         "dmu": -2, "dmd": -2, "out": -1, "dump": -1}
 
 
 def draw():
@@ -580,15 +604,17 @@ def draw():
     switches = {"xm6": 0.0, "xm7": 0.0}
     for attempt in range(2):
         d = Drawing("charge_pump")
-        top = row(d, "up_sources", "p", UP_SOURCES, "u", "vdd")
-        upper = row(d, "upper_middle", "p", UPPER_MIDDLE, "d", "vdd", switches)
-        lower = row(d, "lower_middle", "n", LOWER_MIDDLE, "u", "vss", switches)
-        bottom = row(d, "down_sources", "n", DOWN_SOURCES, "d", "vss")
+        support_p = row(d, "pmos_support", "p", PMOS_SUPPORT, "d", "vdd")
+        sources_p = row(d, "up_sources", "p", UP_SOURCES, "u", "vdd")
+        switches_p = row(d, "pmos_switches", "p", PMOS_SWITCHES, "d", "vdd", switches)
+        switches_n = row(d, "nmos_switches", "n", NMOS_SWITCHES, "u", "vss", switches)
+        sources_n = row(d, "down_sources", "n", DOWN_SOURCES, "d", "vss")
+        support_n = row(d, "nmos_support", "n", NMOS_SUPPORT, "u", "vss")
         start = max(d.positions["xm6"], d.positions["xm7"])
         switches = {"xm6": start, "xm7": start}
     parts = passives(d, "passives", PASSIVES)
-    left = min(cell.dbbox().left for cell, _ in (top, upper, lower, bottom, parts))
-    stack = [parts, bottom, lower, upper, top]
+    stack = [parts, support_n, sources_n, switches_n, switches_p, sources_p, support_p]
+    left = min(cell.dbbox().left for cell, _ in stack)
     placed, height = channels(d, stack, left - 1.5, ORDER)
     for net in PORTS:
         d.label(MET2, net, *d.points[net])
