@@ -3,7 +3,7 @@ CORNER := tt
 PYTHON := python3
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all deps loop noise test pytest signoff vco pump duty divider plots crossings model-params pump-renamed clean
+.PHONY: all deps gds loop noise test pytest signoff vco pump duty divider plots crossings model-params pump-renamed clean
 
 all: loop
 
@@ -25,13 +25,20 @@ endef
 
 # CLOSED LOOP AT TYPICAL
 LOOP_RUN = build/signoff/pll.sim.loop/spec/loop/$(CORNER)
-loop: deps
+loop: deps gds
 	$(call watched,loop,$(LOOP_RUN),lock_transient.png)
 
 # PHASE NOISE BY SOURCE
 NOISE_RUN = build/signoff/pll.sim.noise/spec/noise/$(CORNER)
-noise: deps
+noise: deps gds
 	$(call watched,noise,$(NOISE_RUN),phase_noise.png)
+
+# LAYOUT
+# The charge pump's GDS is built from its script and never committed.
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
+gds:
+	$(LAYOUT_PYTHON) layout/charge_pump.py build/gds/charge_pump.gds
 
 # TESTS AND SIGN-OFF
 test: deps pytest signoff
@@ -39,14 +46,14 @@ test: deps pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || status=1; \
 	done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 # BENCHES, ONE CORNER AT A TIME
-vco pump duty divider: deps
+vco pump duty divider: deps gds
 	$(SIM) $@ --corner $(CORNER) --samples 0
 
 # CROSSINGS OF THE RANGES, OUTSIDE CI
@@ -64,7 +71,7 @@ plots: vco
 # The model bench at each corner, its measured parameters copied into tests/cases. A run whose rows
 # miss still writes its parameters, so only a missing file stops the target.
 MODEL_RUN := build/signoff/pll.sim.model/spec/model
-model-params: deps
+model-params: deps gds
 	@for corner in tt ss_hot ff_cold; do \
 		$(SIM) model --corner $$corner; \
 		$(PYTHON) -m bench.model case $(MODEL_RUN)/$$corner/model_parameters.json tests/cases/loop_$$corner.json || exit 1; \

@@ -108,8 +108,8 @@ xlsd_2 gd dn lsdh vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd
 xlsd_h lsdh hold_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ open while hold, so gd stays high
 
 * DUMMY LOADS ON UP
-xdum_pu vdd up vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ same gate load as xlsu_1 and xlsu_8 on up_b; the PFD's up width follows this load
-xdum_nu vss up vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same gate load as xlsu_2 and xlsu_9 on up_b
+xdum_pu vdd up vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ load on up against xlsu_1 and xlsu_8 on up_b; kept when xlsu_8 grew, because scaling it with xlsu_8 moved the nulls 35 ps early
+xdum_nu vss up vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ load on up against xlsu_2 and xlsu_9 on up_b, kept as xdum_pu
 
 * UP SERIES SWITCH DRIVE
 * gsu rests at vdd, because nu idles only 0.2 V below vdd. It follows up_b through two stages, so
@@ -117,8 +117,8 @@ xdum_nu vss up vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 p
 * 50 ps longer than the down one for the same input width, which takes up the later arrival of the
 * feedback edge through the divider's last stage and the PFD; with gsu driven straight from up the
 * nulls sat 30 to 50 ps early.
-xlsu_8 upd up_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ delay stage, half the load of xlsu_1 on up_b
-xlsu_9 upd up_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay stage
+xlsu_8 upd up_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ delay stage; three times its first size, which the drawn wiring on upd and gsu needed to bring the nulls back
+xlsu_9 upd up_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ delay stage, as xlsu_8
 xlsu_3 gsu upd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ returns gsu to vdd
 xlsu_4 gsu upd lsuq vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls gsu to vss
 xlsu_5 lsuq hold_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ open while hold; wide, in series with the pull-down

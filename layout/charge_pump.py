@@ -500,7 +500,7 @@ PMOS_SUPPORT = [
 PMOS_SWITCHES = [
     ("xlsu_h", 8, 0.15, 2, "lsuh", "hold", "vdd", "ddd"),
     ("xlsu_1", 8, 0.15, 2, "gu", "up_b", "lsuh", "ddd"),
-    ("xlsu_8", 4, 0.15, 1, "upd", "up_b", "vdd", "ddd"),
+    ("xlsu_8", 12, 0.15, 2, "upd", "up_b", "vdd", "ddd"),
     ("xlsu_3", 8, 0.15, 2, "gsu", "upd", "vdd", "ddd"),
     ("xlsu_j", 0.42, 0.15, 1, "gsu", "hold_b", "vdd", "ddd"),
     ("xlsu_6", 4, 0.15, 1, "dmu", "gsu", "vdd", "ddd"),
@@ -521,7 +521,7 @@ PMOS_SWITCHES = [
 NMOS_SWITCHES = [
     ("xlsu_2", 4, 0.15, 1, "gu", "up_b", "vgl", "uuu"),
     ("xlsu_k", 0.42, 0.15, 1, "gu", "hold", "vgl", "uuu"),
-    ("xlsu_9", 2, 0.15, 1, "upd", "up_b", "vss", "uuu"),
+    ("xlsu_9", 6, 0.15, 1, "upd", "up_b", "vss", "uuu"),
     ("xlsu_4", 4, 0.15, 1, "gsu", "upd", "lsuq", "uuu"),
     ("xlsu_5", 8, 0.15, 2, "lsuq", "hold_b", "vss", "uuu"),
     ("xlsu_7", 2, 0.15, 1, "dmu", "gsu", "vss", "uuu"),
