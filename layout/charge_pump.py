@@ -274,21 +274,32 @@ def capacitor(d, x, y, size, plate, bottom_net):
 
 
 # ROWS
-def row(d, name, kind, devices, ring_side, ring_net, align=None):
-    """Draws a row of transistors in its own cell, centred on y = 0, inside a guard ring.
+def row(d, name, kind, devices, ring_side, ring_net, align=None, edge=None):
+    """Draws a row of transistors in its own cell inside a guard ring.
 
     align maps a device name to the x at which it must start, so that the switch groups of the two
-    middle rows sit one above the other.
+    middle rows sit one above the other. edge ('u' or 'd') lines the devices up on the side where
+    most of their pins leave, which keeps short devices' pins short; without it they are centred.
     """
+    def reach(device, side):
+        finger = device[1] / device[3]
+        return finger / 2 + (0.46 if device[7][1] == side else 0.13)
+
     cell = d.start(name)
     pins, x = [], 0.0
+    bound = max(max(reach(device, "u"), reach(device, "d")) for device in devices)
     for device in devices:
         label, w, l, nf, drain, gate, source, sides = device[:8]
         lvt = len(device) > 8 and device[8] == "lvt"
         if align and label in align:
             x = max(x, align[label])
         start = x
-        found, right = mos(d, x, 0.0, kind, w, l, nf, drain, gate, source, sides, lvt)
+        yc = 0.0
+        if edge == "d":
+            yc = snap(-bound + reach(device, "d"))
+        elif edge == "u":
+            yc = snap(bound - reach(device, "u"))
+        found, right = mos(d, x, yc, kind, w, l, nf, drain, gate, source, sides, lvt)
         pins += found
         d.positions[label] = start
         x = right + 0.7
@@ -505,7 +516,7 @@ PMOS_SWITCHES = [
     ("xlsu_j", 0.42, 0.15, 1, "gsu", "hold_b", "vdd", "ddd"),
     ("xlsu_6", 4, 0.15, 1, "dmu", "gsu", "vdd", "ddd"),
     ("xdum_pu", 12, 0.15, 2, "vdd", "up", "vdd", "ddd"),
-    ("xm6", 18, 0.35, 6, "out", "vpc", "nuc", "ddd"),
+    ("xm6", 18, 0.35, 6, "nuc", "vpc", "out", "ddu"),
     ("xm6d", 4, 0.15, 1, "nuc", "dmu", "nuc", "ddd"),
     ("xm6s", 8, 0.15, 2, "nuc", "gsu", "nu", "ddu"),
     ("xm6e", 6, 0.15, 2, "nu", "gu", "nu", "udu"),
@@ -526,7 +537,7 @@ NMOS_SWITCHES = [
     ("xlsu_5", 8, 0.15, 2, "lsuq", "hold_b", "vss", "uuu"),
     ("xlsu_7", 2, 0.15, 1, "dmu", "gsu", "vss", "uuu"),
     ("xdum_nu", 6, 0.15, 1, "vss", "up", "vss", "uuu"),
-    ("xm7", 12, 0.35, 6, "out", "vnc", "ndc", "uuu"),
+    ("xm7", 12, 0.35, 6, "ndc", "vnc", "out", "uud"),
     ("xm7d", 4, 0.15, 1, "ndc", "dmd", "ndc", "uuu"),
     ("xm7s", 8, 0.15, 2, "ndc", "gsd", "nd", "uud"),
     ("xm3", 12, 0.25, 6, "dump", "gd", "nd", "uud"),
@@ -604,12 +615,12 @@ def draw():
     switches = {"xm6": 0.0, "xm7": 0.0}
     for attempt in range(2):
         d = Drawing("charge_pump")
-        support_p = row(d, "pmos_support", "p", PMOS_SUPPORT, "d", "vdd")
+        support_p = row(d, "pmos_support", "p", PMOS_SUPPORT, "d", "vdd", edge="d")
         sources_p = row(d, "up_sources", "p", UP_SOURCES, "u", "vdd")
-        switches_p = row(d, "pmos_switches", "p", PMOS_SWITCHES, "d", "vdd", switches)
-        switches_n = row(d, "nmos_switches", "n", NMOS_SWITCHES, "u", "vss", switches)
+        switches_p = row(d, "pmos_switches", "p", PMOS_SWITCHES, "d", "vdd", switches, "d")
+        switches_n = row(d, "nmos_switches", "n", NMOS_SWITCHES, "u", "vss", switches, "u")
         sources_n = row(d, "down_sources", "n", DOWN_SOURCES, "d", "vss")
-        support_n = row(d, "nmos_support", "n", NMOS_SUPPORT, "u", "vss")
+        support_n = row(d, "nmos_support", "n", NMOS_SUPPORT, "u", "vss", edge="u")
         start = max(d.positions["xm6"], d.positions["xm7"])
         switches = {"xm6": start, "xm7": start}
     parts = passives(d, "passives", PASSIVES)
