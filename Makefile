@@ -64,8 +64,9 @@ BLOCK_BENCHES := vco divider dcc ring_start d2s comparator duty_detector pfd cha
 crossings: deps
 	signoff sim bench/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
-plots: vco
+plots: vco gds
 	$(PYTHON) -m bench.plot_vco build/signoff/pll.sim.vco/spec/vco/$(CORNER)/tuning.csv --output doc/img/vco_tuning.png
+	$(LAYOUT_PYTHON) layout/plot.py build/gds/charge_pump.gds doc/img/charge_pump_layout.png
 
 # LOOP PARAMETERS FOR THE LOGIC BENCH
 # The model bench at each corner, its measured parameters copied into tests/cases. A run whose rows

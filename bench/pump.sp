@@ -3,7 +3,11 @@ pump bench: static phase error of PFD, charge pump, bias and loop filter
 .param vc=0.9 sb=0 sc=0 tedge=100p period=10n
 .param drive=0 upon=0 downon=0 start={drive ? 1.2n : 1}
 .param widthup=300p widthupb=300p lagup=0 widthdown=300p widthdownb=300p lagdown=0
-.option method=trap reltol=1e-4 klu
+.option method=trap reltol=1e-4
+
+* The default sparse solver, not KLU: with the drawn pump at ff_cold, KLU found no operating point
+* for the first run with the PFD and divider powered ("singular matrix" in every stepping method),
+* and with a looser pivot threshold it found a wrong one. The sparse solver costs more time.
 
 * SUPPLIES, ONE A BLOCK FOR THE CURRENT FIGURES
 * The PFD and divider are switched off while the bench drives the pump, because their floating

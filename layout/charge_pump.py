@@ -603,7 +603,7 @@ SPACED = {"nu", "nd", "nuc", "ndc", "gu", "gd", "gsu", "gsd", "dmu", "dmd"}
 # Length of met2 stub (um) past the last pin of each lighter steering net, which brings it up to
 # its mirror's extracted capacitance. The p side is heavier because its unit sources have twice the
 # fingers of the n side's.
-PADS = {"nd": 58.2, "ndc": 11.4, "gd": 28.7, "gsd": 5.7}
+PADS = {"nd": 67.2, "ndc": 6.3, "gd": 26.0, "gsd": 2.5, "dmu": 4.3}
 
 # Tracks nearest their rows first: the steering nodes, then the switch gates.
 ORDER = {"nu": -6, "nd": -6, "nuc": -5, "ndc": -5, "gsu": -4, "gsd": -4, "gu": -3, "gd": -3,

@@ -75,6 +75,8 @@ The project needs these tools on the machine:
 | Python 3 with numpy, matplotlib and pytest | measurement, plots and tests (`make deps` installs them from PyPI) |
 | Icarus Verilog 13 with cocotb 2.1 | the logic bench (`make deps` installs cocotb from PyPI) |
 | GNU make, patch | the flow and the fault patches |
+| Python 3 with the `klayout` module (`$PYTHON_EXE`) | draws the charge pump's GDS and its picture |
+| Magic, netgen and KLayout with the kit's decks under `$PDK_ROOT` | DRC, LVS and extraction of the drawn pump, run by `signoff` |
 
 `signoff run` ends with `SIGNOFF OPEN` while rows stand in `signoff/pending`. That is not a sign-off.
 
@@ -98,6 +100,16 @@ The tests, then `signoff run` on every configuration in `signoff/`, then the pen
 
     make test
 
+The charge pump's GDS is built from `layout/charge_pump.py` into `build/gds/charge_pump.gds` (never
+committed), and every target that simulates the pump builds it first:
+
+    make gds
+
+`signoff run signoff/charge_pump.toml` checks it (DRC with the kit's KLayout deck and Magic's full
+rules, LVS by Magic and netgen) and runs the pump bench on its extraction. `signoff/pll.toml`
+simulates the same extraction in every bench that holds the pump. The picture in
+`doc/img/charge_pump_layout.png` is drawn from the built GDS by `layout/plot.py`.
+
 One bench at one corner while designing: `make vco CORNER=ss_hot` (also `pump`, `duty`, `divider`,
 `loop` and `noise`). `make model-params` runs the model bench at the three corners and copies the
 loop parameters that it measured into `tests/cases` for the logic bench.
@@ -110,6 +122,7 @@ loop parameters that it measured into `tests/cases` for the logic bench.
 | `bench/` | the specification's benches (`vco.sp`, `pump.sp`, `duty.sp`), the scripts that run and read them (the loop bench is `bench/loop.py`), block benches in `bench/blocks/`, behavioural stand-ins for debugging the loop in `bench/behavioural/`, and the crossing corners in `bench/crossings.toml` |
 | `model/` | the sampled z-domain loop model (`model/loop.py`) |
 | `rtl/` | the control logic in SystemVerilog, top `pll_ctrl` |
-| `signoff/` | `pll.toml`, the locked limits `pll.limits.toml`, and `pending` |
+| `layout/` | the script that draws the charge pump (`charge_pump.py`) and the one that pictures a GDS (`plot.py`) |
+| `signoff/` | `pll.toml` and `charge_pump.toml`, their locked limits (`*.limits.toml`), and `pending` |
 | `tests/` | pytest tests of the measurement and model code, the cocotb bench of the logic in `tests/logic/`, and fault patches in `tests/faults/` |
 | `doc/` | the design review, design notes and plots |
