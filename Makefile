@@ -82,11 +82,12 @@ model-params: deps gds
 # An extraction renumbers devices, so each bench must give the same figures on copies of the cells
 # whose every device is renamed. Add a bench to RENAMED_BENCHES once it reads ports and nets only.
 # A row that misses makes signoff sim fail, so the comparison judges the runs: every bench must
-# have finished and printed its figures on both sides.
+# have finished and printed its figures on both sides. The pump is simulated from its extraction,
+# which renumbers its devices already, so only the filter is renamed.
 RENAMED := build/renamed
-RENAMED_CELLS := charge_pump loop_filter
+RENAMED_CELLS := loop_filter
 RENAMED_BENCHES := pump model noise
-pump-renamed: deps
+pump-renamed: deps gds
 	rm -rf $(RENAMED)
 	$(PYTHON) -m bench.pump rename $(RENAMED) $(RENAMED_CELLS)
 	@for bench in $(RENAMED_BENCHES); do \

@@ -5,9 +5,11 @@ pump bench: static phase error of PFD, charge pump, bias and loop filter
 .param widthup=300p widthupb=300p lagup=0 widthdown=300p widthdownb=300p lagdown=0
 .option method=trap reltol=1e-4
 
-* The default sparse solver, not KLU: with the drawn pump at ff_cold, KLU found no operating point
-* for the first run with the PFD and divider powered ("singular matrix" in every stepping method),
-* and with a looser pivot threshold it found a wrong one. The sparse solver costs more time.
+* Runs with the PFD and divider powered use the default sparse solver. With the drawn pump at
+* ff_cold, KLU found no operating point for them ("singular matrix" in every stepping method), and
+* with a looser pivot threshold it found a wrong one. The DC runs and trains, whose operating points
+* give the nA-level idle and filter currents, set KLU after their reset, because the sparse solver
+* read those currents as 0 or 1 uA.
 
 * SUPPLIES, ONE A BLOCK FOR THE CURRENT FIGURES
 * The PFD and divider are switched off while the bench drives the pump, because their floating
@@ -215,12 +217,14 @@ foreach mv 500 700 900 1100 1300
   alterparam drive = 1
   alterparam upon = 1
   reset
+  option klu
   op
   let iup = i(vsense)
   let leak = i(vhold_out) - i(vsense)
   alterparam upon = 0
   alterparam downon = 1
   reset
+  option klu
   op
   let idown = i(vsense)
   alterparam downon = 0
@@ -392,6 +396,7 @@ foreach mv 500 700 900 1100 1300
     let source = lagd + trimld
     alterparam lagdown = $&source
     reset
+    option klu
     tran 5p $&endtrain 0 50p
     let uprise = -1
     let upfall = -1

@@ -202,11 +202,13 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
      - The charge that moves a steering node at each pulse never reaches the output, about 7 to
        9 ps a femtofarad, and interdigitated arrays make the two steering wires unequal.
      - static_phase_error after layout
-     - The schematic loads nu, nd, dump, gu and gd with the wire of a floorplan sketch, and a
-       2.6 um MIM pad on nd balances the two nodes near the lock voltage at tt. The pump bench
-       prints the charge each steering node takes per pulse.
-     - Row steering_charge of the pump bench at every corner with eight samples (in the pending
-       list at 3.8, 7.5 and 1.1 fC without mismatch).
+     - The pump is drawn, and its extraction replaces the schematic's wire loads. The lighter net
+       of each steering pair (nu and nd, the cascode sources, the switch gates and the dummy
+       drives) carries a met2 stub that brings it within 0.12 fF of its mirror (design note
+       "Charge pump layout"). The pump bench prints the charge each steering node takes per pulse.
+     - Row steering_charge of the pump bench at every corner with eight samples, and
+       static_phase_error of signoff/charge_pump.toml on the extraction (both in the pending
+       list).
    * - 23
      - The loop bench chose its band by its own rule, so the transistor checks and the jitter
        could sit at a lock point that the part never uses.
@@ -331,7 +333,8 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
        pulse from up-only and down-only trains at the null's on-time, and the noise bench reads the on-
        time from the output current.
      - make pump-renamed runs the pump, model and noise benches at tt on a copy of the pump and filter
-       with every device renamed and compares every figure.
+       with every device renamed and compares every figure. Every bench of signoff/pll.toml now
+       simulates the pump's extraction.
    * - 39
      - CI would reach about 320 CPU minutes.
      - CI limit
