@@ -1,4 +1,4 @@
-loop_filter block bench: hold settling to the preset from either rail, DC current with hold low, and C1 over vctrl
+loop_filter block bench: hold settling to the preset from either rail, DC current with hold low, the zero resistor, and C1 over vctrl
 
 .param start=0
 .option method=trap reltol=1e-4
@@ -28,6 +28,12 @@ xlf_dc1 vdd 0 vctrl_dc1 low loop_filter
 xlf_dc2 vdd 0 vctrl_dc2 low loop_filter
 xlf_dc3 vdd 0 vctrl_dc3 low loop_filter
 xlf_dc4 vdd 0 vctrl_dc4 low loop_filter
+
+* ZERO RESISTOR
+* vctrl steps by 100 mV about 0.9 V at 1 us. Once the edge is over no current flows into C2, so the
+* source's current is the current through R, which is read against the drop from vctrl to the zero node.
+vstep vctrl_step 0 pwl(0 0.85 1u 0.85 1.001u 0.95)
+xlf_step vdd 0 vctrl_step low loop_filter
 
 * Every run starts with vctrl and the zero node at a share of vdd, so a cold start begins at vdd.
 .ic v(vctrl)={start*vdd} v(xlf.zero)={start*vdd}
@@ -75,6 +81,20 @@ foreach source vdc0 vdc1 vdc2 vdc3 vdc4
   let j = j + 1
 end
 
+* ZERO RESISTOR, FROM THE LAST RUN
+* Read 50 ns after the step, a tenth of R times C1, while most of the step still lies across R.
+let step_top = -1
+let step_zero = -1
+let step_current = 1
+meas tran step_top find v(vctrl_step) at=1.05u
+meas tran step_zero find v(xlf_step.zero) at=1.05u
+meas tran step_current find i(vstep) at=1.05u
+let drop = step_top - step_zero
+if step_top < 0 | step_zero < 0 | step_current >= 0
+  let failed = 1
+end
+let r_zero = -drop/step_current
+
 * SETTLING AND LEAKAGE FIGURES
 if failed = 0
   let s0 = settle[0]
@@ -99,6 +119,7 @@ if failed = 0
   echo "filter_current_1v3_na = $&i4"
   let largest = vecmax(abs(idc))
   echo "filter_current_max_na = $&largest"
+  echo "zero_resistor_ohm = $&r_zero"
 else
   echo "loop_filter bench: a measure failed, so no figure is printed"
 end

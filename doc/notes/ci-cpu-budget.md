@@ -121,3 +121,13 @@ fault stage must come down before the drawn pump's configuration adds its own ru
 
 The run that landed, with the pump bench's pair of skews 60 ps apart, took 194.4 CPU minutes and
 40 min 53 s (spec stage 1793 s, fault stage 645 s), SIGNOFF OPEN.
+
+## Filter-resistor fault on the block bench
+
+The filter-resistor fault is now aimed at zero_resistor, a row of the loop_filter block bench at
+tt (note "Filter-resistor fault on the loop filter bench"), so the fault stage no longer reruns the
+model bench. That row needs one ngspice run at tt, which took 5.5 to 5.9 s of user time and
+0.1 s of system time on the schematic with the fault applied, rerun alone twice from its run
+folder `fault-tt`. Before, the fault took about 18 CPU minutes. Each run of the loop_filter bench
+itself now takes 0.5 to 1 s more (5.7 to 6.0 s at tt against 5.0 to 5.2 s). No CI run has been
+made with this change.
