@@ -1,6 +1,6 @@
 pump bench: static phase error of PFD, charge pump, bias and loop filter
 
-.param vc=0.9 sb=0 sc=0 tedge=100p period=10n
+.param vc=0.9 sb=0 sc=0 tedge=100p period=10n fast=0 high=500p
 .param drive=0 upon=0 downon=0 start={drive ? 1.2n : 1}
 .param widthup=300p widthupb=300p lagup=0 widthdown=300p widthdownb=300p lagdown=0
 .option method=trap reltol=1e-4 klu
@@ -16,7 +16,9 @@ vdd_lf vdd_lf 0 {vdd}
 vdd_div vdd_div 0 {drive ? 0 : vdd}
 
 * REFERENCE THROUGH A KIT BUFFER
-vref_src ref_src 0 pulse(0 {vdd} {drive ? 1 : 1n} {tedge} {tedge} {period/2-tedge} {period})
+* With fast set, ref falls 1 ns after it rises, while the pump is still busy with the cycle's
+* pulses, so the rest of the cycle costs few time steps. The PFD reads rising edges only.
+vref_src ref_src 0 pulse(0 {vdd} {drive ? 1 : 1n} {tedge} {tedge} {fast ? 2*high-tedge : period/2-tedge} {period})
 xbuf_ref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4
 
 * FEEDBACK THROUGH THE DIVIDER'S LAST TWO STAGES
@@ -48,9 +50,32 @@ vhalf_src half_src 0 pwl(0 0
 + {0.9n+21*period/4+sc} 0 {0.9n+21*period/4+sc+tedge} {vdd} {0.9n+43*period/8+sc} {vdd} {0.9n+43*period/8+sc+tedge} 0
 + {0.9n+22*period/4+sc} 0 {0.9n+22*period/4+sc+tedge} {vdd} {0.9n+45*period/8+sc} {vdd} {0.9n+45*period/8+sc+tedge} 0
 + {0.9n+23*period/4+sc} 0 {0.9n+23*period/4+sc+tedge} {vdd} {0.9n+47*period/8+sc} {vdd} {0.9n+47*period/8+sc+tedge} 0)
-+ td={drive ? 1 : 0}
++ td={drive + fast ? 1 : 0}
 xbuf_half half_src 0 0 vdd_div vdd_div half sky130_fd_sc_hd__buf_2
-xquarter vdd_div 0 half quarter quarter_b tspc_div2
+xquarter vdd_div 0 half quarter_toggle quarter_b tspc_div2
+rquarter_toggle quarter_toggle quarter {fast ? 1T : 1m}
+
+* FAST FEEDBACK CLOCK
+* With fast set, the /8 toggle is clocked through a kit buffer in place of the /4 toggle, which
+* saves eight edges a cycle. The clock rises twice a cycle, 1 ns apart, so fb rises at the first
+* edge and falls at the second. The pump bench sets fast, and other benches that take this circuit
+* keep the divider.
+vquarter_src quarter_src 0 pwl(0 0
++ {0.9n+0*period+sb} 0 {0.9n+0*period+sb+tedge} {vdd} {0.9n+0*period+sb+high} {vdd} {0.9n+0*period+sb+high+tedge} 0
++ {0.9n+0*period+sb+2*high} 0 {0.9n+0*period+sb+2*high+tedge} {vdd} {0.9n+0*period+sb+3*high} {vdd} {0.9n+0*period+sb+3*high+tedge} 0
++ {0.9n+1*period+sb} 0 {0.9n+1*period+sb+tedge} {vdd} {0.9n+1*period+sb+high} {vdd} {0.9n+1*period+sb+high+tedge} 0
++ {0.9n+1*period+sb+2*high} 0 {0.9n+1*period+sb+2*high+tedge} {vdd} {0.9n+1*period+sb+3*high} {vdd} {0.9n+1*period+sb+3*high+tedge} 0
++ {0.9n+2*period+sb} 0 {0.9n+2*period+sb+tedge} {vdd} {0.9n+2*period+sb+high} {vdd} {0.9n+2*period+sb+high+tedge} 0
++ {0.9n+2*period+sb+2*high} 0 {0.9n+2*period+sb+2*high+tedge} {vdd} {0.9n+2*period+sb+3*high} {vdd} {0.9n+2*period+sb+3*high+tedge} 0
++ {0.9n+3*period+sc} 0 {0.9n+3*period+sc+tedge} {vdd} {0.9n+3*period+sc+high} {vdd} {0.9n+3*period+sc+high+tedge} 0
++ {0.9n+3*period+sc+2*high} 0 {0.9n+3*period+sc+2*high+tedge} {vdd} {0.9n+3*period+sc+3*high} {vdd} {0.9n+3*period+sc+3*high+tedge} 0
++ {0.9n+4*period+sc} 0 {0.9n+4*period+sc+tedge} {vdd} {0.9n+4*period+sc+high} {vdd} {0.9n+4*period+sc+high+tedge} 0
++ {0.9n+4*period+sc+2*high} 0 {0.9n+4*period+sc+2*high+tedge} {vdd} {0.9n+4*period+sc+3*high} {vdd} {0.9n+4*period+sc+3*high+tedge} 0
++ {0.9n+5*period+sc} 0 {0.9n+5*period+sc+tedge} {vdd} {0.9n+5*period+sc+high} {vdd} {0.9n+5*period+sc+high+tedge} 0
++ {0.9n+5*period+sc+2*high} 0 {0.9n+5*period+sc+2*high+tedge} {vdd} {0.9n+5*period+sc+3*high} {vdd} {0.9n+5*period+sc+3*high+tedge} 0)
++ td={fast - drive > 0 ? 0 : 1}
+xbuf_quarter quarter_src 0 0 vdd_div vdd_div quarter_buffer sky130_fd_sc_hd__buf_2
+rquarter_buffer quarter_buffer quarter {fast ? 1m : 1T}
 xeighth vdd_div 0 quarter fb fb_b tspc_div2
 xretime vdd_div 0 quarter fb fb_quad retimer
 
@@ -200,6 +225,13 @@ let ua_cp = 0
 let ua_bias = 0
 let ua_lf = 0
 alterparam period = $&period
+alterparam fast = 1
+
+* TRANSIENT ACCURACY
+* Every transient sets reltol=3e-5 after its reset, which restores the netlist's 1e-4 that other
+* benches keep. At 1e-4 the fast clock's nulls moved by up to 4 ps with the time steps, and at
+* 3e-5 they stay within 1 ps of a run at 1e-5. The step limit is 1 ns, because the truncation error
+* sets every step near the edges and a limit only adds steps to the quiet part of the cycle.
 echo mv vdd period null_s gain_a idle_a filter_a up_a down_a on_up_s on_down_s > pump_points.txt
 
 foreach mv 500 700 900 1100 1300
@@ -230,7 +262,8 @@ foreach mv 500 700 900 1100 1300
     alterparam sb = $&guess
     alterparam sc = $&guess
     reset
-    tran 5p $&endestimate 0 50p
+    option reltol=3e-5
+    tran 5p $&endestimate 0 1n
     let vsup = 0
     meas tran vsup avg v(vdd) from=0.5n to=1n
     let midlevel = vsup/2
@@ -261,7 +294,8 @@ foreach mv 500 700 900 1100 1300
     alterparam sb = $&skew1
     alterparam sc = $&skew2
     reset
-    tran 5p $&endpair 0 50p
+    option reltol=3e-5
+    tran 5p $&endpair 0 1n
     let vsup = 0
     meas tran vsup avg v(vdd) from=0.5n to=1n
     let midlevel = vsup/2
@@ -301,7 +335,8 @@ foreach mv 500 700 900 1100 1300
   alterparam sb = $&centre
   alterparam sc = $&centre
   reset
-  tran 5p $&endnull 0 50p
+  option reltol=3e-5
+  tran 5p $&endnull 0 1n
   let vsup = 0
   meas tran vsup avg v(vdd) from=0.5n to=1n
   let midlevel = vsup/2
@@ -388,7 +423,8 @@ foreach mv 500 700 900 1100 1300
     let source = lagd + trimld
     alterparam lagdown = $&source
     reset
-    tran 5p $&endtrain 0 50p
+    option reltol=3e-5
+    tran 5p $&endtrain 0 1n
     let uprise = -1
     let upfall = -1
     let upbfall = -1
