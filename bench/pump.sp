@@ -54,28 +54,6 @@ vhalf_src half_src 0 pwl(0 0
 xbuf_half half_src 0 0 vdd_div vdd_div half sky130_fd_sc_hd__buf_2
 xquarter vdd_div 0 half quarter_toggle quarter_b tspc_div2
 rquarter_toggle quarter_toggle quarter {fast ? 1T : 1m}
-
-* FAST FEEDBACK CLOCK
-* With fast set, the /8 toggle is clocked through a kit buffer in place of the /4 toggle, which
-* saves eight edges a cycle. The clock rises twice a cycle, 1 ns apart, so fb rises at the first
-* edge and falls at the second. The pump bench sets fast, and other benches that take this circuit
-* keep the divider.
-vquarter_src quarter_src 0 pwl(0 0
-+ {0.9n+0*period+sb} 0 {0.9n+0*period+sb+tedge} {vdd} {0.9n+0*period+sb+high} {vdd} {0.9n+0*period+sb+high+tedge} 0
-+ {0.9n+0*period+sb+2*high} 0 {0.9n+0*period+sb+2*high+tedge} {vdd} {0.9n+0*period+sb+3*high} {vdd} {0.9n+0*period+sb+3*high+tedge} 0
-+ {0.9n+1*period+sb} 0 {0.9n+1*period+sb+tedge} {vdd} {0.9n+1*period+sb+high} {vdd} {0.9n+1*period+sb+high+tedge} 0
-+ {0.9n+1*period+sb+2*high} 0 {0.9n+1*period+sb+2*high+tedge} {vdd} {0.9n+1*period+sb+3*high} {vdd} {0.9n+1*period+sb+3*high+tedge} 0
-+ {0.9n+2*period+sb} 0 {0.9n+2*period+sb+tedge} {vdd} {0.9n+2*period+sb+high} {vdd} {0.9n+2*period+sb+high+tedge} 0
-+ {0.9n+2*period+sb+2*high} 0 {0.9n+2*period+sb+2*high+tedge} {vdd} {0.9n+2*period+sb+3*high} {vdd} {0.9n+2*period+sb+3*high+tedge} 0
-+ {0.9n+3*period+sc} 0 {0.9n+3*period+sc+tedge} {vdd} {0.9n+3*period+sc+high} {vdd} {0.9n+3*period+sc+high+tedge} 0
-+ {0.9n+3*period+sc+2*high} 0 {0.9n+3*period+sc+2*high+tedge} {vdd} {0.9n+3*period+sc+3*high} {vdd} {0.9n+3*period+sc+3*high+tedge} 0
-+ {0.9n+4*period+sc} 0 {0.9n+4*period+sc+tedge} {vdd} {0.9n+4*period+sc+high} {vdd} {0.9n+4*period+sc+high+tedge} 0
-+ {0.9n+4*period+sc+2*high} 0 {0.9n+4*period+sc+2*high+tedge} {vdd} {0.9n+4*period+sc+3*high} {vdd} {0.9n+4*period+sc+3*high+tedge} 0
-+ {0.9n+5*period+sc} 0 {0.9n+5*period+sc+tedge} {vdd} {0.9n+5*period+sc+high} {vdd} {0.9n+5*period+sc+high+tedge} 0
-+ {0.9n+5*period+sc+2*high} 0 {0.9n+5*period+sc+2*high+tedge} {vdd} {0.9n+5*period+sc+3*high} {vdd} {0.9n+5*period+sc+3*high+tedge} 0)
-+ td={fast - drive > 0 ? 0 : 1}
-xbuf_quarter quarter_src 0 0 vdd_div vdd_div quarter_buffer sky130_fd_sc_hd__buf_2
-rquarter_buffer quarter_buffer quarter {fast ? 1m : 1T}
 xeighth vdd_div 0 quarter fb fb_b tspc_div2
 xretime vdd_div 0 quarter fb fb_quad retimer
 
@@ -158,6 +136,29 @@ cw_hold hold 0 5f
 cw_pd pd 0 5f
 cw_cp_out cp_out 0 5f
 cw_vctrl vctrl 0 20f
+
+* FAST FEEDBACK CLOCK
+* With fast set, the /8 toggle is clocked through a kit buffer in place of the /4 toggle, which
+* saves eight edges a cycle. The clock rises twice a cycle, 1 ns apart, so fb rises at the first
+* edge and falls at the second. The pump bench sets fast, and other benches that take this circuit
+* keep the divider. It comes after every other device, so each mismatch sample draws the
+* same values for the blocks as before.
+vquarter_src quarter_src 0 pwl(0 0
++ {0.9n+0*period+sb} 0 {0.9n+0*period+sb+tedge} {vdd} {0.9n+0*period+sb+high} {vdd} {0.9n+0*period+sb+high+tedge} 0
++ {0.9n+0*period+sb+2*high} 0 {0.9n+0*period+sb+2*high+tedge} {vdd} {0.9n+0*period+sb+3*high} {vdd} {0.9n+0*period+sb+3*high+tedge} 0
++ {0.9n+1*period+sb} 0 {0.9n+1*period+sb+tedge} {vdd} {0.9n+1*period+sb+high} {vdd} {0.9n+1*period+sb+high+tedge} 0
++ {0.9n+1*period+sb+2*high} 0 {0.9n+1*period+sb+2*high+tedge} {vdd} {0.9n+1*period+sb+3*high} {vdd} {0.9n+1*period+sb+3*high+tedge} 0
++ {0.9n+2*period+sb} 0 {0.9n+2*period+sb+tedge} {vdd} {0.9n+2*period+sb+high} {vdd} {0.9n+2*period+sb+high+tedge} 0
++ {0.9n+2*period+sb+2*high} 0 {0.9n+2*period+sb+2*high+tedge} {vdd} {0.9n+2*period+sb+3*high} {vdd} {0.9n+2*period+sb+3*high+tedge} 0
++ {0.9n+3*period+sc} 0 {0.9n+3*period+sc+tedge} {vdd} {0.9n+3*period+sc+high} {vdd} {0.9n+3*period+sc+high+tedge} 0
++ {0.9n+3*period+sc+2*high} 0 {0.9n+3*period+sc+2*high+tedge} {vdd} {0.9n+3*period+sc+3*high} {vdd} {0.9n+3*period+sc+3*high+tedge} 0
++ {0.9n+4*period+sc} 0 {0.9n+4*period+sc+tedge} {vdd} {0.9n+4*period+sc+high} {vdd} {0.9n+4*period+sc+high+tedge} 0
++ {0.9n+4*period+sc+2*high} 0 {0.9n+4*period+sc+2*high+tedge} {vdd} {0.9n+4*period+sc+3*high} {vdd} {0.9n+4*period+sc+3*high+tedge} 0
++ {0.9n+5*period+sc} 0 {0.9n+5*period+sc+tedge} {vdd} {0.9n+5*period+sc+high} {vdd} {0.9n+5*period+sc+high+tedge} 0
++ {0.9n+5*period+sc+2*high} 0 {0.9n+5*period+sc+2*high+tedge} {vdd} {0.9n+5*period+sc+3*high} {vdd} {0.9n+5*period+sc+3*high+tedge} 0)
++ td={fast - drive > 0 ? 0 : 1}
+xbuf_quarter quarter_src 0 0 vdd_div vdd_div quarter_buffer sky130_fd_sc_hd__buf_2
+rquarter_buffer quarter_buffer quarter {fast ? 1m : 1T}
 
 * Both filter nodes start at the control voltage under test, so the filter still loads the pump.
 * The DC runs start from the same voltages, because the filter's zero node has no DC path of its own.
