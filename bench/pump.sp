@@ -231,8 +231,9 @@ alterparam fast = 1
 * TRANSIENT ACCURACY
 * Every transient sets reltol=3e-5 after its reset, which restores the netlist's 1e-4 that other
 * benches keep. At 1e-4 the fast clock's nulls moved by up to 4 ps with the time steps, and at
-* 3e-5 they stay within 1 ps of a run at 1e-5. The step limit is 1 ns, because the truncation error
-* sets every step near the edges and a limit only adds steps to the quiet part of the cycle.
+* 3e-5 they stay within 1.5 ps of a run at 1e-5. The truncation error sets every step near the
+* edges, so the closed-loop runs take a 1 ns step limit. The trains keep 200 ps, because at 1 ns
+* the pulse's slow tail lost up to 0.2 fC.
 echo mv vdd period null_s gain_a idle_a filter_a up_a down_a on_up_s on_down_s > pump_points.txt
 
 foreach mv 500 700 900 1100 1300
@@ -425,7 +426,7 @@ foreach mv 500 700 900 1100 1300
     alterparam lagdown = $&source
     reset
     option reltol=3e-5
-    tran 5p $&endtrain 0 1n
+    tran 5p $&endtrain 0 200p
     let uprise = -1
     let upfall = -1
     let upbfall = -1
