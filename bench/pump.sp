@@ -1,6 +1,6 @@
 pump bench: static phase error of PFD, charge pump, bias and loop filter
 
-.param vc=0.9 sb=0 sc=0 tedge=100p period=10n fast=0 high=500p
+.param vc=0.9 sb=0 sc=0 tedge=100p period=10n fast=0
 .param drive=0 upon=0 downon=0 start={drive ? 1.2n : 1}
 .param widthup=300p widthupb=300p lagup=0 widthdown=300p widthdownb=300p lagdown=0
 .option method=trap reltol=1e-4 klu
@@ -16,9 +16,7 @@ vdd_lf vdd_lf 0 {vdd}
 vdd_div vdd_div 0 {drive ? 0 : vdd}
 
 * REFERENCE THROUGH A KIT BUFFER
-* With fast set, ref falls 1 ns after it rises, while the pump is still busy with the cycle's
-* pulses, so the rest of the cycle costs few time steps. The PFD reads rising edges only.
-vref_src ref_src 0 pulse(0 {vdd} {drive ? 1 : 1n} {tedge} {tedge} {fast ? 2*high-tedge : period/2-tedge} {period})
+vref_src ref_src 0 pulse(0 {vdd} {drive ? 1 : 1n} {tedge} {tedge} {period/2-tedge} {period})
 xbuf_ref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4
 
 * FEEDBACK THROUGH THE DIVIDER'S LAST TWO STAGES
@@ -138,24 +136,36 @@ cw_cp_out cp_out 0 5f
 cw_vctrl vctrl 0 20f
 
 * FAST FEEDBACK CLOCK
-* With fast set, the /8 toggle is clocked through a kit buffer in place of the /4 toggle, which
-* saves eight edges a cycle. The clock rises twice a cycle, 1 ns apart, so fb rises at the first
-* edge and falls at the second. The pump bench sets fast, and other benches that take this circuit
-* keep the divider. It comes after every other device, so each mismatch sample draws the
-* same values for the blocks as before.
+* With fast set, the /8 toggle is clocked through a kit buffer in place of the /4 toggle, whose
+* own clock would add eight edges a cycle. The clock has the /4 toggle's edges, so fb rises at the
+* same times. The pump bench sets fast, and other benches that take this circuit keep the divider.
+* The buffer comes after every other device, so each mismatch sample draws the same values for
+* the blocks as before.
 vquarter_src quarter_src 0 pwl(0 0
-+ {0.9n+0*period+sb} 0 {0.9n+0*period+sb+tedge} {vdd} {0.9n+0*period+sb+high} {vdd} {0.9n+0*period+sb+high+tedge} 0
-+ {0.9n+0*period+sb+2*high} 0 {0.9n+0*period+sb+2*high+tedge} {vdd} {0.9n+0*period+sb+3*high} {vdd} {0.9n+0*period+sb+3*high+tedge} 0
-+ {0.9n+1*period+sb} 0 {0.9n+1*period+sb+tedge} {vdd} {0.9n+1*period+sb+high} {vdd} {0.9n+1*period+sb+high+tedge} 0
-+ {0.9n+1*period+sb+2*high} 0 {0.9n+1*period+sb+2*high+tedge} {vdd} {0.9n+1*period+sb+3*high} {vdd} {0.9n+1*period+sb+3*high+tedge} 0
-+ {0.9n+2*period+sb} 0 {0.9n+2*period+sb+tedge} {vdd} {0.9n+2*period+sb+high} {vdd} {0.9n+2*period+sb+high+tedge} 0
-+ {0.9n+2*period+sb+2*high} 0 {0.9n+2*period+sb+2*high+tedge} {vdd} {0.9n+2*period+sb+3*high} {vdd} {0.9n+2*period+sb+3*high+tedge} 0
-+ {0.9n+3*period+sc} 0 {0.9n+3*period+sc+tedge} {vdd} {0.9n+3*period+sc+high} {vdd} {0.9n+3*period+sc+high+tedge} 0
-+ {0.9n+3*period+sc+2*high} 0 {0.9n+3*period+sc+2*high+tedge} {vdd} {0.9n+3*period+sc+3*high} {vdd} {0.9n+3*period+sc+3*high+tedge} 0
-+ {0.9n+4*period+sc} 0 {0.9n+4*period+sc+tedge} {vdd} {0.9n+4*period+sc+high} {vdd} {0.9n+4*period+sc+high+tedge} 0
-+ {0.9n+4*period+sc+2*high} 0 {0.9n+4*period+sc+2*high+tedge} {vdd} {0.9n+4*period+sc+3*high} {vdd} {0.9n+4*period+sc+3*high+tedge} 0
-+ {0.9n+5*period+sc} 0 {0.9n+5*period+sc+tedge} {vdd} {0.9n+5*period+sc+high} {vdd} {0.9n+5*period+sc+high+tedge} 0
-+ {0.9n+5*period+sc+2*high} 0 {0.9n+5*period+sc+2*high+tedge} {vdd} {0.9n+5*period+sc+3*high} {vdd} {0.9n+5*period+sc+3*high+tedge} 0)
++ {0.9n+0*period/4+sb} 0 {0.9n+0*period/4+sb+tedge} {vdd}
++ {0.9n+1*period/4+sb} {vdd} {0.9n+1*period/4+sb+tedge} 0
++ {0.9n+2*period/4+sb} 0 {0.9n+2*period/4+sb+tedge} {vdd}
++ {0.9n+3*period/4+sb} {vdd} {0.9n+3*period/4+sb+tedge} 0
++ {0.9n+4*period/4+sb} 0 {0.9n+4*period/4+sb+tedge} {vdd}
++ {0.9n+5*period/4+sb} {vdd} {0.9n+5*period/4+sb+tedge} 0
++ {0.9n+6*period/4+sb} 0 {0.9n+6*period/4+sb+tedge} {vdd}
++ {0.9n+7*period/4+sb} {vdd} {0.9n+7*period/4+sb+tedge} 0
++ {0.9n+8*period/4+sb} 0 {0.9n+8*period/4+sb+tedge} {vdd}
++ {0.9n+9*period/4+sb} {vdd} {0.9n+9*period/4+sb+tedge} 0
++ {0.9n+10*period/4+sb} 0 {0.9n+10*period/4+sb+tedge} {vdd}
++ {0.9n+11*period/4+sb} {vdd} {0.9n+11*period/4+sb+tedge} 0
++ {0.9n+12*period/4+sc} 0 {0.9n+12*period/4+sc+tedge} {vdd}
++ {0.9n+13*period/4+sc} {vdd} {0.9n+13*period/4+sc+tedge} 0
++ {0.9n+14*period/4+sc} 0 {0.9n+14*period/4+sc+tedge} {vdd}
++ {0.9n+15*period/4+sc} {vdd} {0.9n+15*period/4+sc+tedge} 0
++ {0.9n+16*period/4+sc} 0 {0.9n+16*period/4+sc+tedge} {vdd}
++ {0.9n+17*period/4+sc} {vdd} {0.9n+17*period/4+sc+tedge} 0
++ {0.9n+18*period/4+sc} 0 {0.9n+18*period/4+sc+tedge} {vdd}
++ {0.9n+19*period/4+sc} {vdd} {0.9n+19*period/4+sc+tedge} 0
++ {0.9n+20*period/4+sc} 0 {0.9n+20*period/4+sc+tedge} {vdd}
++ {0.9n+21*period/4+sc} {vdd} {0.9n+21*period/4+sc+tedge} 0
++ {0.9n+22*period/4+sc} 0 {0.9n+22*period/4+sc+tedge} {vdd}
++ {0.9n+23*period/4+sc} {vdd} {0.9n+23*period/4+sc+tedge} 0)
 + td={fast - drive > 0 ? 0 : 1}
 xbuf_quarter quarter_src 0 0 vdd_div vdd_div quarter_buffer sky130_fd_sc_hd__buf_2
 rquarter_buffer quarter_buffer quarter {fast ? 1m : 1T}
