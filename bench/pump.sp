@@ -240,10 +240,10 @@ alterparam fast = 1
 
 * TRANSIENT ACCURACY
 * Every transient sets reltol=3e-5 after its reset, which restores the netlist's 1e-4 that other
-* benches keep. At 1e-4 the fast clock's nulls moved by up to 4 ps with the time steps, and at
-* 3e-5 they stay within 1.5 ps of a run at 1e-5. The truncation error sets every step near the
-* edges, so the closed-loop runs take a 1 ns step limit. The trains keep 200 ps, because at 1 ns
-* the pulse's slow tail lost up to 0.2 fC.
+* benches keep. At 1e-4 the fast clock's nulls came out 4 to 21 ps off a run at 1e-5. At 3e-5
+* they held within 1.3 ps of a run at 1e-5 at the nominal corners and within 2.5 ps on two ss_hot
+* samples. The truncation error sets every step near the edges, so the closed-loop runs take a 1 ns
+* step limit. The trains keep 200 ps, because at 1 ns the pulse's slow tail lost up to 0.2 fC.
 echo mv vdd period null_s gain_a idle_a filter_a up_a down_a on_up_s on_down_s > pump_points.txt
 
 foreach mv 500 700 900 1100 1300
