@@ -1,6 +1,6 @@
 pump bench: static phase error of PFD, charge pump, bias and loop filter
 
-.param vc=0.9 sb=0 sc=0 tedge=100p period=10n fast=0
+.param vc=0.9 sb=0 sc=0 tedge=100p period=10n
 .param drive=0 upon=0 downon=0 start={drive ? 1.2n : 1}
 .param widthup=300p widthupb=300p lagup=0 widthdown=300p widthdownb=300p lagdown=0
 .option method=trap reltol=1e-4 klu
@@ -48,10 +48,9 @@ vhalf_src half_src 0 pwl(0 0
 + {0.9n+21*period/4+sc} 0 {0.9n+21*period/4+sc+tedge} {vdd} {0.9n+43*period/8+sc} {vdd} {0.9n+43*period/8+sc+tedge} 0
 + {0.9n+22*period/4+sc} 0 {0.9n+22*period/4+sc+tedge} {vdd} {0.9n+45*period/8+sc} {vdd} {0.9n+45*period/8+sc+tedge} 0
 + {0.9n+23*period/4+sc} 0 {0.9n+23*period/4+sc+tedge} {vdd} {0.9n+47*period/8+sc} {vdd} {0.9n+47*period/8+sc+tedge} 0)
-+ td={drive + fast ? 1 : 0}
++ td={drive ? 1 : 0}
 xbuf_half half_src 0 0 vdd_div vdd_div half sky130_fd_sc_hd__buf_2
-xquarter vdd_div 0 half quarter_toggle quarter_b tspc_div2
-rquarter_toggle quarter_toggle quarter {fast ? 1T : 1m}
+xquarter vdd_div 0 half quarter quarter_b tspc_div2
 xeighth vdd_div 0 quarter fb fb_b tspc_div2
 xretime vdd_div 0 quarter fb fb_quad retimer
 
@@ -135,41 +134,6 @@ cw_pd pd 0 5f
 cw_cp_out cp_out 0 5f
 cw_vctrl vctrl 0 20f
 
-* FAST FEEDBACK CLOCK
-* With fast set, the /8 toggle is clocked through a kit buffer in place of the /4 toggle, whose
-* own clock would add eight edges a cycle. The clock has the /4 toggle's edges, so fb rises at the
-* same times. The pump bench sets fast, and other benches that take this circuit keep the divider.
-* The buffer comes after every other device, so each mismatch sample draws the same values for
-* the blocks as before.
-vquarter_src quarter_src 0 pwl(0 0
-+ {0.9n+0*period/4+sb} 0 {0.9n+0*period/4+sb+tedge} {vdd}
-+ {0.9n+1*period/4+sb} {vdd} {0.9n+1*period/4+sb+tedge} 0
-+ {0.9n+2*period/4+sb} 0 {0.9n+2*period/4+sb+tedge} {vdd}
-+ {0.9n+3*period/4+sb} {vdd} {0.9n+3*period/4+sb+tedge} 0
-+ {0.9n+4*period/4+sb} 0 {0.9n+4*period/4+sb+tedge} {vdd}
-+ {0.9n+5*period/4+sb} {vdd} {0.9n+5*period/4+sb+tedge} 0
-+ {0.9n+6*period/4+sb} 0 {0.9n+6*period/4+sb+tedge} {vdd}
-+ {0.9n+7*period/4+sb} {vdd} {0.9n+7*period/4+sb+tedge} 0
-+ {0.9n+8*period/4+sb} 0 {0.9n+8*period/4+sb+tedge} {vdd}
-+ {0.9n+9*period/4+sb} {vdd} {0.9n+9*period/4+sb+tedge} 0
-+ {0.9n+10*period/4+sb} 0 {0.9n+10*period/4+sb+tedge} {vdd}
-+ {0.9n+11*period/4+sb} {vdd} {0.9n+11*period/4+sb+tedge} 0
-+ {0.9n+12*period/4+sc} 0 {0.9n+12*period/4+sc+tedge} {vdd}
-+ {0.9n+13*period/4+sc} {vdd} {0.9n+13*period/4+sc+tedge} 0
-+ {0.9n+14*period/4+sc} 0 {0.9n+14*period/4+sc+tedge} {vdd}
-+ {0.9n+15*period/4+sc} {vdd} {0.9n+15*period/4+sc+tedge} 0
-+ {0.9n+16*period/4+sc} 0 {0.9n+16*period/4+sc+tedge} {vdd}
-+ {0.9n+17*period/4+sc} {vdd} {0.9n+17*period/4+sc+tedge} 0
-+ {0.9n+18*period/4+sc} 0 {0.9n+18*period/4+sc+tedge} {vdd}
-+ {0.9n+19*period/4+sc} {vdd} {0.9n+19*period/4+sc+tedge} 0
-+ {0.9n+20*period/4+sc} 0 {0.9n+20*period/4+sc+tedge} {vdd}
-+ {0.9n+21*period/4+sc} {vdd} {0.9n+21*period/4+sc+tedge} 0
-+ {0.9n+22*period/4+sc} 0 {0.9n+22*period/4+sc+tedge} {vdd}
-+ {0.9n+23*period/4+sc} {vdd} {0.9n+23*period/4+sc+tedge} 0)
-+ td={fast - drive > 0 ? 0 : 1}
-xbuf_quarter quarter_src 0 0 vdd_div vdd_div quarter_buffer sky130_fd_sc_hd__buf_2
-rquarter_buffer quarter_buffer quarter {fast ? 1m : 1T}
-
 * Both filter nodes start at the control voltage under test, so the filter still loads the pump.
 * The DC runs start from the same voltages, because the filter's zero node has no DC path of its own.
 .ic v(vctrl)={vc} v(xlf.zero)={vc}
@@ -236,14 +200,6 @@ let ua_cp = 0
 let ua_bias = 0
 let ua_lf = 0
 alterparam period = $&period
-alterparam fast = 1
-
-* TRANSIENT ACCURACY
-* Every transient sets reltol=3e-5 after its reset, which restores the netlist's 1e-4 that other
-* benches keep. At 1e-4 the fast clock's nulls came out 4 to 21 ps off a run at 1e-5. At 3e-5
-* they held within 1.3 ps of a run at 1e-5 at the nominal corners and within 2.5 ps on two ss_hot
-* samples. The truncation error sets every step near the edges, so the closed-loop runs take a 1 ns
-* step limit. The trains keep 200 ps, because at 1 ns the pulse's slow tail lost up to 0.2 fC.
 echo mv vdd period null_s gain_a idle_a filter_a up_a down_a on_up_s on_down_s > pump_points.txt
 
 foreach mv 500 700 900 1100 1300
@@ -274,8 +230,7 @@ foreach mv 500 700 900 1100 1300
     alterparam sb = $&guess
     alterparam sc = $&guess
     reset
-    option reltol=3e-5
-    tran 5p $&endestimate 0 1n
+    tran 5p $&endestimate 0 50p
     let vsup = 0
     meas tran vsup avg v(vdd) from=0.5n to=1n
     let midlevel = vsup/2
@@ -306,8 +261,7 @@ foreach mv 500 700 900 1100 1300
     alterparam sb = $&skew1
     alterparam sc = $&skew2
     reset
-    option reltol=3e-5
-    tran 5p $&endpair 0 1n
+    tran 5p $&endpair 0 50p
     let vsup = 0
     meas tran vsup avg v(vdd) from=0.5n to=1n
     let midlevel = vsup/2
@@ -347,8 +301,7 @@ foreach mv 500 700 900 1100 1300
   alterparam sb = $&centre
   alterparam sc = $&centre
   reset
-  option reltol=3e-5
-  tran 5p $&endnull 0 1n
+  tran 5p $&endnull 0 50p
   let vsup = 0
   meas tran vsup avg v(vdd) from=0.5n to=1n
   let midlevel = vsup/2
@@ -435,8 +388,7 @@ foreach mv 500 700 900 1100 1300
     let source = lagd + trimld
     alterparam lagdown = $&source
     reset
-    option reltol=3e-5
-    tran 5p $&endtrain 0 200p
+    tran 5p $&endtrain 0 50p
     let uprise = -1
     let upfall = -1
     let upbfall = -1
