@@ -77,3 +77,53 @@ The reference is not free of the spread either. With the estimate, pair and null
 ### What a cut needs
 
 A deck at 0.8 CPU minute a run must do less work on each point (fewer cycles in the pair and null runs, or fewer runs), drive fewer edges (the /8 stage clocked from a buffer) or sweep fewer control voltages. Each of these moves the figures, so it has to be judged against a reference run with reltol=1e-5 rather than against the present deck, whose figures differ from that reference by more than the tolerances used here. The reference itself took 228 to 318 s of CPU a run, about twice the deck, so with the present search a bench whose figures hold to 0.5 ps and 1 % needs more than the present share of CI, not less.
+
+## Cut against the reference
+
+We looked again for a deck of at most one CPU minute a run at tt, ss_hot and ff_cold, judged against a copy of the deck at reltol=1e-5 (the reference) rather than against the deck itself. A cut had to hold static_phase_error_ps within 2 ps of the reference at each corner and on ss_hot samples 1 and 2, gains within 5 % and charges within 0.2 fC. We found none, and the deck is unchanged. Every figure below is from the schematics, each run `signoff sim signoff/pll.toml pump --corner C --samples 0 -j 1` (or `--samples 2` for the samples), on a machine shared with other runs. Figures of single null runs and operating points come from scratch copies of the decks that `signoff sim` wrote, run by ngspice with the same start-up file.
+
+### The deck against the reference
+
+| Run | static_phase_error_ps, deck and reference | Largest null move | Largest gain move | Largest charge move |
+|---|---|---|---|---|
+| tt | 9.71, 10.96 | 1.81 ps | 4.3 % | 0.19 fC |
+| ss_hot | 11.74, 11.20 | 1.85 ps | 4.2 % | 0.15 fC |
+| ff_cold | 6.10, 5.48 | 0.98 ps | 1.7 % | 0.25 fC |
+| ss_hot sample 1 | 38.22, 35.70 | 2.52 ps | 1.5 % | 0.17 fC |
+| ss_hot sample 2 | 28.96, 31.40 | 2.45 ps | 1.2 % | 0.13 fC |
+
+The moves are the largest over the five control voltages, nulls read at 50 MHz and charges lost per up or down pulse. The deck itself misses the 2 ps bound on both samples and the charge bound at ff_cold, so no cut at reltol=1e-4 can be shown to meet them.
+
+| Run | Deck, CPU | Reference, CPU |
+|---|---|---|
+| tt | 112 s alone, 110 s beside other runs | 203 s |
+| ss_hot | 97 s alone, 105 s beside other runs | 179 s |
+| ff_cold | 131 s alone, 122 s beside other runs | 217 s |
+| ss_hot samples 1 and 2 | 243 s for both | 356 s for both |
+
+"Alone" means a load of 1 to 4 on the 8 cores, "beside other runs" 6 to 9.
+
+### Fast feedback clock
+
+The cut we tried hardest clocks the /8 toggle through a kit buffer from a source, in place of the /4 toggle and its half-rate clock, and runs every transient at reltol=3e-5 with a 1 ns step limit (200 ps in the trains). Three shapes of that clock were run, all with the buffer placed after every other device.
+
+| Clock | CPU at tt beside the deck | static_phase_error_ps move, tt, ss_hot, ff_cold | On samples 1 and 2 | Largest gain move |
+|---|---|---|---|---|
+| /4 toggle's edges, 50 % duty | 102 s and 103 s against 110 s | -0.32, +0.36, -0.06 ps | +1.59, -0.81 ps | 5.2 % (ss_hot, 0.5 V) |
+| The same edges, 500 ps wide | 20 % fewer iterations and time points | -0.46, +0.22, -0.33 ps | +1.13, -2.24 ps | 8.2 % (sample 2) |
+| ref and fb high for 1 ns | 89 s against 110 s | -0.62, +0.16, -0.15 ps | +0.81, -1.40 ps | 4.6 % (sample 1) |
+
+None comes near one minute, and each misses a bound somewhere or changes the bench. With ref high for 1 ns the PFD's precharged nodes hold for 9 ns before the next edge in place of 5 ns, and its supply current read 39.5 uA against 35.7 uA at tt, so the bench no longer drives the PFD as the loop does. The other benches that take this circuit would have kept the divider through a parameter, and the model bench's pump deck gave the same null, gain and currents to five digits at tt with it.
+
+Other things we learnt on the way:
+
+- ngspice draws mismatch values in netlist order. With the clock buffer placed among the divider, each ss_hot sample was another circuit, and its nulls moved by 14 to 20 ps. Any device added to the bench must come after the blocks.
+- With the fast clock at reltol=1e-4, a null run at 0.9 V and tt read 3.6 ps against 7.8 ps at 1e-5, and a whole run missed the reference's nulls by up to 21 ps and its gains by up to 24 %. The half clock's edges every 1.25 ns keep the steps short at 1e-4.
+- reltol=5e-5 saved no CPU against 3e-5 at tt (84 s and 86 s) and moved a charge by 0.55 fC.
+- `option reltol=...` after a `reset` holds for the next transient, but `reset` restores the netlist's value. Options changed between `stop` and `resume` take no effect, so the settling cycles cannot run at a looser tolerance than the measured one.
+- Each closed-loop transient spends about 1 s of its operating point in gmin stepping for the .ic that starts fb low, and a run has eleven of them. Without the .ic the operating point takes 0.3 s, but fb starts high and the PFD holds up asserted, which pumped 106 fC in cycle 0 and moved the null read in cycle 2 by 5 ps. With ref high as well, up and down both sat at 1.5 V and the operating point took as long as before.
+- At reltol=3e-5 a control voltage at tt took 8.1 s in the pair, 4.8 s in the null run, 2.4 s in the train and 0.5 s in the DC runs (fast clock, ref and fb high for 1 ns).
+
+### What is left
+
+With the present search each control voltage needs nine closed-loop cycles (two of settling before each of three measured cycles) and a four-cycle train. At reltol=3e-5 the figures already sit at the edge of the bounds above, and even there the fastest clock we found took 71 to 101 s a run (tt, ss_hot and ff_cold, ref and fb high for 1 ns). One minute would need about half the cycles per control voltage, which means another definition of the gain at the null or of the settling. That is a change to the rows, not to the bench.
