@@ -43,7 +43,7 @@ The first floorplan had four rows, with every non-steering device in the two swi
 
 The extraction was made with the rows fully wired; the arrays were not extracted on their own first. The middle channel carried about fifty tracks, so the pins of the switch rows ran 25 um through it. Moving the bias stacks, code switches and follower into rows of their own above and below cut nuc to 10.5 fF.
 
-nu stays about 11 fF above nd. The up legs have four fingers against two for the down legs, so nu has twice the drain strips, and the up row is 70 um long against 35 um. Most of the difference is coupling to vdd, vbp and the well under the strips. The lighter net of each pair now carries a met2 stub past its last pin (nd 58.2 um, ndc 11.4 um, gd 28.7 um, gsd 5.7 um), which brings each pair within 0.25 fF. A first attempt with plates of met1 over a grounded li plate carried 3 to 11 fF on the long met2 run out to the plate before any plate was added, and a plate's first connection left a gap between the track and its extension, so it floated and changed nothing. The stubs replaced both.
+nu stays about 11 fF above nd. The up legs have four fingers against two for the down legs, so nu has twice the drain strips, and the up row is 70 um long against 35 um. Most of the difference is coupling to vdd, vbp and the well under the strips. The lighter net of each pair now carries a met2 stub past its last pin, which brings each pair within 0.12 fF after the compaction below (nu 30.08 and nd 29.96 fF, nuc and ndc 6.88 fF, gu 18.22 and gd 18.28 fF, gsu 15.59 and gsd 15.64 fF, dmu 12.14 and dmd 12.23 fF, from `signoff extract`). A first attempt with plates of met1 over a grounded li plate carried 3 to 11 fF on the long met2 run out to the plate before any plate was added, and a plate's first connection left a gap between the track and its extension, so it floated and changed nothing. The stubs replaced both.
 
 ## Nulls of the extracted pump
 
@@ -72,4 +72,4 @@ The spread under mismatch is wider than the schematic's and the 1.3 V point is 4
 
 ## Operating point at ff_cold
 
-With the compacted rows the pump bench's first transient at ff_cold found no operating point ("singular matrix: check node xbias.dvb", then "Transient op failed"), as an earlier pump had (note "Pump series switches: failures on the way"). It depends on the netlist's order, since the layout before the compaction converged. In scratch copies of the deck at ff_cold, a pivot threshold of 1e-2 converged at 0.5 V and failed at 0.7 V, a larger gmin converged but added 0.75 nA to the idle current at tt, and source and gmin steps of 50 gave a wrong state. The default sparse solver in place of KLU converged at every point with the same nulls (-25.9, -13.8, -15.0 and -13.2 ps from 0.5 to 1.1 V).
+With the compacted rows the pump bench's first transient at ff_cold found no operating point ("singular matrix: check node xbias.dvb", then "Transient op failed"), as an earlier pump had (note "Pump series switches: failures on the way"). It depends on the netlist's order, since the layout before the compaction converged. In scratch copies of the deck at ff_cold, a pivot threshold of 1e-2 converged at 0.5 V and failed at 0.7 V, a larger gmin converged but added 0.75 nA to the idle current at tt, and source and gmin steps of 50 gave a wrong state. The default sparse solver in place of KLU converged at every point (-25.9, -13.8, -15.0, -13.2 and -7.7 ps from 0.5 to 1.3 V), but it read the idle and filter currents from the DC runs and trains as 0 or 0.95 uA instead of a few pA, which put idle_term at 312 ps at tt. The deck now sets KLU after the reset of its DC runs and trains and leaves the closed-loop runs on the sparse solver. A scratch copy of that deck at ff_cold gave the same nulls and idle currents of 8.9 pA at 0.5 V to -5.9 pA at 1.3 V, in 319 s of CPU against about 180 s for KLU alone at tt.
