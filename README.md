@@ -58,9 +58,11 @@ a measured random jitter. The pump bench reads every figure at the pump's ports 
 and prices its null at 50 MHz. The crossings of the ranges were run once outside CI with `make
 crossings` (design note "Runs at the crossings").
 
-Every figure is from schematics with junction areas and estimated wire loads. No layout has been
-drawn yet. Figures that are not met, and every part of the statement of work not built yet, are
-listed in `signoff/pending`. The lock transient at tt is in `doc/img/lock_transient.png`, the
+The figures in the table come from the CI run on main before the charge pump was drawn, so they
+are schematic figures with junction areas and estimated wire loads. The drawn pump's figures (one
+CI run of the layout branch, extracted) are not in the table yet; they stand in the design note
+"Charge pump layout" and in `signoff/pending`. Figures that are not met, and every part of the
+statement of work not built yet, are listed in `signoff/pending`. The lock transient at tt is in `doc/img/lock_transient.png`, the
 tuning curves at tt in `doc/img/vco_tuning.png` and the phase noise by source in
 `doc/img/phase_noise.png`.
 
