@@ -3,7 +3,7 @@ CORNER := tt
 PYTHON := python3
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all deps gds loop noise test pytest signoff vco pump duty divider plots crossings model-params pump-renamed clean
+.PHONY: all deps gds pex loop noise test pytest signoff vco pump duty divider plots crossings model-params pump-renamed clean
 
 all: loop
 
@@ -25,12 +25,12 @@ endef
 
 # CLOSED LOOP AT TYPICAL
 LOOP_RUN = build/signoff/pll.sim.loop/spec/loop/$(CORNER)
-loop: deps gds
+loop: deps pex
 	$(call watched,loop,$(LOOP_RUN),lock_transient.png)
 
 # PHASE NOISE BY SOURCE
 NOISE_RUN = build/signoff/pll.sim.noise/spec/noise/$(CORNER)
-noise: deps gds
+noise: deps pex
 	$(call watched,noise,$(NOISE_RUN),phase_noise.png)
 
 # LAYOUT
@@ -40,20 +40,27 @@ LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 gds:
 	$(LAYOUT_PYTHON) layout/charge_pump.py build/gds/charge_pump.gds
 
+# The netlist that every bench simulates: Magic's extraction of the GDS, with each transistor's
+# fingers merged back into one device as the schematic writes it; every wire capacitance is kept.
+pex: gds
+	signoff extract signoff/charge_pump.toml charge_pump -D pex=
+	mkdir -p build/pex
+	$(PYTHON) layout/merge_fingers.py build/extracted/charge_pump.spice build/pex/charge_pump.spice
+
 # TESTS AND SIGN-OFF
 test: deps pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds
+signoff: pex
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || status=1; \
 	done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 # BENCHES, ONE CORNER AT A TIME
-vco pump duty divider: deps gds
+vco pump duty divider: deps pex
 	$(SIM) $@ --corner $(CORNER) --samples 0
 
 # CROSSINGS OF THE RANGES, OUTSIDE CI
@@ -72,7 +79,7 @@ plots: vco gds
 # The model bench at each corner, its measured parameters copied into tests/cases. A run whose rows
 # miss still writes its parameters, so only a missing file stops the target.
 MODEL_RUN := build/signoff/pll.sim.model/spec/model
-model-params: deps gds
+model-params: deps pex
 	@for corner in tt ss_hot ff_cold; do \
 		$(SIM) model --corner $$corner; \
 		$(PYTHON) -m bench.model case $(MODEL_RUN)/$$corner/model_parameters.json tests/cases/loop_$$corner.json || exit 1; \
@@ -87,7 +94,7 @@ model-params: deps gds
 RENAMED := build/renamed
 RENAMED_CELLS := loop_filter
 RENAMED_BENCHES := pump model noise
-pump-renamed: deps gds
+pump-renamed: deps pex
 	rm -rf $(RENAMED)
 	$(PYTHON) -m bench.pump rename $(RENAMED) $(RENAMED_CELLS)
 	@for bench in $(RENAMED_BENCHES); do \

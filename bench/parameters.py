@@ -496,12 +496,18 @@ def pump_control(vctrl, vdd, period, table=False, max_step=PUMP_MAX_STEP):
 
 def table_control(step):
     """Net charge of one cycle at errors about the null, each after two cycles at the same skew.
-    The pair's last two points and the null run's point go in too. A skew moves the feedback's
-    clock, so the errors are offset from the skews by the divider's delay and are read back."""
+    The null run's point and the pair's first go in too. A skew moves the feedback's clock, so the
+    errors are offset from the skews by the divider's delay and are read back.
+
+    The pair's second point, cycle 5 after three cycles at the other skew, read 0.20, 0.19 and
+    0.28 fC above the line from the null run's point to the pair's first at tt, ss_hot and ff_cold
+    in the CI run of the drawn pump, and it lies within a few ps of the null run's point: at
+    ff_cold it was 2.6 ps from it and 0.08 fC above it, so the table rose where it must fall. It
+    is left out. Each offset run's second point carries the same history 100 ps or more from the
+    null, where that is 4 % of its charge or less."""
     lines = ["echo error_s charge_c > pump_table.txt",
              "echo $&errnull $&qnull >> pump_table.txt",
-             "echo $&errpair1 $&qpair1 >> pump_table.txt",
-             "echo $&errpair2 $&qpair2 >> pump_table.txt"]
+             "echo $&errpair1 $&qpair1 >> pump_table.txt"]
     for first, second in TABLE_OFFSETS:
         lines += [f"let skew1 = nullskew + {first:.6g}",
                   f"let skew2 = nullskew + {second:.6g}",
@@ -675,8 +681,8 @@ def measure_parameters(corner, references_hz=(F_REF,)):
     }
     return Parameters(
         corner=corner.name,
-        source=(f"bench/parameters.py measure_parameters at {corner.name}: block runs of the schematic in "
-                f"{run_folder(corner)}"),
+        source=(f"bench/parameters.py measure_parameters at {corner.name}: block runs of the schematics and "
+                f"of the charge pump's extraction in {run_folder(corner)}"),
         vdd=corner.vdd,
         vhold=vhold,
         hold_ohm=hold_ohm,

@@ -5,11 +5,12 @@ pump bench: static phase error of PFD, charge pump, bias and loop filter
 .param widthup=300p widthupb=300p lagup=0 widthdown=300p widthdownb=300p lagdown=0
 .option method=trap reltol=1e-4
 
-* Runs with the PFD and divider powered use the default sparse solver. With the drawn pump at
-* ff_cold, KLU found no operating point for them ("singular matrix" in every stepping method), and
-* with a looser pivot threshold it found a wrong one. The DC runs and trains, whose operating points
-* give the nA-level idle and filter currents, set KLU after their reset, because the sparse solver
-* read those currents as 0 or 1 uA.
+* Every run sets KLU after its reset, since a reset restores the default sparse solver. The sparse
+* solver read the nA-level idle and filter currents of the DC runs and trains as 0 or 1 uA. With
+* Magic's netlist of the drawn pump KLU once found no operating point at ff_cold for the runs with
+* the PFD and divider powered, which then took the sparse solver; on the merged extraction that
+* the benches now simulate, KLU found every operating point and runs 10 to 15 % faster (design note
+* "Charge pump layout", section Merged fingers).
 
 * SUPPLIES, ONE A BLOCK FOR THE CURRENT FIGURES
 * The PFD and divider are switched off while the bench drives the pump, because their floating
@@ -238,6 +239,7 @@ foreach mv 500 700 900 1100 1300
     alterparam sb = $&guess
     alterparam sc = $&guess
     reset
+    option klu
     tran 5p $&endestimate 0 50p
     let vsup = 0
     meas tran vsup avg v(vdd) from=0.5n to=1n
@@ -269,6 +271,7 @@ foreach mv 500 700 900 1100 1300
     alterparam sb = $&skew1
     alterparam sc = $&skew2
     reset
+    option klu
     tran 5p $&endpair 0 50p
     let vsup = 0
     meas tran vsup avg v(vdd) from=0.5n to=1n
@@ -309,6 +312,7 @@ foreach mv 500 700 900 1100 1300
   alterparam sb = $&centre
   alterparam sc = $&centre
   reset
+  option klu
   tran 5p $&endnull 0 50p
   let vsup = 0
   meas tran vsup avg v(vdd) from=0.5n to=1n

@@ -186,7 +186,9 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
        can finish in its time.
      - CI time
      - The mirror-leg fault is aimed at a 7 s block-bench row instead of the 24 runs of the pump
-       row, the loop simulates only the band that the rule keeps and stops on its printed trend,
+       row (since the pump is drawn, at LVS, which finds the slip in the drawn unit-source table in
+       seconds), the benches simulate the pump's extraction with each transistor's fingers merged
+       (about half the pump bench's CPU of Magic's netlist, design note "Charge pump layout"), the loop simulates only the band that the rule keeps and stops on its printed trend,
        the pump bench settles two cycles at its null, and the duty bench clocks each decision once
        the averager can no longer change it (its 18 samples took 39.8 CPU minutes, against about
        218 before).

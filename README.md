@@ -103,13 +103,16 @@ The tests, then `signoff run` on every configuration in `signoff/`, then the pen
     make test
 
 The charge pump's GDS is built from `layout/charge_pump.py` into `build/gds/charge_pump.gds` (never
-committed), and every target that simulates the pump builds it first:
+committed), and its extraction from that: `signoff extract` (Magic) and then
+`layout/merge_fingers.py`, which writes each transistor's fingers as one device and keeps every wire
+capacitance, into `build/pex/charge_pump.spice`. Every target that simulates the pump builds both
+first:
 
-    make gds
+    make pex
 
-`signoff run signoff/charge_pump.toml` checks it (DRC with the kit's KLayout deck and Magic's full
-rules, LVS by Magic and netgen) and runs the pump bench on its extraction. `signoff/pll.toml`
-simulates the same extraction in every bench that holds the pump. The picture in
+`signoff run signoff/charge_pump.toml` checks the GDS (DRC with the kit's KLayout deck and Magic's
+full rules, LVS by Magic and netgen), matches the merged netlist to the schematic and runs the pump
+bench on it. `signoff/pll.toml` simulates the same netlist in every bench that holds the pump. The picture in
 `doc/img/charge_pump_layout.png` is drawn from the built GDS by `layout/plot.py`.
 
 One bench at one corner while designing: `make vco CORNER=ss_hot` (also `pump`, `duty`, `divider`,
@@ -124,7 +127,7 @@ loop parameters that it measured into `tests/cases` for the logic bench.
 | `bench/` | the specification's benches (`vco.sp`, `pump.sp`, `duty.sp`), the scripts that run and read them (the loop bench is `bench/loop.py`), block benches in `bench/blocks/`, behavioural stand-ins for debugging the loop in `bench/behavioural/`, and the crossing corners in `bench/crossings.toml` |
 | `model/` | the sampled z-domain loop model (`model/loop.py`) |
 | `rtl/` | the control logic in SystemVerilog, top `pll_ctrl` |
-| `layout/` | the script that draws the charge pump (`charge_pump.py`) and the one that pictures a GDS (`plot.py`) |
+| `layout/` | the script that draws the charge pump (`charge_pump.py`), the one that merges its extracted fingers (`merge_fingers.py`) and the one that pictures a GDS (`plot.py`) |
 | `signoff/` | `pll.toml` and `charge_pump.toml`, their locked limits (`*.limits.toml`), and `pending` |
 | `tests/` | pytest tests of the measurement and model code, the cocotb bench of the logic in `tests/logic/`, and fault patches in `tests/faults/` |
 | `doc/` | the design review, design notes and plots |

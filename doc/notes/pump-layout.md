@@ -72,4 +72,24 @@ The spread under mismatch is wider than the schematic's and the 1.3 V point is 4
 
 ## Operating point at ff_cold
 
-With the compacted rows the pump bench's first transient at ff_cold found no operating point ("singular matrix: check node xbias.dvb", then "Transient op failed"), as an earlier pump had (note "Pump series switches: failures on the way"). It depends on the netlist's order, since the layout before the compaction converged. In scratch copies of the deck at ff_cold, a pivot threshold of 1e-2 converged at 0.5 V and failed at 0.7 V, a larger gmin converged but added 0.75 nA to the idle current at tt, and source and gmin steps of 50 gave a wrong state. The default sparse solver in place of KLU converged at every point (-25.9, -13.8, -15.0, -13.2 and -7.7 ps from 0.5 to 1.3 V), but it read the idle and filter currents from the DC runs and trains as 0 or 0.95 uA instead of a few pA, which put idle_term at 312 ps at tt. The deck now sets KLU after the reset of its DC runs and trains and leaves the closed-loop runs on the sparse solver. A scratch copy of that deck at ff_cold gave the same nulls and idle currents of 8.9 pA at 0.5 V to -5.9 pA at 1.3 V, in 319 s of CPU against about 180 s for KLU alone at tt.
+With the compacted rows the pump bench's first transient at ff_cold found no operating point ("singular matrix: check node xbias.dvb", then "Transient op failed"), as an earlier pump had (note "Pump series switches: failures on the way"). It depends on the netlist's order, since the layout before the compaction converged. In scratch copies of the deck at ff_cold, a pivot threshold of 1e-2 converged at 0.5 V and failed at 0.7 V, a larger gmin converged but added 0.75 nA to the idle current at tt, and source and gmin steps of 50 gave a wrong state. The default sparse solver in place of KLU converged at every point (-25.9, -13.8, -15.0, -13.2 and -7.7 ps from 0.5 to 1.3 V), but it read the idle and filter currents from the DC runs and trains as 0 or 0.95 uA instead of a few pA, which put idle_term at 312 ps at tt. The deck then set KLU after the reset of its DC runs and trains and left the closed-loop runs on the sparse solver. A scratch copy of that deck at ff_cold gave the same nulls and idle currents of 8.9 pA at 0.5 V to -5.9 pA at 1.3 V, in 319 s of CPU against about 180 s for KLU alone at tt. On the merged netlist of the next section KLU found every operating point (three corners nominal, and 24 samples in `signoff run signoff/charge_pump.toml --only spec`), so every run of the deck now sets it.
+
+## Merged fingers
+
+Magic writes each finger of a drawn transistor as a device of its own, 260 fingers for the pump's 97 transistors, and the pump bench took about 4 minutes a run on that netlist: 98.5 and 100.3 CPU minutes for the 24 runs in each of signoff/pll.toml and signoff/charge_pump.toml in the CI run of the layout branch (run folders' times), against caps of 22 and 30. `layout/merge_fingers.py` writes each group of fingers that share model, length, finger width, gate, bulk and diffusion nets as one transistor with nf fingers, the widths, junction areas and perimeters summed, and keeps all 993 wire capacitances (2043 fF). `make pex` runs `signoff extract` and the merge into build/pex/charge_pump.spice, which both configurations name as the pump's extracted netlist; signoff's pex check matches it to the schematic (112 devices, 11 ports) and reads its 2043 fF.
+
+One nominal run of the pump bench (`signoff sim signoff/charge_pump.toml pump --samples 0 -j 1` on scratch copies of the configuration, four to six such runs at once on the 8 cores), CPU seconds:
+
+| Corner | Magic's netlist | Merged | Merged, KLU in every run | Magic's netlist, KLU in every run |
+|---|---|---|---|---|
+| tt | 249 | 173 | 146 | |
+| ss_hot | | 141 | 128 | |
+| ff_cold | 306 | 194 | 171 | 238 |
+
+Grounding every coupling under 0.2 fF as well (454 capacitors left) saved another 8 % at tt; it was not kept, since the steering nodes' couplings to the switch gates are what sets the null. The nominal figures move with the netlist by about as much as the deck's tolerance: static_phase_error 7.7 and 9.8 ps at tt and 19.2 and 16.9 ps at ff_cold (Magic's and merged), and the null at 1.3 V and ff_cold moved from -14.2 to -1.2 ps on Magic's netlist when only the solver changed. The 24 samples took 52.7 CPU minutes on the merged netlist with KLU (`signoff run signoff/charge_pump.toml --only spec -j 7`).
+
+ngspice draws mismatch in netlist order, so the merged netlist gives another set of samples from the same spread: static_phase_error 6.7 to 80.4 ps over the 24 against 9.2 to 71.0 ps on Magic's netlist, and pump_gain_at_null down to 0.824 at ss_hot sample 8 against 0.891. The samples whose gain falls under 0.85 (ss_hot samples 2, 5 and 8 at 0.853, 0.853 and 0.824) are those with the largest nulls (70.3, 59.7 and 80.4 ps), where the up and down pulses differ most in width, so that row waits for the same fix as static_phase_error.
+
+## Charge table of the loop at ff_cold
+
+In the same CI run the loop bench stopped at ff_cold before its closed loop: the pump table from which the model takes its charge per cycle rose where it must fall, -0.306 fC at -11.03 ps (the null run) and -0.227 fC at -8.46 ps (the second point of the gain pair). The pair's second point is cycle 5, after three cycles at the other skew, and it read 0.20, 0.19 and 0.28 fC above the line through the null run's point and the pair's first at tt, ss_hot and ff_cold, while it lies within a few ps of the null run's point. At tt and ss_hot the order held by chance: at tt the two points were 0.22 ps apart and 0.22 fC apart. The table now leaves that point out; the null run's settled point stands near the null.
