@@ -18,53 +18,58 @@ clk_out -> two-section RC averager -> clocked comparator against vdd/2 -> duty_h
 
 ## Results
 
-| Row (limit) | tt | ss_hot | ff_cold | Source |
-|---|---|---|---|---|
-| range_bottom, lowest band at 1.3 V (at most 400 MHz) | 34.4 MHz | 25.1 MHz | 69.6 MHz | schematic |
-| range_top, highest band at 0.5 V (at least 800 MHz) | 2026 MHz | 1453 MHz | 2904 MHz | schematic |
-| band_overlap (at least 10 %) | 85.5 % | 84.8 % | 84.7 % | schematic |
-| band_reach, weakest band from the hold preset to 0.5 V (at least 1.143) | 1.51 | 1.38 | 1.64 | schematic |
-| supply_pushing, 100 mV step in lock (at most 2 %) | 1.58 % | 1.44 % | 1.42 % | schematic |
-| lock_typical and lock_corners, peak error over the last ten reference cycles (at most 50 ps) | 2.4 ps | 2.8 ps | 6.1 ps | schematic |
-| drift over the last ten of 160 reference cycles after the step | 0.98 ps | 1.17 ps | 0.35 ps | schematic |
-| power at 800 MHz in lock (at most 20 mW at tt) | 5.94 mW | | | schematic |
-| model_agreement (at most 20 %) | 3.9 % | 4.6 % | 6.0 % | model against schematic |
-| bandwidth_low, lowest closed-loop bandwidth, 50 to 100 MHz (at least 0.5 MHz) | 1.64 MHz | 1.32 MHz | 1.91 MHz | model |
-| bandwidth_high, highest bandwidth over the reference (at most 0.05) | 0.036 | 0.037 | 0.041 | model |
-| phase_margin (at least 55 degrees) | 68.4 | 68.7 | 66.2 | model |
-| lock_time from reset release at 50 MHz (at most 20 us) | 18.95 us | 19.01 us | 17.59 us | model with pll_ctrl in Icarus |
-| jitter, 10 kHz to 50 MHz at 800 MHz (at most 10 ps) | 11.3 ps | 16.2 ps | 8.6 ps | model estimate from schematic noise runs, not met |
-| ref_spur (stretch, at least 35 dB) | 82.8 dB | 86.8 dB | 114.3 dB | model |
-| static_phase_error, worst of 8 samples (at most 40 ps) | 34.5 ps | 38.2 ps | 24.9 ps | schematic |
-| pump_gain_at_null, lowest of 8 samples (at least 0.85) | 0.964 | 0.925 | 0.914 | schematic |
-| steering_term, 8 samples (at most 12 ps) | 32.1 to 69.2 ps | 21.0 to 70.9 ps | 26.2 to 53.7 ps | schematic, not met |
-| steering_charge, 8 samples (at most 0.5 fC) | 1.90 to 4.36 fC | 0.94 to 3.36 fC | 2.02 to 4.17 fC | schematic, not met |
-| idle_term, 8 samples (at most 3 ps) | 0.001 ps | 0.040 ps | 0.001 ps | schematic |
-| pump_idle_current, output 0.5 to 1.3 V (at most 4.3 nA; 0.94 nA fast and hot) | 0.002 nA | 0.089 nA | 0.002 nA | schematic |
-| pump_current_match at 0.5, 0.9 and 1.3 V (at most 3 %) | 0.63 % | 0.75 % | 0.63 % | schematic |
-| filter_current (at most 0.5 nA; 0.31 nA fast and hot) | | 0.15 nA | | schematic |
-| duty_cycle after trim, 6 samples a corner (50 +/- 1.5 %) | 49.58 to 50.06 % | 49.42 to 50.04 % | 49.72 to 50.04 % | schematic |
-| tap_error, 6 samples a corner (at most 20 ps) | 15.3 to 48.7 ps | 25.9 to 92.1 ps | 12.2 to 35.9 ps | schematic, not met |
-| pump_down_current_cold, divider_range, divider_fast_hot, hold_settling, hold_settling_cold | met | met | met | schematic |
-| logic_bench and logic_reset (failures, unknown outputs) | 0, 0 | | | pll_ctrl in Icarus against the model's measured parameters |
+| Row (limit) | tt | ss_hot | ff_cold | Source | Schematic pump, tt, ss_hot, ff_cold |
+|---|---|---|---|---|---|
+| range_bottom, lowest band at 1.3 V (at most 400 MHz) | 34.4 MHz | 25.1 MHz | 69.6 MHz | schematic | same |
+| range_top, highest band at 0.5 V (at least 800 MHz) | 2026 MHz | 1453 MHz | 2904 MHz | schematic | same |
+| band_overlap (at least 10 %) | 85.5 % | 84.8 % | 84.7 % | schematic | same |
+| band_reach, weakest band from the hold preset to 0.5 V (at least 1.143) | 1.51 | 1.38 | 1.64 | schematic | same |
+| supply_pushing, 100 mV step in lock (at most 2 %) | 1.58 % | 1.44 % | 1.43 % | pump extracted | 1.58, 1.44, 1.42 % |
+| lock_typical and lock_corners, peak error over the last ten reference cycles (at most 50 ps) | 2.4 ps | 2.5 ps | 11.4 ps | pump extracted | 2.4, 2.8, 6.1 ps |
+| drift over the last ten of 160 reference cycles after the step | 0.83 ps | 1.01 ps | 0.43 ps | pump extracted | 0.98, 1.17, 0.35 ps |
+| power at 800 MHz in lock (at most 20 mW at tt) | 5.98 mW |  |  | pump extracted | 5.94 mW |
+| model_agreement (at most 20 %) | 3.4 % | 4.3 % | 4.4 % | model against transistors, pump extracted | 3.9, 4.6, 6.0 % |
+| bandwidth_low, lowest closed-loop bandwidth, 50 to 100 MHz (at least 0.5 MHz) | 1.74 MHz | 1.20 MHz | 2.06 MHz | model, pump extracted | 1.64, 1.32, 1.91 MHz |
+| bandwidth_high, highest bandwidth over the reference (at most 0.05) | 0.038 | 0.033 | 0.044 | model, pump extracted | 0.036, 0.037, 0.041 |
+| phase_margin (at least 55 degrees) | 68.9 | 67.9 | 67.0 | model, pump extracted | 68.4, 68.7, 66.2 |
+| lock_time from reset release at 50 MHz (at most 20 us) | 18.95 us | 19.01 us | 17.59 us | model with pll_ctrl in Icarus | same |
+| jitter, 10 kHz to 50 MHz at 800 MHz (at most 10 ps) | 10.9 ps | 17.2 ps | 8.1 ps | model estimate from noise runs, pump extracted; not met | 11.3, 16.2, 8.6 ps |
+| ref_spur (stretch, at least 35 dB) | 92.5 dB | 105.3 dB | 71.8 dB | model, pump extracted | 82.8, 86.8, 114.3 dB |
+| static_phase_error, 8 samples (at most 40 ps) | 7.0 to 62.3 ps | 32.5 to 83.1 ps | 14.6 to 40.1 ps | pump extracted; not met | worst 34.5, 38.2, 24.9 ps |
+| pump_gain_at_null, lowest of 8 samples (at least 0.85) | 0.886 | 0.852 | 0.744 | pump extracted; not met at ff_cold | 0.964, 0.925, 0.914 |
+| steering_term, 8 samples (at most 12 ps) | 9.1 to 119.6 ps | 34.0 to 135.7 ps | 13.4 to 99.2 ps | pump extracted; not met | 32.1 to 69.2, 21.0 to 70.9, 26.2 to 53.7 ps |
+| steering_charge, 8 samples (at most 0.5 fC) | 0.50 to 6.47 fC | 1.74 to 5.57 fC | 0.97 to 5.92 fC | pump extracted; not met | 1.90 to 4.36, 0.94 to 3.36, 2.02 to 4.17 fC |
+| idle_term, 8 samples (at most 3 ps) | 0.001 ps | 0.023 ps | 0.001 ps | pump extracted | 0.001, 0.040, 0.001 ps |
+| pump_idle_current, output 0.5 to 1.3 V, and fast and hot (at most 4.3 nA) | 0.003 nA | 0.046 nA | 0.002 nA; 0.79 nA fast and hot | pump extracted | 0.002, 0.089, 0.002 nA; 0.94 nA fast and hot |
+| pump_current_match at 0.5, 0.9 and 1.3 V (at most 3 %) | 0.60 % | 1.05 % | 0.47 % | pump extracted | 0.63, 0.75, 0.63 % |
+| filter_current (at most 0.5 nA; 0.31 nA fast and hot) |  | 0.15 nA |  | schematic | same |
+| duty_cycle after trim, 6 samples a corner (50 +/- 1.5 %) | 49.58 to 50.06 % | 49.42 to 50.04 % | 49.72 to 50.04 % | schematic | same |
+| tap_error, 6 samples a corner (at most 20 ps) | 15.3 to 48.7 ps | 25.9 to 92.1 ps | 12.2 to 35.9 ps | schematic; not met | same |
+| pump_down_current_cold, divider_range, divider_fast_hot, hold_settling, hold_settling_cold | met | met | met | pump extracted where it takes part | met |
+| logic_bench and logic_reset (failures, unknown outputs) | 0, 0 |  |  | pll_ctrl in Icarus against the model's measured parameters | 0, 0 |
 
-Every figure above comes from one CI run of `.ci/run` on a clean clone (`signoff run
-signoff/pll.toml`), which took 40 min 53 s of wall time and 194.4 CPU minutes on 8 cores. The
-lock rows run the whole transistor loop from the pump's null, step the reference 500 ps early at
+Every figure in the first four columns comes from one CI run of `.ci/run` on a clean clone of the
+commit that drew the pump into every bench (`signoff run` on `signoff/pll.toml` and
+`signoff/charge_pump.toml`), which took 35 min 0 s of wall time and 210.5 CPU minutes on 8 cores.
+"Pump extracted" means the charge pump in the bench is its drawn layout's extraction (Magic, fingers
+merged by `layout/merge_fingers.py`, 2043 fF of wiring) and every other cell its schematic; signoff
+labels such figures "on the schematic", since the cells around the pump are not drawn. The last
+column gives the figures of the CI run before the pump was drawn (40 min 53 s, 194.4 CPU minutes),
+with the pump's schematic, its junction areas and estimated wire loads; "same" marks a row that the
+pump does not reach. signoff/charge_pump.toml reads static_phase_error on its own mismatch draws:
+6.7 to 80.4 ps over 24 samples, 8 over 40 ps.
+
+The lock rows run the whole transistor loop from the pump's null, step the reference 500 ps early at
 reference edge 8 once the ring has settled, and run 160 reference cycles. The model takes its
-parameters from block runs of the schematic at the same corner, its pump figures from the pump
-bench's circuit, and the jitter is an estimate from simulated sensitivities and `.noise` runs, not
-a measured random jitter. The pump bench reads every figure at the pump's ports and named nets,
-and prices its null at 50 MHz. The crossings of the ranges were run once outside CI with `make
-crossings` (design note "Runs at the crossings").
-
-The figures in the table come from the CI run on main before the charge pump was drawn, so they
-are schematic figures with junction areas and estimated wire loads. The drawn pump's figures (one
-CI run of the layout branch, extracted) are not in the table yet; they stand in the design note
-"Charge pump layout" and in `signoff/pending`. Figures that are not met, and every part of the
-statement of work not built yet, are listed in `signoff/pending`. The lock transient at tt is in `doc/img/lock_transient.png`, the
-tuning curves at tt in `doc/img/vco_tuning.png` and the phase noise by source in
-`doc/img/phase_noise.png`.
+parameters from block runs at the same corner, its pump figures from the pump bench's circuit, and
+the jitter is an estimate from simulated sensitivities and `.noise` runs, not a measured random
+jitter. The pump bench reads every figure at the pump's ports and named nets, and prices its null at
+50 MHz. The crossings of the ranges were run once outside CI with `make crossings` (design note
+"Runs at the crossings"), on the schematics. Figures that are not met, and every part of the
+statement of work not built yet, are listed in `signoff/pending`. The lock transient at tt is in
+`doc/img/lock_transient.png`, the tuning curves at tt in `doc/img/vco_tuning.png`, the phase noise
+by source in `doc/img/phase_noise.png` (from a run with the schematic pump) and the pump's layout in
+`doc/img/charge_pump_layout.png`.
 
 ## Tools
 

@@ -131,3 +131,26 @@ model bench. That row needs one ngspice run at tt, which took 5.5 to 5.9 s of us
 folder `fault-tt`. Before, the fault took about 18 CPU minutes. Each run of the loop_filter bench
 itself now takes 0.5 to 1 s more (5.7 to 6.0 s at tt against 5.0 to 5.2 s). No CI run has been
 made with this change.
+
+## The drawn pump in every bench
+
+The first CI run with the drawn pump (Magic's netlist, 260 fingers) took 336 CPU minutes and
+56 min 47 s, the pump bench about 100 CPU minutes in each configuration. With the fingers merged
+into 97 transistors and KLU in every run of the pump deck (design note "Charge pump layout",
+section Merged fingers), the run that landed took 210.5 CPU minutes and 35 min 0 s, SIGNOFF OPEN
+in both configurations. CPU minutes by bench, from the run folders' first and last file times:
+
+| Bench | Runs | CPU minutes | Cap |
+|---|---|---|---|
+| pump, signoff/pll.toml | 24 | 51.9 | 22 |
+| pump, signoff/charge_pump.toml | 24 | 53.4 | 30 |
+| loop | 3 | 40.2 | 50 |
+| duty | 18 | 37.9 | 36 |
+| model | 3 | 16.2 | 22 with noise |
+| vco | 3 | 4.6 | 6 |
+| supply, divider, charge_pump, loop_filter, logic | 18 | 5.5 | |
+
+The fault stages took 30 s (signoff/pll.toml) and 2 s (signoff/charge_pump.toml, two layout
+faults caught by LVS). The total is still over 200 CPU minutes, so a 2-core machine would need
+about 105 minutes of wall time, inside the 120 but over the plan; the pump bench is the cause,
+listed under ci_cpu_caps in the pending list.
