@@ -31,15 +31,39 @@ def at_vctrl(p, vctrl):
 
 
 # LOCK TIME
+# pll_ctrl in Icarus against the model, at 20 evenly spaced references and on both sides of every
+# band boundary, because the band search and the pull-in differ most there.
 
-def lock_time_us(path):
-    """Lock time of pll_ctrl in Icarus against the model with these parameters."""
-    result = subprocess.run([sys.executable, "-m", "tests.logic.lock_time", str(path)], cwd=ROOT,
+LOCK_TIME_STEPS = 20
+BOUNDARY_STEP_HZ = 10e3
+
+
+def lock_time_references(p):
+    even = np.linspace(REFERENCES_HZ[0], REFERENCES_HZ[-1], LOCK_TIME_STEPS + 1)
+    fine = np.arange(REFERENCES_HZ[0], REFERENCES_HZ[-1] + 1, BOUNDARY_STEP_HZ)
+    bands = [lock_point(p, f_ref)[0] for f_ref in fine]
+    sides = [f_ref for i in range(1, len(fine)) if bands[i] != bands[i - 1] for f_ref in fine[i - 1:i + 1]]
+    return sorted({round(float(f_ref), -3) for f_ref in [*even, *sides]})
+
+
+def lock_times_us(path, references_hz):
+    """Lock time at each reference, None where the loop does not lock."""
+    arguments = [f"{f_ref / 1e6:.6g}" for f_ref in references_hz]
+    result = subprocess.run([sys.executable, "-m", "tests.logic.lock_time", str(path), *arguments], cwd=ROOT,
                             capture_output=True, text=True)
-    found = re.findall(r"(?m)^lock_time_us = (\S+)$", result.stdout)
-    if result.returncode != 0 or len(found) != 1:
+    lines = re.findall(r"(?m)^(lock_time_us|no_lock) = (.+)$", result.stdout)
+    if len(lines) != len(references_hz) or result.returncode not in (0, 1):
         raise SimulationError(f"lock time run failed: {result.stderr.strip() or result.stdout.strip()}")
-    return float(found[0])
+    for name, value in lines:
+        if name == "no_lock":
+            print(f"model: {value}", file=sys.stderr)
+    return [float(value) if name == "lock_time_us" else None for name, value in lines]
+
+
+def write_lock_times(path, references_hz, times_us):
+    lines = ["f_ref_hz,lock_time_us"] + [f"{f_ref:.6g},{'' if t is None else f'{t:.3f}'}"
+                                         for f_ref, t in zip(references_hz, times_us)]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 # EVERY REFERENCE
@@ -94,8 +118,17 @@ def main():
     if vctrl is not None:
         measure.figure("ref_spur_rejection_db", ref_spur_rejection_db(p, F_REF, band, vctrl, ICP_CODE))
 
-    corner.progress("lock time against pll_ctrl")
-    measure.figure("lock_time_us", lock_time_us(parameters))
+    references = lock_time_references(p)
+    corner.progress(f"lock time against pll_ctrl at {len(references)} references")
+    times = lock_times_us(parameters, references)
+    write_lock_times(corner.folder / "lock_times.csv", references, times)
+    unlocked = [f_ref for f_ref, t in zip(references, times) if t is None]
+    if times[0] is not None:
+        measure.figure("lock_time_us", times[0])
+    if not unlocked:
+        worst = max(range(len(times)), key=lambda i: times[i])
+        measure.figure("lock_time_worst_us", times[worst])
+        measure.figure("lock_time_worst_ref_mhz", references[worst] / 1e6)
 
     # JITTER
     # The specification's jitter row reads this bench, so the noise runs of the noise bench are
@@ -112,6 +145,9 @@ def main():
         measure.figure(f"{name}_cpu_s", seconds)
     measure.figure("total_cpu_min", cpu_seconds() / 60)
 
+    if unlocked:
+        raise SimulationError(f"pll_ctrl did not lock at {len(unlocked)} references: "
+                              + ", ".join(f"{f_ref / 1e6:g} MHz" for f_ref in unlocked))
     if unreachable:
         for f_ref, band in unreachable:
             print(f"model: no band reaches {8 * f_ref / 1e6:.0f} MHz for a {f_ref / 1e6:.0f} MHz reference "

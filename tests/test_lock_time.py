@@ -19,18 +19,18 @@ def lock_time(*arguments):
 # REFERENCE ARGUMENT
 
 def test_reference_in_mhz():
-    assert reference_hz(["62"]) == pytest.approx(62e6)
-    assert reference_hz(["58.5"]) == pytest.approx(58.5e6)
+    assert reference_hz("62") == pytest.approx(62e6)
+    assert reference_hz("58.5") == pytest.approx(58.5e6)
 
 
 def test_reference_defaults_to_50_mhz():
-    assert reference_hz([]) == REFERENCE_HZ == 50e6
+    assert REFERENCE_HZ == 50e6
 
 
 @pytest.mark.parametrize("text", ["6O", "", "-60", "0", "nan", "inf"])
 def test_garbled_reference_fails(text):
     with pytest.raises(ValueError):
-        reference_hz([text])
+        reference_hz(text)
 
 
 def test_garbled_reference_stops_the_command():
@@ -50,6 +50,13 @@ def test_missing_parameters_stop_the_command(tmp_path):
 def test_lock_time_is_counted_in_periods_of_the_named_reference():
     result = lock_time(CASE, 100)
     assert result.returncode == 0, result.stderr
-    cycles = int(re.search(r"band \d, (\d+) reference cycles", result.stderr).group(1))
+    cycles = int(re.search(r"band \d, (\d+) reference cycles at 100 MHz", result.stderr).group(1))
     microseconds = float(re.search(r"(?m)^lock_time_us = (\S+)$", result.stdout).group(1))
     assert microseconds == pytest.approx((cycles - 0.5) * 0.01, abs=1e-3)
+
+
+def test_each_reference_named_gets_its_own_line_in_order():
+    result = lock_time(CASE, 100, 50)
+    assert result.returncode == 0, result.stderr
+    times = [float(value) for value in re.findall(r"(?m)^lock_time_us = (\S+)$", result.stdout)]
+    assert len(times) == 2 and times[0] < times[1]

@@ -31,25 +31,25 @@ async def lock_time(dut):
         results.write(json.dumps(result) + "\n")
 
 
-def reference_hz(arguments):
-    """The reference of the run in Hz, from an optional argument in MHz."""
-    if not arguments:
-        return REFERENCE_HZ
+def reference_hz(argument):
+    """A reference in Hz from an argument in MHz."""
     try:
-        value = float(arguments[0]) * 1e6
+        value = float(argument) * 1e6
     except ValueError:
-        raise ValueError(f"reference {arguments[0]!r} is not a number of MHz") from None
+        raise ValueError(f"reference {argument!r} is not a number of MHz") from None
     if not (math.isfinite(value) and value > 0):
-        raise ValueError(f"reference {arguments[0]!r} MHz is not a positive frequency")
+        raise ValueError(f"reference {argument!r} MHz is not a positive frequency")
     return value
 
 
 def main():
-    if len(sys.argv) not in (2, 3):
-        print("usage: python3 -m tests.logic.lock_time PARAMETERS_JSON [REFERENCE_MHZ]", file=sys.stderr)
+    """Lock time at each reference named, 50 MHz unless one is. One line a reference:
+    `lock_time_us = T` where it locks, `no_lock = REASON` where it does not."""
+    if len(sys.argv) < 2:
+        print("usage: python3 -m tests.logic.lock_time PARAMETERS_JSON [REFERENCE_MHZ ...]", file=sys.stderr)
         return 2
     try:
-        reference = reference_hz(sys.argv[2:])
+        references = [reference_hz(argument) for argument in sys.argv[2:]] or [REFERENCE_HZ]
         parameters = Path(sys.argv[1]).resolve()
         Parameters.load(parameters)
     except (ValueError, OSError) as error:
@@ -59,25 +59,29 @@ def main():
     # Runs of several corners may go side by side, so each has its own folder.
     base = simulate.work_folder("logic-lock-time")
     folder = Path(tempfile.mkdtemp(prefix="run-", dir=base))
+    missed = 0
     try:
         runner = simulate.build(folder)
-        lines = simulate.run(runner, folder, "lock_time", {"LOGIC_PARAMETERS": str(parameters),
-                                                            "LOGIC_REFERENCE_HZ": repr(reference)})
+        for reference in references:
+            lines = simulate.run(runner, folder, "lock_time", {"LOGIC_PARAMETERS": str(parameters),
+                                                                "LOGIC_REFERENCE_HZ": repr(reference)})
+            if len(lines) != 1:
+                raise simulate.SimulationError(f"the run at {reference / 1e6:g} MHz wrote {len(lines)} results, "
+                                               "expected one")
+            result = lines[0]
+            if result["lock"]:
+                print(f"lock time: band {result['band']}, {result['cycles']} reference cycles at "
+                      f"{reference / 1e6:g} MHz", file=sys.stderr)
+                print(f"lock_time_us = {result['lock_time_us']:.3f}")
+            else:
+                missed += 1
+                reason = "cal_fail set" if result["cal_fail"] else f"no lock in {result['cycles']} cycles"
+                print(f"no_lock = {reason} at {reference / 1e6:g} MHz (band {result['band']})")
     except simulate.SimulationError as error:
         print(f"lock time: {error}", file=sys.stderr)
         return 1
-    if len(lines) != 1:
-        print(f"lock time: the run wrote {len(lines)} results, expected one", file=sys.stderr)
-        return 1
-    result = lines[0]
-    if not result["lock"]:
-        reason = "cal_fail set" if result["cal_fail"] else f"no lock in {result['cycles']} cycles"
-        print(f"lock time: {reason} at {reference / 1e6:g} MHz (band {result['band']})", file=sys.stderr)
-        return 1
-    print(f"lock time: band {result['band']}, {result['cycles']} reference cycles", file=sys.stderr)
-    print(f"lock_time_us = {result['lock_time_us']:.3f}")
     shutil.rmtree(folder)
-    return 0
+    return 1 if missed else 0
 
 
 if __name__ == "__main__":
