@@ -363,6 +363,7 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
        reference.
      - lock within 20 us
      - The loop filter was chosen with the model on the measured parameters for a lock time within 18
-       us at ss_hot from 58 to 62 MHz, and make model-params refreshes the case files. The lock-time
-       sweep row is not built yet.
-     - Row lock_time (model bench); the sweep over references is not built yet.
+       us at ss_hot from 58 to 62 MHz, and make model-params refreshes the case files. The model
+       bench runs pll_ctrl in Icarus at 21 references from 50 to 100 MHz and on both sides of every
+       band boundary, from the parameters that the same run has just measured.
+     - Rows lock_time and lock_time_references (model bench) at every corner.
