@@ -12,7 +12,10 @@ module band_search #(
     input  logic             clk,
     input  logic             rst_n,
     input  logic             start,
+    input  logic             abort,        // the sequencer has left the state that started the search
+    output logic             busy,
     output logic             count_start,
+    output logic             count_abort,
     input  logic             count_ready,
     input  logic             count_done,
     input  logic [WIDTH-1:0] count,
@@ -53,7 +56,9 @@ module band_search #(
 
     assign fast_now    = fast_valid ? fast_count : count;
     assign slower_kept = keep_slower(fast_now, slow_count, slow_valid);
-    assign count_start = (state == SETTLE_WAIT) && (timer == 3'(SETTLE - 1)) && count_ready;
+    assign busy        = (state != IDLE);
+    assign count_start = (state == SETTLE_WAIT) && (timer == 3'(SETTLE - 1)) && count_ready && !abort;
+    assign count_abort = (state == MEASURE) && abort;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -70,6 +75,10 @@ module band_search #(
             fail        <= 1'b0;
             other       <= '0;
             other_valid <= 1'b0;
+        end else if (abort) begin
+            // Results are left as they are, and the next start clears them.
+            state <= IDLE;
+            done  <= 1'b0;
         end else begin
             done <= 1'b0;
             case (state)

@@ -13,6 +13,7 @@ module lock_detect #(
     input  logic             run,
     input  logic             quad_sampled,   // fb_quad taken at the rising reference edge
     output logic             count_start,
+    output logic             count_abort,
     input  logic             count_ready,
     input  logic             count_done,
     input  logic [WIDTH-1:0] count,
@@ -24,14 +25,15 @@ module lock_detect #(
     logic       phase_miss;
     logic [2:0] passed;
     logic [1:0] missed;
+    logic       count_ok;
     logic       window_ok;
 
     // fb_quad is high at a rising reference edge only when the feedback edge is more than a
     // quarter of its period away from the reference edge.
-    assign window_ok   = !phase_miss
-                         && count >= WIDTH'(TARGET - TOLERANCE)
-                         && count <= WIDTH'(TARGET + TOLERANCE);
-    assign count_start = run && !waiting && count_ready;
+    assign count_ok    = count >= WIDTH'(TARGET - TOLERANCE) && count <= WIDTH'(TARGET + TOLERANCE);
+    assign window_ok   = !phase_miss && count_ok;
+    assign count_start = run && !waiting && count_ready && (lock || !quad_sampled);
+    assign count_abort = waiting && (!run || (!lock && quad_sampled));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -49,7 +51,29 @@ module lock_detect #(
                 passed     <= '0;
                 missed     <= '0;
                 lock       <= 1'b0;
+            end else if (!lock) begin
+                // ACQUISITION
+                // A phase miss aborts the open window and restarts the run of windows, so lock
+                // asserts LOCK_WINDOWS clean windows after the last miss.
+                if (count_start)
+                    waiting <= 1'b1;
+
+                phase_miss <= 1'b0;
+                missed     <= '0;
+                if (quad_sampled) begin
+                    waiting <= 1'b0;
+                    passed  <= '0;
+                end else if (waiting && count_done) begin
+                    waiting <= 1'b0;
+                    if (!count_ok)
+                        passed <= '0;
+                    else if (passed == 3'(LOCK_WINDOWS - 1))
+                        lock <= 1'b1;
+                    else
+                        passed <= passed + 1'b1;
+                end
             end else begin
+                // TRACKING
                 if (count_start)
                     waiting <= 1'b1;
 
@@ -59,15 +83,10 @@ module lock_detect #(
                     phase_miss <= quad_sampled;
                     if (window_ok) begin
                         missed <= '0;
-                        if (passed != 3'(LOCK_WINDOWS))
-                            passed <= passed + 1'b1;
-                        if (passed == 3'(LOCK_WINDOWS - 1))
-                            lock <= 1'b1;
                     end else begin
-                        passed <= '0;
                         if (missed != 2'(LOSS_WINDOWS))
                             missed <= missed + 1'b1;
-                        if (lock && missed == 2'(LOSS_WINDOWS - 1)) begin
+                        if (missed == 2'(LOSS_WINDOWS - 1)) begin
                             lock <= 1'b0;
                             lost <= 1'b1;
                         end

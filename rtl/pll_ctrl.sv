@@ -37,16 +37,16 @@ module pll_ctrl (
     logic [5:0]       duty_override;
     logic             lost_lock;
 
-    logic             search_start, search_done, search_fail, search_other_valid;
+    logic             search_start, search_abort, search_busy, search_done, search_fail, search_other_valid;
     logic [2:0]       search_band, search_other;
     logic             lock_run, lock_seen, lost_seen;
     logic             duty_start, duty_abort, duty_busy, duty_done, duty_fail;
     logic [5:0]       duty_code;
-    logic             seq_pd, seq_hold, seq_lock, cal_fail;
+    logic             seq_pd, seq_hold, seq_lock, cal_fail, lock_timeout;
     logic [2:0]       seq_band;
 
-    logic             window_start, window_enable, window_ready, window_done;
-    logic             search_count_start, lock_count_start;
+    logic             window_start, window_abort, window_enable, window_ready, window_done;
+    logic             search_count_start, search_count_abort, lock_count_start, lock_count_abort;
     logic [WIDTH-1:0] window_count;
     logic [WIDTH-1:0] fb_count;
     logic             fb_busy;
@@ -88,6 +88,7 @@ module pll_ctrl (
         .clk     (ref_clk),
         .rst_n   (rst_sync_n),
         .start   (window_start),
+        .abort   (window_abort),
         .fb_busy (fb_busy),
         .fb_count(fb_count),
         .enable  (window_enable),
@@ -98,13 +99,17 @@ module pll_ctrl (
 
     // The search and the lock detector never run together.
     assign window_start = search_count_start | lock_count_start;
+    assign window_abort = search_count_abort | lock_count_abort;
 
     // CALIBRATION AND LOCK
     band_search #(.WIDTH(WIDTH)) search (
         .clk        (ref_clk),
         .rst_n      (rst_sync_n),
         .start      (search_start),
+        .abort      (search_abort),
+        .busy       (search_busy),
         .count_start(search_count_start),
+        .count_abort(search_count_abort),
         .count_ready(window_ready),
         .count_done (window_done),
         .count      (window_count),
@@ -121,6 +126,7 @@ module pll_ctrl (
         .run         (lock_run),
         .quad_sampled(quad_sampled),
         .count_start (lock_count_start),
+        .count_abort (lock_count_abort),
         .count_ready (window_ready),
         .count_done  (window_done),
         .count       (window_count),
@@ -151,6 +157,8 @@ module pll_ctrl (
         .relock            (relock),
         .band_override     (band_override),
         .search_start      (search_start),
+        .search_abort      (search_abort),
+        .search_busy       (search_busy),
         .search_done       (search_done),
         .search_fail       (search_fail),
         .search_band       (search_band),
@@ -161,11 +169,13 @@ module pll_ctrl (
         .lost_seen         (lost_seen),
         .duty_start        (duty_start),
         .duty_abort        (duty_abort),
+        .duty_busy         (duty_busy),
         .pd                (seq_pd),
         .hold              (seq_hold),
         .band              (seq_band),
         .lock              (seq_lock),
-        .cal_fail          (cal_fail)
+        .cal_fail          (cal_fail),
+        .lock_timeout      (lock_timeout)
     );
 
     // REGISTERS
@@ -188,6 +198,7 @@ module pll_ctrl (
         .lock         (seq_lock),
         .lost_event   (lost_seen),
         .cal_fail     (cal_fail),
+        .lock_timeout (lock_timeout),
         .duty_done    (duty_done),
         .duty_fail    (duty_fail),
         .count        (window_count),

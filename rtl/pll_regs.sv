@@ -24,6 +24,7 @@ module pll_regs #(
     input  logic             lock,
     input  logic             lost_event,
     input  logic             cal_fail,
+    input  logic             lock_timeout,
     input  logic             duty_done,
     input  logic             duty_fail,
     input  logic [WIDTH-1:0] count,
@@ -81,7 +82,7 @@ module pll_regs #(
                          rdata[5:0]  = duty_override;
                          rdata[13:8] = duty_result;
                      end
-            STATUS:  rdata[4:0] = {duty_fail, duty_done, cal_fail, lost_lock, lock};
+            STATUS:  rdata[5:0] = {lock_timeout, duty_fail, duty_done, cal_fail, lost_lock, lock};
             COUNT:   rdata[WIDTH-1:0] = count;
             default: ;
         endcase

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int HOLD_CYCLES    = 300,    // 3 us at the fastest reference, 100 MHz
+    parameter int HOLD_CYCLES    = 128,    // 1.28 us at 100 MHz, over 1.25 times the slowest measured hold settling
     parameter int TIMEOUT_CYCLES = 2048    // loop close to lock, over the slowest pull-in and four windows
 ) (
     input  logic       clk,
@@ -15,6 +15,8 @@ module sequencer #(
     input  logic [2:0] band_override,
 
     output logic       search_start,
+    output logic       search_abort,
+    input  logic       search_busy,
     input  logic       search_done,
     input  logic       search_fail,
     input  logic [2:0] search_band,
@@ -27,12 +29,14 @@ module sequencer #(
 
     output logic       duty_start,
     output logic       duty_abort,
+    input  logic       duty_busy,
 
     output logic       pd,
     output logic       hold,
     output logic [2:0] band,
     output logic       lock,
-    output logic       cal_fail
+    output logic       cal_fail,
+    output logic       lock_timeout
 );
 
     typedef enum logic [2:0] {OFF, HOLD, SEARCH, CLOSE, LOCKED, LOST, FAIL} state_t;
@@ -50,7 +54,14 @@ module sequencer #(
     assign hold         = !(state == CLOSE || state == LOCKED || state == LOST);
     assign lock         = (state == LOCKED);
     assign lock_run     = (state == CLOSE || state == LOCKED);
-    assign search_start = (state == HOLD) && (timer == 12'(HOLD_CYCLES - 1)) && auto_band && !searched;
+    assign search_start = enable && (state == HOLD) && (timer == 12'(HOLD_CYCLES - 1)) && auto_band
+                          && !searched && !search_busy;
+
+    // SUB-SEARCH ABORT
+    // Each sub-search is held in abort outside the state that runs it, so a search left by a
+    // cleared enable can never finish later on a band or code that another state has set.
+    assign search_abort = (state != SEARCH) && !search_start;
+    assign duty_abort   = (state != LOCKED);
     assign band         = !auto_band ? band_override :
                           (state == SEARCH) ? search_band : band_kept;
 
@@ -61,36 +72,35 @@ module sequencer #(
             retried    <= 1'b0;
             searched   <= 1'b0;
             band_kept  <= 3'd4;
-            cal_fail   <= 1'b0;
-            duty_start <= 1'b0;
-            duty_abort <= 1'b0;
+            cal_fail     <= 1'b0;
+            lock_timeout <= 1'b0;
+            duty_start   <= 1'b0;
         end else begin
             duty_start <= 1'b0;
-            duty_abort <= 1'b0;
 
             if (!enable) begin
-                if (state != OFF)
-                    duty_abort <= 1'b1;
                 state <= OFF;
             end else begin
                 case (state)
                     OFF: begin
                         timer    <= '0;
                         retried  <= 1'b0;
-                        searched <= 1'b0;
-                        cal_fail <= 1'b0;
-                        state    <= HOLD;
+                        searched     <= 1'b0;
+                        cal_fail     <= 1'b0;
+                        lock_timeout <= 1'b0;
+                        state        <= HOLD;
                     end
 
+                    // The hold is stretched while an aborted search is still winding down.
                     HOLD: begin
                         if (timer != 12'(HOLD_CYCLES - 1)) begin
                             timer <= timer + 1'b1;
-                        end else begin
+                        end else if (search_start) begin
                             timer <= '0;
-                            if (search_start)
-                                state <= SEARCH;
-                            else
-                                state <= CLOSE;
+                            state <= SEARCH;
+                        end else if (!auto_band || searched) begin
+                            timer <= '0;
+                            state <= CLOSE;
                         end
                     end
 
@@ -107,31 +117,31 @@ module sequencer #(
                         end
                     end
 
-                    // A band that cannot reach the target runs vctrl to a rail and never locks,
-                    // so after TIMEOUT_CYCLES the other band of the bracket is tried from hold.
+                    // A band that cannot reach the target runs vctrl to a rail and never locks. After
+                    // TIMEOUT_CYCLES the search's other band of the bracket is tried from hold. A
+                    // band set by hand is never changed here, so the time-out only reports.
                     CLOSE: begin
                         timer <= timer + 1'b1;
-                        if (lock_seen) begin
+                        if (lock_seen && !duty_busy) begin
                             state      <= LOCKED;
                             duty_start <= auto_duty;
-                        end else if (auto_band && timer == 12'(TIMEOUT_CYCLES - 1)) begin
+                        end else if (!lock_seen && timer == 12'(TIMEOUT_CYCLES - 1)) begin
                             timer <= '0;
-                            if (!retried && search_other_valid) begin
+                            if (auto_band && !retried && search_other_valid) begin
                                 retried   <= 1'b1;
                                 band_kept <= search_other;
                                 state     <= HOLD;
                             end else begin
-                                cal_fail <= 1'b1;
-                                state    <= FAIL;
+                                cal_fail     <= auto_band;
+                                lock_timeout <= 1'b1;
+                                state        <= FAIL;
                             end
                         end
                     end
 
                     LOCKED: begin
-                        if (lost_seen) begin
-                            duty_abort <= 1'b1;
-                            state      <= LOST;
-                        end
+                        if (lost_seen)
+                            state <= LOST;
                     end
 
                     LOST: begin

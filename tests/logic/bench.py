@@ -6,7 +6,7 @@ SLOTS = 32
 
 CTRL, BAND, ICP, DUTY, STATUS, COUNT = range(6)
 ENABLE, AUTO_BAND, AUTO_DUTY, RELOCK = 1, 2, 4, 8
-LOCK, LOST_LOCK, CAL_FAIL, DUTY_DONE, DUTY_FAIL = 1, 2, 4, 8, 16
+LOCK, LOST_LOCK, CAL_FAIL, DUTY_DONE, DUTY_FAIL, LOCK_TIMEOUT = 1, 2, 4, 8, 16, 32
 CTRL_RESET = ENABLE | AUTO_BAND | AUTO_DUTY
 
 
@@ -22,6 +22,8 @@ class Outputs:
     lock: int
     status: int
     counting: int     # the fb_clk count window is open
+    band_search: int  # the band search is busy
+    duty_search: int  # the duty search is busy
 
 
 class Bench:
@@ -68,6 +70,8 @@ class Bench:
             lock=int(dut.lock.value),
             status=self.status,
             counting=int(dut.dut.window_enable.value),
+            band_search=int(dut.dut.search_busy.value),
+            duty_search=int(dut.dut.duty_busy.value),
         )
 
     def schedule(self, edges, reference, fb_period, glitch, skip):

@@ -1,3 +1,4 @@
+import dataclasses
 import functools
 import json
 import math
@@ -9,8 +10,9 @@ import cocotb
 from cocotb.triggers import Timer
 
 from model.loop import Loop, Parameters, pick_band
-from tests.logic.bench import (AUTO_DUTY, BAND, CAL_FAIL, COUNT, CTRL, CTRL_RESET, DUTY, DUTY_DONE,
-                               DUTY_FAIL, ENABLE, ICP, LOST_LOCK, RELOCK, STATUS, Bench)
+from tests.logic.bench import (AUTO_BAND, AUTO_DUTY, BAND, CAL_FAIL, COUNT, CTRL, CTRL_RESET, DUTY,
+                               DUTY_DONE, DUTY_FAIL, ENABLE, ICP, LOCK_TIMEOUT, LOST_LOCK, RELOCK,
+                               STATUS, Bench)
 from tests.logic.plant import DutyPlant, FixedPlant, LoopPlant, allowed_bands
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -18,7 +20,7 @@ FIXTURES = ROOT / "tests" / "fixtures"
 DUTY_FIXTURE = FIXTURES / "duty_tt.json"
 LOOP_CASES = ROOT / "tests" / "cases"      # written by make model-params from the model bench
 
-HOLD_CYCLES = 300          # the sequencer's hold before the first count
+HOLD_CYCLES = 128          # the sequencer's hold before the first count
 TIMEOUT_CYCLES = 2048      # the sequencer's lock time-out
 WINDOW_CYCLES = 72         # a lock window with its handshake, a little over
 SEARCH_CYCLES = 4 * 80
@@ -133,9 +135,9 @@ def judge_lock(bench, parameters, f_ref):
     allowed = allowed_bands(parameters, f_ref)
     if out.band not in allowed:
         problems.append(f"band {out.band} kept where the rule allows {sorted(allowed)}")
-    if not bench.count_holds or bench.count_holds[0] * bench.period < 3e-6:
+    if not bench.count_holds or bench.count_holds[0] < HOLD_CYCLES:
         first = bench.count_holds[0] if bench.count_holds else 0
-        problems.append(f"first count after {first} cycles of hold, under 3 us")
+        problems.append(f"first count after {first} cycles of hold, under {HOLD_CYCLES}")
     detail = f"band {out.band}"
     if out.lock:
         detail += f", lock at {bench.lock_time(bench.cycle) * 1e6:.2f} us"
@@ -504,8 +506,8 @@ async def reference_dropout(dut):
     if relocked is None or not bench.out.lock:
         problems.append("no lock after CTRL.relock")
     holds = bench.count_holds[opened:]
-    if not holds or holds[0] * bench.period < 3e-6:
-        problems.append(f"relock counted after {holds[0] if holds else 0} cycles of hold, under 3 us")
+    if not holds or holds[0] < HOLD_CYCLES:
+        problems.append(f"relock counted after {holds[0] if holds else 0} cycles of hold, under {HOLD_CYCLES}")
     if not bench.out.status & LOST_LOCK:
         problems.append("lost_lock not sticky through the relock")
     await bench.write(STATUS, LOST_LOCK)
@@ -572,6 +574,172 @@ async def duty_fail_code63(dut):
     await duty_fail_case(dut, "duty_fail_code63", -15.0, 63)
 
 
+# HOLD PRESET OFF ITS VALUE
+# One preset diode has a threshold sigma of about 14 mV, so the lock time is also run with the
+# preset 20 mV low and 20 mV high.
+
+LOCK_TIME_LIMIT_S = 20e-6
+PRESET_SHIFT_V = 0.020
+
+
+def preset_case(corner, shift_v):
+    side = "low" if shift_v < 0 else "high"
+    name = f"lock_time_preset_{side}_{corner}"
+
+    async def run(dut):
+        parameters = fixture(corner)
+        parameters = dataclasses.replace(parameters, vhold=parameters.vhold + shift_v)
+        f_ref = 50e6
+        bench = await lock_run(dut, parameters, f_ref)
+        problems, detail = judge_lock(bench, parameters, f_ref)
+        if bench.out.lock and bench.lock_time(bench.cycle) > LOCK_TIME_LIMIT_S:
+            problems.append(f"lock at {bench.lock_time(bench.cycle) * 1e6:.2f} us, over "
+                            f"{LOCK_TIME_LIMIT_S * 1e6:.0f} us")
+        record(name, not problems, "; ".join(problems) or
+               f"preset {parameters.vhold:.4f} V, {detail}")
+    run.__name__ = name
+    return run
+
+
+for _corner in ("tt", "ss_hot", "ff_cold"):
+    for _shift in (-PRESET_SHIFT_V, PRESET_SHIFT_V):
+        _run = preset_case(_corner, _shift)
+        globals()[_run.__name__] = case(_run)
+
+
+# MANUAL BAND OUT OF REACH
+# Band 7 is set by hand at 100 MHz with its curve held flat below hold, as where the pump runs
+# out of compliance, so it cannot make 800 MHz. The model's curve alone would carry on rising to
+# 0 V. The time-out must report the band and leave it alone.
+
+MANUAL_BAND = 7
+
+
+def manual_band_case(corner):
+    name = f"manual_band_out_of_reach_{corner}"
+
+    async def run(dut):
+        parameters = reach_limited(corner, MANUAL_BAND)
+        f_ref = 100e6
+        bench = Bench(dut, f_ref, LoopPlant(parameters, f_ref))
+        bands = set()
+        locked = []
+
+        def watch(out):
+            bands.add(out.band)
+            if out.lock:
+                locked.append(bench.cycle)
+            return False
+
+        await bench.reset()
+        await bench.run(RELEASE_CYCLES)
+        await bench.write(BAND, MANUAL_BAND)
+        await bench.write(CTRL, ENABLE | AUTO_DUTY)
+        await bench.run(2)
+        flagged = await bench.run(HOLD_CYCLES + TIMEOUT_CYCLES + 200,
+                                  until=lambda out: watch(out) or out.status & LOCK_TIMEOUT)
+        await bench.run(4 * WINDOW_CYCLES, until=watch)
+        problems = []
+        if flagged is None:
+            problems.append(f"lock time-out not flagged after {bench.cycle} cycles")
+        elif flagged < HOLD_CYCLES + TIMEOUT_CYCLES:
+            problems.append(f"lock time-out flagged at cycle {flagged}, before the time-out")
+        if locked:
+            problems.append(f"lock asserted at cycle {locked[0]}")
+        if bands != {MANUAL_BAND}:
+            problems.append(f"bands {sorted(bands)} driven with band {MANUAL_BAND} set by hand")
+        if bench.out.status & CAL_FAIL:
+            problems.append("cal_fail set in manual band mode")
+        record(name, not problems, "; ".join(problems) or
+               f"band {MANUAL_BAND} at {megahertz(f_ref)}, lock time-out at cycle {flagged}")
+    run.__name__ = name
+    return run
+
+
+for _corner in ("tt", "ss_hot", "ff_cold"):
+    _run = manual_band_case(_corner)
+    globals()[_run.__name__] = case(_run)
+
+
+# ENABLE TOGGLED AT A SEARCH'S START
+# CTRL.enable is cleared for one reference cycle at each cycle from a sub-search's start to ten
+# cycles after it. The sequencer must abort the old search and run a whole new one.
+
+TOGGLE_CYCLES = range(11)
+TOGGLE_REFERENCE_HZ = 50e6
+
+
+def toggle_plants(parameters, with_duty):
+    f_ref = TOGGLE_REFERENCE_HZ
+    duty = DutyPlant(duty_transfer(), f_ref) if with_duty else None
+    return LoopPlant(parameters, f_ref), duty
+
+
+async def start_cycle(dut, parameters, with_duty):
+    """Cycle count at which the sub-search is first seen busy, and the duty code that it ends on,
+    from a run without the toggle."""
+    plant, duty = toggle_plants(parameters, with_duty)
+    bench = Bench(dut, TOGGLE_REFERENCE_HZ, plant, duty=duty)
+    await bench.reset()
+    busy = (lambda out: out.duty_search) if with_duty else (lambda out: out.band_search)
+    seen = await bench.run(LOCK_LIMIT, until=busy)
+    if seen is None:
+        raise RuntimeError("the search never started without the toggle")
+    if not with_duty:
+        return seen, None
+    if await bench.run(LOCK_LIMIT, until=lambda out: out.status & DUTY_DONE) is None:
+        raise RuntimeError("the duty search never finished without the toggle")
+    return seen, bench.out.code
+
+
+async def toggle_run(dut, parameters, with_duty, seen, offset):
+    """Enable low at the sequencer's edge offset cycles after the search's first busy edge.
+
+    A search seen busy at count seen went busy at edge seen - 2, and a write made at a tick
+    reaches the sequencer one edge after the register takes it.
+    """
+    plant, duty = toggle_plants(parameters, with_duty)
+    bench = Bench(dut, TOGGLE_REFERENCE_HZ, plant, duty=duty)
+    await bench.reset()
+    await bench.run(seen - 3 + offset)
+    await bench.write(CTRL, AUTO_BAND | AUTO_DUTY)
+    await bench.write(CTRL, CTRL_RESET)
+    done = (lambda out: out.status & (DUTY_DONE | CAL_FAIL)) if with_duty else \
+           (lambda out: out.lock or out.status & CAL_FAIL)
+    await bench.run(LOCK_LIMIT, until=done)
+    return bench, duty
+
+
+def toggle_case(corner, with_duty):
+    search = "duty" if with_duty else "band"
+    name = f"enable_toggle_{search}_search_{corner}"
+
+    async def run(dut):
+        parameters = fixture(corner)
+        seen, untouched = await start_cycle(dut, parameters, with_duty)
+        for offset in TOGGLE_CYCLES:
+            bench, duty = await toggle_run(dut, parameters, with_duty, seen, offset)
+            problems, detail = judge_lock(bench, parameters, TOGGLE_REFERENCE_HZ)
+            if with_duty:
+                status = bench.out.status
+                if not status & DUTY_DONE:
+                    problems.append("duty_done not set")
+                if status & DUTY_FAIL:
+                    problems.append("duty_fail set")
+                if bench.out.code != untouched:
+                    problems.append(f"code {bench.out.code}, against {untouched} without the toggle")
+                detail = f"band {bench.out.band}, duty done at cycle {bench.cycle}, code {bench.out.code}"
+            record(f"{name}_{offset}", not problems, "; ".join(problems) or detail)
+    run.__name__ = name
+    return run
+
+
+for _corner in ("tt", "ss_hot", "ff_cold"):
+    for _with_duty in (False, True):
+        _run = toggle_case(_corner, _with_duty)
+        globals()[_run.__name__] = case(_run)
+
+
 # REGISTERS
 
 @case
@@ -619,7 +787,7 @@ async def registers(dut):
     expect("COUNT after a write", await bench.read(COUNT), count)
     await bench.write(STATUS, 0xFFFF & ~LOST_LOCK)
     status = await bench.read(STATUS)
-    if status & (CAL_FAIL | DUTY_DONE | DUTY_FAIL):
+    if status & (CAL_FAIL | DUTY_DONE | DUTY_FAIL | LOCK_TIMEOUT):
         problems.append(f"STATUS {status:#x} after a write of ones")
 
     # enable cleared powers the core down with hold asserted
