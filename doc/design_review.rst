@@ -301,18 +301,29 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
    * - 33
      - lock_time has one lock window of margin, and a hold preset 20 mV low breaks it.
      - lock_time margin
-     - Not built yet (lock window restarted at a phase miss, hold sized to the measured settling).
-     - Not built yet.
+     - While the loop is unlocked a phase miss aborts the open count window, so lock asserts four
+       clean windows after the last miss. The hold is 128 reference cycles, 1.28 us at 100 MHz,
+       which is 1.31 times the slowest hold settling of the last CI run's loop filter bench (977.6 ns
+       with slow devices at -40 C and 1.71 V, transistors). Rows hold_settling and hold_settling_cold
+       follow the hold at 1024 ns. The logic bench (model with the RTL in Icarus, committed case
+       files) locks in 14.15 to 14.53 us at 50 MHz.
+     - Logic bench cases lock_time_preset_low and lock_time_preset_high at every corner (preset 20 mV
+       off, lock within 20 us), and cold_start at 50 and 100 MHz; rows hold_settling and
+       hold_settling_cold (loop filter block bench).
    * - 34
      - Leaving SEARCH does not stop the band search, which can set cal_fail on a good part.
      - false cal_fail
-     - Not built yet (every sub-search aborted when its state is left).
-     - Not built yet.
+     - The band search is held in abort outside SEARCH and the duty search outside LOCKED, and an
+       aborted count window gives no result. HOLD waits for the band search to be idle before it
+       starts one, and CLOSE waits for the duty search.
+     - Logic bench cases enable_toggle_band_search and enable_toggle_duty_search at every corner,
+       with enable cleared for one cycle at each of the eleven cycles from the search's start.
    * - 35
      - A manual band out of reach leaves the loop in CLOSE with no status.
      - silent failure
-     - Not built yet (the lock time-out also runs in manual mode).
-     - Not built yet.
+     - The lock time-out also runs with auto_band clear. It keeps the band set by hand, sets
+       STATUS.lock_timeout (bit 5) and stops with hold asserted.
+     - Logic bench cases manual_band_out_of_reach at every corner.
    * - 36
      - The filter-resistor fault reran the whole model bench, noise runs included.
      - CI time

@@ -32,12 +32,12 @@ module pll_regs #(
 );
 
     // ADDRESS MAP
-    localparam logic [2:0] CTRL   = 3'd0;
-    localparam logic [2:0] BAND   = 3'd1;
-    localparam logic [2:0] ICP    = 3'd2;
-    localparam logic [2:0] DUTY   = 3'd3;
-    localparam logic [2:0] STATUS = 3'd4;
-    localparam logic [2:0] COUNT  = 3'd5;
+    localparam logic [2:0] CTRL   = 3'd0;    // 3 relock, 2 auto_duty, 1 auto_band, 0 enable
+    localparam logic [2:0] BAND   = 3'd1;    // 10:8 search result, 2:0 override
+    localparam logic [2:0] ICP    = 3'd2;    // 1:0 pump current code
+    localparam logic [2:0] DUTY   = 3'd3;    // 13:8 search result, 5:0 override
+    localparam logic [2:0] STATUS = 3'd4;    // 5 lock_timeout, 4 duty_fail, 3 duty_done, 2 cal_fail, 1 lost_lock, 0 lock
+    localparam logic [2:0] COUNT  = 3'd5;    // last fb_clk count
 
     // The part starts itself: enable and both searches are set from reset.
     always_ff @(posedge clk or negedge rst_n) begin
