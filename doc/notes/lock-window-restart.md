@@ -2,7 +2,7 @@
 
 ## What failed
 
-Lock took 18.95 us at tt, 19.01 us at ss_hot and 17.59 us at ff_cold at a 50 MHz reference (logic bench before this change, model with pll_ctrl in Icarus, committed case files). A hold preset 20 mV low added a whole lock window.
+Lock took 18.95 us at tt, 19.01 us at ss_hot and 17.59 us at ff_cold at a 50 MHz reference (logic bench before this change, model with pll_ctrl in Icarus, committed case files). The design review's case with the hold preset 20 mV low went over 20 us at tt and ss_hot (finding 33).
 
 ## Cause
 
