@@ -3,7 +3,7 @@ CORNER := tt
 PYTHON := python3
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all deps gds pex loop noise test pytest signoff vco pump duty divider plots crossings model-params pump-renamed clean
+.PHONY: all deps gds pex loop noise test pytest signoff vco pump duty divider plots crossings model-params pump-renamed flow clean
 
 all: loop
 
@@ -102,6 +102,10 @@ pump-renamed: deps pex
 		signoff sim $(RENAMED)/pll.toml $$bench --corner tt --samples 0 --out $(RENAMED)/renamed/$$bench; \
 	done; true
 	$(PYTHON) -m bench.pump compare $(RENAMED)/schematic $(RENAMED)/renamed $(RENAMED_BENCHES)
+
+# STOCK OPENROAD FLOW ON THE CONTROL LOGIC
+flow:
+	$(PYTHON) -m bench.flow
 
 clean:
 	rm -rf build
