@@ -13,7 +13,7 @@ export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN
-export CORE_UTILIZATION = 35
+export CORE_UTILIZATION = 45
 export PLACE_DENSITY    = 0.6
 
 # REPAIR
