@@ -50,10 +50,12 @@ All three rows of the flow pass. The fast corner's hold slack sits at the repair
 | direct, three cores | 45 % | 2.47 | 4.20 |
 | run2 under signoff | 45 % | 2.97 | 5.10 |
 
-The CPU time is the flow's children as the bench counts them. It sits at the 5-minute cap of the
-architecture's bench table and moves by about a minute between runs with the same result, so the
-routing threads seem to spend more while the machine is loaded. A run on one core took 5.6 minutes
-of CPU for the same layout, so fewer threads do not help.
+The direct run is `make finish` with the same configuration into a scratch folder, timed by the
+shell. The CPU time is the flow's children as the bench counts them. It sits at the flow's 5-minute
+cap ("DDR3 PHY clock PLL: architecture", Benches and CI) and moves by about a minute between runs
+with the same layout and figures, so the routing threads seem to spend more while the machine is
+loaded. The 35 % layout on one core took 5.6 minutes of CPU against 5.3 on three, so fewer threads
+do not help.
 
 ## Failures met
 
@@ -65,6 +67,6 @@ of CPU for the same layout, so fewer threads do not help.
 ## Not run
 
 - `make lvs` of ORFS, which fails as installed.
-- The port budgets of the clock tree from the tool notes on closing (`SKIP_CTS_REPAIR_TIMING` with
-  repair in `POST_CTS_TCL`); the flow repairs with the stock steps.
+- The port budgets of the clock tree that `signoff help closing` describes (`SKIP_CTS_REPAIR_TIMING`
+  with repair in `POST_CTS_TCL`); the flow repairs with the stock steps.
 - The flow's GDS was not judged by signoff's DRC or LVS, nor its timing by signoff's own timing check.
