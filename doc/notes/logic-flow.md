@@ -49,13 +49,14 @@ All three rows of the flow pass. The fast corner's hold slack sits at the repair
 | run1 under signoff | 35 % | 3.55 | 5.30 |
 | direct, three cores | 45 % | 2.47 | 4.20 |
 | run2 under signoff | 45 % | 2.97 | 5.10 |
+| direct, three cores | 55 % | 3.31 | 5.73 |
 
 The direct run is `make finish` with the same configuration into a scratch folder, timed by the
 shell. The CPU time is the flow's children as the bench counts them. It sits at the flow's 5-minute
 cap ("DDR3 PHY clock PLL: architecture", Benches and CI) and moves by about a minute between runs
 with the same layout and figures, so the routing threads seem to spend more while the machine is
 loaded. The 35 % layout on one core took 5.6 minutes of CPU against 5.3 on three, so fewer threads
-do not help.
+do not help. At 55 % detailed routing took longer again (118 s of wall time), so 45 % stays.
 
 ## Failures met
 
