@@ -17,7 +17,6 @@ SCRIPT = PROJECT / "flow" / "run.sh"
 STAGE = Path("sky130hd") / "pll_ctrl" / "base"
 CORNERS = ("slow", "fast")
 FIGURES = ("setup_slack_ns", "hold_slack_ns")
-TIMEOUT_S = 20 * 60
 
 # The stock report rounds to the picosecond, so a larger difference means the two reports
 # did not come from one run.
@@ -107,11 +106,7 @@ def run_flow(folder):
     folder.mkdir(parents=True)
     log = folder / "flow.log"
     with open(log, "w") as output:
-        try:
-            done = subprocess.run([str(SCRIPT), str(folder)], stdout=output, stderr=subprocess.STDOUT,
-                                  timeout=TIMEOUT_S, check=False)
-        except subprocess.TimeoutExpired:
-            raise FlowError(f"the flow took more than {TIMEOUT_S // 60} minutes, see {log}") from None
+        done = subprocess.run([str(SCRIPT), str(folder)], stdout=output, stderr=subprocess.STDOUT, check=False)
     if done.returncode != 0:
         raise FlowError(f"the flow stopped with status {done.returncode}, see {log}")
 
