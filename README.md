@@ -81,9 +81,10 @@ The project needs these tools on the machine:
 | ngspice 45 with the SKY130 kit under `$PDK_ROOT` | every bench |
 | Python 3 with numpy, matplotlib and pytest | measurement, plots and tests (`make deps` installs them from PyPI) |
 | Icarus Verilog 13 with cocotb 2.1 | the logic bench (`make deps` installs cocotb from PyPI) |
-| GNU make, patch | the flow and the fault patches |
+| GNU make, patch | the Makefile and the fault patches |
 | Python 3 with the `klayout` module (`$PYTHON_EXE`) | draws the charge pump's GDS and its picture |
 | Magic, netgen and KLayout with the kit's decks under `$PDK_ROOT` | DRC, LVS and extraction of the drawn pump, run by `signoff` |
+| OpenROAD-flow-scripts with the sky130hd platform at `$FLOW_HOME`, Yosys with `read_slang` | places and routes pll_ctrl (`flow/run.sh`, run by the flow bench) |
 
 `signoff run` ends with `SIGNOFF OPEN` while rows stand in `signoff/pending`. That is not a sign-off.
 
@@ -120,6 +121,11 @@ full rules, LVS by Magic and netgen), matches the merged netlist to the schemati
 bench on it. `signoff/pll.toml` simulates the same netlist in every bench that holds the pump. The picture in
 `doc/img/charge_pump_layout.png` is drawn from the built GDS by `layout/plot.py`.
 
+The control logic through the stock OpenROAD flow at the slow and fast corners, into `build/flow`,
+printing its routing violations and worst setup and hold slack:
+
+    make flow
+
 One bench at one corner while designing: `make vco CORNER=ss_hot` (also `pump`, `duty`, `divider`,
 `loop` and `noise`). `make model-params` runs the model bench at the three corners and copies the
 loop parameters that it measured into `tests/cases` for the logic bench.
@@ -131,7 +137,8 @@ loop parameters that it measured into `tests/cases` for the logic bench.
 | `cells/` | one SPICE subcircuit a block; `ring`, `divider` and `pll_core` only connect leaves |
 | `bench/` | the specification's benches (`vco.sp`, `pump.sp`, `duty.sp`), the scripts that run and read them (the loop bench is `bench/loop.py`), block benches in `bench/blocks/`, behavioural stand-ins for debugging the loop in `bench/behavioural/`, and the crossing corners in `bench/crossings.toml` |
 | `model/` | the sampled z-domain loop model (`model/loop.py`) |
-| `rtl/` | the control logic in SystemVerilog, top `pll_ctrl` |
+| `rtl/` | the control logic in SystemVerilog, top `pll_ctrl`; its registers in `doc/registers.md` |
+| `flow/` | the script, configuration and constraints that take `pll_ctrl` through the stock OpenROAD flow |
 | `layout/` | the script that draws the charge pump (`charge_pump.py`), the one that merges its extracted fingers (`merge_fingers.py`) and the one that pictures a GDS (`plot.py`) |
 | `signoff/` | `pll.toml` and `charge_pump.toml`, their locked limits (`*.limits.toml`), and `pending` |
 | `tests/` | pytest tests of the measurement and model code, the cocotb bench of the logic in `tests/logic/`, and fault patches in `tests/faults/` |
