@@ -32,7 +32,9 @@ clk_out -> two-section RC averager -> clocked comparator against vdd/2 -> duty_h
 | bandwidth_low, lowest closed-loop bandwidth, 50 to 100 MHz (at least 0.5 MHz) | 1.74 MHz | 1.20 MHz | 2.06 MHz | model, pump extracted | 1.64, 1.32, 1.91 MHz |
 | bandwidth_high, highest bandwidth over the reference (at most 0.05) | 0.038 | 0.033 | 0.044 | model, pump extracted | 0.036, 0.037, 0.041 |
 | phase_margin (at least 55 degrees) | 68.9 | 67.9 | 67.0 | model, pump extracted | 68.4, 68.7, 66.2 |
-| lock_time from reset release at 50 MHz (at most 20 us) | 18.95 us | 19.01 us | 17.59 us | model with pll_ctrl in Icarus | same |
+| lock_time from reset release at 50 MHz (at most 20 us) | 14.29 us | 14.53 us | 14.15 us | model with pll_ctrl in Icarus | 18.95, 19.01, 17.59 us (before the lock window restart and the 128-cycle hold) |
+| lock_time_references, worst over 21 references from 50 to 100 MHz and every band boundary (at most 20 us) | 14.29 us | 14.53 us | 14.15 us | model with pll_ctrl in Icarus, worst at 50 MHz | not run |
+| hold_settling and hold_settling_cold (at most 1024 ns, the 128-cycle hold at 100 MHz over 1.25) | 695.9 ns | 975.8 ns; 977.6 ns at -40 C | 470.8 ns | pump extracted | same, against 3000 ns then |
 | jitter, 10 kHz to 50 MHz at 800 MHz (at most 10 ps) | 10.9 ps | 17.2 ps | 8.1 ps | model estimate from noise runs, pump extracted; not met | 11.3, 16.2, 8.6 ps |
 | ref_spur (stretch, at least 35 dB) | 92.5 dB | 105.3 dB | 71.8 dB | model, pump extracted | 82.8, 86.8, 114.3 dB |
 | static_phase_error, 8 samples (at most 40 ps) | 7.0 to 62.3 ps | 32.5 to 83.1 ps | 14.6 to 40.1 ps | pump extracted; not met | worst 34.5, 38.2, 24.9 ps |
@@ -45,12 +47,15 @@ clk_out -> two-section RC averager -> clocked comparator against vdd/2 -> duty_h
 | filter_current (at most 0.5 nA; 0.31 nA fast and hot) |  | 0.15 nA |  | schematic | same |
 | duty_cycle after trim, 6 samples a corner (50 +/- 1.5 %) | 49.58 to 50.06 % | 49.42 to 50.04 % | 49.72 to 50.04 % | schematic | same |
 | tap_error, 6 samples a corner (at most 20 ps) | 15.3 to 48.7 ps | 25.9 to 92.1 ps | 12.2 to 35.9 ps | schematic; not met | same |
-| pump_down_current_cold, divider_range, divider_fast_hot, hold_settling, hold_settling_cold | met | met | met | pump extracted where it takes part | met |
-| logic_bench and logic_reset (failures, unknown outputs) | 0, 0 |  |  | pll_ctrl in Icarus against the model's measured parameters | 0, 0 |
+| pump_down_current_cold, divider_range, divider_fast_hot | met | met | met | pump extracted where it takes part | met |
+| logic_bench and logic_reset (failures, unknown outputs) | 0, 0 (133 cases) |  |  | pll_ctrl in Icarus against the model's measured parameters | 0, 0 |
+| flow_violations, flow_setup_slack and flow_hold_slack, pll_ctrl through the stock OpenROAD flow with a 5 % derate (0, at least 0 ns) | 0; 0.868 ns slow, 4.603 ns fast; 0.719 ns slow, 0.092 ns fast | | | OpenROAD on sky130hd, slow and fast Liberty | not run |
 
-Every figure in the first four columns comes from one CI run of `.ci/run` on a clean clone of the
-commit that drew the pump into every bench (`signoff run` on `signoff/pll.toml` and
-`signoff/charge_pump.toml`), which took 35 min 0 s of wall time and 210.5 CPU minutes on 8 cores.
+Every figure in the first four columns comes from one CI run of `.ci/run` on a clean clone
+(`signoff run` on `signoff/pll.toml` and `signoff/charge_pump.toml`, the logic repairs and the flow
+included), which took 38 min 49 s of wall time and 231.0 CPU minutes on 8 cores. The run before it,
+without the logic repairs and the flow, gave the same figures for every row that simulates the
+pump.
 "Pump extracted" means the charge pump in the bench is its drawn layout's extraction (Magic, fingers
 merged by `layout/merge_fingers.py`, 2043 fF of wiring) and every other cell its schematic; signoff
 labels such figures "on the schematic", since the cells around the pump are not drawn. The last

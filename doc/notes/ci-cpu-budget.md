@@ -154,3 +154,13 @@ The fault stages took 30 s (signoff/pll.toml) and 2 s (signoff/charge_pump.toml,
 faults caught by LVS). The total is still over 200 CPU minutes, so a 2-core machine would need
 about 105 minutes of wall time, inside the 120 but over the plan; the pump bench is the cause,
 listed under ci_cpu_caps in the pending list.
+
+## Logic repairs and the flow
+
+The CI run with the logic repairs, the lock-time sweep and the OpenROAD flow took 231.0 CPU
+minutes and 38 min 49 s, SIGNOFF OPEN in both configurations. Against the run before it, the flow
+bench added 2.9 minutes of wall time (4.4 CPU minutes by the bench's own count of its children),
+the logic bench 1.0 CPU minute (133 cases, 1.5 in all), and the model bench's lock-time sweep about
+2.6 CPU minutes over the three corners (77 runs of pll_ctrl in Icarus). The fault stage of
+signoff/pll.toml grew from 30 s to 92 s, because the lock-window fault reruns the larger logic
+bench. The pump benches read 52.6 and 57.4 CPU minutes beside these runs, against 51.9 and 53.4.
