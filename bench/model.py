@@ -46,23 +46,94 @@ def lock_time_references(p):
     return sorted({round(float(f_ref), -3) for f_ref in [*even, *sides]})
 
 
+LOCK_LINE = re.compile(r"(?m)^(lock_time_us|ready_time_us|ready_lag_cycles|no_lock|no_ready) = (.+)$")
+
+
+def parse_lock_times(text, returncode, count):
+    """Lock time, ready time and lock-to-ready cycles of each reference from the lock time run's
+    output, None where it missed. Any other shape of the output fails the run."""
+    lines = LOCK_LINE.findall(text)
+    runs, missed, i = [], False, 0
+
+    def value(name, kind):
+        nonlocal i
+        if i >= len(lines) or lines[i][0] != name:
+            found = f"{lines[i][0]} = {lines[i][1]}" if i < len(lines) else "the end"
+            raise SimulationError(f"lock time run: {name} expected for reference {len(runs) + 1}, found {found}")
+        try:
+            number = kind(lines[i][1])
+        except ValueError:
+            number = None
+        if number is None or not np.isfinite(number) or number < 0:
+            raise SimulationError(f"lock time run: {name} = {lines[i][1]} is not a time or count")
+        i += 1
+        return number
+
+    while i < len(lines):
+        name, text_value = lines[i]
+        if name == "no_lock":
+            print(f"model: {text_value}", file=sys.stderr)
+            runs.append({"lock_time_us": None, "ready_time_us": None, "ready_lag_cycles": None})
+            missed, i = True, i + 1
+            continue
+        run = {"lock_time_us": value("lock_time_us", float), "ready_time_us": None, "ready_lag_cycles": None}
+        if i < len(lines) and lines[i][0] == "no_ready":
+            print(f"model: locked but {lines[i][1]}", file=sys.stderr)
+            missed, i = True, i + 1
+        else:
+            run["ready_time_us"] = value("ready_time_us", float)
+            run["ready_lag_cycles"] = value("ready_lag_cycles", int)
+        runs.append(run)
+
+    if len(runs) != count:
+        raise SimulationError(f"lock time run: {len(runs)} references reported, {count} asked")
+    if returncode != int(missed):
+        raise SimulationError(f"lock time run: exit status {returncode} with "
+                              f"{'a miss' if missed else 'no miss'} reported")
+    return runs
+
+
 def lock_times_us(path, references_hz):
-    """Lock time at each reference, None where the loop does not lock."""
+    """Lock time, ready time and lock-to-ready cycles at each reference."""
     arguments = [f"{f_ref / 1e6:.6g}" for f_ref in references_hz]
     result = subprocess.run([sys.executable, "-m", "tests.logic.lock_time", str(path), *arguments], cwd=ROOT,
                             capture_output=True, text=True)
-    lines = re.findall(r"(?m)^(lock_time_us|no_lock) = (.+)$", result.stdout)
-    if len(lines) != len(references_hz) or result.returncode not in (0, 1):
-        raise SimulationError(f"lock time run failed: {result.stderr.strip() or result.stdout.strip()}")
-    for name, value in lines:
-        if name == "no_lock":
-            print(f"model: {value}", file=sys.stderr)
-    return [float(value) if name == "lock_time_us" else None for name, value in lines]
+    try:
+        return parse_lock_times(result.stdout, result.returncode, len(references_hz))
+    except SimulationError as error:
+        raise SimulationError(f"{error}: {result.stderr.strip() or result.stdout.strip()}") from None
 
 
-def write_lock_times(path, references_hz, times_us):
-    lines = ["f_ref_hz,lock_time_us"] + [f"{f_ref:.6g},{'' if t is None else f'{t:.3f}'}"
-                                         for f_ref, t in zip(references_hz, times_us)]
+def lock_time_figures(references_hz, runs):
+    """Figures of the lock time sweep, the references that did not lock and those that locked
+    without reaching ready. A worst is taken only where every reference has its value."""
+    unlocked = [f_ref for f_ref, run in zip(references_hz, runs) if run["lock_time_us"] is None]
+    unready = [f_ref for f_ref, run in zip(references_hz, runs)
+               if run["lock_time_us"] is not None and run["ready_time_us"] is None]
+    figures = {}
+    if runs[0]["lock_time_us"] is not None:
+        figures["lock_time_us"] = runs[0]["lock_time_us"]
+    if not unlocked:
+        worst = max(range(len(runs)), key=lambda i: runs[i]["lock_time_us"])
+        figures["lock_time_worst_us"] = runs[worst]["lock_time_us"]
+        figures["lock_time_worst_ref_mhz"] = references_hz[worst] / 1e6
+    if runs[0]["ready_time_us"] is not None:
+        figures["ready_time_us"] = runs[0]["ready_time_us"]
+    if not unlocked and not unready:
+        worst = max(range(len(runs)), key=lambda i: runs[i]["ready_time_us"])
+        figures["ready_time_worst_us"] = runs[worst]["ready_time_us"]
+        figures["ready_time_worst_ref_mhz"] = references_hz[worst] / 1e6
+        figures["ready_lag_max_cycles"] = max(run["ready_lag_cycles"] for run in runs)
+    return figures, unlocked, unready
+
+
+def write_lock_times(path, references_hz, runs):
+    names = ["lock_time_us", "ready_time_us", "ready_lag_cycles"]
+    lines = ["f_ref_hz," + ",".join(names)]
+    for f_ref, run in zip(references_hz, runs):
+        values = ["" if run[name] is None else f"{run[name]:.3f}" if name.endswith("_us") else str(run[name])
+                  for name in names]
+        lines.append(f"{f_ref:.6g}," + ",".join(values))
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -120,15 +191,11 @@ def main():
 
     references = lock_time_references(p)
     corner.progress(f"lock time against pll_ctrl at {len(references)} references")
-    times = lock_times_us(parameters, references)
-    write_lock_times(corner.folder / "lock_times.csv", references, times)
-    unlocked = [f_ref for f_ref, t in zip(references, times) if t is None]
-    if times[0] is not None:
-        measure.figure("lock_time_us", times[0])
-    if not unlocked:
-        worst = max(range(len(times)), key=lambda i: times[i])
-        measure.figure("lock_time_worst_us", times[worst])
-        measure.figure("lock_time_worst_ref_mhz", references[worst] / 1e6)
+    runs = lock_times_us(parameters, references)
+    write_lock_times(corner.folder / "lock_times.csv", references, runs)
+    figures, unlocked, unready = lock_time_figures(references, runs)
+    for name, value in figures.items():
+        measure.figure(name, value)
 
     # JITTER
     # The specification's jitter row reads this bench, so the noise runs of the noise bench are
@@ -148,6 +215,9 @@ def main():
     if unlocked:
         raise SimulationError(f"pll_ctrl did not lock at {len(unlocked)} references: "
                               + ", ".join(f"{f_ref / 1e6:g} MHz" for f_ref in unlocked))
+    if unready:
+        raise SimulationError(f"pll_ctrl locked but did not reach ready at {len(unready)} references: "
+                              + ", ".join(f"{f_ref / 1e6:g} MHz" for f_ref in unready))
     if unreachable:
         for f_ref, band in unreachable:
             print(f"model: no band reaches {8 * f_ref / 1e6:.0f} MHz for a {f_ref / 1e6:.0f} MHz reference "

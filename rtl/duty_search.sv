@@ -8,6 +8,7 @@ module duty_search (
     input  logic       abort,
     input  logic       duty_high,   // comparator output, synchronised
     output logic [5:0] code,
+    output logic [5:0] settled,     // code of the last search that ran to its end
     output logic       cmp_clk,
     output logic       cmp_swap,
     output logic       busy,
@@ -38,12 +39,14 @@ module duty_search (
     assign too_high = first && !duty_high;
     assign decided  = too_high ? code & ~(6'd1 << bit_index) : code;
 
+    // An abort puts the settled code back, so no trial code outlives its search.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase     <= '0;
             bit_index <= '0;
             first     <= 1'b0;
             code      <= 6'd32;
+            settled   <= 6'd32;
             cmp_clk   <= 1'b0;
             cmp_swap  <= 1'b0;
             busy      <= 1'b0;
@@ -51,6 +54,7 @@ module duty_search (
             fail      <= 1'b0;
         end else if (abort) begin
             phase    <= '0;
+            code     <= settled;
             cmp_clk  <= 1'b0;
             cmp_swap <= 1'b0;
             busy     <= 1'b0;
@@ -84,6 +88,7 @@ module duty_search (
                     cmp_clk <= 1'b0;
                     done    <= 1'b1;
                     code    <= decided;
+                    settled <= decided;
                     fail    <= decided == 6'd0 || decided == 6'd63;
                 end
             end

@@ -22,7 +22,8 @@ module pll_ctrl (
     output logic [5:0]  code,
     output logic        cmp_clk,
     output logic        cmp_swap,
-    output logic        lock
+    output logic        lock,
+    output logic        ready        // lock held and the duty trim settled
 );
 
     localparam int WIDTH = 10;
@@ -41,8 +42,8 @@ module pll_ctrl (
     logic [2:0]       search_band, search_other;
     logic             lock_run, lock_seen, lost_seen;
     logic             duty_start, duty_abort, duty_busy, duty_done, duty_fail;
-    logic [5:0]       duty_code;
-    logic             seq_pd, seq_hold, seq_lock, cal_fail, lock_timeout;
+    logic [5:0]       duty_code, duty_settled;
+    logic             seq_pd, seq_hold, seq_lock, seq_ready, cal_fail, lock_timeout;
     logic [2:0]       seq_band;
 
     logic             window_start, window_abort, window_enable, window_ready, window_done;
@@ -141,6 +142,7 @@ module pll_ctrl (
         .abort    (duty_abort),
         .duty_high(duty_high_sync),
         .code     (duty_code),
+        .settled  (duty_settled),
         .cmp_clk  (cmp_clk),
         .cmp_swap (cmp_swap),
         .busy     (duty_busy),
@@ -170,10 +172,12 @@ module pll_ctrl (
         .duty_start        (duty_start),
         .duty_abort        (duty_abort),
         .duty_busy         (duty_busy),
+        .duty_done         (duty_done),
         .pd                (seq_pd),
         .hold              (seq_hold),
         .band              (seq_band),
         .lock              (seq_lock),
+        .ready             (seq_ready),
         .cal_fail          (cal_fail),
         .lock_timeout      (lock_timeout)
     );
@@ -194,8 +198,9 @@ module pll_ctrl (
         .icp          (icp_reg),
         .duty_override(duty_override),
         .band_result  (seq_band),
-        .duty_result  (duty_code),
+        .duty_result  (duty_settled),
         .lock         (seq_lock),
+        .ready        (seq_ready),
         .lost_event   (lost_seen),
         .cal_fail     (cal_fail),
         .lock_timeout (lock_timeout),
@@ -209,19 +214,21 @@ module pll_ctrl (
     // Every control line leaves from a flop so that no decode glitch reaches the analog core.
     always_ff @(posedge ref_clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
-            pd   <= 1'b1;
-            hold <= 1'b1;
-            band <= 3'd4;
-            icp  <= 2'd3;
-            code <= 6'd32;
-            lock <= 1'b0;
+            pd    <= 1'b1;
+            hold  <= 1'b1;
+            band  <= 3'd4;
+            icp   <= 2'd3;
+            code  <= 6'd32;
+            lock  <= 1'b0;
+            ready <= 1'b0;
         end else begin
-            pd   <= seq_pd;
-            hold <= seq_hold;
-            band <= seq_band;
-            icp  <= icp_reg;
-            code <= auto_duty ? duty_code : duty_override;
-            lock <= seq_lock;
+            pd    <= seq_pd;
+            hold  <= seq_hold;
+            band  <= seq_band;
+            icp   <= icp_reg;
+            code  <= auto_duty ? duty_code : duty_override;
+            lock  <= seq_lock;
+            ready <= seq_ready;
         end
     end
 

@@ -22,6 +22,7 @@ module pll_regs #(
     input  logic [2:0]       band_result,
     input  logic [5:0]       duty_result,
     input  logic             lock,
+    input  logic             ready,
     input  logic             lost_event,
     input  logic             cal_fail,
     input  logic             lock_timeout,
@@ -35,8 +36,8 @@ module pll_regs #(
     localparam logic [2:0] CTRL   = 3'd0;    // 3 relock, 2 auto_duty, 1 auto_band, 0 enable
     localparam logic [2:0] BAND   = 3'd1;    // 10:8 search result, 2:0 override
     localparam logic [2:0] ICP    = 3'd2;    // 1:0 pump current code
-    localparam logic [2:0] DUTY   = 3'd3;    // 13:8 search result, 5:0 override
-    localparam logic [2:0] STATUS = 3'd4;    // 5 lock_timeout, 4 duty_fail, 3 duty_done, 2 cal_fail, 1 lost_lock, 0 lock
+    localparam logic [2:0] DUTY   = 3'd3;    // 13:8 settled code, 5:0 override
+    localparam logic [2:0] STATUS = 3'd4;    // 6 ready, 5 lock_timeout, 4 duty_fail, 3 duty_done, 2 cal_fail, 1 lost_lock, 0 lock
     localparam logic [2:0] COUNT  = 3'd5;    // last fb_clk count
 
     // The part starts itself: enable and both searches are set from reset.
@@ -82,7 +83,7 @@ module pll_regs #(
                          rdata[5:0]  = duty_override;
                          rdata[13:8] = duty_result;
                      end
-            STATUS:  rdata[5:0] = {lock_timeout, duty_fail, duty_done, cal_fail, lost_lock, lock};
+            STATUS:  rdata[6:0] = {ready, lock_timeout, duty_fail, duty_done, cal_fail, lost_lock, lock};
             COUNT:   rdata[WIDTH-1:0] = count;
             default: ;
         endcase

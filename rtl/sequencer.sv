@@ -1,4 +1,4 @@
-// Start-up, band search, loop close, lock wait, duty search and relock of the PLL.
+// Start-up, band search, loop close, lock wait, duty search, ready and relock of the PLL.
 `timescale 1ns / 1ps
 
 module sequencer #(
@@ -30,11 +30,13 @@ module sequencer #(
     output logic       duty_start,
     output logic       duty_abort,
     input  logic       duty_busy,
+    input  logic       duty_done,
 
     output logic       pd,
     output logic       hold,
     output logic [2:0] band,
     output logic       lock,
+    output logic       ready,
     output logic       cal_fail,
     output logic       lock_timeout
 );
@@ -53,15 +55,18 @@ module sequencer #(
     assign pd           = (state == OFF);
     assign hold         = !(state == CLOSE || state == LOCKED || state == LOST);
     assign lock         = (state == LOCKED);
+    assign ready        = lock && (duty_done || !auto_duty);
     assign lock_run     = (state == CLOSE || state == LOCKED);
     assign search_start = enable && (state == HOLD) && (timer == 12'(HOLD_CYCLES - 1)) && auto_band
                           && !searched && !search_busy;
 
     // SUB-SEARCH ABORT
     // Each sub-search is held in abort outside the state that runs it, so a search left by a
-    // cleared enable can never finish later on a band or code that another state has set.
+    // cleared enable can never finish later on a band or code that another state has set. The
+    // duty search is also held in abort with auto_duty clear, so every search that ends has run
+    // wholly under auto_duty.
     assign search_abort = (state != SEARCH) && !search_start;
-    assign duty_abort   = (state != LOCKED);
+    assign duty_abort   = (state != LOCKED) || !auto_duty;
     assign band         = !auto_band ? band_override :
                           (state == SEARCH) ? search_band : band_kept;
 
@@ -123,8 +128,7 @@ module sequencer #(
                     CLOSE: begin
                         timer <= timer + 1'b1;
                         if (lock_seen && !duty_busy) begin
-                            state      <= LOCKED;
-                            duty_start <= auto_duty;
+                            state <= LOCKED;
                         end else if (!lock_seen && timer == 12'(TIMEOUT_CYCLES - 1)) begin
                             timer <= '0;
                             if (auto_band && !retried && search_other_valid) begin
@@ -139,9 +143,13 @@ module sequencer #(
                         end
                     end
 
+                    // A search starts on entry and whenever auto_duty is set again, since any
+                    // clearing of auto_duty has aborted the last one and cleared its done.
                     LOCKED: begin
                         if (lost_seen)
                             state <= LOST;
+                        else if (auto_duty && !duty_busy && !duty_done && !duty_start)
+                            duty_start <= 1'b1;
                     end
 
                     LOST: begin

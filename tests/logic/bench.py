@@ -6,7 +6,7 @@ SLOTS = 32
 
 CTRL, BAND, ICP, DUTY, STATUS, COUNT = range(6)
 ENABLE, AUTO_BAND, AUTO_DUTY, RELOCK = 1, 2, 4, 8
-LOCK, LOST_LOCK, CAL_FAIL, DUTY_DONE, DUTY_FAIL, LOCK_TIMEOUT = 1, 2, 4, 8, 16, 32
+LOCK, LOST_LOCK, CAL_FAIL, DUTY_DONE, DUTY_FAIL, LOCK_TIMEOUT, READY = 1, 2, 4, 8, 16, 32, 64
 CTRL_RESET = ENABLE | AUTO_BAND | AUTO_DUTY
 
 
@@ -20,6 +20,7 @@ class Outputs:
     cmp_clk: int
     cmp_swap: int
     lock: int
+    ready: int
     status: int
     counting: int     # the fb_clk count window is open
     band_search: int  # the band search is busy
@@ -68,6 +69,7 @@ class Bench:
             cmp_clk=int(dut.cmp_clk.value),
             cmp_swap=int(dut.cmp_swap.value),
             lock=int(dut.lock.value),
+            ready=int(dut.ready.value),
             status=self.status,
             counting=int(dut.dut.window_enable.value),
             band_search=int(dut.dut.search_busy.value),

@@ -11,8 +11,8 @@ from cocotb.triggers import Timer
 
 from model.loop import Loop, Parameters, pick_band
 from tests.logic.bench import (AUTO_BAND, AUTO_DUTY, BAND, CAL_FAIL, COUNT, CTRL, CTRL_RESET, DUTY,
-                               DUTY_DONE, DUTY_FAIL, ENABLE, ICP, LOCK_TIMEOUT, LOST_LOCK, RELOCK,
-                               STATUS, Bench)
+                               DUTY_DONE, DUTY_FAIL, ENABLE, ICP, LOCK, LOCK_TIMEOUT, LOST_LOCK, READY,
+                               RELOCK, STATUS, Bench)
 from tests.logic.plant import DutyPlant, FixedPlant, LoopPlant, allowed_bands
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -26,6 +26,9 @@ WINDOW_CYCLES = 72         # a lock window with its handshake, a little over
 SEARCH_CYCLES = 4 * 80
 RELEASE_CYCLES = 3         # the reset synchroniser's delay, before the first register write
 LOCK_LIMIT = HOLD_CYCLES + SEARCH_CYCLES + 2 * (TIMEOUT_CYCLES + HOLD_CYCLES) + 200
+BIT_CYCLES = 40            # one bit of the duty search
+DUTY_CYCLES = 6 * BIT_CYCLES + 8
+READY_LIMIT = LOCK_LIMIT + DUTY_CYCLES
 
 CASES = []
 
@@ -76,7 +79,7 @@ def megahertz(f_ref):
 # RESET
 # This test runs first, while every flop still holds its power-up X.
 
-OUTPUTS = ("pd", "hold", "band", "icp", "code", "cmp_clk", "cmp_swap", "lock")
+OUTPUTS = ("pd", "hold", "band", "icp", "code", "cmp_clk", "cmp_swap", "lock", "ready")
 FB_DOMAIN = ("fb_count", "fb_busy")
 
 
@@ -740,6 +743,288 @@ for _corner in ("tt", "ss_hot", "ff_cold"):
         globals()[_run.__name__] = case(_run)
 
 
+# READY
+# STATUS.ready and the ready port must wait for a duty search run wholly under auto_duty, and an
+# aborted search must put the settled code back. The duty plant is moved by SHIFT_PCT so that the
+# settled code of one search and the trial codes of the next lie on opposite sides of 32.
+
+SHIFT_PCT = 3.0
+OVERRIDE_CODE = 10
+
+
+class ReadyWatch:
+    """Checks of ready at every tick, kept as problems with the cycle where each first broke."""
+
+    def __init__(self, bench, auto_duty=True):
+        self.bench = bench
+        self.auto_duty = auto_duty
+        self.done_seen = False
+        self.lock_cycle = None
+        self.ready_cycle = None
+        self.problems = {}
+
+    def fail(self, what):
+        self.problems.setdefault(what, self.bench.cycle)
+
+    def __call__(self, out):
+        if out.status & DUTY_DONE:
+            self.done_seen = True
+        if out.lock and self.lock_cycle is None:
+            self.lock_cycle = self.bench.cycle
+        if out.ready and self.ready_cycle is None:
+            self.ready_cycle = self.bench.cycle
+        if out.ready and not out.lock:
+            self.fail("ready without lock")
+        if out.status & READY and not out.status & LOCK:
+            self.fail("STATUS.ready without STATUS.lock")
+        if out.ready and out.duty_search:
+            self.fail("ready while the duty search runs")
+        if self.auto_duty:
+            if out.ready and not self.done_seen:
+                self.fail("ready before duty_done")
+            if out.status & READY and not out.status & DUTY_DONE:
+                self.fail("STATUS.ready without duty_done")
+        elif out.ready != out.lock:
+            self.fail(f"ready {out.ready} with lock {out.lock} and auto_duty clear")
+        return False
+
+    def reasons(self):
+        return [f"{what} at cycle {cycle}" for what, cycle in self.problems.items()]
+
+
+async def hold_check(bench, cycles, code, problems):
+    """ready and the code held for cycles, and the DUTY result on the code."""
+    moved = await bench.run(cycles, until=lambda out: not out.ready or out.code != code or out.duty_search)
+    if moved is not None:
+        out = bench.out
+        problems.append(f"after ready, at cycle {moved}: ready {out.ready}, code {out.code}, "
+                        f"duty search busy {out.duty_search}")
+    result = (await bench.read(DUTY) >> 8) & 0x3F
+    if result != code:
+        problems.append(f"DUTY result {result} with code {code} on the correctors")
+
+
+def ready_corner_case(corner):
+    name = f"ready_after_duty_done_{corner}"
+
+    async def run(dut):
+        parameters = fixture(corner)
+        for f_ref in (50e6, 100e6):
+            duty = DutyPlant(duty_transfer(), f_ref)
+            bench = Bench(dut, f_ref, LoopPlant(parameters, f_ref), duty=duty)
+            watch = ReadyWatch(bench)
+            await bench.reset()
+            await bench.run(READY_LIMIT, until=lambda out: watch(out) or out.ready or out.status & CAL_FAIL)
+            problems = watch.reasons()
+            if not bench.out.ready:
+                problems.append(f"no ready after {bench.cycle} cycles (lock at cycle {watch.lock_cycle})")
+            else:
+                if bench.out.status & DUTY_FAIL:
+                    problems.append("duty_fail set")
+                await hold_check(bench, DUTY_CYCLES, bench.out.code, problems)
+            detail = (f"lock at cycle {watch.lock_cycle}, ready at cycle {watch.ready_cycle}, "
+                      f"code {bench.out.code}")
+            record(f"{name}_{megahertz(f_ref)}", not problems, "; ".join(problems) or detail)
+    run.__name__ = name
+    return run
+
+
+for _corner in ("tt", "ss_hot", "ff_cold"):
+    _run = ready_corner_case(_corner)
+    globals()[_run.__name__] = case(_run)
+
+
+async def trim_run(dut, control, relock=False):
+    """Lock on a clean feedback at 100 MHz with the duty plant moved by SHIFT_PCT, the override at
+    OVERRIDE_CODE and CTRL at control."""
+    f_ref = 100e6
+    duty = DutyPlant(duty_transfer(), f_ref, shift_pct=SHIFT_PCT)
+    bench = Bench(dut, f_ref, FixedPlant(f_ref), duty=duty)
+    watch = ReadyWatch(bench, auto_duty=bool(control & AUTO_DUTY))
+    await bench.reset()
+    await bench.run(RELEASE_CYCLES)
+    await bench.write(DUTY, OVERRIDE_CODE)
+    await bench.write(CTRL, control | (RELOCK if relock else 0))
+    return bench, duty, watch
+
+
+def nearest_code(duty):
+    return min(range(64), key=lambda code: abs(duty.duty(code) - 50))
+
+
+async def settle(bench, watch, problems):
+    """The first search run to ready; the code it settled on, or None."""
+    await bench.run(LOCK_WAIT + DUTY_CYCLES, until=lambda out: watch(out) or out.ready)
+    if not bench.out.ready:
+        problems.append(f"no ready after {bench.cycle} cycles")
+        return None
+    return bench.out.code
+
+
+@case
+async def duty_search_lost_lock(dut):
+    bench, duty, watch = await trim_run(dut, ENABLE | AUTO_DUTY, relock=True)
+    plant = bench.plant
+    problems = []
+    settled = await settle(bench, watch, problems)
+    if settled is None or settled >= 32:
+        record("duty_search_lost_lock", False, "; ".join(problems) or
+               f"the first search settled on code {settled}, not under 32")
+        return
+
+    # A loss after the search, then a relock whose search runs above 32
+    plant.error_s = 3 / 8 * plant.period
+    if await bench.run(4 * WINDOW_CYCLES, until=lambda out: watch(out) or not out.lock) is None:
+        record("duty_search_lost_lock", False, "lock kept with the feedback 3/8 of a period late")
+        return
+    plant.error_s = 0.0
+    duty.shift = -SHIFT_PCT
+    watch.done_seen = False
+    started = await bench.run(LOCK_WAIT + 2 * WINDOW_CYCLES, until=lambda out: watch(out) or out.duty_search)
+    if started is None:
+        record("duty_search_lost_lock", False, f"no second search after {bench.cycle} cycles")
+        return
+
+    # A loss in the middle of the second search
+    plant.error_s = 3 / 8 * plant.period
+    history = []
+
+    def lost(out):
+        watch(out)
+        history.append((out.code, out.duty_search))
+        return not out.lock
+
+    dropped = await bench.run(DUTY_CYCLES, until=lost)
+    if dropped is None:
+        record("duty_search_lost_lock", False, f"lock kept {DUTY_CYCLES} cycles into the second search")
+        return
+    code, busy = history[-2] if len(history) > 1 else history[-1]
+    if not busy:
+        problems.append(f"lock dropped at cycle {dropped}, after the second search had ended")
+    if code == settled:
+        problems.append(f"trial code {code} equals the settled code, so the case proves nothing")
+
+    await bench.run(2)
+    wrong = await bench.run(3 * WINDOW_CYCLES, until=lambda out: watch(out) or out.code != settled or out.ready
+                            or out.status & DUTY_DONE)
+    if wrong is not None:
+        out = bench.out
+        problems.append(f"after the loss, at cycle {wrong}: code {out.code}, ready {out.ready}, "
+                        f"duty_done {bool(out.status & DUTY_DONE)}")
+    result = (await bench.read(DUTY) >> 8) & 0x3F
+    if result != settled:
+        problems.append(f"DUTY result {result}, the settled code is {settled}")
+    problems += watch.reasons()
+    record("duty_search_lost_lock", not problems, "; ".join(problems) or
+           f"settled code {settled}, lock lost at cycle {dropped} on trial code {code}, code back to {settled}")
+
+
+@case
+async def duty_search_auto_duty_cleared(dut):
+    bench, duty, watch = await trim_run(dut, ENABLE | AUTO_DUTY)
+    problems = []
+    started = await bench.run(LOCK_WAIT + 2 * WINDOW_CYCLES, until=lambda out: watch(out) or out.duty_search)
+    if started is None:
+        record("duty_search_auto_duty_cleared", False, f"no duty search after {bench.cycle} cycles")
+        return
+    await bench.run(3 * BIT_CYCLES + 10, until=watch)
+    trial = bench.out.code
+    if not bench.out.duty_search or trial == 32:
+        problems.append(f"search busy {bench.out.duty_search} on code {trial} when auto_duty is cleared")
+    result = (await bench.read(DUTY) >> 8) & 0x3F
+    if result != 32:
+        problems.append(f"DUTY result {result} during the search, the settled code from reset is 32")
+
+    await bench.write(CTRL, ENABLE)
+    await bench.run(1, until=watch)
+    watch.auto_duty = False
+    await bench.run(1, until=watch)
+    wrong = await bench.run(2 * DUTY_CYCLES, until=lambda out: watch(out) or out.code != OVERRIDE_CODE
+                            or out.duty_search or not out.ready or out.status & DUTY_DONE)
+    if wrong is not None:
+        out = bench.out
+        problems.append(f"at cycle {wrong} after auto_duty was cleared: code {out.code}, ready {out.ready}, "
+                        f"duty search busy {out.duty_search}, duty_done {bool(out.status & DUTY_DONE)}")
+    result = (await bench.read(DUTY) >> 8) & 0x3F
+    if result != 32:
+        problems.append(f"DUTY result {result} after the abort, the settled code from reset is 32")
+    held = int(bench.dut.dut.duty_code.value)
+    if held != 32:
+        problems.append(f"the aborted search holds code {held}, not the settled 32")
+    problems += watch.reasons()
+    record("duty_search_auto_duty_cleared", not problems, "; ".join(problems) or
+           f"cleared on trial code {trial}, code {OVERRIDE_CODE} from the override, ready with lock, "
+           f"no done in {2 * DUTY_CYCLES} cycles")
+
+
+@case
+async def duty_search_auto_duty_set_locked(dut):
+    bench, duty, watch = await trim_run(dut, ENABLE | AUTO_DUTY)
+    problems = []
+    first = await settle(bench, watch, problems)
+    if first is None:
+        record("duty_search_auto_duty_set_locked", False, "; ".join(problems))
+        return
+
+    await bench.write(CTRL, ENABLE)
+    await bench.run(1, until=watch)
+    watch.auto_duty = False
+    await bench.run(WINDOW_CYCLES, until=watch)
+    if (bench.out.ready, bench.out.code) != (1, OVERRIDE_CODE):
+        problems.append(f"ready {bench.out.ready} and code {bench.out.code} with auto_duty clear")
+
+    # auto_duty set again, with the plant moved so that the search must end on another code
+    duty.shift = -SHIFT_PCT
+    await bench.write(CTRL, ENABLE | AUTO_DUTY)
+    await bench.run(1, until=watch)
+    watch.auto_duty = True
+    watch.done_seen = False
+    watch.ready_cycle = None
+    set_at = bench.cycle
+    busy = []
+
+    def ready(out):
+        watch(out)
+        busy.append(out.duty_search)
+        return out.ready
+
+    await bench.run(DUTY_CYCLES + 8, until=ready)
+    if not any(busy):
+        problems.append("no duty search after auto_duty was set")
+    if not bench.out.ready:
+        problems.append(f"no ready {bench.cycle - set_at} cycles after auto_duty was set")
+    else:
+        second = bench.out.code
+        if second < 32:
+            problems.append(f"search ended on code {second}, where the moved plant puts every trial at 32 or over")
+        await hold_check(bench, DUTY_CYCLES, second, problems)
+    problems += watch.reasons()
+    record("duty_search_auto_duty_set_locked", not problems, "; ".join(problems) or
+           f"first code {first}, auto_duty set at cycle {set_at}, ready at cycle {watch.ready_cycle} "
+           f"on code {bench.out.code} (nearest to 50 % {nearest_code(duty)})")
+
+
+@case
+async def ready_without_auto_duty(dut):
+    bench, duty, watch = await trim_run(dut, ENABLE)
+    problems = []
+    locked = await bench.run(LOCK_WAIT, until=lambda out: watch(out) or out.lock)
+    if locked is None:
+        record("ready_without_auto_duty", False, f"no lock after {bench.cycle} cycles")
+        return
+    wrong = await bench.run(2 * DUTY_CYCLES, until=lambda out: watch(out) or out.code != OVERRIDE_CODE
+                            or out.duty_search or out.status & DUTY_DONE)
+    if wrong is not None:
+        out = bench.out
+        problems.append(f"at cycle {wrong}: code {out.code}, duty search busy {out.duty_search}, "
+                        f"duty_done {bool(out.status & DUTY_DONE)}")
+    if watch.ready_cycle != locked:
+        problems.append(f"ready at cycle {watch.ready_cycle}, lock at cycle {locked}")
+    problems += watch.reasons()
+    record("ready_without_auto_duty", not problems, "; ".join(problems) or
+           f"ready with lock at cycle {locked}, code {OVERRIDE_CODE} from the override")
+
+
 # REGISTERS
 
 @case
@@ -787,7 +1072,7 @@ async def registers(dut):
     expect("COUNT after a write", await bench.read(COUNT), count)
     await bench.write(STATUS, 0xFFFF & ~LOST_LOCK)
     status = await bench.read(STATUS)
-    if status & (CAL_FAIL | DUTY_DONE | DUTY_FAIL | LOCK_TIMEOUT):
+    if status & (CAL_FAIL | DUTY_DONE | DUTY_FAIL | LOCK_TIMEOUT | READY):
         problems.append(f"STATUS {status:#x} after a write of ones")
 
     # enable cleared powers the core down with hold asserted

@@ -23,6 +23,7 @@ module logic_harness;
     wire         cmp_clk;
     wire         cmp_swap;
     wire         lock;
+    wire         ready;
 
     pll_ctrl dut (
         .ref_clk  (ref_clk),
@@ -41,7 +42,8 @@ module logic_harness;
         .code     (code),
         .cmp_clk  (cmp_clk),
         .cmp_swap (cmp_swap),
-        .lock     (lock)
+        .lock     (lock),
+        .ready    (ready)
     );
 
     // EDGE SCHEDULE

@@ -10,23 +10,37 @@ import cocotb
 
 from model.loop import Parameters
 from tests.logic import simulate
-from tests.logic.bench import CAL_FAIL, Bench
-from tests.logic.plant import LoopPlant
+from tests.logic.bench import CAL_FAIL, DUTY_FAIL, Bench
+from tests.logic.plant import DutyPlant, LoopPlant
+
+ROOT = Path(__file__).resolve().parents[2]
+DUTY_FIXTURE = ROOT / "tests" / "fixtures" / "duty_tt.json"
 
 REFERENCE_HZ = 50e6        # unless the command names another
 LIMIT_CYCLES = 4000        # the search, both bands of a bracket with their time-outs, and margin
+READY_CYCLES = 512         # lock to ready, the duty search's 240 cycles and margin
 
 
 @cocotb.test()
 async def lock_time(dut):
     parameters = Parameters.load(os.environ["LOGIC_PARAMETERS"])
     reference_hz = float(os.environ["LOGIC_REFERENCE_HZ"])
-    bench = Bench(dut, reference_hz, LoopPlant(parameters, reference_hz))
+    duty = DutyPlant(json.loads(DUTY_FIXTURE.read_text())["duty_pct"], reference_hz)
+    bench = Bench(dut, reference_hz, LoopPlant(parameters, reference_hz), duty=duty)
     await bench.reset()
     await bench.run(LIMIT_CYCLES, until=lambda out: out.lock or out.status & CAL_FAIL)
+    locked = bench.cycle
     result = {"lock": bool(bench.out.lock), "cal_fail": bool(bench.out.status & CAL_FAIL),
-              "band": bench.out.band, "cycles": bench.cycle,
-              "lock_time_us": bench.lock_time(bench.cycle) * 1e6}
+              "band": bench.out.band, "cycles": locked,
+              "lock_time_us": bench.lock_time(locked) * 1e6, "ready": False}
+
+    # Lock is not taken again without CTRL.relock, so a lock dropped here ends the run.
+    if result["lock"]:
+        await bench.run(READY_CYCLES, until=lambda out: out.ready or not out.lock or out.status & CAL_FAIL)
+        out = bench.out
+        result.update(ready=bool(out.ready), cal_fail=bool(out.status & CAL_FAIL), lock_dropped=not out.lock,
+                      ready_cycles=bench.cycle, ready_time_us=bench.lock_time(bench.cycle) * 1e6,
+                      lag_cycles=bench.cycle - locked, code=out.code, duty_fail=bool(out.status & DUTY_FAIL))
     with open(os.environ["LOGIC_RESULTS"], "a") as results:
         results.write(json.dumps(result) + "\n")
 
@@ -42,9 +56,24 @@ def reference_hz(argument):
     return value
 
 
+def ready_lines(result, reference):
+    """The lines that follow a lock: the ready time and the cycles from lock to ready, or why ready
+    did not follow."""
+    if result["ready"]:
+        return [f"ready_time_us = {result['ready_time_us']:.3f}", f"ready_lag_cycles = {result['lag_cycles']}"]
+    if result["cal_fail"]:
+        reason = "cal_fail set"
+    elif result["lock_dropped"]:
+        reason = f"lock dropped at cycle {result['ready_cycles']}"
+    else:
+        reason = f"no ready in {result['lag_cycles']} cycles after lock"
+    return [f"no_ready = {reason} at {reference / 1e6:g} MHz"]
+
+
 def main():
-    """Lock time at each reference named, 50 MHz unless one is. One line a reference:
-    `lock_time_us = T` where it locks, `no_lock = REASON` where it does not."""
+    """Lock and ready at each reference named, 50 MHz unless one is. Where it locks, the line
+    `lock_time_us = T` is followed by `ready_time_us = T` and `ready_lag_cycles = N`, or by
+    `no_ready = REASON`. Where it does not, one line `no_lock = REASON`."""
     if len(sys.argv) < 2:
         print("usage: python3 -m tests.logic.lock_time PARAMETERS_JSON [REFERENCE_MHZ ...]", file=sys.stderr)
         return 2
@@ -73,6 +102,13 @@ def main():
                 print(f"lock time: band {result['band']}, {result['cycles']} reference cycles at "
                       f"{reference / 1e6:g} MHz", file=sys.stderr)
                 print(f"lock_time_us = {result['lock_time_us']:.3f}")
+                if result["ready"]:
+                    print(f"ready: {result['ready_cycles']} reference cycles, duty code {result['code']}"
+                          f"{' with duty_fail' if result['duty_fail'] else ''}", file=sys.stderr)
+                else:
+                    missed += 1
+                for line in ready_lines(result, reference):
+                    print(line)
             else:
                 missed += 1
                 reason = "cal_fail set" if result["cal_fail"] else f"no lock in {result['cycles']} cycles"
