@@ -9,7 +9,9 @@ of the plan and the statement of work added cases 9 to 11 later. A review of the
 with its CI run and two longer runs of its benches, gave findings 12 to 19, 25 and 26, a review of the
 revised plan gave findings 20 to 24, and a supply step in the locked loop gave finding 27. A review
 of the logic, model and corners landing gave findings 28 to 37, and a reading of the plan revised
-from it gave findings 38 to 42.
+from it gave findings 38 to 42. A review of the drawn pump, the logic repairs and the flow gave
+findings 43 to 55. Findings 43 to 45, 50, 52 and 55 belong to the pump's redesign and are not in
+the table yet.
 
 The table keeps each finding with the run that covers it now. "Not built yet" means the covering
 part does not exist, and the finding stands in ``signoff/pending`` until it does.
@@ -331,8 +333,8 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
        phase noise plot) and the model bench share. The specification's jitter row reads the model
        bench, and a row whose figure is not printed fails rather than stands open, so the model bench
        still runs the noise sources and prints the jitter.
-     - Not met: the fault tests/faults/filter_resistor_length.patch still reruns the model bench with
-       its noise runs at three corners (pending row ci_cpu_caps).
+     - The filter-resistor fault is aimed at phase_margin_typical, a copy of the phase margin row at
+       tt alone, so the fault stage reruns the model bench at one corner (finding 54).
    * - 37
      - The crossings stop the ring in band 7 at slow and cold, the converter at fast and cold, the
        pump's reference start at slow devices, and supply pushing exceeds 2 % at slow and cold.
@@ -378,3 +380,66 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
        bench runs pll_ctrl in Icarus at 21 references from 50 to 100 MHz and on both sides of every
        band boundary, from the parameters that the same run has just measured.
      - Rows lock_time and lock_time_references (model bench) at every corner.
+   * - 46
+     - The pump bench ran its 24 samples in both configurations on the same extraction, about 110 CPU
+       minutes for one row, and the two draws gave two verdicts.
+     - CI limit, one row with one verdict
+     - The pump bench and static_phase_error stay in signoff/pll.toml, where the pump's layout key
+       makes every bench simulate its extraction. signoff/charge_pump.toml no longer runs it.
+     - CI run of the ready status and the drawn pump alone (43 min 48 s, 222.7 CPU minutes): the
+       pump bench ran its 24 samples once, 63.6 CPU minutes, and static_phase_error has one verdict.
+   * - 47
+     - lock rose before the duty trim had settled, and an aborted search left a trial code on both
+       correctors.
+     - the clock the PHY uses
+     - STATUS.ready and the ready port of pll_ctrl rise once lock holds and a duty search run wholly
+       under auto_duty is done, and fall with lock. An aborted search returns both correctors to the
+       last settled code (32 from reset), which DUTY[13:8] reads.
+     - Logic bench cases ready_after_duty_done at every corner at 50 and 100 MHz and
+       duty_search_lost_lock (row logic_bench). Row ready_after_lock (model bench): 242 reference
+       cycles from lock to ready at every reference and corner in the same CI run.
+   * - 48
+     - An analog configuration could only pass a row whose bench holds drawn cells alone, so its
+       static_phase_error row could never pass.
+     - a row that can never pass
+     - signoff/charge_pump.toml judges the drawn pump on bench/pump_alone.sp, which holds the
+       extracted pump, kit buffers on its inputs and a 10 uA reference current from the bench, and
+       prints the up and down current match at 0.5, 0.9 and 1.3 V.
+     - Row pump_current_match of signoff/charge_pump.toml, 8 samples at each corner: 0.49 to 5.53 %,
+       8 of 24 over 3 % in the same CI run. It stays pending until the pump's mirrors are redrawn
+       (finding 55).
+   * - 49
+     - The CPU caps sat under the figures already measured.
+     - CI limit
+     - Caps from the measured figures, 190 CPU minutes in all, and the window row of the pump from
+       the pump bench's own runs.
+     - Not met: the same CI run took 222.7 CPU minutes on a host slower per thread than the last, with
+       the pump, loop and duty benches over their caps (pending row ci_cpu_caps, design note "CI over
+       its CPU budget").
+   * - 51
+     - ready went wrong when auto_duty changed: set in LOCKED it started no search, and cleared in a
+       search it let the search end on an unrelated code.
+     - the clock the PHY uses
+     - Clearing auto_duty aborts the search, and the duty search is held in abort while auto_duty is
+       clear. LOCKED starts a search whenever auto_duty is set and no search is running or done, so
+       setting auto_duty in LOCKED takes ready low until the new search is done.
+     - Logic bench cases duty_search_auto_duty_cleared, duty_search_auto_duty_set_locked and
+       ready_without_auto_duty (row logic_bench).
+   * - 53
+     - A bench's time-out failed CI on a slow or loaded host, at 45 minutes for the loop bench and 30
+       for the model bench.
+     - CI refused for time alone
+     - Every bench has its minutes at about three times its wall time on a lightly loaded 8-core
+       host, 90 for the loop and model benches.
+     - Time-outs of signoff/pll.toml and signoff/charge_pump.toml, set from the longest run of each
+       bench in the same CI run (design note "CI over its CPU budget"). No host twice as slow has
+       run them yet.
+   * - 54
+     - No fault moved a row of the model, and both pump faults were layout faults.
+     - a requirement of the specification unmet
+     - The filter-resistor fault is aimed at phase_margin_typical, the phase margin row at tt alone,
+       which reruns the model bench at one corner. A second circuit fault clocks the divider's
+       retimer from the wrong stage, which divider_range catches. The logic fault and the pump's two
+       layout faults stay.
+     - Fault stages of the same CI run: all five faults caught, 403 s of wall time and about 9 CPU
+       minutes in signoff/pll.toml, 3 s in signoff/charge_pump.toml.

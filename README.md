@@ -34,6 +34,8 @@ clk_out -> two-section RC averager -> clocked comparator against vdd/2 -> duty_h
 | phase_margin (at least 55 degrees) | 68.9 | 67.9 | 67.0 | model, pump extracted | 68.4, 68.7, 66.2 |
 | lock_time from reset release at 50 MHz (at most 20 us) | 14.29 us | 14.53 us | 14.15 us | model with pll_ctrl in Icarus | 18.95, 19.01, 17.59 us (before the lock window restart and the 128-cycle hold) |
 | lock_time_references, worst over 21 references from 50 to 100 MHz and every band boundary (at most 20 us) | 14.29 us | 14.53 us | 14.15 us | model with pll_ctrl in Icarus, worst at 50 MHz | not run |
+| ready_after_lock, most reference cycles from lock to STATUS.ready over the same references (at most 256) | 242 | 242 | 242 | model with pll_ctrl in Icarus | not run |
+| time to ready from reset release at 50 MHz (no limit) | 19.13 us | 19.37 us | 18.99 us | model with pll_ctrl in Icarus | not run |
 | hold_settling and hold_settling_cold (at most 1024 ns, the 128-cycle hold at 100 MHz over 1.25) | 695.9 ns | 975.8 ns; 977.6 ns at -40 C | 470.8 ns | pump extracted | same, against 3000 ns then |
 | jitter, 10 kHz to 50 MHz at 800 MHz (at most 10 ps) | 10.9 ps | 17.2 ps | 8.1 ps | model estimate from noise runs, pump extracted; not met | 11.3, 16.2, 8.6 ps |
 | ref_spur (stretch, at least 35 dB) | 92.5 dB | 105.3 dB | 71.8 dB | model, pump extracted | 82.8, 86.8, 114.3 dB |
@@ -44,25 +46,26 @@ clk_out -> two-section RC averager -> clocked comparator against vdd/2 -> duty_h
 | idle_term, 8 samples (at most 3 ps) | 0.001 ps | 0.023 ps | 0.001 ps | pump extracted | 0.001, 0.040, 0.001 ps |
 | pump_idle_current, output 0.5 to 1.3 V, and fast and hot (at most 4.3 nA) | 0.003 nA | 0.046 nA | 0.002 nA; 0.79 nA fast and hot | pump extracted | 0.002, 0.089, 0.002 nA; 0.94 nA fast and hot |
 | pump_current_match at 0.5, 0.9 and 1.3 V (at most 3 %) | 0.60 % | 1.05 % | 0.47 % | pump extracted | 0.63, 0.75, 0.63 % |
+| pump_current_match of the drawn pump alone, 8 samples, worst of 0.5, 0.9 and 1.3 V (at most 3 %) | 0.89 to 4.76 % | 0.80 to 4.84 % | 0.49 to 5.53 % | pump extracted, signoff/charge_pump.toml; not met | not run |
 | filter_current (at most 0.5 nA; 0.31 nA fast and hot) |  | 0.15 nA |  | schematic | same |
 | duty_cycle after trim, 6 samples a corner (50 +/- 1.5 %) | 49.58 to 50.06 % | 49.42 to 50.04 % | 49.72 to 50.04 % | schematic | same |
 | tap_error, 6 samples a corner (at most 20 ps) | 15.3 to 48.7 ps | 25.9 to 92.1 ps | 12.2 to 35.9 ps | schematic; not met | same |
 | pump_down_current_cold, divider_range, divider_fast_hot | met | met | met | pump extracted where it takes part | met |
-| logic_bench and logic_reset (failures, unknown outputs) | 0, 0 (133 cases) |  |  | pll_ctrl in Icarus against the model's measured parameters | 0, 0 |
-| flow_violations, flow_setup_slack and flow_hold_slack, pll_ctrl through the stock OpenROAD flow with a 5 % derate (0, at least 0 ns) | 0; 0.868 ns slow, 4.603 ns fast; 0.719 ns slow, 0.092 ns fast | | | OpenROAD on sky130hd, slow and fast Liberty | not run |
+| logic_bench and logic_reset (failures, unknown outputs) | 0, 0 (143 cases) |  |  | pll_ctrl in Icarus against the model's measured parameters | 0, 0 |
+| flow_violations, flow_setup_slack and flow_hold_slack, pll_ctrl through the stock OpenROAD flow with a 5 % derate (0, at least 0 ns) | 0; 0.932 ns slow, 4.621 ns fast; 0.722 ns slow, 0.089 ns fast | | | OpenROAD on sky130hd, slow and fast Liberty | not run |
 
 Every figure in the first four columns comes from one CI run of `.ci/run` on a clean clone
-(`signoff run` on `signoff/pll.toml` and `signoff/charge_pump.toml`, the logic repairs and the flow
-included), which took 38 min 49 s of wall time and 231.0 CPU minutes on 8 cores. The run before it,
-without the logic repairs and the flow, gave the same figures for every row that simulates the
-pump.
+(`signoff run` on `signoff/pll.toml` and `signoff/charge_pump.toml`, with the ready status, the
+drawn pump judged alone and the faults of the specification's mix), which took 43 min 48 s of wall
+time and 222.7 CPU minutes on 8 cores, SIGNOFF OPEN in both configurations. Every analog row gave the same figure as
+the run before it, to the digits shown, and the flow's slack moved with the logic's change.
 "Pump extracted" means the charge pump in the bench is its drawn layout's extraction (Magic, fingers
 merged by `layout/merge_fingers.py`, 2043 fF of wiring) and every other cell its schematic; signoff
 labels such figures "on the schematic", since the cells around the pump are not drawn. The last
 column gives the figures of the CI run before the pump was drawn (40 min 53 s, 194.4 CPU minutes),
 with the pump's schematic, its junction areas and estimated wire loads; "same" marks a row that the
-pump does not reach. signoff/charge_pump.toml reads static_phase_error on its own mismatch draws:
-6.7 to 80.4 ps over 24 samples, 8 over 40 ps.
+pump does not reach. The pump bench runs once, in signoff/pll.toml on the extraction;
+signoff/charge_pump.toml judges the drawn pump on a bench that holds it alone.
 
 The lock rows run the whole transistor loop from the pump's null, step the reference 500 ps early at
 reference edge 8 once the ring has settled, and run 160 reference cycles. The model takes its
@@ -122,8 +125,9 @@ first:
     make pex
 
 `signoff run signoff/charge_pump.toml` checks the GDS (DRC with the kit's KLayout deck and Magic's
-full rules, LVS by Magic and netgen), matches the merged netlist to the schematic and runs the pump
-bench on it. `signoff/pll.toml` simulates the same netlist in every bench that holds the pump. The picture in
+full rules, LVS by Magic and netgen), matches the merged netlist to the schematic and runs
+`bench/pump_alone.sp` on it, the extracted pump alone with kit buffers on its inputs and its
+reference current from the bench. `signoff/pll.toml` simulates the same netlist in every bench that holds the pump. The picture in
 `doc/img/charge_pump_layout.png` is drawn from the built GDS by `layout/plot.py`.
 
 The control logic through the stock OpenROAD flow at the slow and fast corners, into `build/flow`,

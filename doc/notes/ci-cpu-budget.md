@@ -164,3 +164,42 @@ the logic bench 1.0 CPU minute (133 cases, 1.5 in all), and the model bench's lo
 2.6 CPU minutes over the three corners (77 runs of pll_ctrl in Icarus). The fault stage of
 signoff/pll.toml grew from 30 s to 92 s, because the lock-window fault reruns the larger logic
 bench. The pump benches read 52.6 and 57.4 CPU minutes beside these runs, against 51.9 and 53.4.
+
+## The pump bench once, the faults and the time-outs
+
+The pump bench now runs once, in signoff/pll.toml on the extraction, and signoff/charge_pump.toml
+judges the drawn pump on bench/pump_alone.sp, a DC run of a few seconds a sample. The fault stage
+reruns the model bench at tt alone for the filter-resistor fault, the divider bench at three
+corners for the retimer fault and the logic bench for the lock-window fault.
+
+The CI run of this change on a clean clone with an empty HOME took 43 min 48 s of wall time and
+222.7 CPU minutes (user and system time of `.ci/run`) on 8 cores, spec stage 2185 s and fault
+stage 403 s in signoff/pll.toml, 16 s for all of signoff/charge_pump.toml. By bench, from the
+command benches' own counts and otherwise from the run folders' first and last file times:
+
+| Bench | Runs | CPU minutes | Cap | Longest run | Time-out |
+|---|---|---|---|---|---|
+| pump | 24 | 63.6 | 52 | 3.3 min | 10 min |
+| loop | 3 | 57.0 | 45 | 20.8 min | 90 min |
+| duty | 18 | 48.9 | 36 | 3.4 min | 10 min |
+| model, with the noise runs and the lock-time sweep | 3 | 23.2 | 20 | 8.9 min | 90 min |
+| faults (model at tt 6.7, logic 1.7, divider 0.5, two layout faults) | 5 | 9.0 | 10 | 6.7 min | as the bench |
+| vco | 3 | 5.8 | 6 | 2.3 min | 7 min |
+| flow | 1 | 5.2 | 5 | 3.5 min | 11 min |
+| logic | 1 | 2.2 | 5 with the sweep | 2.2 min | 7 min |
+| signoff/charge_pump.toml (DRC, LVS, extraction, pump_alone 24 runs) | 24 | about 1.5 | 5 | 4 s | 1 min |
+| supply, divider, charge_pump, loop_filter | 17 | 5.8 | 6 | 0.9 min | 1 to 3 min |
+
+The total is over the 190 CPU minutes that a 2-core machine needs to finish within its 120. The
+benches that did not change took 20 to 30 % more CPU than in the last landing's run (loop 57.0
+against 45.4 by its own count, duty 48.9 against 40.2, model 23.2 against 18.6). Contention
+between the eight runs explains little of it: two pump samples at ss_hot run one after the other
+on the idle machine took 263.6 s with `signoff sim`, about 130 s each, against 126 to 160 s in CI
+with the 12 s of the kit's `.lib` call included. This host is slower per thread than the last
+one. At the last run's speed the same work would be about 180 CPU minutes. The pump, duty and
+loop benches stay over their caps, and the pump's redesign and the duty bench's rework must take
+them under.
+
+Each bench's time-out is about three times its longest run in this CI run, with at least 90
+minutes for the loop and model benches and one minute for the shortest decks, so that a host
+twice as slow meets CI's own limit before a bench's.

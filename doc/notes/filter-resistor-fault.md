@@ -55,3 +55,18 @@ prints zero_resistor_fast as missed. That row is judged at ff_cold alone.
 The added filter costs the bench about 0.5 to 1 CPU second a run. A single run at tt, rerun alone
 with ngspice from its run folder, took 5.0 to 5.2 s of user time before the change (run folder
 `main-tt`) and 5.7 to 6.0 s after it (`built-tt`).
+
+## Aimed at a row of the model
+
+The specification asks that one of the two circuit faults move a row of the model, and zero_resistor
+is a row of a block bench. The fault is now aimed at phase_margin_typical, a copy of the phase
+margin row held at tt alone, so that the fault stage reruns the model bench at one corner rather
+than three. On a copy of the project with the patch applied, `signoff sim signoff/pll.toml model
+--corner tt --samples 0` read a lowest phase margin of 30.3 degrees (at a 52 MHz reference) against
+at least 55, with 5.8 CPU minutes for the run. The zero_resistor rows stay as block-bench rows.
+
+The second circuit fault, tests/faults/divider_retimer_clock.patch, clocks the divider's retimer
+from the first divide-by-two stage instead of the second. On a patched copy the divider bench read
+fb_quad 12.4 to 13.0 % of a period after fb_clk at every input frequency against 25 +/- 10 %, six
+errors, at tt and at tt, 125 C and 1.71 V, in 16 s of wall time (`signoff sim signoff/pll.toml
+divider --corner tt --samples 0`). The fault is aimed at divider_range.
