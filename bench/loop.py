@@ -56,8 +56,11 @@ DIVIDER_STATE_LOW = ("xcore.xdivider.xhalf.state", "xcore.xdivider.xquarter.stat
 PFD_IDLE_HIGH = ("xcore.xpfd.bu", "xcore.xpfd.bd")
 PFD_IDLE_LOW = ("xcore.xpfd.au",)
 
-LOOP_PROBES = ("v(ref)", "v(fb_clk)", "v(vctrl)", f"v({FILTER_ZERO})", "i(vip)")
-EDGE_PROBES = ("v(ref)", "v(fb_clk)")
+# The reference is read where the PFD takes it, after the copy of the divider's output stage that
+# squares it as fb_clk is squared (pll_core); the reference port leads that net by the copy's delay.
+REF_PROBE = "v(xcore.ref_pfd)"
+LOOP_PROBES = (REF_PROBE, "v(fb_clk)", "v(vctrl)", f"v({FILTER_ZERO})", "i(vip)")
+EDGE_PROBES = (REF_PROBE, "v(fb_clk)")
 
 # A paused transient prints these, and only these may pass as normal
 PAUSE_LINES = re.compile(r"(?i)^\s*(doAnalyses: pause requested|(run )?simulation interrupted)\s*$")
@@ -383,7 +386,7 @@ def vctrl_for(corner, band, vhold, f_vhold):
 def free_run(corner, band, vctrl, f_ring, tag):
     # The reference starts only after the first feedback edge, which this run times, and its own
     # first edge gives the lag from the source's start to the PFD's input with the PFD's own load.
-    probes = ["v(fb_clk)", "v(ref)"]
+    probes = ["v(fb_clk)", REF_PROBE]
     ref_start = FREE_RUN_CYCLES / f_ring
     stop = (FREE_RUN_CYCLES + 2) / f_ring
     session = Session(corner, f"free_{tag}", core_deck(corner, band, vctrl, ref_start, 2 * stop, probes))
@@ -399,7 +402,7 @@ def free_run(corner, band, vctrl, f_ring, tag):
     if fb_edges[0] < FIRST_EDGE_MIN:
         raise SimulationError(f"free run {tag}: first feedback edge at {fb_edges[0]:.3g} s, "
                               "before the reference can lead it")
-    ref_edges = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
+    ref_edges = measure.crossings(wave["time"], wave[REF_PROBE], half, "rise")
     if len(ref_edges) != 1:
         raise SimulationError(f"free run {tag}: {len(ref_edges)} reference edges, expected 1")
     return fb_edges[0], ref_edges[0] - ref_start, cpu
@@ -457,7 +460,7 @@ def closed_loop(corner, band, vctrl, ref_delay, tag):
         for cycles in stop_cycles():
             session.advance(ref_delay - PHASE_STEP + (cycles - 0.25) * period)
             wave = session.read(list(EDGE_PROBES))
-            reference = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
+            reference = measure.crossings(wave["time"], wave[REF_PROBE], half, "rise")
             feedback = measure.crossings(wave["time"], wave["v(fb_clk)"], half, "rise")
             errors = measure.edge_errors(reference, feedback)
             if len(reference) != cycles:
@@ -474,7 +477,7 @@ def closed_loop(corner, band, vctrl, ref_delay, tag):
 def lock_figures(wave, vdd):
     time = wave["time"]
     half = vdd / 2
-    reference = measure.crossings(time, wave["v(ref)"], half, "rise")
+    reference = measure.crossings(time, wave[REF_PROBE], half, "rise")
     feedback = measure.crossings(time, wave["v(fb_clk)"], half, "rise")
     errors = measure.edge_errors(reference, feedback)
     if len(reference) < MIN_CYCLES:

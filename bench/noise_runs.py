@@ -32,6 +32,7 @@ PUMP_CYCLES = 4
 
 # PRESETS
 DIVIDER_STAGES = 3
+REPLICA_STAGES = 1           # div_replica on the reference path
 DIVIDER_HIGH = ("xdivider.half", "xdivider.quarter", "fb_clk")
 DIVIDER_STATE_LOW = ("xdivider.xhalf.state", "xdivider.xquarter.state", "xdivider.xeighth.state")
 
@@ -431,7 +432,8 @@ def pump_noise_deck(corner, vctrl):
 
 
 def pump_on_time_deck(corner, vctrl, stop, data, probes):
-    """PFD in lock, both inputs through the kit buffer with the same edge. Its up outputs drive one
+    """PFD in lock, both inputs through the kit buffer and a copy of the divider's output stage, as
+    fb_clk and the reference reach it in pll_core, with the same edge. Its up outputs drive one
     pump and its down outputs another, each with the other half idle and its output held at vctrl
     through a sense source, so that each output current carries one half's pulses alone."""
     vdd = corner.vdd
@@ -445,14 +447,17 @@ def pump_on_time_deck(corner, vctrl, stop, data, probes):
         "xbref ref_src 0 0 vdig vdig ref sky130_fd_sc_hd__buf_4",
         f"vfb fb_src 0 {pulse}",
         "xbfb fb_src 0 0 vdig vdig fb sky130_fd_sc_hd__buf_4",
-        "xpfd vdd 0 fb ref up up_b dn dn_b pfd",
+        "xrep_fb vdd 0 fb fb_pfd div_replica",
+        "xrep_ref vdd 0 ref ref_pfd div_replica",
+        "xpfd vdd 0 fb_pfd ref_pfd up up_b dn dn_b pfd",
         "xbias_up vdd 0 pd ib_up bias",
         "xpump_up vdd 0 ib_up up up_b idle_low idle_high icp1 icp0 hold out_up charge_pump",
         f"vsense_up out_up 0 {vctrl}",
         "xbias_down vdd 0 pd ib_down bias",
         "xpump_down vdd 0 ib_down idle_low idle_high dn dn_b icp1 icp0 hold out_down charge_pump",
         f"vsense_down out_down 0 {vctrl}",
-        *[f"cw_{net} {net} 0 5f" for net in ("ib_up", "ib_down", "up", "up_b", "dn", "dn_b", "ref", "fb")],
+        *[f"cw_{net} {net} 0 5f" for net in ("ib_up", "ib_down", "up", "up_b", "dn", "dn_b", "ref", "fb",
+                                                "ref_pfd", "fb_pfd")],
         ".option method=trap",
         f".tran 1p {stop:.6e} 0 5p",
     ]
@@ -657,9 +662,11 @@ def measure_sources(corner, band, vctrl):
         "pfd_input": wander(spectra["pfd_input"], density["pfd_input"], slopes["reference_buffer"]),
     }
     # The TSPC stages have no static switching point, so each is taken as one PFD input chain, the
-    # same two-gate path from a clock edge to a sharp output edge.
-    jitter["divider"] = math.sqrt(DIVIDER_STAGES) * jitter["pfd_input"]
-    slow["divider"] = dict(slow["pfd_input"], s2_per_hz=[DIVIDER_STAGES * value for value in slow["pfd_input"]["s2_per_hz"]])
+    # same two-gate path from a clock edge to a sharp output edge. The copy of the divider's output
+    # stage on the reference path (div_replica) counts as one more such stage in the same row.
+    stages = DIVIDER_STAGES + REPLICA_STAGES
+    jitter["divider"] = math.sqrt(stages) * jitter["pfd_input"]
+    slow["divider"] = dict(slow["pfd_input"], s2_per_hz=[stages * value for value in slow["pfd_input"]["s2_per_hz"]])
     return {
         "corner": corner.name, "band": band, "vctrl": vctrl, "f_ring_hz": 1 / period, "stages": 4,
         "isf": isf, "cell": cell, "pump": pump, "filter": loop_filter,

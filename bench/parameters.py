@@ -440,7 +440,7 @@ def pump_control(vctrl, vdd, period, table=False, max_step=PUMP_MAX_STEP):
         "alterparam sc = $&skew2",
         "reset",
         f"tran 5p $&endlong 0 {step}",
-        "wrdata pump_long.txt v(ref) v(fb) i(vsense)",
+        "wrdata pump_long.txt v(ref_pfd) v(fb) i(vsense)",
         *cycle_measures(1, 4),
         f"let centre = (skew1 + q1/up{ICP_CODE} + skew2 - q2/down{ICP_CODE})/2",
         "",
@@ -532,7 +532,7 @@ def cycle_measures(*cycles):
         lines += [f"let tr{number} = -1",
                   f"let tf{number} = -1",
                   f"let q{number} = 1",
-                  f"meas tran tr{number} when v(ref)=$&midlevel rise={cycle + 1}",
+                  f"meas tran tr{number} when v(ref_pfd)=$&midlevel rise={cycle + 1}",
                   f"meas tran tf{number} when v(fb)=$&midlevel rise={cycle + 1}",
                   f"meas tran q{number} integ i(vsense) from=$&from{cycle} to=$&to{cycle}",
                   f"if tr{number} < 0 | tf{number} < 0 | abs(q{number}) > 1e-9",
@@ -604,7 +604,7 @@ def pulse_delay(time, current, start_edge, stop_edge, sign):
 def long_pulses(wave, vdd):
     """Delays and plateau currents of the up pulse of cycle 1 and the down pulse of cycle 4."""
     time = wave["time"]
-    reference = measure.crossings(time, wave["v(ref)"], vdd / 2, "rise")
+    reference = measure.crossings(time, wave["v(ref_pfd)"], vdd / 2, "rise")
     feedback = measure.crossings(time, wave["v(fb)"], vdd / 2, "rise")
     if len(reference) < 5 or len(feedback) < 5:
         raise measure.MeasureError(f"{len(reference)} reference and {len(feedback)} feedback edges, expected 5")
@@ -619,7 +619,7 @@ def measure_pump(runs, vctrl, table=False):
     corner = runs.corner
     runs.run("pump", "model_pump", pump_deck(corner, vctrl, table=table))
     figures = read_pump(runs.path("pump_model.txt"))
-    wave = measure.read_wrdata(runs.path("pump_long.txt"), ["v(ref)", "v(fb)", "i(vsense)"])
+    wave = measure.read_wrdata(runs.path("pump_long.txt"), ["v(ref_pfd)", "v(fb)", "i(vsense)"])
     delays, currents = long_pulses(wave, figures["supply_v"])
     charges = read_charge_table(runs.path("pump_table.txt")) if table else None
     return {**figures, "delay_s": float(np.mean(delays)), "delays_s": delays, "pulse_amps": currents,

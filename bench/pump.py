@@ -20,6 +20,10 @@ EDGE_SLACK = 1e-12          # a run may stop this short of its window
 POINT_FIELDS = ("mv", "vdd", "period", "null_s", "gain_a", "idle_a", "filter_a", "up_a", "down_a",
                 "on_up_s", "on_down_s")
 FIGURES_FILE = "pump_figures.json"
+LEVELS_FILE = "pump_levels.txt"
+LEVEL_FIELDS = ("mv", "nu_step_v", "nd_step_v")
+WINDOWS_FILE = "pump_windows.txt"
+WINDOW_FIELDS = ("on_gu_s", "on_gsu_s", "on_gd_s", "on_gsd_s")
 
 
 # NETLIST FOR OTHER BENCHES
@@ -199,13 +203,67 @@ def figures(points, losses):
     return result
 
 
+# STEERING LEVELS AND SWITCH WINDOWS
+
+def read_table(path, fields):
+    """Rows of numbers under a header line that names fields."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or tuple(field.lower() for field in lines[0]) != fields:
+        raise measure.MeasureError(f"{path}: the first line must name {' '.join(fields)}")
+    rows = []
+    for number, row in enumerate(lines[1:], start=2):
+        try:
+            values = [float(value) for value in row]
+        except ValueError:
+            raise measure.MeasureError(f"{path}:{number}: not a number") from None
+        if len(values) != len(fields) or not all(math.isfinite(value) for value in values):
+            raise measure.MeasureError(f"{path}:{number}: expected {len(fields)} finite numbers")
+        rows.append(values)
+    return rows
+
+
+def read_levels(path):
+    """Idle less active level of nu and nd (V) at each control voltage, from the null runs."""
+    levels = {int(round(mv)): (nu, nd) for mv, nu, nd in read_table(path, LEVEL_FIELDS)}
+    missing = [millivolts for millivolts in CONTROL_MV if millivolts not in levels]
+    if missing:
+        raise measure.MeasureError(f"{path}: no levels at {', '.join(str(m) for m in missing)} mV")
+    return levels
+
+
+def read_windows(path):
+    """On-times (s) of gu, gsu, gd and gsd at zero skew."""
+    rows = read_table(path, WINDOW_FIELDS)
+    if len(rows) != 1 or not all(value > 0 for value in rows[0]):
+        raise measure.MeasureError(f"{path}: expected one row of positive on-times")
+    return dict(zip(WINDOW_FIELDS, rows[0]))
+
+
+def window_figures(levels, windows):
+    result = {}
+    for millivolts, (nu, nd) in sorted(levels.items()):
+        tag = f"v{millivolts // 10:03d}"
+        result[f"nu_step_mv_{tag}"] = nu * 1e3
+        result[f"nd_step_mv_{tag}"] = nd * 1e3
+    for name, value in windows.items():
+        result[name.replace("_s", "_ps")] = value * 1e12
+    result["window_diff_ps"] = max(abs(windows["on_gu_s"] - windows["on_gd_s"]),
+                                   abs(windows["on_gsu_s"] - windows["on_gsd_s"])) * 1e12
+    return result
+
+
 def measure_folder(folder):
     folder = Path(folder)
     if (folder / "pump_failed.txt").exists():
         raise measure.MeasureError("the deck reported a failed measure or null search")
     points = read_points(folder / "pump_points.txt")
     losses = {millivolts: read_train(folder, point) for millivolts, point in points.items()}
-    return figures(points, losses)
+    result = figures(points, losses)
+    result.update(window_figures(read_levels(folder / LEVELS_FILE), read_windows(folder / WINDOWS_FILE)))
+    return result
 
 
 def main():
@@ -332,6 +390,49 @@ def compare(schematic_folder, renamed_folder, benches=()):
     return differ == 0
 
 
+# NULL AGAINST THE STEERING LEVELS
+
+def sample_figures(folder):
+    """Each mismatch sample's figures under a pump run folder, keyed by corner and sample number."""
+    found = {}
+    for path in sorted(Path(folder).glob("*_sample_*/" + FIGURES_FILE)):
+        corner, _, number = path.parent.name.rpartition("_sample_")
+        found[(corner, int(number))] = json.loads(path.read_text())
+    if not found:
+        raise measure.MeasureError(f"{folder}: no sample folders with {FIGURES_FILE}")
+    return found
+
+
+def regress(figures):
+    """Least-squares fit of each point's null (ps) on its nu and nd idle-less-active levels (mV) over
+    the samples of one corner: null = a + b nu + c nd. Returns a, b, c, the share of the nulls'
+    variance that the fit explains, and the residuals' largest magnitude."""
+    rows, nulls = [], []
+    for result in figures:
+        for millivolts in CONTROL_MV:
+            tag = f"v{millivolts // 10:03d}"
+            rows.append([1.0, result[f"nu_step_mv_{tag}"], result[f"nd_step_mv_{tag}"]])
+            nulls.append(result[f"null_ps_{tag}"])
+    a = np.array(rows)
+    y = np.array(nulls)
+    if len(y) < 4:
+        raise measure.MeasureError(f"{len(y)} points, need at least 4 for the fit")
+    coefficients, *_ = np.linalg.lstsq(a, y, rcond=None)
+    residual = y - a @ coefficients
+    spread = float(np.sum((y - y.mean()) ** 2))
+    explained = 1.0 - float(np.sum(residual ** 2)) / spread if spread > 0 else 0.0
+    return (*(float(c) for c in coefficients), explained, float(np.max(np.abs(residual))))
+
+
+def print_regression(folder):
+    found = sample_figures(folder)
+    for corner in sorted({corner for corner, _ in found}):
+        figures = [result for (name, _), result in sorted(found.items()) if name == corner]
+        a, b, c, explained, worst = regress(figures)
+        print(f"{corner}: {len(figures)} samples, null = {a:.1f} ps + {b:.3f} ps/mV x nu + {c:.3f} ps/mV x nd, "
+              f"explains {explained * 100:.0f} % of the variance, largest residual {worst:.1f} ps")
+
+
 def command_line():
     parser = argparse.ArgumentParser(description="pump bench post script and its renamed-device check")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -342,8 +443,13 @@ def command_line():
     check.add_argument("schematic", type=Path)
     check.add_argument("renamed", type=Path)
     check.add_argument("benches", nargs="*", help="benches that must have printed figures on both sides")
+    levels = commands.add_parser("regress", help="fit each sample's nulls on its steering levels, by corner")
+    levels.add_argument("folder", type=Path, help="the pump bench's run folder, holding CORNER_sample_N folders")
     arguments = parser.parse_args()
     try:
+        if arguments.command == "regress":
+            print_regression(arguments.folder)
+            return 0
         if arguments.command == "rename":
             write_renamed(arguments.cells, arguments.folder)
             return 0

@@ -22,9 +22,12 @@ vdd_bias vdd_bias 0 {vdd}
 vdd_lf vdd_lf 0 {vdd}
 vdd_div vdd_div 0 {drive ? 0 : vdd}
 
-* REFERENCE THROUGH A KIT BUFFER
+* REFERENCE THROUGH A KIT BUFFER AND THE COPY OF THE DIVIDER'S OUTPUT STAGE
+* As in pll_core, the PFD takes the reference from div_replica (ref_pfd), so that its two inputs rise
+* with the same edge, and the skew is read between ref_pfd and fb.
 vref_src ref_src 0 pulse(0 {vdd} {drive ? 1 : 1n} {tedge} {tedge} {period/2-tedge} {period})
 xbuf_ref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4
+xref_replica vdd_div 0 ref ref_pfd div_replica
 
 * FEEDBACK THROUGH THE DIVIDER'S LAST TWO STAGES
 * As in the loop, fb is the q of the /8 toggle, clocked by the /4 toggle and loaded by the retimer
@@ -73,7 +76,7 @@ xbuf_pd pd_src 0 0 vdd vdd pd sky130_fd_sc_hd__buf_4
 
 * DEVICE UNDER TEST
 * The PFD is wired as in pll_core: the ring slows as vctrl rises, so fb takes the PFD's ref side.
-xpfd vdd_pfd 0 fb ref up up_b dn dn_b pfd
+xpfd vdd_pfd 0 fb ref_pfd up up_b dn dn_b pfd
 xcp vdd_cp 0 ib cp_up cp_up_b cp_dn cp_dn_b icp1 icp0 hold cp_out charge_pump
 xbias vdd_bias 0 pd ib bias
 vsense cp_out vctrl 0
@@ -125,6 +128,7 @@ rhold_out hold_out vctrl {drive ? 1m : 1T}
 
 * WIRE LOADS BETWEEN BLOCKS
 cw_ref ref 0 5f
+cw_ref_pfd ref_pfd 0 5f
 cw_fb fb 0 5f
 cw_half half 0 5f
 cw_quarter quarter 0 5f
@@ -208,6 +212,7 @@ let ua_bias = 0
 let ua_lf = 0
 alterparam period = $&period
 echo mv vdd period null_s gain_a idle_a filter_a up_a down_a on_up_s on_down_s > pump_points.txt
+echo mv nu_step_v nd_step_v > pump_levels.txt
 
 foreach mv 500 700 900 1100 1300
   let vcnow = $mv/1000
@@ -247,7 +252,7 @@ foreach mv 500 700 900 1100 1300
     let tr1 = -1
     let tf1 = -1
     let q1 = 1
-    meas tran tr1 when v(ref)=$&midlevel rise=2
+    meas tran tr1 when v(ref_pfd)=$&midlevel rise=2
     meas tran tf1 when v(fb)=$&midlevel rise=2
     meas tran q1 integ i(vsense) from=$&from1 to=$&to1
     if tr1 < 0 | tf1 < 0 | abs(q1) > 1e-9
@@ -282,9 +287,9 @@ foreach mv 500 700 900 1100 1300
     let tf2 = -1
     let q1 = 1
     let q2 = 1
-    meas tran tr1 when v(ref)=$&midlevel rise=3
+    meas tran tr1 when v(ref_pfd)=$&midlevel rise=3
     meas tran tf1 when v(fb)=$&midlevel rise=3
-    meas tran tr2 when v(ref)=$&midlevel rise=6
+    meas tran tr2 when v(ref_pfd)=$&midlevel rise=6
     meas tran tf2 when v(fb)=$&midlevel rise=6
     meas tran q1 integ i(vsense) from=$&from2 to=$&to2
     meas tran q2 integ i(vsense) from=$&from5 to=$&to5
@@ -320,7 +325,7 @@ foreach mv 500 700 900 1100 1300
   let tr1 = -1
   let tf1 = -1
   let q1 = 1
-  meas tran tr1 when v(ref)=$&midlevel rise=3
+  meas tran tr1 when v(ref_pfd)=$&midlevel rise=3
   meas tran tf1 when v(fb)=$&midlevel rise=3
   meas tran q1 integ i(vsense) from=$&from2 to=$&to2
   if tr1 < 0 | tf1 < 0 | abs(q1) > 1e-9
@@ -362,6 +367,25 @@ foreach mv 500 700 900 1100 1300
   let ondownb = dnbrise - dnbfall
   let lagd = dnbfall - dnrise
 
+  * STEERING NODES, IDLE LESS ACTIVE
+  * Each steering node's level 0.3 ns before its side's pulse at the pump's input, less its level
+  * three quarters of the way through the pulse, where its switch has taken the current.
+  let at_idle = uprise - 0.3e-9
+  let at_active = uprise + 0.75*onup
+  let nuidle = 0
+  let nuactive = 0
+  meas tran nuidle find v(xcp.nu) at=$&at_idle
+  meas tran nuactive find v(xcp.nu) at=$&at_active
+  let at_idle = dnrise - 0.3e-9
+  let at_active = dnrise + 0.75*ondown
+  let ndidle = 0
+  let ndactive = 0
+  meas tran ndidle find v(xcp.nd) at=$&at_idle
+  meas tran ndactive find v(xcp.nd) at=$&at_active
+  let nustep = nuidle - nuactive
+  let ndstep = ndidle - ndactive
+  echo $mv $&nustep $&ndstep >> pump_levels.txt
+
   if $mv = 900
     let ipfd = 1
     let icp = 1
@@ -375,6 +399,44 @@ foreach mv 500 700 900 1100 1300
     let ua_cp = -icp*1e6
     let ua_bias = -ibias*1e6
     let ua_lf = -ilf*1e6
+  end
+
+  * WINDOWS AT THE SWITCHES, ZERO SKEW
+  * One run with the reference and feedback edges together at the PFD's inputs: the null run's skew
+  * moves one for one with the clock source's, so its clock is moved by the skew it measured. Each
+  * switch gate's on-time in cycle 2 is read at half its own swing in that cycle: gu and gsu for the
+  * up side, gd and gsd for the down.
+  if $mv = 900
+    let zero = centre - (tf1 - tr1)
+    alterparam sb = $&zero
+    alterparam sc = $&zero
+    reset
+    option klu
+    tran 5p $&endnull 0 50p
+    let gates = vector(4)
+    let k = 0
+    foreach gate gu gsu gd gsd
+      let top = 0
+      let bottom = 0
+      meas tran top max v(xcp.$gate) from=$&from2 to=$&to2
+      meas tran bottom min v(xcp.$gate) from=$&from2 to=$&to2
+      let gatelevel = (top + bottom)/2
+      let grise = -1
+      let gfall = -1
+      meas tran grise when v(xcp.$gate)=$&gatelevel rise=1 td=$&from2
+      meas tran gfall when v(xcp.$gate)=$&gatelevel fall=1 td=$&from2
+      if grise < from2 | gfall < from2
+        let failed = 1
+      end
+      let gates[k] = abs(gfall - grise)
+      let k = k + 1
+    end
+    echo on_gu_s on_gsu_s on_gd_s on_gsd_s > pump_windows.txt
+    let ongu = gates[0]
+    let ongsu = gates[1]
+    let ongd = gates[2]
+    let ongsd = gates[3]
+    echo $&ongu $&ongsu $&ongd $&ongsd >> pump_windows.txt
   end
 
   * PULSE TRAINS WITH THE NULL'S EDGES, OUTPUT HELD

@@ -21,12 +21,25 @@ xrvnc vncr vss vss sky130_fd_pr__res_high_po w=1.41 l=100 $ unit current times t
 xpstart vnc vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, starts the vnc and vbp loop
 
 * PMOS REFERENCE, WIDE-SWING
-xnprefc vbp vnc nprefs vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascoded copy
-xnprefs nprefs vdd npref vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.15 nf=1 ad=0.3857 as=0.3857 pd=3.24 ps=3.24 $ M7s copy, as in the nref stack
-xnpref npref ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one M8 unit
-xprefc vbp vpc prefs vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ M6 at a sixth of its width, its current density at code 3
-xprefs prefs vss pref vdd sky130_fd_pr__pfet_01v8 w=1.33 l=0.15 nf=1 ad=0.3857 as=0.3857 pd=3.24 ps=3.24 $ M6s at a sixth, so pref sits where nu does
-xpref pref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ same as an M5 leg
+* The up current is copied twice, ib to npref and npref to pref, and each copy is six units into six
+* units, so that a reference's own mismatch weighs no more than its outputs'. The npref branch is a
+* copy of the down output path and the pref branch of the up output path, 60 uA at every code.
+xnprefc vbp vnc nprefs vss sky130_fd_pr__nfet_01v8 w=12 l=0.35 nf=6 ad=2.32 as=1.74 pd=18.32 ps=13.74 $ as M7, so npref sits where nd does
+xnprefs nprefs vdd npref vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as M7s, held on
+xnpref_0 npref ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one M8 unit, six in all as the six down legs
+xnpref_1 npref ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one M8 unit, six in all as the six down legs
+xnpref_2 npref ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one M8 unit, six in all as the six down legs
+xnpref_3 npref ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one M8 unit, six in all as the six down legs
+xnpref_4 npref ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one M8 unit, six in all as the six down legs
+xnpref_5 npref ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one M8 unit, six in all as the six down legs
+xprefc vbp vpc prefs vdd sky130_fd_pr__pfet_01v8 w=18 l=0.35 nf=6 ad=3.48 as=2.61 pd=26.32 ps=19.74 $ as M6, so pref sits where nu does
+xprefs prefs vss pref vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as M6s, held on
+xpref_0 pref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ one M5 leg, six in all as the six up legs
+xpref_1 pref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ one M5 leg, six in all as the six up legs
+xpref_2 pref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ one M5 leg, six in all as the six up legs
+xpref_3 pref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ one M5 leg, six in all as the six up legs
+xpref_4 pref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ one M5 leg, six in all as the six up legs
+xpref_5 pref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ one M5 leg, six in all as the six up legs
 
 * PMOS CASCODE BIAS
 xnvpcc vpc vnc nvpcs vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascoded copy
@@ -68,71 +81,53 @@ xm5_3 nu pg1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17
 xm5_4 nu pg2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 10 uA leg, as xm5_0
 xm5_5 nu pg2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 10 uA leg, as xm5_0
 
-* OUTPUT CASCODES, SERIES SWITCHES AND DUMP SWITCHES
-* The series switch leaves the idle cascode's source (nuc, ndc) floating, so the cascode carries
-* nothing in idle at any vctrl. Charge left on that node at the end of a pulse drains into out.
+* OUTPUT CASCODES, SERIES SWITCHES AND DUMP PATHS
+* Each steering node feeds two equal paths, a series switch and a fixed-gate cascode to out and a
+* copy of both to dump, which the follower holds at out. So nu and nd sit at the same level whichever
+* path takes their current, at every control voltage and corner, and the steering nodes carry no
+* charge between states. The series switch leaves its cascode's source (nuc, ndc, and nucd, ndcd on
+* the dump paths) floating while its path is off, so the idle cascode carries nothing at any vctrl.
 xm6 out vpc nuc vdd sky130_fd_pr__pfet_01v8 w=18 l=0.35 nf=6 ad=3.48 as=2.61 pd=26.32 ps=19.74 $ fixed-gate up cascode, six replicas wide; l=0.35 holds nu within 20 mV over the range
 xm6s nuc gsu nu vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ series switch, on during up; 30 mV at 60 uA, its channel is the largest charge on nu
-xm6d nuc dmu nuc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half-size dummy on the opposite phase, lifts nuc toward its active level as M6s turns on
-xm6e nu gu nu vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ dummy on the M2 gate, returns to nu charge that M6s takes at turn-on; 6 um centres the worst nulls of the mismatch samples at ss_hot
 xm7 out vnc ndc vss sky130_fd_pr__nfet_01v8 w=12 l=0.35 nf=6 ad=2.32 as=1.74 pd=18.32 ps=13.74 $ fixed-gate down cascode, six replicas wide; l=0.35 against the DIBL that lifted nd with out
 xm7s ndc gsd nd vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ series switch, mirror image of M6s
-xm7d ndc dmd ndc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half-size dummy on the opposite phase
-xm2 dump gu nu vdd sky130_fd_pr__pfet_01v8 w=12 l=0.25 nf=6 ad=2.32 as=1.74 pd=18.32 ps=13.74 $ up dump switch at the density of xpvgl, inner diffusions on nu
-xm3 dump gd nd vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=6 ad=2.32 as=1.74 pd=18.32 ps=13.74 $ down dump switch at the density of xnvgh, inner diffusions on nd
+xm2 nucd gu nu vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ up dump switch, a copy of M6s, on in idle
+xm2c dump vpc nucd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.35 nf=6 ad=3.48 as=2.61 pd=26.32 ps=19.74 $ up dump cascode, a copy of M6
+xm3 ndcd gd nd vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ down dump switch, a copy of M7s, on in idle
+xm3c dump vnc ndcd vss sky130_fd_pr__nfet_01v8 w=12 l=0.35 nf=6 ad=2.32 as=1.74 pd=18.32 ps=13.74 $ down dump cascode, a copy of M7
 
-* SWITCH GATE RAILS
-xrvgl vdd vglr vss sky130_fd_pr__res_high_po w=1.41 l=25 $ a quarter of xrvpc at four units, so nu idles at its active level
-xpvgl vgl vgl vglr vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ M2 at its current density, so gu low holds nu at its active level
-xpvglb nwide vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ same as an M5 leg
-xnwide nwide nwide vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ wide diode, so the sink below stays saturated near 0.1 V
-xnvgl vgl nwide vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 4 units, low rail impedance against the gate charge of M2
-xpvgh vgh vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 4 M5 legs
-xnvgh vgh vgh vghr vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ M3 at its current density
-xrvgh vghr vss vss sky130_fd_pr__res_high_po w=1.41 l=25 $ a quarter of xrvnc at four units, so nd idles at its active level
-xcvgl vgl vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ takes the gate charge of M2; on vdd like the rail's own resistor
-xcvgh vgh vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ takes the gate charge of M3
+* DUMMY LOADS ON UP AND DN_B
+* The up side works from up_b and the down side from dn, so up and dn_b carry dummy gates equal to
+* the first stage on each of those, and the PFD's four equal outputs see equal loads.
+xdum_pu vdd up vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ xlsu_8 on up_b
+xdum_nu vss up vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ xlsu_9 on up_b
+xdum_pd vdd dn_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ xlsd_8 on dn
+xdum_nd vss dn_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ xlsd_9 on dn
 
-* UP LEVEL SHIFTER
-* The dump switches turn fully off at the rails. Their on level is the contracted rail, which sets
-* the steering node's idle level.
-xlsu_h lsuh hold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ open while hold, so gu stays low; 8 um like xlsu_1
-xlsu_1 gu up_b lsuh vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ pulls the M2 gate to vdd; at 4 um the up switch turned off 45 ps after the down one
-xlsu_2 gu up_b vgl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls the M2 gate to vgl
-xlsu_k gu hold vgl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, only for hold
-
-* DOWN LEVEL SHIFTER
-xlsd_1 gd dn vgh vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pulls the M3 gate to vgh, sized to match the up edges
-xlsd_k gd hold_b vgh vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, only for hold
-xlsd_2 gd dn lsdh vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pulls the M3 gate to vss
-xlsd_h lsdh hold_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ open while hold, so gd stays high
-
-* DUMMY LOADS ON UP
-xdum_pu vdd up vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ load on up against xlsu_1 and xlsu_8 on up_b; kept when xlsu_8 grew, because scaling it with xlsu_8 moved the nulls 35 ps early
-xdum_nu vss up vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ load on up against xlsu_2 and xlsu_9 on up_b, kept as xdum_pu
-
-* UP SERIES SWITCH DRIVE
-* gsu rests at vdd, because nu idles only 0.2 V below vdd. It follows up_b through two stages, so
-* it moves one stage after gu, as gsd follows gd on the down side. The up window comes out about
-* 50 ps longer than the down one for the same input width, which takes up the later arrival of the
-* feedback edge through the divider's last stage and the PFD; with gsu driven straight from up the
-* nulls sat 30 to 50 ps early.
-xlsu_8 upd up_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ delay stage; three times its first size, which the drawn wiring on upd and gsu needed to bring the nulls back
-xlsu_9 upd up_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ delay stage, as xlsu_8
-xlsu_3 gsu upd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ returns gsu to vdd
-xlsu_4 gsu upd lsuq vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls gsu to vss
-xlsu_5 lsuq hold_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ open while hold; wide, in series with the pull-down
+* UP SWITCH DRIVE
+* gsu follows up_b through two stages and gu is its complement one stage later, so the series
+* switch M6s closes before the dump switch M2 opens and opens before M2 closes. The dump path's
+* floating source node (nucd) then reconnects to nu only while the output path is off, and the
+* window that reaches out is the series switch's. The down side is the mirror image, a copy of the
+* same three stages from dn. In hold gsu is held high and gsd low, so the dump paths take the current.
+xlsu_8 upd up_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ first stage, the pfet twice the nfet; twice its first size with stage two
+xlsu_9 upd up_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ first stage, half the pfet
+xlsu_3 gsu upd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ returns gsu to vdd; wide for a sharp edge, since M6s switches where gsu is near nu less its threshold, not at mid-swing
+xlsu_4 gsu upd lsuq vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ pulls gsu to vss, half the pfet; a sharp edge as xlsu_3
+xlsu_5 lsuq hold_b vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ open while hold; twice xlsu_4, in series with it
 xlsu_j gsu hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, only for hold
-xlsu_6 dmu gsu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the nuc dummy
-xlsu_7 dmu gsu vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the nuc dummy
+xlsu_6 gu gsu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ drives M2; the pfet twice the nfet
+xlsu_7 gu gsu vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives M2
 
-* DOWN SERIES SWITCH DRIVE
-xlsd_3 gsd dn_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same gate load on dn_b as xlsd_2 on dn
-xlsd_4 gsd dn_b lsdq vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same gate load on dn_b as xlsd_1 on dn
-xlsd_5 lsdq hold vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ open while hold; wide, in series with the pull-up
+* DOWN SWITCH DRIVE
+xlsd_8 dnd dn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ first stage, as xlsu_8
+xlsd_9 dnd dn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ first stage, as xlsu_9
+xlsd_3 gsd dnd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ returns gsd to vss; as xlsu_4, so dnd carries upd's load
+xlsd_4 gsd dnd lsdq vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ pulls gsd to vdd; as xlsu_3
+xlsd_5 lsdq hold vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ open while hold; twice xlsd_4, in series with it
 xlsd_j gsd hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, only for hold
-xlsd_6 dmd gsd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the ndc dummy
-xlsd_7 dmd gsd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the ndc dummy
+xlsd_6 gd gsd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ drives M3; as xlsu_6
+xlsd_7 gd gsd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives M3; as xlsu_7
 
 * DUMP FOLLOWER, NMOS INPUT HALF
 xfnt fnt ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 uA tail, an M8 unit

@@ -5,8 +5,11 @@
 * PHASE DETECTOR AND PUMP
 * The ring slows as vctrl rises, so fb_clk enters the PFD's ref side and its up pulse, which raises
 * vctrl, answers a ring that runs ahead. The pump bench sees the same pairing of PFD and pump sides.
+* The reference passes a copy of the divider's output stage, so both PFD inputs rise with the same
+* edge; the loop's phase error is read between fb_clk and its output, ref_pfd.
 xbias vdd vss pd ib_cp bias
-xpfd vdd vss fb_clk ref up up_b dn dn_b pfd
+xref_replica vdd vss ref ref_pfd div_replica
+xpfd vdd vss fb_clk ref_pfd up up_b dn dn_b pfd
 xpump vdd vss ib_cp up up_b dn dn_b icp1 icp0 hold vctrl charge_pump
 xfilter vdd vss vctrl hold loop_filter
 
@@ -42,6 +45,7 @@ cw_avg avg vss 5f
 cw_ref_half ref_half vss 5f
 cw_duty_high duty_high vss 5f
 cw_ref ref vss 5f
+cw_ref_pfd ref_pfd vss 5f
 cw_hold hold vss 5f
 cw_icp1 icp1 vss 5f
 cw_icp0 icp0 vss 5f

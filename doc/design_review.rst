@@ -10,8 +10,7 @@ with its CI run and two longer runs of its benches, gave findings 12 to 19, 25 a
 revised plan gave findings 20 to 24, and a supply step in the locked loop gave finding 27. A review
 of the logic, model and corners landing gave findings 28 to 37, and a reading of the plan revised
 from it gave findings 38 to 42. A review of the drawn pump, the logic repairs and the flow gave
-findings 43 to 55. Findings 43 to 45, 50, 52 and 55 belong to the pump's redesign and are not in
-the table yet.
+findings 43 to 55, and the pump's redesign took up findings 43 to 45, 50, 52 and 55.
 
 The table keeps each finding with the run that covers it now. "Not built yet" means the covering
 part does not exist, and the finding stands in ``signoff/pending`` until it does.
@@ -380,6 +379,40 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
        bench runs pll_ctrl in Icarus at 21 references from 50 to 100 MHz and on both sides of every
        band boundary, from the parameters that the same run has just measured.
      - Rows lock_time and lock_time_references (model bench) at every corner.
+   * - 43
+     - At ss_hot the extracted null at 1.3 V sat about 42 ps from the one at 1.1 V, and a stack of
+       series switch and cascode removes only the wire on nuc.
+     - static_phase_error on the drawn pump
+     - Measured first: with the nuc and ndc wire deleted from a scratch copy of the extraction, the
+       step stayed at 39.4 ps. The idle paths are now copies of the output paths (series switch and
+       cascode to dump), and a wider M6 and a longer reset were tried. The step comes from nuc's
+       idle level, which is M6's cutoff below about 1.15 V and out above it, and the dip that it
+       puts on nu at turn-on.
+     - Not met: pump bench, 24 samples on the extraction, 3.1 to 69.1 ps, 4 over 40 ps, all at
+       ss_hot and 1.3 V; nominal -29.0 ps there (design note "Charge pump with matched windows and
+       mirrors"). Pending row static_phase_error, with M6's gate switched from a rail of its own as
+       the next attempt.
+   * - 44
+     - The up and down windows were matched by a tuned delay stage and a tuned nu dummy, which
+       cancelled a skew from the pump's unequal loads and the divider's slower edge.
+     - static_phase_error over corners and mismatch
+     - Four equal PFD output inverters with equal pump loads (dummy gates on up and dn_b). The
+       reference passes div_replica, a copy of the divider's output stage. gsd follows dn through a
+       copy of gsu's two stages. The tripled delay stage and the nu dummy are gone.
+     - PFD block bench: up and down widths at zero skew 1.6 to 1.7 ps apart at the three corners,
+       against 22 ps before. Pump bench: window difference at the switches 4.2 to 15.3 ps without
+       mismatch and 3.3 to 34.8 ps over 24 samples (project row switch_window_match, pending).
+   * - 45
+     - The extraction amplified mismatch through timing nets that were never balanced (upd, lsuh and
+       lsdh, lsuq and lsdq).
+     - static_phase_error under mismatch
+     - The up and down drives are mirror images in the switch rows, and every timing net's lighter
+       partner carries a stub. The pump bench prints each steering node's idle-less-active level,
+       and `python3 -m bench.pump regress` fits the nulls on them.
+     - Extraction: every pair within 0.1 fF. The fit explains 8 to 53 % of the nulls' spread; the
+       spread follows the series switches' window difference at zero skew (correlation 0.69 to
+       0.84), so timing mismatch in front of the switches dominates (design note "Charge pump with
+       matched windows and mirrors", section Measured before redrawing).
    * - 46
      - The pump bench ran its 24 samples in both configurations on the same extraction, about 110 CPU
        minutes for one row, and the two draws gave two verdicts.
@@ -416,6 +449,17 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
      - Not met: the same CI run took 222.7 CPU minutes on a host slower per thread than the last, with
        the pump, loop and duty benches over their caps (pending row ci_cpu_caps, design note "CI over
        its CPU budget").
+   * - 50
+     - A PFD row on up and dn would judge nets that the pump does not use, and removing the up
+       window's extension shortens the up on-time.
+     - static_phase_error; pump_gain_at_null
+     - The pump bench reads the on-times of gu, gd, gsu and gsd at zero skew, and the project row
+       switch_window_match holds their difference within 5 ps. The PFD's evaluating, precharge and
+       reset-discharge devices are twice their first sizes. A reset delay at l = 0.5 um was tried
+       and not kept.
+     - Not met: switch_window_match 3.3 to 34.8 ps, pump_gain_at_null 0.809 at ff_cold sample 4
+       (pump bench, 24 samples, extracted). The longer reset raised the gain at the null to 0.953
+       to 0.964 nominally but moved every null about 15 ps negative.
    * - 51
      - ready went wrong when auto_duty changed: set in LOCKED it started no search, and cleared in a
        search it let the search end on an unrelated code.
@@ -425,6 +469,16 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
        setting auto_duty in LOCKED takes ready low until the new search is done.
      - Logic bench cases duty_search_auto_duty_cleared, duty_search_auto_duty_set_locked and
        ready_without_auto_duty (row logic_bench).
+   * - 52
+     - A reference replica placed in pll_core alone would split the pump bench from the loop.
+     - static_phase_error read on a different circuit from the loop
+     - div_replica is a leaf cell. pll_core, bench/pump.sp, bench/blocks/pfd.sp (one on each input)
+       and the noise bench's pump deck instantiate it. The pump bench reads its skew at the PFD's
+       inputs (ref_pfd and fb), and the loop bench reads its phase error there.
+     - Loop bench at tt: settled at +0.7 ps, where the pump bench's nulls are +1.4 and +2.1 ps. At
+       ss_hot and ff_cold the loop sits 12 and 23 ps earlier than the bench, not traced (design note
+       "Charge pump with matched windows and mirrors", section The bench's null against the settled
+       loop).
    * - 53
      - A bench's time-out failed CI on a slow or loaded host, at 45 minutes for the loop bench and 30
        for the model bench.
@@ -443,3 +497,12 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
        layout faults stay.
      - Fault stages of the same CI run: all five faults caught, 403 s of wall time and about 9 CPU
        minutes in signoff/pll.toml, 3 s in signoff/charge_pump.toml.
+   * - 55
+     - The mirrors mismatched by up to 6.4 %, since each side copied one reference unit into six.
+     - static_phase_error under mismatch
+     - npref and pref are six units each, copies of the output paths with their own cascodes. The
+       project rows pump_current_match, _low and _high take 8 samples.
+     - Not met: pump alone 0.39 to 3.58 % over 24 samples, one over 3 %; block bench 3.03 % at 0.9 V
+       and 3.43 % at 1.3 V. Units at twice and four times the area met the rows (1.86 and 1.71 %) but
+       moved the nulls 12 and 30 ps later, and at twice the area three ff_cold samples went wrong
+       (pending rows pump_current_match, design note section Mirror area).

@@ -436,47 +436,46 @@ def channels(d, stack, riser_right, order):
 
 
 # PMOS UNIT SOURCES, TOP ROW
-# The six up legs and every copy of vbp share one row of 4 um fingers. The reference and the
-# other copies sit between the legs, so that a gradient across the row moves the legs and the
-# reference together, and a dummy closes each end. Sources face the vdd channel above; drains and
-# gates face the switches below, so nu stays in one channel.
+# The six up legs and the six units of their reference pref share one row of 4 um fingers,
+# interleaved leg, unit, leg, unit and then mirrored, so that both groups have their centroid at the
+# row's middle and a gradient along the row moves them together. The other vbp copies follow, and a
+# dummy closes each end. Sources face the vdd channel above; drains and gates face the switches
+# below, so nu stays in one channel.
 DUMMY_P = ("dummy_p", 16, 1, 4, "vdd", "vdd", "vdd", "uuu")
+
+
+def leg_p(name, drain, gate="vbp"):
+    return (name, 16, 1, 4, drain, gate, "vdd", "ddu")
+
+
 UP_SOURCES = [
     DUMMY_P,
-    ("xm5_0", 16, 1, 4, "nu", "vbp", "vdd", "ddu"),
-    ("xpvnc", 16, 1, 4, "vnc", "vbp", "vdd", "ddu"),
-    ("xm5_1", 16, 1, 4, "nu", "vbp", "vdd", "ddu"),
-    ("xm5_2", 16, 1, 4, "nu", "vbp", "vdd", "ddu"),
-    ("xpref", 16, 1, 4, "pref", "vbp", "vdd", "ddu"),
-    ("xm5_3", 16, 1, 4, "nu", "pg1", "vdd", "ddu"),
-    ("xm5_4", 16, 1, 4, "nu", "pg2", "vdd", "ddu"),
-    ("xpvglb", 16, 1, 4, "nwide", "vbp", "vdd", "ddu"),
-    ("xm5_5", 16, 1, 4, "nu", "pg2", "vdd", "ddu"),
-    ("xfpt", 16, 1, 4, "fpt", "vbp", "vdd", "ddu"),
+    leg_p("xm5_0", "nu"), leg_p("xpref_0", "pref"), leg_p("xm5_1", "nu"), leg_p("xpref_1", "pref"),
+    leg_p("xm5_2", "nu"), leg_p("xpref_2", "pref"), leg_p("xpref_3", "pref"), leg_p("xm5_3", "nu", "pg1"),
+    leg_p("xpref_4", "pref"), leg_p("xm5_4", "nu", "pg2"), leg_p("xpref_5", "pref"), leg_p("xm5_5", "nu", "pg2"),
     DUMMY_P,
-    ("xpvgh", 64, 1, 16, "vgh", "vbp", "vdd", "ddu"),
+    leg_p("xpvnc", "vnc"), leg_p("xfpt", "fpt"),
     DUMMY_P,
 ]
 
 # NMOS UNIT SOURCES, BOTTOM ROW
-# The mirror image of the top row: the six down legs with the references between them, gates and
-# drains facing the switches above and sources facing the vss channel below.
+# The mirror image of the top row: the six down legs interleaved with the six units of npref, then
+# the other copies of ib, gates and drains facing the switches above and sources facing the vss
+# channel below.
 DUMMY_N = ("dummy_n", 8, 1, 2, "vss", "vss", "vss", "ddd")
+
+
+def leg_n(name, drain, gate="ib"):
+    return (name, 8, 1, 2, drain, gate, "vss", "uud")
+
+
 DOWN_SOURCES = [
     DUMMY_N,
-    ("xm8_0", 8, 1, 2, "nd", "ib", "vss", "uud"),
-    ("xnvpc", 8, 1, 2, "nvpc", "ib", "vss", "uud"),
-    ("xm8_1", 8, 1, 2, "nd", "ib", "vss", "uud"),
-    ("xm8_2", 8, 1, 2, "nd", "ib", "vss", "uud"),
-    ("xnref", 8, 1, 2, "nref", "ib", "vss", "uud"),
-    ("xm8_3", 8, 1, 2, "nd", "ng1", "vss", "uud"),
-    ("xm8_4", 8, 1, 2, "nd", "ng2", "vss", "uud"),
-    ("xnpref", 8, 1, 2, "npref", "ib", "vss", "uud"),
-    ("xm8_5", 8, 1, 2, "nd", "ng2", "vss", "uud"),
-    ("xfnt", 8, 1, 2, "fnt", "ib", "vss", "uud"),
+    leg_n("xm8_0", "nd"), leg_n("xnpref_0", "npref"), leg_n("xm8_1", "nd"), leg_n("xnpref_1", "npref"),
+    leg_n("xm8_2", "nd"), leg_n("xnpref_2", "npref"), leg_n("xnpref_3", "npref"), leg_n("xm8_3", "nd", "ng1"),
+    leg_n("xnpref_4", "npref"), leg_n("xm8_4", "nd", "ng2"), leg_n("xnpref_5", "npref"), leg_n("xm8_5", "nd", "ng2"),
     DUMMY_N,
-    ("xnwide", 16, 1, 4, "nwide", "nwide", "vss", "uud"),
-    ("xnvgl", 64, 1, 16, "vgl", "nwide", "vss", "uud"),
+    leg_n("xnref", "nref"), leg_n("xnvpc", "nvpc"), leg_n("xfnt", "fnt"),
     DUMMY_N,
 ]
 
@@ -484,8 +483,8 @@ DOWN_SOURCES = [
 # Everything on the p side that carries no steering charge sits above the unit sources, so that
 # the channel between the switch rows holds only the switch and level-shifter nets.
 PMOS_SUPPORT = [
-    ("xprefc", 3, 0.35, 1, "vbp", "vpc", "prefs", "ddd"),
-    ("xprefs", 1.33, 0.15, 1, "prefs", "vss", "pref", "ddd"),
+    ("xprefc", 18, 0.35, 6, "vbp", "vpc", "prefs", "ddd"),
+    ("xprefs", 8, 0.15, 2, "prefs", "vss", "pref", "ddd"),
     ("xpvpc", 3, 0.35, 1, "vpc", "vpc", "vpcs", "ddd"),
     ("xpvpcs", 1.33, 0.15, 1, "vpcs", "vss", "vpcr", "ddd"),
     ("xpstart", 0.42, 8, 1, "vnc", "vss", "vdd", "ddd"),
@@ -494,7 +493,6 @@ PMOS_SUPPORT = [
     ("xphold", 1, 0.15, 1, "hold_b", "hold", "vdd", "ddd"),
     ("xpoff_pg1", 0.5, 0.15, 1, "pg1", "icp0", "vdd", "ddd"),
     ("xpoff_pg2", 0.5, 0.15, 1, "pg2", "icp1", "vdd", "ddd"),
-    ("xpvgl", 8, 0.25, 4, "vgl", "vgl", "vglr", "ddd"),
     ("xfpia", 8, 0.5, 2, "fna", "out", "fpt", "ddd", "lvt"),
     ("xfpib", 8, 0.5, 2, "fnb", "dump", "fpt", "ddd", "lvt"),
     ("xfpa", 2, 0.5, 1, "fpa", "fpa", "vdd", "ddd"),
@@ -506,47 +504,43 @@ PMOS_SUPPORT = [
 ]
 
 # PMOS SWITCHES AND LEVEL SHIFTERS
-# The up level shifter sits left of the up switches and the down shifter's PMOS right of them.
-# The switch group starts at the same x as its NMOS mirror below; only nu leaves upward.
+# The up drive (its level shifter, its series-switch chain and the dummy gates on up) sits left of
+# the up switches, and the down drive's PMOS right of them in the mirror order, so that each timing
+# net of one side has its counterpart at the same distance from its switch. The switch group starts
+# at the same x as its NMOS mirror below; only nu leaves upward.
 PMOS_SWITCHES = [
-    ("xlsu_h", 8, 0.15, 2, "lsuh", "hold", "vdd", "ddd"),
-    ("xlsu_1", 8, 0.15, 2, "gu", "up_b", "lsuh", "ddd"),
-    ("xlsu_8", 12, 0.15, 2, "upd", "up_b", "vdd", "ddd"),
-    ("xlsu_3", 8, 0.15, 2, "gsu", "upd", "vdd", "ddd"),
+    ("xdum_pu", 8, 0.15, 2, "vdd", "up", "vdd", "ddd"),
+    ("xlsu_6", 8, 0.15, 2, "gu", "gsu", "vdd", "ddd"),
     ("xlsu_j", 0.42, 0.15, 1, "gsu", "hold_b", "vdd", "ddd"),
-    ("xlsu_6", 4, 0.15, 1, "dmu", "gsu", "vdd", "ddd"),
-    ("xdum_pu", 12, 0.15, 2, "vdd", "up", "vdd", "ddd"),
+    ("xlsu_3", 16, 0.15, 4, "gsu", "upd", "vdd", "ddd"),
+    ("xlsu_8", 8, 0.15, 2, "upd", "up_b", "vdd", "ddd"),
     ("xm6", 18, 0.35, 6, "nuc", "vpc", "out", "ddu"),
-    ("xm6d", 4, 0.15, 1, "nuc", "dmu", "nuc", "ddd"),
     ("xm6s", 8, 0.15, 2, "nuc", "gsu", "nu", "ddu"),
-    ("xm6e", 6, 0.15, 2, "nu", "gu", "nu", "udu"),
-    ("xm2", 12, 0.25, 6, "dump", "gu", "nu", "ddu"),
-    ("xlsd_1", 8, 0.15, 1, "gd", "dn", "vgh", "ddd"),
-    ("xlsd_k", 0.42, 0.15, 1, "gd", "hold_b", "vgh", "ddd"),
-    ("xlsd_4", 8, 0.15, 1, "gsd", "dn_b", "lsdq", "ddd"),
-    ("xlsd_5", 16, 0.15, 4, "lsdq", "hold", "vdd", "ddd"),
-    ("xlsd_6", 4, 0.15, 1, "dmd", "gsd", "vdd", "ddd"),
+    ("xm2", 8, 0.15, 2, "nucd", "gu", "nu", "ddu"),
+    ("xm2c", 18, 0.35, 6, "nucd", "vpc", "dump", "ddu"),
+    ("xlsd_8", 8, 0.15, 2, "dnd", "dn", "vdd", "ddd"),
+    ("xlsd_4", 16, 0.15, 4, "gsd", "dnd", "lsdq", "ddd"),
+    ("xlsd_5", 32, 0.15, 8, "lsdq", "hold", "vdd", "ddd"),
+    ("xlsd_6", 8, 0.15, 2, "gd", "gsd", "vdd", "ddd"),
+    ("xdum_pd", 8, 0.15, 2, "vdd", "dn_b", "vdd", "ddd"),
 ]
 
 # NMOS SWITCHES AND LEVEL SHIFTERS
 NMOS_SWITCHES = [
-    ("xlsu_2", 4, 0.15, 1, "gu", "up_b", "vgl", "uuu"),
-    ("xlsu_k", 0.42, 0.15, 1, "gu", "hold", "vgl", "uuu"),
-    ("xlsu_9", 6, 0.15, 1, "upd", "up_b", "vss", "uuu"),
-    ("xlsu_4", 4, 0.15, 1, "gsu", "upd", "lsuq", "uuu"),
-    ("xlsu_5", 8, 0.15, 2, "lsuq", "hold_b", "vss", "uuu"),
-    ("xlsu_7", 2, 0.15, 1, "dmu", "gsu", "vss", "uuu"),
-    ("xdum_nu", 6, 0.15, 1, "vss", "up", "vss", "uuu"),
+    ("xdum_nu", 4, 0.15, 1, "vss", "up", "vss", "uuu"),
+    ("xlsu_7", 4, 0.15, 1, "gu", "gsu", "vss", "uuu"),
+    ("xlsu_5", 16, 0.15, 4, "lsuq", "hold_b", "vss", "uuu"),
+    ("xlsu_4", 8, 0.15, 2, "gsu", "upd", "lsuq", "uuu"),
+    ("xlsu_9", 4, 0.15, 1, "upd", "up_b", "vss", "uuu"),
     ("xm7", 12, 0.35, 6, "ndc", "vnc", "out", "uud"),
-    ("xm7d", 4, 0.15, 1, "ndc", "dmd", "ndc", "uuu"),
     ("xm7s", 8, 0.15, 2, "ndc", "gsd", "nd", "uud"),
-    ("xm3", 12, 0.25, 6, "dump", "gd", "nd", "uud"),
-    ("xlsd_2", 3, 0.15, 1, "gd", "dn", "lsdh", "uuu"),
-    ("xlsd_h", 3, 0.15, 1, "lsdh", "hold_b", "vss", "uuu"),
-    ("xlsd_3", 3, 0.15, 1, "gsd", "dn_b", "vss", "uuu"),
+    ("xm3", 8, 0.15, 2, "ndcd", "gd", "nd", "uud"),
+    ("xm3c", 12, 0.35, 6, "ndcd", "vnc", "dump", "uud"),
+    ("xlsd_9", 4, 0.15, 1, "dnd", "dn", "vss", "uuu"),
+    ("xlsd_3", 8, 0.15, 2, "gsd", "dnd", "vss", "uuu"),
     ("xlsd_j", 0.42, 0.15, 1, "gsd", "hold", "vss", "uuu"),
-    ("xlsd_7", 2, 0.15, 1, "dmd", "gsd", "vss", "uuu"),
-    ("xnvgh", 8, 0.25, 4, "vgh", "vgh", "vghr", "uuu"),
+    ("xlsd_7", 4, 0.15, 1, "gd", "gsd", "vss", "uuu"),
+    ("xdum_nd", 4, 0.15, 1, "vss", "dn_b", "vss", "uuu"),
 ]
 
 # NMOS BIAS STACKS, CODE SWITCHES AND FOLLOWER, BELOW THE UNIT SOURCES
@@ -555,8 +549,8 @@ NMOS_SUPPORT = [
     ("xnrefs", 1.33, 0.15, 1, "nrefs", "vdd", "nref", "uuu"),
     ("xnvnc", 2, 0.35, 1, "vnc", "vnc", "vncs", "uuu"),
     ("xnvncs", 1.33, 0.15, 1, "vncs", "vdd", "vncr", "uuu"),
-    ("xnprefc", 2, 0.35, 1, "vbp", "vnc", "nprefs", "uuu"),
-    ("xnprefs", 1.33, 0.15, 1, "nprefs", "vdd", "npref", "uuu"),
+    ("xnprefc", 12, 0.35, 6, "vbp", "vnc", "nprefs", "uuu"),
+    ("xnprefs", 8, 0.15, 2, "nprefs", "vdd", "npref", "uuu"),
     ("xnvpcc", 2, 0.35, 1, "vpc", "vnc", "nvpcs", "uuu"),
     ("xnvpcs", 1.33, 0.15, 1, "nvpcs", "vdd", "nvpc", "uuu"),
     ("xnicp0", 0.5, 0.15, 1, "icp0_b", "icp0", "vss", "uuu"),
@@ -586,28 +580,24 @@ PASSIVES = [
     ("cap", 20, "vbp", "vdd"),
     ("cap", 20, "vnc", "vss"),
     ("cap", 20, "vpc", "vdd"),
-    ("cap", 15, "vgl", "vdd"),
-    ("cap", 15, "vgh", "vss"),
     ("cap", 22, "dump", "vdd"),
     ("res", 4, 25, "vncr", "vss", "rvnc"),
     ("res", 4, 25, "vdd", "vpcr", "rvpc"),
-    ("res", 2, 12.5, "vdd", "vglr", "rvgl"),
-    ("res", 2, 12.5, "vghr", "vss", "rvgh"),
 ]
 
 PORTS = ["vdd", "vss", "ib", "up", "up_b", "dn", "dn_b", "icp1", "icp0", "hold", "out"]
 
 # The steering nodes and switch gates keep a free half pitch to either side, against coupling.
-SPACED = {"nu", "nd", "nuc", "ndc", "gu", "gd", "gsu", "gsd", "dmu", "dmd"}
+SPACED = {"nu", "nd", "nuc", "ndc", "nucd", "ndcd", "gu", "gd", "gsu", "gsd", "upd", "dnd"}
 
 # Length of met2 stub (um) past the last pin of each lighter steering net, which brings it up to
 # its mirror's extracted capacitance. The p side is heavier because its unit sources have twice the
 # fingers of the n side's.
-PADS = {"nd": 67.2, "ndc": 6.3, "gd": 26.0, "gsd": 2.5, "dmu": 4.3}
+PADS = {"nd": 71.2, "ndc": 5.5, "ndcd": 3.5, "gd": 3.5, "gsd": 2.4, "upd": 3.0, "lsuq": 137.0, "up_b": 1.5}
 
 # Tracks nearest their rows first: the steering nodes, then the switch gates.
-ORDER = {"nu": -6, "nd": -6, "nuc": -5, "ndc": -5, "gsu": -4, "gsd": -4, "gu": -3, "gd": -3,
-         "dmu": -2, "dmd": -2, "out": -1, "dump": -1}
+ORDER = {"nu": -6, "nd": -6, "nuc": -5, "ndc": -5, "nucd": -5, "ndcd": -5, "gsu": -4, "gsd": -4, "gu": -3, "gd": -3,
+         "upd": -2, "dnd": -2, "out": -1, "dump": -1}
 
 
 def draw():

@@ -13,6 +13,16 @@ import sys
 from collections import OrderedDict
 
 SIZES = ("ad", "as", "pd", "ps")
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix: Magic writes a perimeter over 1000 um as 1.2k."""
+    text = text.lower()
+    for suffix in sorted(SCALES, key=len, reverse=True):
+        if text.endswith(suffix):
+            return float(text[:-len(suffix)]) * SCALES[suffix]
+    return float(text)
 
 
 def merge(lines):
@@ -34,7 +44,7 @@ def merge(lines):
             others.append(line)
     merged = []
     for number, ((model, (a, b), gate, bulk, length, width), fingers) in enumerate(groups.items()):
-        total = {key: sum(float(finger[key]) for finger in fingers) for key in SIZES}
+        total = {key: sum(spice_number(finger[key]) for finger in fingers) for key in SIZES}
         merged.append(
             f"XM{number} {a} {gate} {b} {bulk} {model} w={float(width) * len(fingers):.6g} l={length} "
             f"nf={len(fingers)} " + " ".join(f"{key}={total[key]:.6g}" for key in SIZES))

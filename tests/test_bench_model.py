@@ -277,7 +277,7 @@ def long_pulse_wave(up_lead=0.6e-9, down_lag=1.0e-9, on=0.3e-9, off=0.2e-9, peri
     fb = sum(pulse(time, edge - half, edge + period / 2, 1.8) for edge in feedback)
     current = sum(pulse(time, min(r, f) + on - half, max(r, f) + off - half, 50e-6 if f < r else -60e-6)
                   for r, f in zip(reference, feedback))
-    return {"time": time, "v(ref)": ref, "v(fb)": fb, "i(vsense)": current}
+    return {"time": time, "v(ref_pfd)": ref, "v(fb)": fb, "i(vsense)": current}
 
 
 def test_long_pulses_give_each_delay_and_current():
@@ -293,7 +293,7 @@ def test_long_pulses_need_the_feedback_first_then_last():
         long_pulses(long_pulse_wave(up_lead=-0.6e-9), 1.8)
     wave = long_pulse_wave()
     with pytest.raises(measure.MeasureError):
-        long_pulses({**wave, "v(ref)": wave["v(fb)"], "v(fb)": wave["v(ref)"]}, 1.8)
+        long_pulses({**wave, "v(ref_pfd)": wave["v(fb)"], "v(fb)": wave["v(ref_pfd)"]}, 1.8)
 
 
 def test_long_pulses_need_five_cycles():

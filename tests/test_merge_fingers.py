@@ -30,3 +30,16 @@ def test_parallel_fingers_become_one_transistor_and_every_other_line_stays():
     for kept in ("X3 a b vss sky130_fd_pr__res_high_po_1p41 l=25", "Cw0 out vss 1.5e-15", "Cw1 out g 2e-16"):
         assert kept in lines
     assert lines[:2] == NETLIST.splitlines()[:2] and lines[-1] == ".ends pump"
+
+
+def test_a_perimeter_with_a_scale_suffix_is_read():
+    lines = [
+        "* extracted",
+        ".subckt cell a b",
+        "X1 a g b b sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.29 as=167.28 ps=1.21168k w=4 l=0.15",
+        "X2 b g a b sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=0.15",
+        ".ends",
+    ]
+    merged, fingers, transistors = merge_fingers.merge(lines)
+    assert (fingers, transistors) == (2, 1)
+    assert "ps=1215.97" in merged[2]

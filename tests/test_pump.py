@@ -57,13 +57,17 @@ def points_text(points):
     return "\n".join(lines) + "\n"
 
 
-def write_run(folder, nulls=None, lost=None):
+def write_run(folder, nulls=None, lost=None, windows=None):
     nulls = nulls or {}
     lost = lost or {}
     points = [point(millivolts, null=nulls.get(millivolts, 5e-12)) for millivolts in pump.CONTROL_MV]
     (folder / "pump_points.txt").write_text(points_text(points))
     for p in points:
         write_train(folder, p.millivolts, *train(*lost.get(p.millivolts, (8e-15, 9e-15))))
+    levels = [" ".join(pump.LEVEL_FIELDS)] + [f"{m} 0.012 0.010" for m in pump.CONTROL_MV]
+    (folder / pump.LEVELS_FILE).write_text("\n".join(levels) + "\n")
+    windows = windows or (400e-12, 410e-12, 397e-12, 412e-12)
+    (folder / pump.WINDOWS_FILE).write_text(" ".join(pump.WINDOW_FIELDS) + "\n" + " ".join(map(str, windows)) + "\n")
 
 
 # CHARGE LOST PER PULSE
@@ -243,6 +247,25 @@ def test_main_fails_without_every_train(tmp_path, monkeypatch, capsys):
     assert "pump_1300mv.txt" in capsys.readouterr().err
 
 
+def test_windows_and_levels_are_printed(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, windows=(400e-12, 410e-12, 397e-12, 416e-12))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pump.main() == 0
+    kept = json.loads((tmp_path / pump.FIGURES_FILE).read_text())
+    assert kept["window_diff_ps"] == pytest.approx(6.0)
+    assert kept["on_gsd_ps"] == pytest.approx(416.0)
+    assert kept["nu_step_mv_v090"] == pytest.approx(12.0)
+    assert kept["nd_step_mv_v130"] == pytest.approx(10.0)
+
+
+def test_main_fails_without_the_windows(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    (tmp_path / pump.WINDOWS_FILE).unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pump.main() == 1
+    assert pump.WINDOWS_FILE in capsys.readouterr().err
+
+
 def test_main_fails_when_the_deck_failed(tmp_path, monkeypatch):
     write_run(tmp_path)
     (tmp_path / "pump_failed.txt").write_text("failed\n")
@@ -394,3 +417,27 @@ def test_no_bench_probes_a_device_of_the_pump_or_filter():
     offenders = [f"{path.relative_to(ROOT)}: @m.{probe}" for path, text in texts.items()
                  for probe in probes_through(text, names)]
     assert not offenders
+
+
+# NULL AGAINST THE STEERING LEVELS
+
+def test_regression_finds_the_slopes():
+    figures = []
+    for k in range(6):
+        result = {}
+        for index, millivolts in enumerate(pump.CONTROL_MV):
+            tag = f"v{millivolts // 10:03d}"
+            nu, nd = 40.0 + 3 * k + index, -20.0 + k * k - index
+            result[f"nu_step_mv_{tag}"] = nu
+            result[f"nd_step_mv_{tag}"] = nd
+            result[f"null_ps_{tag}"] = 5.0 + 0.5 * nu - 0.25 * nd
+        figures.append(result)
+    a, b, c, explained, worst = pump.regress(figures)
+    assert (a, b, c) == pytest.approx((5.0, 0.5, -0.25), abs=1e-6)
+    assert explained == pytest.approx(1.0)
+    assert worst < 1e-6
+
+
+def test_regression_needs_sample_folders(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        pump.sample_figures(tmp_path)

@@ -10,13 +10,17 @@ vref_src ref_src 0 pulse(0 {vdd} 1n {tedge} {tedge} 4.9n 10n)
 vfb_src fb_src 0 pulse(0 {vdd} {1n+skew} {tedge} {tedge} 4.9n 10n)
 xbuf_ref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4
 xbuf_fb fb_src 0 0 vdd vdd fb sky130_fd_sc_hd__buf_4
+* In the loop both PFD inputs carry the divider's output edge (fb_clk, and the reference through
+* div_replica), so here each input passes a div_replica.
+xrep_ref vdd 0 ref ref_pfd div_replica
+xrep_fb vdd 0 fb fb_pfd div_replica
 
 * PFD LOADED BY THE PUMP, ITS BIAS AND THE FILTER
 vicp_src icp_src 0 {vdd}
 vlow_src low_src 0 0
 xbuf_icp icp_src 0 0 vdd vdd icp sky130_fd_sc_hd__buf_4
 xbuf_low low_src 0 0 vdd vdd low sky130_fd_sc_hd__buf_4
-xpfd vdd 0 ref fb up up_b dn dn_b pfd
+xpfd vdd 0 ref_pfd fb_pfd up up_b dn dn_b pfd
 xcp vdd 0 ib up up_b dn dn_b icp icp low cp_out charge_pump
 vsense cp_out vctrl 0
 xbias vdd 0 low ib bias
@@ -25,6 +29,8 @@ xlf vdd 0 vctrl low loop_filter
 * WIRE LOADS BETWEEN BLOCKS
 cw_ref ref 0 5f
 cw_fb fb 0 5f
+cw_ref_pfd ref_pfd 0 5f
+cw_fb_pfd fb_pfd 0 5f
 cw_up up 0 5f
 cw_up_b up_b 0 5f
 cw_dn dn 0 5f

@@ -9,10 +9,10 @@ passive second-order filter, a four-stage differential ring with symmetric loads
 switched-capacitor bands, and a TSPC divide-by-8.
 
 ```
-ref -> PFD -> level shifters -> pump -> loop filter -> vctrl -> replica bias -> 4-stage ring -+-> stage 1 -> D2S -> DCC -> clk_out
-        ^                        ^ icp     ^ hold                                ^ band[2:0]    +-> stage 3 -> D2S -> DCC -> clk90_out
-        |                                                                                       +-> stage 2 -> D2S -> TSPC /8 -> fb_clk, fb_quad
-        +--------------------------------------- fb_clk ---------------------------------------+-> stage 4 -> D2S (dummy load)
+ref -> divider-stage copy -> PFD -> switch drive -> pump -> loop filter -> vctrl -> replica bias -> 4-stage ring -+-> stage 1 -> D2S -> DCC -> clk_out
+                             ^                      ^ icp   ^ hold                                  ^ band[2:0]   +-> stage 3 -> D2S -> DCC -> clk90_out
+                             |                                                                                    +-> stage 2 -> D2S -> TSPC /8 -> fb_clk, fb_quad
+                             +-------------------------------------- fb_clk --------------------------------------+-> stage 4 -> D2S (dummy load)
 clk_out -> two-section RC averager -> clocked comparator against vdd/2 -> duty_high -> logic -> code[5:0] to both DCCs
 ```
 

@@ -1,5 +1,7 @@
 # Charge pump layout
 
+The sections below describe how the pump was first drawn. The redesign with matched windows changed the rows' contents: the dump paths are copies of the output paths, the gate rails and their replicas are gone, the references are six units each, and the up and down drives are mirror images in the switch rows. The design note "Charge pump with matched windows and mirrors" describes that layout and its extraction.
+
 The pump is drawn by `layout/charge_pump.py` on `klayout.db` and checked by signoff (KLayout's and Magic's DRC decks, Magic extraction and netgen). The GDS is built from the script by `make gds` and is never committed. `doc/img/charge_pump_layout.png` is drawn from the built GDS by `layout/plot.py`.
 
 ## Floorplan

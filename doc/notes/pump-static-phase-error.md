@@ -1,5 +1,7 @@
 # Charge pump static phase error
 
+This note is about the pump before its redesign with matched windows: contracted-rail dump switches, a tuned delay stage and a tuned nu dummy. The pump as built now is described in the design note "Charge pump with matched windows and mirrors".
+
 ## Design as built
 
 The pump steers each current between a fixed-gate output device and a dump switch, following "Design of a Charge-Pump PLL for LVDS SerDes", section II.A. The up current comes from six 10 uA pfet legs (M5, w=16 l=1) whose common drain is the steering node nu. From nu the current leaves either through the series switch M6s and the cascode M6 (gate at vpc) to the output, or through the dump switch M2 to the dump node, which a rail-to-rail follower holds at vctrl. The down side mirrors this with M8, nd, M7s, M7 (gate at vnc) and M3. The leg count is 3 + icp0 + 2 icp1, so codes 0 to 3 give 30 to 60 uA, and code 3 is the default.
