@@ -388,7 +388,7 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
        cascode to dump), and a wider M6 and a longer reset were tried. The step comes from nuc's
        idle level, which is M6's cutoff below about 1.15 V and out above it, and the dip that it
        puts on nu at turn-on.
-     - Not met: pump bench, 24 samples on the extraction, 3.1 to 69.1 ps, 4 over 40 ps, all at
+     - Not met: pump bench, 24 samples on the extraction, 3.1 to 69.1 ps, 3 over 40 ps, all at
        ss_hot and 1.3 V; nominal -29.0 ps there (design note "Charge pump with matched windows and
        mirrors"). Pending row static_phase_error, with M6's gate switched from a rail of its own as
        the next attempt.
@@ -399,7 +399,7 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
      - Four equal PFD output inverters with equal pump loads (dummy gates on up and dn_b). The
        reference passes div_replica, a copy of the divider's output stage. gsd follows dn through a
        copy of gsu's two stages. The tripled delay stage and the nu dummy are gone.
-     - PFD block bench: up and down widths at zero skew 1.6 to 1.7 ps apart at the three corners,
+     - PFD block bench (signoff sim, nominal, outside CI): up and down widths at zero skew 1.6 to 1.7 ps apart at the three corners,
        against 22 ps before. Pump bench: window difference at the switches 4.2 to 15.3 ps without
        mismatch and 3.3 to 34.8 ps over 24 samples (project row switch_window_match, pending).
    * - 45
@@ -455,7 +455,7 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
      - static_phase_error; pump_gain_at_null
      - The pump bench reads the on-times of gu, gd, gsu and gsd at zero skew, and the project row
        switch_window_match holds their difference within 5 ps. The PFD's evaluating, precharge and
-       reset-discharge devices are twice their first sizes. A reset delay at l = 0.5 um was tried
+       reset-discharge devices are two to two and a half times their first sizes. A reset delay at l = 0.5 um was tried
        and not kept.
      - Not met: switch_window_match 3.3 to 34.8 ps, pump_gain_at_null 0.809 at ff_cold sample 4
        (pump bench, 24 samples, extracted). The longer reset raised the gain at the null to 0.953
@@ -502,7 +502,9 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
      - static_phase_error under mismatch
      - npref and pref are six units each, copies of the output paths with their own cascodes. The
        project rows pump_current_match, _low and _high take 8 samples.
-     - Not met: pump alone 0.39 to 3.58 % over 24 samples, one over 3 %; block bench 3.03 % at 0.9 V
-       and 3.43 % at 1.3 V. Units at twice and four times the area met the rows (1.86 and 1.71 %) but
-       moved the nulls 12 and 30 ps later, and at twice the area three ff_cold samples went wrong
-       (pending rows pump_current_match, design note section Mirror area).
+     - Not met on the pump alone: 0.39 to 3.58 % over 24 samples, one over 3 % (pending row
+       charge_pump:spec:pump_current_match). The project rows, 8 samples at tt in CI, read at most
+       2.43, 2.54 and 2.88 % and are met; at ff_cold outside CI they reached 3.03 and 3.43 %. Units
+       at twice and four times the area met the row (1.86 and 1.71 %) but moved the nulls 12 and 30
+       ps later, and at twice the area three ff_cold samples went wrong (design note section Mirror
+       area).

@@ -203,3 +203,33 @@ them under.
 Each bench's time-out is about three times its longest run in this CI run, with at least 90
 minutes for the loop and model benches and one minute for the shortest decks, so that a host
 twice as slow meets CI's own limit before a bench's.
+
+## The matched-window pump
+
+Two CI runs of the matched-window pump (design note "Charge pump with matched windows and mirrors")
+were made on clean clones, one commit apart, with the same circuits and figures. The first took 47
+min 38 s and 249.4 CPU minutes, and ended SIGNOFF FAIL only on two stale pending rows. The second,
+which was green, took 48 min 60 s and 262.8 CPU minutes on 8 cores, with the spec stage 2448 s and
+the fault stage 448 s in signoff/pll.toml. By bench, from the loop's own count and otherwise from
+the run folders' first and last file times (first run, then second):
+
+| Bench | Runs | CPU minutes | Cap | Longest run |
+|---|---|---|---|---|
+| pump | 24 | 72.9, 79.1 | 52 | 4.2 min |
+| loop | 3 | 68.6, 65.3 | 45 | 23.7 min |
+| duty | 18 | 48.6, 54.4 | 36 | 3.9 min |
+| model | 3 | 24.7, 27.8 | 20 | 10.7 min |
+| faults | 5 | not counted; 416 and 448 s of wall time | 10 | as the bench |
+| vco | 3 | 6.4, 6.3 | 6 | 2.4 min |
+| flow | 1 | 3.7, 4.2 | 5 | 4.2 min |
+| logic | 1 | 2.4, 2.4 | 5 | 2.4 min |
+| supply, divider, charge_pump, loop_filter | 25 | 9.1, 10.0 | 6 | 1.2 min |
+
+The two runs of the same work differ by 5 % in all and by up to 12 % in one bench (duty, which did
+not change), so the host's speed moves each figure by about that much. Against the last landing's
+run the pump bench grew by 9 to 16 CPU minutes: each sample runs one more transient, at zero skew,
+for the switch windows, and its searches took more steps on the new pump. The loop bench grew by
+8 to 12: at tt and ss_hot its error drifted for longer after the step, and both runs went to the
+160-cycle cap (at ff_cold it settled at cycle 128). The block benches grew because the charge_pump
+bench's three current-match rows now run 8 samples. The time-outs still hold at least twice each
+bench's longest run (the pump's 10 minutes against 4.2). The total stays in pending row ci_cpu_caps.
