@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 import model.noise
-from bench import measure
+from bench import measure, plot_noise
 from bench.noise_runs import measure_sources, print_jitter
 from bench.parameters import interpolate, measure_parameters
 from bench.spice import F_REF, FINISHED, ICP_CODE, ROOT, Corner, SimulationError, cpu_seconds, run_bench
@@ -206,6 +206,8 @@ def main():
     sources = measure_sources(corner, band, vctrl)
     result = model.noise.jitter(at_vctrl(p, vctrl), F_REF, band, vctrl, sources, icp_code=ICP_CODE)
     print_jitter(result)
+    plot_noise.plot(corner.folder / "phase_noise.png", result,
+                    plot_noise.title(p, sources, band, vctrl, "the block runs of the model bench"))
     p.notes["cpu_s"]["noise"] = sum(sources["cpu_s"].values())
 
     for name, seconds in p.notes["cpu_s"].items():

@@ -169,15 +169,21 @@ def measured_preset(corner, supply):
 
 
 def ring_frequency(corner, supply, band, vctrl, f_guess, tag):
-    stop = (RING_SETTLE_CYCLES + RING_COUNT_CYCLES + 1) / f_guess
+    # A guess that was too fast is run once more, long enough for the edges the first run showed.
+    needed = RING_SETTLE_CYCLES + RING_COUNT_CYCLES + 1
+    stop = needed / f_guess
     data = f"ring_{tag}.txt"
-    cpu = run_ngspice(corner, f"ring_{tag}", ring_deck(corner, supply, band, vctrl, stop, data))
-    wave = measure.read_wrdata(corner.folder / data, ["v(o1p)", "v(o1n)"])
-    edges = measure.crossings(wave["time"], wave["v(o1p)"] - wave["v(o1n)"], 0.0, "rise")
-    if len(edges) < RING_SETTLE_CYCLES + RING_COUNT_CYCLES + 1:
-        raise SimulationError(f"ring {tag}: {len(edges)} rising edges in {stop:.3g} s")
-    counted = edges[RING_SETTLE_CYCLES:]
-    return (len(counted) - 1) / (counted[-1] - counted[0]), cpu
+    cpu = 0.0
+    for attempt in range(2):
+        cpu += run_ngspice(corner, f"ring_{tag}", ring_deck(corner, supply, band, vctrl, stop, data))
+        wave = measure.read_wrdata(corner.folder / data, ["v(o1p)", "v(o1n)"])
+        edges = measure.crossings(wave["time"], wave["v(o1p)"] - wave["v(o1n)"], 0.0, "rise")
+        if len(edges) >= needed:
+            counted = edges[RING_SETTLE_CYCLES:]
+            return (len(counted) - 1) / (counted[-1] - counted[0]), cpu
+        if attempt == 0:
+            stop *= 1.2 * needed / max(len(edges), needed / 4)
+    raise SimulationError(f"ring {tag}: {len(edges)} rising edges in {stop:.3g} s")
 
 
 def chosen_band(corner, supply, preset):

@@ -66,14 +66,30 @@ def analyse(vectors, supply):
 
     # The converter must follow every cycle
     converted = measure.crossings(time, vectors["v(d1)"], supply / 2, "rise")
-    followed = converted[(converted > edges[0]) & (converted <= edges[-1])]
-    if len(followed) != len(edges) - 1:
-        raise measure.MeasureError(f"converter gave {len(followed)} edges for {len(edges) - 1} ring cycles")
+    missed = converter_misses(edges, converted)
+    if missed:
+        raise measure.MeasureError(f"converter missed or doubled the edge of {missed} of {len(edges) - 1} ring cycles")
 
     window = (time >= edges[0]) & (time <= edges[-1])
     ring_current = -time_average(time[window], vectors["i(vring)"][window])
     converter_current = -time_average(time[window], vectors["i(vconvert)"][window])
     return Run((len(edges) - 1) / (edges[-1] - edges[0]), ring_current, converter_current)
+
+
+def converter_misses(edges, converted):
+    """Ring cycles whose window holds other than one converter edge.
+
+    Each window is one ring period long and centred on the converter's median lag behind the
+    ring's edge, so a lag near zero or near a whole period cannot move an edge across a boundary."""
+    period = float(np.median(np.diff(edges)))
+    following = np.searchsorted(converted, edges[:-1])
+    if following[-1] >= len(converted):
+        return len(edges) - 1
+    lags = (converted[following] - edges[:-1] + period / 2) % period - period / 2
+    lag = float(np.median(lags))
+    starts = edges[:-1] + lag - period / 2
+    counts = np.searchsorted(converted, starts + period) - np.searchsorted(converted, starts)
+    return int(np.count_nonzero(counts != 1))
 
 
 def time_average(time, value):

@@ -178,10 +178,14 @@ foreach band 0 1 2 3 4 5 6 7
         set done = 1
         set period_found = $&period
       else
-        * A ring that starts slowly shows short early periods, so a retry is
-        * at least 1.4 times longer than the try before.
-        if period < 1.4*period_guess
-          let period = 1.4*period_guess
+        * A ring that starts slowly shows short early periods, so a retry that
+        * lacked edges is at least 1.4 times longer than the try before. A ring
+        * that gave all its edges but ran faster than the guess is run again
+        * from the period it showed.
+        if edge7 < 0
+          if period < 1.4*period_guess
+            let period = 1.4*period_guess
+          end
         end
         set guess = $&period
         if $attempt >= 3

@@ -49,6 +49,17 @@ xpvpc vpc vpc vpcs vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 p
 xpvpcs vpcs vss vpcr vdd sky130_fd_pr__pfet_01v8 w=1.33 l=0.15 nf=1 ad=0.3857 as=0.3857 pd=3.24 ps=3.24 $ M6s replica, so vpc counts the switch's drop
 xrvpc vdd vpcr vss sky130_fd_pr__res_high_po w=1.41 l=100 $ the M5 drain drop; 0.21 V leaves M5 0.2 V at 1.3 V, 1.71 V and slow devices at 125 C
 
+* LOOP START-UP
+* The long pfet alone brings vnc up too slowly at slow devices. The kick pulls vbp down until a
+* quarter-leg copy of the up current holds sense high. Its path runs through xnarm, which ib holds
+* open in power-down, when the bias sources nothing.
+xpsense sense vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of an M5 leg
+xrsense sense vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=344 $ about 1 MOhm, so sense sits high from about a third of the leg current
+xpinv kick sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+xninv kick sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+xnkick vbp kick kicks vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls vbp down while no current flows
+xnarm kicks ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so it leaks little at ib's level in power-down
+
 * BIAS DECOUPLING
 xcib ib vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds the mirror gates against drain kicks
 xcvbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ same as ib

@@ -158,10 +158,10 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
      - jitter margin
      - The noise runs give the ring's flicker share (68 % at tt). It comes from the tail sources,
        the replica's tail copy most, while the pair's own flicker is about 1 %, so the pair stays
-       at minimum length. Tails at sixteen times their area with a doubled replica gave 7.9 ps
-       at tt and 12.6 ps at ss_hot, but stopped the vco bench at one point and are not in yet.
-     - Model bench at every corner (jitter_rms_ps, ring_flicker_share; row jitter, in the
-       pending list at 13.3 ps at tt).
+       at minimum length. The delay cell is three times its first size with tails of twelve times
+       the first tail's area, and the replica holds two copies of the scaled half buffer (design
+       note "Ring jitter from the flicker of the tail sources").
+     - Model bench at every corner (jitter_rms_ps, ring_flicker_share; row jitter).
    * - 17
      - Measured band steps at the hold voltage are 1.14 to 1.79, so the band nearest the target can
        be 34 % off and a 12 % cal_fail rule fails good parts.
@@ -295,10 +295,13 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
    * - 32
      - Jitter is set by the ring's flicker, and the loop bandwidth left most of it in.
      - jitter
-     - The loop gain is raised (pump code 3 from reset, R 1.27 kOhm, C1 374 pF, C2 8.3 pF, chosen on the model with the pump gain of the pump bench). The ring's
-       own noise is not changed yet.
-     - Row jitter (model bench); the ring's part is not built yet and the row stands in the pending
-       list.
+     - The loop gain is raised (pump code 3 from reset, R 1.27 kOhm, C1 374 pF, C2 8.3 pF, chosen
+       on the model with the pump gain of the pump bench). The ring is scaled three times in width,
+       current and band capacitance with tails of twelve times their area, and its replica loop is
+       compensated for the tails' 1.7 pF (design notes "Ring jitter from the flicker of the tail
+       sources" and "Replica-bias loop had no phase margin"). The model bench read 4.96, 6.25 and
+       4.13 ps at tt, ss_hot and ff_cold; the ring and replica take 7.8 mW at tt.
+     - Row jitter (model bench).
    * - 33
      - lock_time has one lock window of margin, and a hold preset 20 mV low breaks it.
      - lock_time margin

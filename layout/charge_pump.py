@@ -17,6 +17,7 @@ NSDM = (93, 44)
 PSDM = (94, 20)
 LVTN = (125, 44)
 RPM = (86, 20)
+URPM = (79, 20)
 LI = (67, 20)
 MCON = (67, 44)
 MET1 = (68, 20)
@@ -52,6 +53,7 @@ class Drawing:
         self.index = {}
         self.positions = {}
         self.points = {}
+        self.risers = {}
 
     def start(self, name):
         """Draws into a new cell from here on, for a row whose height is not known yet."""
@@ -246,6 +248,44 @@ def resistor(d, x, y, bars, length, first, last, inner):
     return pins, x + (bars - 1) * pitch + 1.41 + (1.6 if bars % 2 else 0)
 
 
+# EXTRA-HIGH-RESISTANCE POLY
+def xresistor(d, x, y, bars, length, first, last):
+    """A res_xhigh_po of width 0.69 drawn as one poly snake of an even number of bars.
+
+    The bars and their bends follow the kit's own layout for this width, and both ends finish at
+    heads on top. x, y is the lower left of the first bar's poly.
+    """
+    pitch = 1.17
+    centres = [x + 0.345 + index * pitch for index in range(bars)]
+    far = y + 0.69
+    near = far + length - 1.38
+    body_top = near + 1.29
+    right = centres[-1] + 0.345
+    d.box(PSDM, x - 0.11, y - 0.11, right + 0.11, body_top + 2.19)
+    d.box(URPM, x - 0.29, y - 0.2, right + 0.29, body_top + 2.28)
+    for index, cx in enumerate(centres):
+        top = body_top if index in (0, bars - 1) else near
+        d.box(POLY, cx - 0.345, far, cx + 0.345, top)
+        d.box(POLY_RES, cx - 0.345, far, cx + 0.345, top)
+        d.box(NPC, cx - 0.44, far - 0.095, cx + 0.44, top + 0.095)
+    for index in range(bars - 1):
+        low, high = (y, far) if index % 2 == 0 else (near, near + 0.69)
+        left = centres[index] - 0.345
+        d.box(POLY, left, low, left + pitch + 0.69, high)
+        d.box(POLY_RES, left, low, left + pitch + 0.69, high)
+        d.box(NPC, left - 0.095, low - 0.095, left + pitch + 0.785, high + 0.095)
+    for cx in (centres[0], centres[-1]):
+        head = body_top + 2.08
+        d.box(POLY, cx - 0.345, body_top, cx + 0.345, head)
+        d.box(NPC, cx - 0.44, body_top, cx + 0.44, head + 0.095)
+        d.box(LICON, cx - 0.095, body_top, cx + 0.095, body_top + 2.0)
+        d.box(LI, cx - 0.345, body_top - 0.08, cx + 0.345, head)
+        d.contacts(MCON, cx - 0.085, body_top + 0.06, cx + 0.085, body_top + 1.94, 0.17, 0.19)
+        d.box(MET1, cx - 0.295, body_top - 0.055, cx + 0.295, head - 0.03)
+    top_y = head - 0.03
+    return [Pin(first, centres[0], top_y, "u"), Pin(last, centres[-1], top_y, "u")], right + 0.29
+
+
 # MIM CAPACITOR
 def capacitor(d, x, y, size, plate, bottom_net):
     """A cap_mim_m3_1 with its top plate (met4, the first terminal) and met3 bottom plate taken up.
@@ -419,6 +459,7 @@ def channels(d, stack, riser_right, order):
                 d.via2(riser_x, ty)
                 d.points.setdefault(net, (low, ty))
             d.box(MET3, riser_x - 0.165, min(ys), riser_x + 0.165, max(ys))
+            d.risers[net] = (riser_x, min(ys))
             riser_x -= RISER
         else:
             number, half, (low, high) = pieces[0]
@@ -587,6 +628,22 @@ PASSIVES = [
 
 PORTS = ["vdd", "vss", "ib", "up", "up_b", "dn", "dn_b", "icp1", "icp0", "hold", "out"]
 
+# LOOP START-UP, LEFT OF THE RISERS
+# A block of its own with its own channels, placed after the pump is routed, so that no row or
+# track of the pump moves. It sits below the lowest riser, away from every steering and switch
+# net, and takes vbp, ib, vdd and vss from their risers, run down to its tracks.
+STARTUP_N = [
+    ("xninv", 0.42, 0.15, 1, "kick", "sense", "vss", "uud"),
+    ("xnkick", 0.42, 1, 1, "vbp", "kick", "kicks", "uuu"),
+    ("xnarm", 0.42, 1, 1, "kicks", "ib", "vss", "udd"),
+]
+STARTUP_P = [
+    ("xpsense", 4, 1, 1, "sense", "vbp", "vdd", "ddu"),
+    ("xpinv", 0.42, 0.15, 1, "kick", "sense", "vdd", "ddu"),
+]
+STARTUP_RESISTOR = (16, 21.62, "sense", "vss")
+STARTUP_NETS = ["vbp", "ib", "vdd", "vss"]
+
 # The steering nodes and switch gates keep a free half pitch to either side, against coupling.
 SPACED = {"nu", "nd", "nuc", "ndc", "nucd", "ndcd", "gu", "gd", "gsu", "gsd", "upd", "dnd"}
 
@@ -598,6 +655,41 @@ PADS = {"nd": 71.2, "ndc": 5.5, "ndcd": 3.5, "gd": 3.5, "gsd": 2.4, "upd": 3.0, 
 # Tracks nearest their rows first: the steering nodes, then the switch gates.
 ORDER = {"nu": -6, "nd": -6, "nuc": -5, "ndc": -5, "nucd": -5, "ndcd": -5, "gsu": -4, "gsd": -4, "gu": -3, "gd": -3,
          "upd": -2, "dnd": -2, "out": -1, "dump": -1}
+
+
+def startup(d, top):
+    """Draws the loop start-up left of the risers with its top below top, and joins its shared nets.
+
+    Each shared net's highest track in the block runs right on met2 to the net's riser, which
+    continues down on met3 to meet it.
+    """
+    s = Drawing("startup")
+    resistor_cell = s.start("startup_resistor")
+    resistor_pins, _ = xresistor(s, 1.0, 2.3, *STARTUP_RESISTOR)
+    stack = [(resistor_cell, resistor_pins),
+             row(s, "startup_n", "n", STARTUP_N, "d", "vss"),
+             row(s, "startup_p", "p", STARTUP_P, "u", "vdd")]
+    left = min(cell.dbbox().left for cell, _ in stack)
+    placed, _ = channels(s, stack, left - 1.5, {})
+    box = s.top.dbbox()
+    dx = snap(min(d.risers[net][0] for net in STARTUP_NETS) - 2.0 - box.right)
+    dy = snap(top - box.top)
+    block = d.layout.create_cell("startup")
+    block.copy_tree(s.top)
+    d.top.insert(db.DCellInstArray(block.cell_index(), db.DTrans(db.DVector(dx, dy))))
+    for net in STARTUP_NETS:
+        ends = []
+        for tracks, above, below in placed:
+            for half, pins in (("lower", above), ("upper", below)):
+                xs = [p.x for p in pins if p.net == net]
+                if xs:
+                    ends.append((tracks[(net, half)], min(xs)))
+        ty, low = max(ends)
+        ty += dy
+        riser_x, riser_low = d.risers[net]
+        d.box(MET2, low + dx - 0.2, ty - TRACK / 2, riser_x + 0.185, ty + TRACK / 2)
+        d.via2(riser_x, ty)
+        d.box(MET3, riser_x - 0.165, ty, riser_x + 0.165, riser_low)
 
 
 def draw():
@@ -617,6 +709,7 @@ def draw():
     stack = [parts, support_n, sources_n, switches_n, switches_p, sources_p, support_p]
     left = min(cell.dbbox().left for cell, _ in stack)
     placed, height = channels(d, stack, left - 1.5, ORDER)
+    startup(d, min(low for _, low in d.risers.values()) - 2.0)
     for net in PORTS:
         d.label(MET2, net, *d.points[net])
     return d

@@ -6,12 +6,12 @@ import pytest
 from bench import measure, vco
 
 
-def ring_vectors(frequency, cycles, supply=1.8, decay=0.0, follow=True, points=80):
+def ring_vectors(frequency, cycles, supply=1.8, decay=0.0, follow=True, points=80, lag=0.25):
     time = np.linspace(0, cycles / frequency, cycles * points + 1)
     phase = 2 * np.pi * frequency * time
     amplitude = 0.3 * np.exp(-decay * frequency * time)
     swing = amplitude * np.cos(phase)
-    converted = np.where(np.cos(phase - np.pi / 2) > 0, supply, 0.0)  # a quarter cycle late
+    converted = np.where(np.cos(phase - 2 * np.pi * lag) > 0, supply, 0.0)
     if not follow:
         converted = np.where(time < time[-1] / 2, converted, 0.0)
     return {
@@ -55,6 +55,18 @@ def test_analyse_reports_too_few_cycles():
 def test_analyse_refuses_a_converter_that_stops():
     with pytest.raises(measure.MeasureError):
         vco.analyse(ring_vectors(1e9, 10, follow=False), 1.8)
+
+
+def test_analyse_accepts_a_converter_edge_close_to_the_ring_edge():
+    for lag in (-0.002, 0.0, 0.002, 0.998):
+        assert vco.analyse(ring_vectors(1e9, 10, lag=lag), 1.8).oscillates
+
+
+def test_converter_misses_counts_doubled_and_lost_edges():
+    edges = np.arange(10.0)
+    assert vco.converter_misses(edges, edges + 0.01) == 0
+    assert vco.converter_misses(edges, np.sort(np.r_[edges + 0.3, 4.8])) == 1
+    assert vco.converter_misses(edges, np.r_[edges[:4], edges[5:]] + 0.3) == 1
 
 
 def test_read_run_refuses_a_file_without_the_converter(tmp_path):

@@ -43,8 +43,10 @@ cw_out out 0 5f
 set num_threads=1
 
 * Full-swing drive has 100 ps edges at 1.6 GHz and slower ones below.
-* The 40 MHz case is the slowest band at vctrl 1.3 V, where the swing is smallest.
-foreach case 1 2 3
+* The 40 MHz case is the slowest band at vctrl 1.3 V at the CI corners. With slow devices at
+* -40 C the stage cannot follow 40 MHz there, and the ring itself runs that band at 5 to 7 MHz
+* with about 0.2 V of differential swing, which the 10 MHz case gives.
+foreach case 1 2 3 4
   if $case = 1
     alterparam fin=1600
     alterparam code=0
@@ -63,36 +65,71 @@ foreach case 1 2 3
     alterparam vhold=1.3
     set name = 40
   end
+  if $case = 4
+    alterparam fin=10
+    alterparam code=7
+    alterparam vhold=1.3
+    set name = 10
+  end
   reset
-  let tstep = 1e-6/{$name}/100
-  let tstop = 12e-6/{$name}
+  * The step is capped at 100 ps. At a hundredth of the period the slow cases placed the
+  * output edges up to 70 ps off, and the 40 MHz case once read an output ahead of its input.
+  let period = 1e-6/{$name}
+  let tstep = period/100
+  if tstep > 100e-12
+    let tstep = 100e-12
+  end
+  let tstop = 12*period
   tran $&tstep $&tstop 0 $&tstep
 
   * Vectors made before the run belong to the previous plot.
-  let tstop = 12e-6/{$name}
-  let settle = 8e-6/{$name}
+  let period = 1e-6/{$name}
+  let tstop = 12*period
+  let settle = 8*period
 
+  * EDGE COUNT
+  * Every input cycle after the settling must give exactly one output rising edge.
   let swing = v(inp) - v(inn)
+  let points = length(swing)
+  let late = time[1,points-1] gt settle
+  let input_high = swing gt 0
+  let output_high = v(out) gt v(half)
+  let input_rises = (input_high[1,points-1] - input_high[0,points-2]) gt 0.5
+  let output_rises = (output_high[1,points-1] - output_high[0,points-2]) gt 0.5
+  let input_count = mean(input_rises*late)*(points-1)
+  let output_count = mean(output_rises*late)*(points-1)
+  let extra_edges = output_count - input_count
+
+  * DUTY AND DELAY
+  * Output edges are looked for from a quarter period before each input edge, so an output that
+  * leads its input shows as a negative delay.
   let in_rise = -1
+  let in_fall = -1
+  let in_next = -1
   let out_rise = -1
   let out_fall = -1
   let out_next = -1
-  let in_fall = -1
   meas tran in_rise when swing=0 rise=1 from=$&settle
-  meas tran out_rise when v(out)=v(half) rise=1 from=$&in_rise
   meas tran in_fall when swing=0 fall=1 from=$&in_rise
-  meas tran out_fall when v(out)=v(half) fall=1 from=$&in_fall
+  meas tran in_next when swing=0 rise=1 from=$&in_fall
+  let rise_search = in_rise - period/4
+  let fall_search = in_fall - period/4
+  meas tran out_rise when v(out)=v(half) rise=1 from=$&rise_search
+  meas tran out_fall when v(out)=v(half) fall=1 from=$&fall_search
   meas tran out_next when v(out)=v(half) rise=1 from=$&out_fall
   meas tran supply avg i(vconvert) from=$&settle to=$&tstop
   meas tran swing_max max swing from=$&settle to=$&tstop
 
-  if (in_rise > 0) & (out_rise > in_rise) & (in_fall > in_rise) & (out_fall > in_fall) & (out_next > out_fall)
+  echo "d2s_extra_edges_{$name}mhz = $&extra_edges"
+  if (in_rise > 0) & (in_fall > in_rise) & (in_next > in_fall) & (out_rise > rise_search) & (out_fall > out_rise) & (out_next > out_fall)
     let duty_pct = 100*(out_fall - out_rise)/(out_next - out_rise)
+    let input_duty_pct = 100*(in_fall - in_rise)/(in_next - in_rise)
     let rise_delay_ps = 1e12*(out_rise - in_rise)
     let fall_delay_ps = 1e12*(out_fall - in_fall)
     let current_ua = -1e6*supply
     let input_swing_mv = 1000*swing_max
     echo "d2s_duty_{$name}mhz_pct = $&duty_pct"
+    echo "d2s_input_duty_{$name}mhz_pct = $&input_duty_pct"
     echo "d2s_rise_delay_{$name}mhz_ps = $&rise_delay_ps"
     echo "d2s_fall_delay_{$name}mhz_ps = $&fall_delay_ps"
     echo "d2s_current_{$name}mhz_ua = $&current_ua"

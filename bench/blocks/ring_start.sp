@@ -53,7 +53,7 @@ foreach case 1 2 3 4
     set name = band7_800mv
     alterparam code=7
     alterparam vhold=0.8
-    alterparam scale=1
+    alterparam scale=2
   end
   if $case = 2
     set name = band0_800mv
@@ -75,10 +75,12 @@ foreach case 1 2 3 4
   end
   reset
 
+  set stretch = 1
+  if $case = 1
+    set stretch = 2
+  end
   if $case = 4
     set stretch = 8
-  else
-    set stretch = 1
   end
   let tmax = 37e-12*$stretch
   let tstop = 251e-9*$stretch

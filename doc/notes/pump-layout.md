@@ -21,6 +21,10 @@ Each row has a tap ring, on vdd in an n-well for PMOS rows and on vss for NMOS r
 
 Wiring runs on met2 tracks in the channels between rows. A channel has a lower half for the pins of the row below and an upper half for the row above, so met1 pins from the two sides never meet. A net with tracks in both halves of one channel is joined by a met3 jumper near its pins, and any other net by a met3 riser left of the rows. The steering nodes, their cascode source nodes and the switch gates take the tracks nearest their rows, with half a pitch free on either side. nu lives in the channel between the up sources and the PMOS switches, and nd in the mirror channel below.
 
+## Loop start-up
+
+The start-up of the vnc and vbp loop is a block of its own at the lower left, left of the met3 risers, with two small rows, an xhigh_po snake and its own channels. `startup()` draws it after the pump is routed, so no row, track or pad of the pump moves. vbp, ib, vdd and vss reach it through their risers, which continue down to its tracks. The design note "Bias start-up from a supply ramp", section "Start-up at the slow crossings", gives its circuit and figures.
+
 ## DRC failures
 
 - Vertices off the 5 nm grid (5360 on licon alone), from contact grids centred on odd widths. Every coordinate is now rounded to the grid, and contact grids start on it.

@@ -34,9 +34,7 @@ about -94 dBc/Hz at 1 MHz.
 
 ## Fix
 
-We tried five changes, all in the delay cell and the replica bias. They are not in the cells yet,
-because the vco bench stops at one point at tt or at ff_cold with each candidate (below), so the
-cells stand as before.
+We tried five changes, all in the delay cell and the replica bias, as a trial. The vco bench stopped at one point at tt or at ff_cold with each candidate (below), so they were never put in as they stand here. The cells as built are in the section "The scaled ring, as built".
 
 | Device | Was | Now | Why |
 |---|---|---|---|
@@ -83,17 +81,48 @@ MHz) to keep the phase margin, where little of the ring's jitter remains. The re
 thermal noise would also reach the four tails together. A few hundred ohms already match the
 replica's noise on vbn.
 
-## What is left
+## The scaled ring, as built
 
-- Find why band 0 at 1.2 V and band 1 at 1.3 V stop at ff_cold with the stronger replica
-  amplifier, run the model bench at ss_hot and ff_cold and the supply bench on those cells, then
-  put them in.
-- At ss_hot the ring locks in band 0 at vctrl 0.95 V, the most starved point of the three
-  corners, and thermal noise of the stage's own devices sets its jitter (tails 33 %, pair 21 %,
-  loads 10 % of the ring's power). Tail area cannot reach it. More current at that lock point
-  needs a band plan in which the slow corner locks lower in vctrl.
-- At tt the stage tails' thermal noise leads (29 %), then the pair (14 %) and the replica's tails'
-  flicker (11 %).
+The trial above left ss_hot at 12.6 ps, where the ring locked in band 0 at vctrl 0.95 V and the
+stage's own thermal noise led. Tail area cannot reach that, so the whole ring was scaled as well.
+
+- Every device and capacitor of delay_cell is three times its first size: loads w=9, pair w=12,
+  band capacitors 81, 159 and 321 fF with switches to match. Current and capacitance rise together,
+  so the band plan stays and the noise power of every device falls to a third against the charge
+  it moves.
+- The tails are w=48 l=1, twelve times the first tail's area at three times its W/L. We took l=1
+  rather than the trial's l=2, because the tails' gate capacitance sits on vbn and the replica loop
+  could not hold its margin with 48 times the area there.
+- The replica half buffer is two copies of the scaled half, device for device, and its amplifier
+  runs at 20 uA a side (pair w=16, mirror w=8).
+- The tails put 1.7 pF on vbn. The compensation capacitor is 3.2 pF, xmnd is half a tail (w=24
+  l=1) so that vbn's pole follows the tails as they starve, and xmpa is w=20. The replica loop's
+  figures are in the design note "Replica-bias loop had no phase margin".
+- The ring's wire loads were scaled with it (15 fF on each output).
+
+The model bench (`signoff sim signoff/pll.toml model --corner tt,ss_hot,ff_cold --samples 0`,
+schematic ring, extracted pump, loop from the bench's own block runs) reads:
+
+| Corner | Lock point | Jitter | Ring | Filter resistor | Pump | Ring flicker share |
+|---|---|---|---|---|---|---|
+| tt | band 1, 0.866 V | 4.96 ps | 4.67 ps | 1.39 ps | 0.86 ps | 29 % |
+| ss_hot | band 1, 0.705 V | 6.25 ps | 5.96 ps | 1.54 ps | 1.00 ps | 14 % |
+| ff_cold | band 2, 0.886 V | 4.13 ps | 3.94 ps | 1.07 ps | 0.62 ps | 46 % |
+
+The faster first bands moved the ss_hot lock point from band 0 at 0.95 V to band 1 at 0.705 V,
+where the ring is far less starved. The ring and its replica take 7.8 mW at the hold voltage at tt
+(5.8 mW at ss_hot, 10.5 mW at ff_cold, vco bench), against 2.4 mW before, and the loop bench at
+tt reads 10.2 mW for the whole PLL.
+
+| Attempt | tt | ss_hot | ff_cold | Why it was left |
+|---|---|---|---|---|
+| Loop gain raised alone (pump code 3, R 1.27 kOhm, C1 374 pF) | 11.8 ps | 17.6 ps | 9.7 ps | the ring unchanged; last CI run |
+| Tails w=32 l=2, two replica copies, amplifier x4, xcc 810 fF (the trial above) | 7.9 ps | 12.6 ps | 6.4 ps | ss_hot over the limit; the vco bench stopped at ff_cold |
+| Ring x3 with tails w=96 l=2 | | | | the replica loop had no phase margin with 6.4 pF on vbn, so it was not run further |
+| Ring x3 with tails w=48 l=1 (as built) | 4.96 ps | 6.25 ps | 4.13 ps | |
+
+The first row comes from the CI run of the matched-window pump. The trial's figures were made with
+the loop parameters of its time, the others with the loop as it is now.
 
 ## Measurement notes
 

@@ -6,35 +6,37 @@ The ring is four delay_cell stages under one replica_bias (cells/ring.spice). Ea
 
 replica_bias copies one side of a delay cell with its input held high and sets vbn so that this copy's output sits at vctrl. Its amplifier runs from a poly-resistor bias, so the loop has no zero-current state. A small pull-down brings the bias up quickly after pd falls. When pd is high, vbn is pulled to vss and every ring output rises to vdd.
 
-Each output carries binary-weighted MIM capacitors (27, 53 and 107 fF) that an nfet switches to vss when its band bit is high. Code 0 is the fastest band and code 7 the slowest.
+Each output carries binary-weighted MIM capacitors (81, 159 and 321 fF) that an nfet switches to vss when its band bit is high. Code 0 is the fastest band and code 7 the slowest.
+
+The delay cell is three times its first size in every device and capacitor, with tails of twelve times the first tail's area, and the replica holds two copies of the scaled half buffer, so that the ring's thermal and flicker noise meet the jitter limit (design note "Ring jitter from the flicker of the tail sources").
 
 d2s turns the ring's vdd-to-vctrl swing into a full-swing clock. Its pair has a diode load on each side, and the output node is fed by one side's current mirrored up and the other's mirrored down, so the output swings rail to rail at any ring common mode.
 
 | Cell | Ports | MOSFETs | Other kit devices |
 |---|---|---|---|
 | delay_cell | vdd vss inp inn outp outn vctrl vbn band2 band1 band0 | 13 | 6 MIM |
-| replica_bias | vdd vss pd vctrl vbn | 20 | 1 MIM, 2 poly resistors |
+| replica_bias | vdd vss pd vctrl vbn | 24 | 1 MIM, 2 poly resistors |
 | d2s | vdd vss inp inn out | 13 | |
-| ring (level) | vdd vss pd vctrl band2 band1 band0 o1p o1n o2p o2n o3p o3n o4p o4n | 72 | 25 MIM, 2 poly resistors |
+| ring (level) | vdd vss pd vctrl band2 band1 band0 o1p o1n o2p o2n o3p o3n o4p o4n | 76 | 25 MIM, 2 poly resistors |
 
 ## Tuning
 
-The vco bench sweeps every band over vctrl 0.5 to 1.3 V in 0.1 V steps, with a d2s and a kit inverter on every stage, vctrl fed through 1.3 kOhm with 15 pF, and the band bits through kit buffers. All figures below are from the schematic with estimated wire loads.
+The vco bench sweeps every band over vctrl 0.5 to 1.3 V in 0.1 V steps, with a d2s and a kit inverter on every stage, vctrl fed through 1.3 kOhm with 15 pF, and the band bits through kit buffers. All figures below are from the schematic with estimated wire loads (`signoff sim signoff/pll.toml vco --corner tt,ss_hot,ff_cold --samples 0` on the scaled ring).
 
 | Figure | tt | ss_hot | ff_cold | Row |
 |---|---|---|---|---|
-| f_top_mhz (band 0, 0.5 V) | 2240 | 1615 | 3252 | at least 800 |
-| f_bottom_mhz (band 7, 1.3 V) | 34.4 | 25.1 | 69.6 | at most 400 |
-| overlap_min_pct | 89.3 | 87.7 | 87.7 | at least 10 |
-| band 0 at vhold (MHz) | 1491 | 1100 | 2224 | plan: at least 840 at ss_hot |
-| band 7 at vhold (MHz) | 203 | 138 | 340 | plan: at most 380 at ff_cold |
-| kf at vhold, over the bands (1/V) | 1.91 to 2.12 | 1.78 to 2.06 | 1.76 to 1.93 | plan: 1.8 to 2.7 |
-| ring and replica power at vhold (mW) | 2.46 | 1.66 | 3.97 | plan: 4 at tt |
-| four d2s at vhold (mW) | 1.16 | 0.70 | 1.75 | plan: 2 at tt |
+| f_top_mhz (band 0, 0.5 V) | 2485 | 1800 | 3533 | at least 800 |
+| f_bottom_mhz (band 7, 1.3 V) | 36.8 | 27.5 | 71.1 | at most 400 |
+| overlap_min_pct | 84.4 | 83.0 | 82.8 | at least 10 |
+| band 0 at vhold (MHz) | 1682 | 1333 | 2189 | plan: at least 840 at ss_hot |
+| band 7 at vhold (MHz) | 203 | 151 | 293 | plan: at most 380 at ff_cold |
+| kf at vhold, over the bands (1/V) | 2.01 to 2.29 | 1.50 to 1.86 | 1.83 to 2.12 | plan: 1.8 to 2.7 |
+| ring and replica power at vhold (mW) | 7.78 | 5.83 | 10.54 | plan: 4 at tt, up to three times that against noise |
+| four d2s at vhold (mW) | 1.19 | 0.73 | 1.74 | plan: 2 at tt |
 
 Every band at every vctrl oscillates at all three corners. The tuning curves at tt are in doc/img/vco_tuning.png, which `python3 -m model.plot_vco TUNING_CSV` draws from the bench's tuning.csv.
 
-Adjacent bands at vhold are 1.79, 1.52, 1.33, 1.27, 1.20, 1.17 and 1.14 apart at tt (code 0 to 7), and within 0.1 of these at the other corners. Binary-weighted capacitors cannot give the plan's even steps of 1.15 to 1.25, and the first two steps are much larger. 800 MHz falls in band 1 near vctrl 0.82 V at tt.
+Adjacent bands at vhold are 1.86, 1.55, 1.36, 1.28, 1.21, 1.17 and 1.16 apart at tt (code 0 to 7), and within 0.1 of these at the other corners. Binary-weighted capacitors cannot give the plan's even steps of 1.15 to 1.25, and the first two steps are much larger. 800 MHz falls in band 1 near vctrl 0.87 V at tt. The converters' input capacitance did not grow with the ring, so the first two bands are 11 to 26 % faster at vhold than before the scaling, while the slow bands moved by 2 %.
 
 ## Start-up, power-down and the converter
 
@@ -55,7 +57,7 @@ In the vco bench the converter on stage 1 follows every ring cycle in every run,
 ## Open points
 
 - Each band spans 7 to 10 times over vctrl 0.5 to 1.3 V, not the plan's 3 times. Above about 1.1 V the load is near threshold, the ring is heavily starved and the relative gain climbs past 4 per volt. At vhold the relative gain is within the plan.
-- The replica loop crosses over at 57 to 106 MHz at vhold but falls to 2 to 10 MHz at vctrl 0.5 V, where the tails are in triode. The figures are in replica-loop-margin.md.
+- The replica loop crosses over at 15 to 60 MHz from vctrl 0.7 to 1.3 V but falls to 2 or 3 MHz at vctrl 0.5 V, where the tails are in triode. The figures are in the design note "Replica-bias loop had no phase margin".
 - Band 0 at vhold has 31 % of margin over 840 MHz at ss_hot. An extracted ring that runs at 0.45 of its schematic would fall below that, and band 7 at ff_cold has only 11 % of margin under 380 MHz.
-- Flicker noise has not been simulated. The pair is at minimum length so that the low level reaches 0.5 V, and the loads are at the lvt minimum of 0.35 um.
+- The pair is at minimum length so that the low level reaches 0.5 V, and the loads are at the lvt minimum of 0.35 um. The noise runs put the pair's own flicker near 1 % of the ring's jitter power, so neither was lengthened.
 - The vco bench uses 107 to 125 s of CPU a corner on this machine. The figures near the budget depend on the machine's load.

@@ -31,3 +31,21 @@ The bench now holds a loop filter on the ring's supply for 3 us, with the ring p
 
 - A variable whose name holds an underscore, used as a list index (`$periods[$above_index]`), is read by ngspice as `$above` and fails, and the preset run of every band then ran from no period guess. The index now has a plain name.
 - The held filter stays in the circuit through every ring run. With its twelve varactors as twelve instances the bench took 129 s of CPU at tt instead of 66 s, because each varactor is a set of behavioural sources evaluated at every step. The filter now gives the kit's varactor its own multiplier (vm=12), which evaluates the model once.
+
+## Converter count and faster rings
+
+Two faults of the bench showed up with the scaled ring.
+
+- The converter check counted converter edges between the first and last counted ring edges. A
+  converter whose edge lands within a time step of the ring's own crossing could fall on either
+  side of a boundary, so a run could read one edge more or less than the ring's cycles with the
+  converter working. The bench now finds the converter's median lag behind the ring's edges and
+  counts the converter edges in windows of one ring period centred on that lag. A missed or doubled
+  edge still fails the run.
+- A retry lasted at least 1.4 times the try before, which suits a ring that starts slowly but not
+  one that runs faster than its guess. Band 0 at ff_cold ran so much faster than the first guess
+  that three retries, each longer, left it with fewer than 24 steps a cycle, and the later vctrl
+  steps then ran from a period four times too long until the bench reached its 7-minute limit. A
+  run that gave all its edges now retries from the period it showed. The bench at ff_cold then
+  finished in about 2.3 minutes (`signoff sim signoff/pll.toml vco --corner ff_cold --samples 0`,
+  schematic).
