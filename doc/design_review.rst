@@ -72,7 +72,8 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
      - At 5 uA the filter resistor alone gives 4.4 to 5.9 ps of jitter, 9.2 ps in all at ss_hot.
      - jitter margin
      - At 40 uA the resistor gives 1.8 ps at 125 C. Jitter budget by source, root sum 7.4 ps.
-     - Not built yet (the model's jitter by source).
+     - Model bench at every corner: row jitter, with the jitter of each source (ring, filter,
+       pump, reference) and the ring's flicker share printed beside it.
    * - 7
      - A single-pole duty averager cannot settle within one decision and reject the 800 MHz ripple
        at once, and one swap per bit does not cancel offset.
@@ -341,8 +342,15 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
      - The crossings stop the ring in band 7 at slow and cold, the converter at fast and cold, the
        pump's reference start at slow devices, and supply pushing exceeds 2 % at slow and cold.
      - start-up and range
-     - Not built yet.
-     - Not built yet (pending rows crossing_runs and supply_pushing_cold).
+     - The converter's tail is biased through a resistor, so it keeps its current at every crossing
+       (design note "Converter at the crossings"). The pump reference's start-up branch is sized to
+       come up within 1 us at slow devices (design note "Bias start-up from a supply ramp"). The scaled ring pushes less
+       (supply_pushing_cold 1.80 % at slow devices and -40 C). The ring still does not start in band
+       7 at vctrl 1.3 V with slow devices at -40 C (design note "Replica-bias loop had no phase
+       margin"). make crossings was run once on the scaled ring (design note "Runs at the crossings").
+     - Rows ring_start_cold, ring_start_hot_fast, d2s_edges_cold, d2s_duty_cold,
+       d2s_edges_hot_fast and supply_pushing_cold; make crossings outside CI. Pending rows
+       ring_start_cold and crossing_runs for what is not mended.
    * - 38
      - The pump and noise benches probed devices by schematic name, which an extraction renumbers.
      - every pump-derived row after layout

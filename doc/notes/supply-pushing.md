@@ -27,3 +27,21 @@ At the crossing of slow devices, -40 C and 1.71 V (`signoff sim signoff/pll.toml
 - The filter adds 0.27 %.
 
 This is left open. The pair and tail of the delay cell set it, not the filter.
+
+## The scaled ring
+
+The ring scaled three times in width, current and band capacitance (design note "Ring jitter from
+the flicker of the tail sources") pushes less: its pair switches faster for the same swing, and its
+own capacitance outweighs the converters' vss-referenced inputs. The supply bench reads 0.73 % at tt
+(`signoff sim signoff/pll.toml supply --corner tt --samples 0`, schematic ring, extracted pump), and
+at the crossings (`make crossings`, then the supply bench at the four crossings, same netlists):
+
+| ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|
+| 1.80 % | 0.69 % | 0.79 % | 0.94 % |
+
+Every crossing is now within the project's 2 %, and the supply bench gives a result at fast devices,
+-40 C and high-resistance passives, where it used to stop in its operating point. The aim of 0.5 %
+at tt, where supply ripple near the loop bandwidth reaches the output phase almost unsuppressed, is
+not reached: the pair's switching threshold still follows the tail node, which follows vdd. The row
+supply_pushing_cold holds the slow and cold case in CI.
