@@ -4,11 +4,11 @@ The register block sits in the reference clock domain on a single-cycle port: `r
 
 | Address | Register | Bits | Access | Reset | Meaning |
 |---|---|---|---|---|---|
-| 0 | CTRL | 0 enable | read/write | 1 | powers the core and runs the sequence, and clearing it aborts every search |
+| 0 | CTRL | 0 enable | read/write | 1 | runs the sequence and powers the bias, pump and ring, and clearing it aborts every search. The converters, the duty correctors, the comparator, the detector and the loop filter's hold buffer stay biased while it is clear |
 | 0 | CTRL | 1 auto_band | read/write | 1 | band from the band search, else from BAND[2:0] |
 | 0 | CTRL | 2 auto_duty | read/write | 1 | duty code from the duty search, else from DUTY[5:0], and clearing it aborts a running search |
 | 0 | CTRL | 3 relock | read/write | 0 | after a loss of lock, hold, search and lock again |
-| 1 | BAND | 2:0 override | read/write | 4 | band used with auto_band clear |
+| 1 | BAND | 2:0 override | read/write | 4 | band used with auto_band clear. The loop rows hold in the band that the band search keeps, and another band that reaches the target can give a loop bandwidth above one twentieth of the reference |
 | 1 | BAND | 10:8 result | read only | 4 | band driven to the core |
 | 2 | ICP | 1:0 icp | read/write | 3 | pump current code |
 | 3 | DUTY | 5:0 override | read/write | 32 | duty code used with auto_duty clear |
