@@ -519,3 +519,9 @@ part does not exist, and the finding stands in ``signoff/pending`` until it does
        at twice and four times the area met the row (1.86 and 1.71 %) but moved the nulls 12 and 30
        ps later, and at twice the area three ff_cold samples went wrong (design note section Mirror
        area).
+   * - 56
+     - Results showed the unscaled ring, enable claimed to power the whole core, and the band
+       override hid which band keeps the loop rows.
+     - documents
+     - Results rerun in one CI run, CTRL and BAND rows rewritten.
+     - README, registers

@@ -18,57 +18,61 @@ clk_out -> two-section RC averager -> clocked comparator against vdd/2 -> duty_h
 
 ## Results
 
-| Row (limit) | tt | ss_hot | ff_cold | Source | Schematic pump, tt, ss_hot, ff_cold |
-|---|---|---|---|---|---|
-| range_bottom, lowest band at 1.3 V (at most 400 MHz) | 34.4 MHz | 25.1 MHz | 69.6 MHz | schematic | same |
-| range_top, highest band at 0.5 V (at least 800 MHz) | 2026 MHz | 1453 MHz | 2904 MHz | schematic | same |
-| band_overlap (at least 10 %) | 85.5 % | 84.8 % | 84.7 % | schematic | same |
-| band_reach, weakest band from the hold preset to 0.5 V (at least 1.143) | 1.51 | 1.38 | 1.64 | schematic | same |
-| supply_pushing, 100 mV step in lock (at most 2 %) | 1.58 % | 1.44 % | 1.43 % | pump extracted | 1.58, 1.44, 1.42 % |
-| lock_typical and lock_corners, peak error over the last ten reference cycles (at most 50 ps) | 1.2 ps | 2.4 ps | 30.6 ps | pump extracted | 2.4, 2.8, 6.1 ps |
-| drift over the last ten reference cycles after the step (160 at tt and ss_hot, 128 at ff_cold) | 0.38 ps | 1.10 ps | 0.23 ps | pump extracted | 0.98, 1.17, 0.35 ps |
-| power at 800 MHz in lock (at most 20 mW at tt) | 5.98 mW |  |  | pump extracted | 5.94 mW |
-| model_agreement (at most 20 %) | 3.3 % | 5.3 % | 8.0 % | model against transistors, pump extracted | 3.9, 4.6, 6.0 % |
-| bandwidth_low, lowest closed-loop bandwidth, 50 to 100 MHz (at least 0.5 MHz) | 1.53 MHz | 1.16 MHz | 1.64 MHz | model, pump extracted | 1.64, 1.32, 1.91 MHz |
-| bandwidth_high, highest bandwidth over the reference (at most 0.05) | 0.033 | 0.032 | 0.035 | model, pump extracted | 0.036, 0.037, 0.041 |
-| phase_margin (at least 55 degrees) | 67.8 | 67.5 | 64.2 | model, pump extracted | 68.4, 68.7, 66.2 |
-| lock_time from reset release at 50 MHz (at most 20 us) | 14.31 us | 14.53 us | 14.15 us | model with pll_ctrl in Icarus | 18.95, 19.01, 17.59 us (before the lock window restart and the 128-cycle hold) |
-| lock_time_references, worst over 21 references from 50 to 100 MHz and every band boundary (at most 20 us) | 14.31 us | 14.53 us | 14.15 us | model with pll_ctrl in Icarus, worst at 50 MHz | not run |
-| ready_after_lock, most reference cycles from lock to STATUS.ready over the same references (at most 256) | 242 | 242 | 242 | model with pll_ctrl in Icarus | not run |
-| time to ready from reset release at 50 MHz (no limit) | 19.15 us | 19.37 us | 18.99 us | model with pll_ctrl in Icarus | not run |
-| hold_settling and hold_settling_cold (at most 1024 ns, the 128-cycle hold at 100 MHz over 1.25) | 695.9 ns | 975.8 ns; 977.6 ns at -40 C | 470.8 ns | pump extracted | same, against 3000 ns then |
-| jitter, 10 kHz to 50 MHz at 800 MHz (at most 10 ps) | 11.8 ps | 17.6 ps | 9.7 ps | model estimate from noise runs, pump extracted; not met | 11.3, 16.2, 8.6 ps |
-| ref_spur (stretch, at least 35 dB) | 95.4 dB | 82.5 dB | 77.1 dB | model, pump extracted | 82.8, 86.8, 114.3 dB |
-| static_phase_error, 8 samples (at most 40 ps) | 7.0 to 33.8 ps | 22.8 to 69.1 ps | 3.1 to 25.4 ps | pump extracted; not met at ss_hot and 1.3 V | worst 34.5, 38.2, 24.9 ps |
-| pump_gain_at_null, lowest of 8 samples (at least 0.85) | 0.863 | 0.851 | 0.809 | pump extracted; not met at ff_cold | 0.964, 0.925, 0.914 |
-| steering_term, 8 samples (at most 12 ps) | 22.3 to 37.0 ps | 44.0 to 62.1 ps | 5.2 to 17.9 ps | pump extracted; not met | 32.1 to 69.2, 21.0 to 70.9, 26.2 to 53.7 ps |
-| steering_charge, 8 samples (at most 0.5 fC) | 1.08 to 1.93 fC | 1.74 to 2.52 fC | 0.31 to 1.15 fC | pump extracted; not met | 1.90 to 4.36, 0.94 to 3.36, 2.02 to 4.17 fC |
-| switch_window_match, gu against gd and gsu against gsd at zero skew, 8 samples (at most 5 ps) | 7.6 to 29.0 ps | 3.3 to 34.8 ps | 9.3 to 22.8 ps | pump extracted; not met | not run |
-| idle_term, 8 samples (at most 3 ps) | 0.001 ps | 0.033 ps | 0.001 ps | pump extracted | 0.001, 0.040, 0.001 ps |
-| pump_idle_current, output 0.5 to 1.3 V, and fast and hot (at most 4.3 nA) | 0.002 nA | 0.064 nA | 0.002 nA; 1.42 nA fast and hot | pump extracted | 0.002, 0.089, 0.002 nA; 0.94 nA fast and hot |
-| pump_current_match, _low and _high at 0.9, 0.5 and 1.3 V, 8 samples (at most 3 %) | 0.09 to 2.43, 0.08 to 2.54, 0.06 to 2.88 % |  |  | pump extracted, block bench, tt only | 0.63, 0.75, 0.63 % nominal |
-| pump_current_match of the drawn pump alone, 8 samples, worst of 0.5, 0.9 and 1.3 V (at most 3 %) | 0.39 to 2.92 % | 0.62 to 2.70 % | 0.49 to 3.58 % | pump extracted, signoff/charge_pump.toml; not met at ff_cold | not run |
-| filter_current (at most 0.5 nA; 0.31 nA fast and hot) |  | 0.15 nA |  | schematic | same |
-| duty_cycle after trim, 6 samples a corner (50 +/- 1.5 %) | 49.58 to 50.06 % | 49.42 to 50.04 % | 49.72 to 50.04 % | schematic | same |
-| tap_error, 6 samples a corner (at most 20 ps) | 15.3 to 48.7 ps | 25.9 to 92.1 ps | 12.2 to 35.9 ps | schematic; not met | same |
-| pump_down_current_cold, divider_range, divider_fast_hot | met | met | met | pump extracted where it takes part | met |
-| logic_bench and logic_reset (failures, unknown outputs) | 0, 0 (143 cases) |  |  | pll_ctrl in Icarus against the model's measured parameters | 0, 0 |
-| flow_violations, flow_setup_slack and flow_hold_slack, pll_ctrl through the stock OpenROAD flow with a 5 % derate (0, at least 0 ns) | 0; 0.932 ns slow, 4.621 ns fast; 0.722 ns slow, 0.089 ns fast | | | OpenROAD on sky130hd, slow and fast Liberty | not run |
+| Row (limit) | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|
+| range_bottom, lowest band at 1.3 V (at most 400 MHz) | 36.7 MHz | 27.4 MHz | 71.1 MHz | schematic |
+| range_top, highest band at 0.5 V (at least 800 MHz) | 2450 MHz | 1772 MHz | 3488 MHz | schematic |
+| band_overlap (at least 10 %) | 84.6 % | 83.2 % | 82.9 % | schematic |
+| band_reach, weakest band from the hold preset to 0.5 V (at least 1.143) | 1.48 | 1.35 | 1.61 | schematic |
+| supply_pushing, 100 mV step in lock (at most 2 %) | 0.73 % | 1.51 %; 1.80 % at -40 C and 1.71 V | 0.75 % | pump extracted |
+| lock_typical and lock_corners, peak error over the last ten reference cycles (at most 50 ps) | 2.3 ps | 7.9 ps | 30.3 ps | pump extracted |
+| drift over the last ten reference cycles after the step (160 cycles at tt and ss_hot, 128 at ff_cold) | 1.05 ps | 2.41 ps | 0.35 ps | pump extracted |
+| power at 800 MHz in lock (at most 20 mW at tt) | 10.47 mW | 10.26 mW (no limit) | 14.89 mW (no limit) | pump extracted |
+| model_agreement (at most 20 %) | 3.9 % | 13.3 % | 7.1 % | model against transistors, pump extracted |
+| bandwidth_low, lowest closed-loop bandwidth, 50 to 100 MHz (at least 0.5 MHz) | 1.63 MHz | 1.30 MHz | 1.66 MHz | model, pump extracted |
+| bandwidth_high, highest bandwidth over the reference (at most 0.05) | 0.037 | 0.031 | 0.035 | model, pump extracted |
+| phase_margin (at least 55 degrees) | 67.7 | 66.9 | 64.1 | model, pump extracted |
+| lock_time from reset release at 50 MHz (at most 20 us) | 14.61 us | 15.13 us | 14.33 us | model with pll_ctrl in Icarus |
+| lock_time_references, worst over 21 references from 50 to 100 MHz and every band boundary (at most 20 us) | 14.61 us | 15.13 us | 14.33 us | model with pll_ctrl in Icarus, worst at 50 MHz |
+| ready_after_lock, most reference cycles from lock to STATUS.ready over the same references (at most 256) | 242 | 242 | 242 | model with pll_ctrl in Icarus |
+| time to ready from reset release at 50 MHz (no limit) | 19.45 us | 19.97 us | 19.17 us | model with pll_ctrl in Icarus |
+| hold_settling and hold_settling_cold (at most 1024 ns, the 128-cycle hold at 100 MHz over 1.25) | 695.9 ns | 975.8 ns; 977.6 ns at -40 C | 470.8 ns | schematic |
+| jitter, 10 kHz to 50 MHz at 800 MHz (at most 10 ps) | 4.90 ps | 6.24 ps | 4.10 ps | model estimate from noise runs, pump extracted |
+| the ring's part of the jitter, and the flicker share of the ring's noise power | 4.61 ps, 29 % | 5.97 ps, 14 % | 3.90 ps, 45 % | model estimate, as jitter |
+| ref_spur (stretch, at least 35 dB) | 97.5 dB | 99.7 dB | 78.8 dB | model, pump extracted |
+| static_phase_error, 8 samples (at most 40 ps) | 5.2 to 34.7 ps | 26.7 to 71.6 ps | 5.6 to 26.0 ps | pump extracted; not met at ss_hot and 1.3 V |
+| pump_gain_at_null, lowest of 8 samples (at least 0.85) | 0.863 | 0.854 | 0.817 | pump extracted; not met at ff_cold |
+| steering_term, 8 samples (at most 12 ps) | 20.2 to 34.3 ps | 40.0 to 57.5 ps | 4.5 to 18.1 ps | pump extracted; not met |
+| steering_charge, 8 samples (at most 0.5 fC) | 1.04 to 1.83 fC | 1.71 to 2.40 fC | 0.29 to 1.19 fC | pump extracted; not met |
+| switch_window_match, gu against gd and gsu against gsd at zero skew, 8 samples (at most 5 ps) | 7.9 to 28.2 ps | 4.5 to 35.3 ps | 9.1 to 22.1 ps | pump extracted; not met |
+| idle_term, 8 samples (at most 3 ps) | 0.001 ps | 0.033 ps | 0.001 ps | pump extracted |
+| pump_idle_current, output 0.5 to 1.3 V, and fast and hot (at most 4.3 nA) | 0.002 nA | 0.064 nA | 0.002 nA; 1.42 nA fast and hot | pump extracted |
+| pump_current_match, _low and _high at 0.9, 0.5 and 1.3 V, 8 samples (at most 3 %) | 0.01 to 2.47, 0.28 to 2.76, 0.22 to 2.07 % |  |  | pump extracted, block bench, tt only |
+| pump_current_match of the drawn pump alone, 8 samples, worst of 0.5, 0.9 and 1.3 V (at most 3 %) | 0.67 to 3.32 % | 0.90 to 3.12 % | 0.42 to 3.51 % | pump extracted, signoff/charge_pump.toml; one sample over 3 % at each corner, not met |
+| filter_current (at most 0.5 nA; 0.31 nA fast and hot) |  | 0.15 nA |  | schematic |
+| zero_resistor, _slow and _fast, the filter's resistor within bounds set on the loop model (800 to 1680, 925 to 1910, 745 to 1330 Ohm) | 1269 Ohm | 1505 Ohm | 1071 Ohm | schematic |
+| duty_cycle after trim, 6 samples a corner (50 +/- 1.5 %) | 49.84 to 50.03 % | 49.51 to 49.97 % | 49.87 to 50.18 % | schematic |
+| tap_error, 6 samples a corner (at most 20 ps) | 1.9 to 28.6 ps | 1.0 to 33.6 ps | 1.6 to 22.4 ps | schematic; not met |
+| ring_start_cold, band 7 at 1.3 V, slow devices at -40 C and 1.71 V (at most 800 ns) |  | no start within the run |  | schematic; not met |
+| ring_start_hot_fast, the same with fast devices at 125 C and 1.71 V (at most 800 ns) |  |  | 75.5 ns | schematic |
+| d2s_edges_cold and d2s_duty_cold, slow devices at -40 C and 1.71 V (no missed edge, 50 +/- 1.5 %); d2s_edges_hot_fast, fast devices at 125 C and 1.71 V |  | 0 edges, 49.94 % | 0 edges | schematic |
+| pump_down_current_cold, divider_range, divider_fast_hot | met | met | met | pump extracted where it takes part |
+| logic_bench and logic_reset (failures, unknown outputs) | 0, 0 (143 cases) |  |  | pll_ctrl in Icarus against the loop parameters in `tests/cases`, which were measured before the ring was scaled |
+| flow_violations, flow_setup_slack and flow_hold_slack, pll_ctrl through the stock OpenROAD flow with a 5 % derate (0, at least 0 ns) | 0; 0.932 ns slow, 4.621 ns fast; 0.722 ns slow, 0.089 ns fast | | | OpenROAD on sky130hd, slow and fast Liberty |
 
-Every figure in the first four columns comes from one CI run of `.ci/run` on a clean clone
-(`signoff run` on `signoff/pll.toml` and `signoff/charge_pump.toml`), with the matched-window pump
-(design note "Charge pump with matched windows and mirrors"). That run took 48 min 60 s of wall time
-and 262.8 CPU minutes on 8 cores, and ended SIGNOFF OPEN in both configurations. A run of the same
-circuits one commit earlier gave the same figures in 47 min 38 s and 249.4 CPU minutes, and ended
-SIGNOFF FAIL only because two pending rows had nothing left under them. Rows that the pump does not
-reach read as in the run before.
+Every figure in the table comes from one CI run of `.ci/run` on a clean clone with an empty HOME
+(`signoff run` on `signoff/pll.toml` and `signoff/charge_pump.toml`), with the ring scaled three times
+and the matched-window pump (design notes "Replica-bias loop had no phase margin", section Scaled
+ring, and "Charge pump with matched windows and mirrors"). That run took 49 min 31 s of wall time
+and 271.2 CPU minutes (user and system time of the whole run) on 8 cores, and ended SIGNOFF OPEN in
+both configurations, with 44 of 51 spec items of signoff/pll.toml passed and every fault caught.
 "Pump extracted" means the charge pump in the bench is its drawn layout's extraction (Magic, fingers
-merged by `layout/merge_fingers.py`, 2043 fF of wiring) and every other cell its schematic; signoff
-labels such figures "on the schematic", since the cells around the pump are not drawn. The last
-column gives the figures of the CI run before the pump was drawn (40 min 53 s, 194.4 CPU minutes),
-with the pump's schematic, its junction areas and estimated wire loads; "same" marks a row that the
-pump does not reach. The pump bench runs once, in signoff/pll.toml on the extraction;
-signoff/charge_pump.toml judges the drawn pump on a bench that holds it alone.
+merged by `layout/merge_fingers.py`, 1799 fF of wiring) and every other cell its schematic; signoff
+labels such figures "on the schematic", since the cells around the pump are not drawn. The pump
+bench runs once, in signoff/pll.toml on the extraction; signoff/charge_pump.toml judges the drawn
+pump on a bench that holds it alone. Power is pll_core's own supply over the last ten reference
+cycles of the lock run, with clk_out and clk90_out each driving a kit clkbuf_16 and 50 fF, whose own
+supply is not counted.
 
 The lock rows run the whole transistor loop from the pump's null, step the reference 500 ps early at
 reference edge 8 once the ring has settled, and run until the error has settled, at most 160 reference cycles. The model takes its
@@ -79,8 +83,8 @@ jitter. The pump bench reads every figure at the pump's ports and named nets, an
 "Runs at the crossings"), on the schematics. Figures that are not met, and every part of the
 statement of work not built yet, are listed in `signoff/pending`. The lock transient at tt is in
 `doc/img/lock_transient.png`, the tuning curves at tt in `doc/img/vco_tuning.png`, the phase noise
-by source in `doc/img/phase_noise.png` (from a run with the schematic pump) and the pump's layout in
-`doc/img/charge_pump_layout.png`.
+by source at tt in `doc/img/phase_noise.png` and the pump's layout in
+`doc/img/charge_pump_layout.png`, all from the same run.
 
 ## Tools
 
@@ -105,7 +109,7 @@ The closed loop at typical, with its lock plot in `doc/img/lock_transient.png`:
 
     make loop
 
-The run takes about 17 CPU minutes at tt. While it runs, the target prints the bench's progress: the hold
+The run takes about 21 CPU minutes at tt. While it runs, the target prints the bench's progress: the hold
 voltage, each band's count at that voltage, each run of the loop opened after the pump, and the
 reference cycles and phase error at every look at the closed loop. At the end it prints the rows
 that signoff read from the bench, whether or not they are met, and copies the plot. The target fails
