@@ -57,10 +57,10 @@ clk_out -> two-section RC averager -> clocked comparator against vdd/2 -> duty_h
 | ring_start_hot_fast, the same with fast devices at 125 C and 1.71 V (at most 800 ns) |  |  | 75.5 ns | schematic |
 | d2s_edges_cold and d2s_duty_cold, slow devices at -40 C and 1.71 V (no missed edge, 50 +/- 1.5 %); d2s_edges_hot_fast, fast devices at 125 C and 1.71 V |  | 0 edges, 49.94 % | 0 edges | schematic |
 | pump_down_current_cold, divider_range, divider_fast_hot | met | met | met | pump extracted where it takes part |
-| logic_bench and logic_reset (failures, unknown outputs) | 0, 0 (143 cases) |  |  | pll_ctrl in Icarus against the loop parameters in `tests/cases`, which were measured before the ring was scaled |
+| logic_bench and logic_reset (failures, unknown outputs) | 0, 0 (140 cases) |  |  | pll_ctrl in Icarus, `signoff sim signoff/pll.toml logic` after `tests/cases` were written from the same CI run's model bench |
 | flow_violations, flow_setup_slack and flow_hold_slack, pll_ctrl through the stock OpenROAD flow with a 5 % derate (0, at least 0 ns) | 0; 0.932 ns slow, 4.621 ns fast; 0.722 ns slow, 0.089 ns fast | | | OpenROAD on sky130hd, slow and fast Liberty |
 
-Every figure in the table comes from one CI run of `.ci/run` on a clean clone with an empty HOME
+Every figure in the table but the logic row comes from one CI run of `.ci/run` on a clean clone with an empty HOME
 (`signoff run` on `signoff/pll.toml` and `signoff/charge_pump.toml`), with the ring scaled three times
 and the matched-window pump (design notes "Replica-bias loop had no phase margin", section Scaled
 ring, and "Charge pump with matched windows and mirrors"). That run took 49 min 31 s of wall time
